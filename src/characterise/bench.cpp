@@ -1,0 +1,167 @@
+// ---------------------------------------------------------------------------
+// bench.cpp  fixture worker: sweeps, AC, transients and DC loads
+// ---------------------------------------------------------------------------
+#include "characterise/bench.h"
+
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+#include "characterise/fixture.h"
+
+namespace gadrive::characterise {
+
+namespace {
+
+std::string number(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.12g", value);
+  return text;
+}
+
+void set_source(spice::Session& session, const std::string& source, double value) {
+  session.command("alter " + source + " dc = " + number(value));
+}
+
+void set_resistor(spice::Session& session, const std::string& resistor, double value) {
+  session.command("alter " + resistor + " = " + number(value));
+}
+
+void set_state(spice::Session& session, const Corner& corner, const json& request) {
+  double data   = request.at("data").get<double>();
+  double enable = request.at("enable").get<double>();
+  set_source(session, "vdata", data * corner.vccd);
+  set_source(session, "venable", enable * corner.vccd);
+}
+
+// ---------------------------------------------------------------------------
+// DC sweep of PAD over any list of voltages
+// ---------------------------------------------------------------------------
+json sweep(spice::Session& session, const Corner& corner, const json& request) {
+  set_state(session, corner, request);
+  set_resistor(session, "rforce", 1e-6);
+  set_resistor(session, "rload", 1e12);
+
+  auto points = request.at("points").get<std::vector<double>>();
+  if (points.empty()) throw std::runtime_error("sweep with no points");
+  std::vector<double> current;
+  std::vector<double> pad;
+  for (size_t start = 0; start < points.size(); start += knot_count) {
+    size_t count = std::min<size_t>(knot_count, points.size() - start);
+    for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k) {
+      double value = points[start + std::min(k, count - 1)];
+      set_source(session, "vk" + std::to_string(k), value);
+    }
+    session.command("dc vidx 0 " + std::to_string(count - 1) + " 1");
+    auto branch = session.real_vector("vsense#branch");
+    auto volts  = session.real_vector("pad_n");
+    if (branch.size() != count || volts.size() != count)
+      session.fail("sweep returned " + std::to_string(branch.size()) + " points for " +
+                   std::to_string(count));
+    for (size_t k = 0; k < count; ++k) {
+      // the forced level must reach PAD through the sense path
+      if (std::fabs(volts[k] - points[start + k]) > 1e-5)
+        session.fail("PAD at " + number(volts[k]) + " V, forced " + number(points[start + k]));
+      current.push_back(branch[k]);
+      pad.push_back(volts[k]);
+    }
+    session.destroy_plots();
+  }
+  return json{{"current", current}, {"pad", pad}};
+}
+
+// ---------------------------------------------------------------------------
+// small-signal admittance of PAD
+// ---------------------------------------------------------------------------
+json admittance(spice::Session& session, const Corner& corner, const json& request) {
+  set_source(session, "vdata", 0.0);
+  set_source(session, "venable", request.at("enable").get<double>() * corner.vccd);
+  set_resistor(session, "rforce", 1e-6);
+  set_resistor(session, "rload", 1e12);
+  double level = request.at("level").get<double>();
+  for (int k = 0; k < knot_count; ++k) set_source(session, "vk" + std::to_string(k), level);
+  set_source(session, "vidx", 0.0);
+  session.command("alter @vsense[acmag] = 1");
+  double frequency = request.at("frequency").get<double>();
+  session.command("ac lin 1 " + number(frequency) + " " + number(frequency));
+  auto branch = session.complex_vector("vsense#branch");
+  session.destroy_plots();
+  session.command("alter @vsense[acmag] = 0");
+  if (branch.size() != 1) session.fail("AC run returned no point");
+
+  // The AC source drives PAD through Vsense's positive side, so the
+  // admittance seen from PAD is the branch current over that drive.
+  return json{{"admittance_real", branch[0].real()}, {"admittance_imag", branch[0].imag()}};
+}
+
+// ---------------------------------------------------------------------------
+// transient of a data edge into a load
+// ---------------------------------------------------------------------------
+json transient(spice::Session& session, const Corner& corner, const json& request) {
+  set_source(session, "venable", request.at("enable").get<double>() * corner.vccd);
+  set_resistor(session, "rforce", 1e12);
+  set_resistor(session, "rload", request.at("r_load").get<double>());
+  set_source(session, "vterm", request.at("v_term").get<double>());
+
+  double from  = request.at("data_from").get<double>() * corner.vccd;
+  double to    = request.at("data_to").get<double>() * corner.vccd;
+  double delay = request.at("delay").get<double>();
+  double edge  = request.at("edge").get<double>();
+  set_source(session, "vdata", from);
+  session.command("alter @vdata[pulse] = [ " + number(from) + " " + number(to) + " " +
+                  number(delay) + " " + number(edge) + " " + number(edge) + " 1 2 ]");
+
+  double stop     = request.at("stop").get<double>();
+  double step_max = request.at("step_max").get<double>();
+  session.command("save v(pad_n) v(data_n)");
+  session.command("tran " + number(step_max * 2) + " " + number(stop) + " 0 " + number(step_max));
+  json reply = {{"time", session.real_vector("time")},
+                {"pad", session.real_vector("pad_n")},
+                {"data", session.real_vector("data_n")}};
+  session.destroy_plots();
+  session.command("save all");
+  set_resistor(session, "rload", 1e12);
+  set_source(session, "vterm", 0.0);
+  return reply;
+}
+
+// ---------------------------------------------------------------------------
+// DC loads on the driven pad
+// ---------------------------------------------------------------------------
+json loads(spice::Session& session, const Corner& corner, const json& request) {
+  set_state(session, corner, request);
+  set_resistor(session, "rforce", 1e12);
+  return load_sweep(session, request.at("r_load").get<double>(),
+                    request.at("v_term").get<std::vector<double>>());
+}
+
+}  // namespace
+
+json load_sweep(spice::Session& session, double r_load, const std::vector<double>& levels) {
+  if (levels.size() < 2) throw std::runtime_error("loads needs two termination levels or more");
+  double step = levels[1] - levels[0];
+  for (size_t k = 1; k < levels.size(); ++k)
+    if (step <= 0 || std::fabs(levels[k] - levels[k - 1] - step) > 1e-9)
+      throw std::runtime_error("termination levels must rise in equal steps");
+  set_resistor(session, "rload", r_load);
+  session.command("dc vterm " + number(levels.front()) + " " + number(levels.back() + step / 2) +
+                  " " + number(step));
+  auto pad = session.real_vector("pad_n");
+  if (pad.size() != levels.size()) session.fail("load sweep returned a wrong point count");
+  std::vector<double> current;
+  for (size_t k = 0; k < levels.size(); ++k) current.push_back((levels[k] - pad[k]) / r_load);
+  session.destroy_plots();
+  set_resistor(session, "rload", 1e12);
+  return json{{"pad", pad}, {"current", current}};
+}
+
+json fixture_request(spice::Session& session, const Corner& corner, const json& request) {
+  const std::string op = request.at("op").get<std::string>();
+  if (op == "sweep") return sweep(session, corner, request);
+  if (op == "ac") return admittance(session, corner, request);
+  if (op == "tran") return transient(session, corner, request);
+  if (op == "loads") return loads(session, corner, request);
+  throw std::runtime_error("unknown fixture request '" + op + "'");
+}
+
+}  // namespace gadrive::characterise

@@ -1,0 +1,27 @@
+// ---------------------------------------------------------------------------
+// bench.h  requests a fixture worker answers
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/corners.h"
+#include "spice/session.h"
+
+namespace gadrive::characterise {
+
+using json = nlohmann::json;
+
+// Requests (each reply is a JSON object):
+//   sweep  {data, enable, points}        -> {current}   current into PAD
+//   ac     {enable, level, frequency}    -> {admittance_real, admittance_imag}
+//   tran   {data_from, data_to, stop, step_max, r_load, v_term, enable}
+//                                         -> {time, pad, data}
+//   loads  {data, enable, r_load, v_term} -> {pad, current}  DC, current into PAD
+json fixture_request(spice::Session& session, const Corner& corner, const json& request);
+
+// DC sweep of Vterm over evenly spaced levels with Rload set; current into
+// PAD from the load at each level. Rload is opened again afterwards.
+json load_sweep(spice::Session& session, double r_load, const std::vector<double>& levels);
+
+}  // namespace gadrive::characterise

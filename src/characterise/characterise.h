@@ -1,0 +1,35 @@
+// ---------------------------------------------------------------------------
+// characterise.h  DC tables, C_comp and ramp of one mode
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/fixture.h"
+
+namespace gadrive::characterise {
+
+struct CharacteriseOptions {
+  std::string              build;           // build folder
+  std::vector<std::string> corners;         // tt ss ff, or one of them on a kept grid
+  int                      jobs = 1;
+  Mode                     mode;
+  std::string              netlist;         // simulation copy of the hierarchy
+  std::string              removed_netlist; // copy without the substituted device; empty: skip
+  std::vector<std::string> ports;
+  std::string              models_library;  // sky130.lib.spice
+  double                   first_window = 32e-9;
+};
+
+void characterise(const CharacteriseOptions& options);
+
+// write through a temporary file so a reader never sees half a file
+void write_json_atomic(const std::string& path, const nlohmann::json& data);
+
+// table ranges shared by every corner: -VDDIO to 2 VDDIO of the highest VDDIO
+double highest_vddio();
+
+}  // namespace gadrive::characterise

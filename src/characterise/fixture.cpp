@@ -1,0 +1,192 @@
+// ---------------------------------------------------------------------------
+// fixture.cpp  mode file reader and fixture deck writer
+// ---------------------------------------------------------------------------
+#include "characterise/fixture.h"
+
+#include <cctype>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+namespace gadrive::characterise {
+
+using json = nlohmann::json;
+
+std::string read_text(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error(path + ": cannot be read");
+  std::stringstream buffer;
+  buffer << file.rdbuf();
+  return buffer.str();
+}
+
+std::string deck_template(const std::string& name) {
+  return read_text(std::string(GADRIVE_SOURCE_DIR) + "/decks/" + name);
+}
+
+std::string render(std::string text, const std::map<std::string, std::string>& values) {
+  for (const auto& [key, value] : values) {
+    const std::string mark = "{" + key + "}";
+    for (size_t at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size()))
+      text.replace(at, mark.size(), value);
+  }
+  for (size_t at = text.find('{'); at != std::string::npos; at = text.find('{', at + 1)) {
+    size_t close = text.find('}', at);
+    if (close == std::string::npos) break;
+    std::string key = text.substr(at + 1, close - at - 1);
+    bool plain = !key.empty();
+    for (char c : key) plain = plain && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
+    if (plain) throw std::runtime_error("deck template key {" + key + "} has no value");
+  }
+  return text;
+}
+
+Mode read_mode(const std::string& path) {
+  json data;
+  try {
+    data = json::parse(read_text(path));
+  } catch (const json::exception& error) {
+    throw std::runtime_error(path + ": " + error.what());
+  }
+  Mode mode;
+  try {
+    mode.model         = data.at("model").get<std::string>();
+    mode.cell          = data.at("cell").get<std::string>();
+    mode.model_type    = data.at("model_type").get<std::string>();
+    mode.pad           = data.at("pad").get<std::string>();
+    mode.data_pin      = data.at("data_pin").get<std::string>();
+    mode.enable_pin    = data.at("enable_pin").get<std::string>();
+    mode.enable_active = data.at("enable_active").get<std::string>();
+    mode.vector        = data.at("vector").get<std::map<std::string, std::string>>();
+    mode.rails         = data.at("rails").get<std::map<std::string, std::string>>();
+  } catch (const json::exception& error) {
+    throw std::runtime_error(path + ": " + error.what());
+  }
+  for (const auto& [pin, level] : mode.vector)
+    if (level != "0" && level != "vccd" && level != "vddio")
+      throw std::runtime_error(path + ": pin " + pin + " has level '" + level +
+                               "' (expected 0, vccd or vddio)");
+  if (!mode.vector.count(mode.enable_pin))
+    throw std::runtime_error(path + ": the enable pin " + mode.enable_pin + " has no level");
+  return mode;
+}
+
+std::string node_name(const std::string& port) {
+  std::string node;
+  for (char c : port) {
+    if (c == '[' || c == '<') node += '_';
+    else if (c == ']' || c == '>') continue;
+    else node += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  }
+  return node;
+}
+
+double level_value(const std::string& level, const Corner& corner) {
+  if (level == "0") return 0.0;
+  if (level == "vccd") return corner.vccd;
+  if (level == "vddio") return corner.vddio;
+  throw std::runtime_error("unknown level '" + level + "'");
+}
+
+std::string models_header(const std::string& library_path, const std::string& section) {
+  std::istringstream stream(read_text(library_path));
+  std::string folder = library_path.substr(0, library_path.find_last_of('/') + 1);
+  std::string header = "* " + section + " models from " + library_path + "\n";
+  bool inside = false;
+  bool found  = false;
+  for (std::string line; std::getline(stream, line);) {
+    std::istringstream words(line);
+    std::string keyword, name;
+    words >> keyword >> name;
+    for (auto& c : keyword) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    if (!inside) {
+      if (keyword == ".lib" && name == section) inside = found = true;
+      continue;
+    }
+    if (keyword == ".endl") {
+      inside = false;
+      continue;
+    }
+    if (keyword == ".include" || keyword == ".inc") {
+      std::string path = name;
+      if (path.size() > 1 && (path.front() == '"' || path.front() == '\''))
+        path = path.substr(1, path.size() - 2);
+      if (path.empty()) throw std::runtime_error(library_path + ": .include without a path");
+      header += ".include " + (path[0] == '/' ? path : folder + path) + "\n";
+    } else if (keyword == ".lib") {
+      throw std::runtime_error(library_path + ": nested .lib in section " + section);
+    } else {
+      header += line + "\n";
+    }
+  }
+  if (!found) throw std::runtime_error(library_path + ": no .lib section " + section);
+  if (inside) throw std::runtime_error(library_path + ": section " + section + " has no .endl");
+  return header;
+}
+
+namespace {
+
+std::string number(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+}  // namespace
+
+std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureInputs& inputs) {
+  std::string pins;
+  std::string ports;
+  for (const auto& port : inputs.ports) {
+    std::string node;
+    if (auto rail = mode.rails.find(port); rail != mode.rails.end()) {
+      node = rail->second == "0" ? "0" : rail->second + "_n";
+    } else if (port == mode.pad) {
+      node = "pad_n";
+    } else if (port == mode.data_pin) {
+      node = "data_n";
+    } else if (auto pin = mode.vector.find(port); pin != mode.vector.end()) {
+      node = "p_" + node_name(port);
+      std::string source = port == mode.enable_pin ? "Venable" : "V" + node;
+      pins += source + " " + node + " 0 dc " + number(level_value(pin->second, corner)) + "\n";
+    } else {
+      node = "nc_" + node_name(port);
+    }
+    ports += node + " ";
+  }
+  for (const auto& [pin, level] : mode.vector) {
+    bool found = false;
+    for (const auto& port : inputs.ports) found = found || port == pin;
+    if (!found) throw std::runtime_error("mode pin " + pin + " is not a port of " + mode.cell);
+  }
+
+  std::string knots;
+  std::string sum;
+  for (int k = 0; k < knot_count; ++k) {
+    knots += "Vk" + std::to_string(k) + " k" + std::to_string(k) + " 0 dc 0\n";
+    sum += (k == 0 ? "" : (k % 4 == 0 ? "\n+ + " : " + ")) + std::string("v(k") +
+           std::to_string(k) + ")*max(0,1-abs(v(idx)-" + std::to_string(k) + "))";
+  }
+
+  return render(deck_template("fixture.sp"),
+                {{"model", mode.model},
+                 {"corner", corner.name},
+                 {"temperature", number(corner.temperature)},
+                 {"models", inputs.models},
+                 {"netlist", inputs.netlist},
+                 {"temp_line", inputs.set_temperature ? ".temp " + number(corner.temperature) : ""},
+                 {"vddio", number(corner.vddio)},
+                 {"vccd", number(corner.vccd)},
+                 {"pins", pins},
+                 {"knots", knots},
+                 {"knot_sum", sum},
+                 {"r_short", "1e-6"},
+                 {"r_open", "1e12"},
+                 {"ports", ports},
+                 {"cell", mode.cell}});
+}
+
+}  // namespace gadrive::characterise

@@ -1,0 +1,56 @@
+// ---------------------------------------------------------------------------
+// fixture.h  drive mode vector and fixture deck text
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/corners.h"
+
+namespace gadrive::characterise {
+
+// a drive mode: the pin levels that select it
+struct Mode {
+  std::string                        model;
+  std::string                        cell;
+  std::string                        model_type;
+  std::string                        pad;
+  std::string                        data_pin;
+  std::string                        enable_pin;
+  std::string                        enable_active;   // level that enables the driver
+  std::map<std::string, std::string> vector;          // pin -> 0, vccd or vddio
+  std::map<std::string, std::string> rails;           // rail -> 0, vccd or vddio
+};
+
+Mode read_mode(const std::string& path);
+
+// knots of the indexed pad-forcing table in every fixture
+inline constexpr int knot_count = 100;
+
+struct FixtureInputs {
+  std::string              models;        // .lib or .include lines, as the deck needs them
+  std::string              netlist;       // absolute path of the cell's hierarchy
+  bool                     set_temperature = true;
+  std::vector<std::string> ports;         // the cell's ports in order
+};
+
+std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureInputs& inputs);
+
+// {key} replacement; a key left in the text fails
+std::string render(std::string text, const std::map<std::string, std::string>& values);
+
+std::string read_text(const std::string& path);
+std::string deck_template(const std::string& name);   // decks/<name> in the source tree
+
+// ngspice node name of a port (lower case, brackets made plain)
+std::string node_name(const std::string& port);
+
+double level_value(const std::string& level, const Corner& corner);
+
+// The .lib section of a corner as plain lines with absolute .include paths.
+// ngspice reads these in 0.3 s against 7 s for the same section through .lib.
+std::string models_header(const std::string& library_path, const std::string& section);
+
+}  // namespace gadrive::characterise

@@ -1,0 +1,221 @@
+// ---------------------------------------------------------------------------
+// tables.cpp  grid refinement, interpolation and edge measures
+// ---------------------------------------------------------------------------
+#include "characterise/tables.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+namespace gadrive::characterise {
+
+double interpolation_bound(double current) {
+  return std::max(interpolation_fraction * std::fabs(current), interpolation_floor);
+}
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
+  if (x.size() < 2 || x.size() != y.size())
+    throw std::runtime_error("interpolation needs two points or more of equal count");
+  for (size_t k = 1; k < x.size(); ++k)
+    if (!(x[k] > x[k - 1])) throw std::runtime_error("interpolation grid is not increasing");
+  size_t upper = std::upper_bound(x.begin(), x.end(), at) - x.begin();
+  upper        = std::clamp<size_t>(upper, 1, x.size() - 1);
+  size_t lower = upper - 1;
+  double share = (at - x[lower]) / (x[upper] - x[lower]);
+  return y[lower] + share * (y[upper] - y[lower]);
+}
+
+Worst worst_of(const std::vector<double>& ratios) {
+  if (ratios.empty()) throw std::runtime_error("no values to pick a worst from");
+  Worst worst;
+  for (size_t k = 0; k < ratios.size(); ++k) {
+    if (std::isnan(ratios[k])) throw std::runtime_error("a ratio is not a number");
+    if (ratios[k] > worst.ratio) worst = {ratios[k], k};
+  }
+  return worst;
+}
+
+std::vector<double> uniform_points(double low, double high, double step) {
+  if (!(high > low) || !(step > 0)) throw std::runtime_error("bad uniform range");
+  int count = static_cast<int>(std::ceil((high - low) / step - 1e-9));
+  std::vector<double> points;
+  for (int k = 0; k <= count; ++k) points.push_back(low + (high - low) * k / count);
+  return points;
+}
+
+// ---------------------------------------------------------------------------
+// grid refinement
+// ---------------------------------------------------------------------------
+namespace {
+
+void check_shape(const std::string& table, const CornerValues& values, size_t corners,
+                 size_t count) {
+  if (values.size() != corners)
+    throw std::runtime_error(table + ": simulation returned " + std::to_string(values.size()) +
+                             " corners, expected " + std::to_string(corners));
+  for (const auto& column : values) {
+    if (column.size() != count)
+      throw std::runtime_error(table + ": simulation returned a wrong point count");
+    for (double value : column)
+      if (!std::isfinite(value)) throw std::runtime_error(table + ": a simulated value is not finite");
+  }
+}
+
+// worst ratio over corners at the mid-point of interval k
+double midpoint_ratio(const Grid& grid, const CornerValues& mids, size_t interval, size_t mid) {
+  double worst = 0;
+  for (size_t c = 0; c < mids.size(); ++c) {
+    double line  = 0.5 * (grid.values[c][interval] + grid.values[c][interval + 1]);
+    double error = std::fabs(mids[c][mid] - line);
+    worst        = std::max(worst, error / interpolation_bound(mids[c][mid]));
+  }
+  return worst;
+}
+
+Grid run_grid(const std::string& table, std::vector<double> initial, const Simulate& simulate,
+              size_t corners, bool may_refine) {
+  if (initial.size() < 2) throw std::runtime_error(table + ": a grid needs two points or more");
+  if (initial.size() > max_rows)
+    throw std::runtime_error(table + ": " + std::to_string(initial.size()) + " rows, over the limit of " +
+                             std::to_string(max_rows));
+  for (size_t k = 1; k < initial.size(); ++k)
+    if (!(initial[k] > initial[k - 1])) throw std::runtime_error(table + ": grid is not increasing");
+
+  Grid grid;
+  grid.points = std::move(initial);
+  grid.values = simulate(grid.points);
+  check_shape(table, grid.values, corners, grid.points.size());
+
+  std::vector<bool> passed(grid.points.size() - 1, false);
+  for (;;) {
+    ++grid.rounds;
+    std::vector<size_t> open;
+    for (size_t k = 0; k < passed.size(); ++k)
+      if (!passed[k]) open.push_back(k);
+    if (open.empty()) break;
+
+    std::vector<double> mids;
+    for (size_t k : open) mids.push_back(0.5 * (grid.points[k] + grid.points[k + 1]));
+    CornerValues mid_values = simulate(mids);
+    check_shape(table, mid_values, corners, mids.size());
+
+    // keep passed intervals, split the rest (from the top so indices hold)
+    std::vector<double> ratios(open.size());
+    for (size_t j = 0; j < open.size(); ++j) ratios[j] = midpoint_ratio(grid, mid_values, open[j], j);
+    if (!may_refine) {
+      for (size_t j = 0; j < open.size(); ++j) passed[open[j]] = true;
+      grid.midpoints       = mids;
+      grid.midpoint_values = mid_values;
+      grid.midpoint_ratio  = ratios;
+      Worst worst          = worst_of(ratios);
+      if (worst.ratio > 1.0) {
+        char text[200];
+        std::snprintf(text, sizeof text, "%s: interpolation error at %.6g V is %.3g of the bound",
+                      table.c_str(), mids[worst.index], worst.ratio);
+        throw std::runtime_error(text);
+      }
+      break;
+    }
+    bool split = false;
+    for (size_t j = open.size(); j-- > 0;) {
+      size_t k = open[j];
+      if (ratios[j] <= 1.0) {
+        passed[k] = true;
+        continue;
+      }
+      split = true;
+      grid.points.insert(grid.points.begin() + k + 1, mids[j]);
+      for (size_t c = 0; c < corners; ++c)
+        grid.values[c].insert(grid.values[c].begin() + k + 1, mid_values[c][j]);
+      passed.insert(passed.begin() + k + 1, false);
+      passed[k] = false;
+    }
+    if (grid.points.size() > max_rows)
+      throw std::runtime_error(table + ": needs more than " + std::to_string(max_rows) +
+                               " rows to meet the interpolation bound");
+    if (!split) {
+      grid.midpoints       = mids;
+      grid.midpoint_values = mid_values;
+      grid.midpoint_ratio  = ratios;
+    }
+  }
+
+  // the final check covers every interval: re-run it when refinement
+  // passed intervals in different rounds
+  if (may_refine) {
+    Grid checked = run_grid(table, grid.points, simulate, corners, false);
+    checked.rounds += grid.rounds;
+    return checked;
+  }
+  return grid;
+}
+
+}  // namespace
+
+Grid refine_grid(const std::string& table, std::vector<double> initial, const Simulate& simulate,
+                 size_t corner_count) {
+  return run_grid(table, std::move(initial), simulate, corner_count, true);
+}
+
+Grid check_grid(const std::string& table, const std::vector<double>& points,
+                const Simulate& simulate, size_t corner_count) {
+  return run_grid(table, points, simulate, corner_count, false);
+}
+
+// ---------------------------------------------------------------------------
+// edges
+// ---------------------------------------------------------------------------
+double crossing_time(const std::vector<double>& time, const std::vector<double>& value,
+                     double level, double start) {
+  if (time.size() != value.size() || time.size() < 2)
+    throw std::runtime_error("waveform has fewer than two samples");
+  for (size_t k = 1; k < time.size(); ++k) {
+    if (time[k] < start) continue;
+    double a = value[k - 1] - level;
+    double b = value[k] - level;
+    if ((a < 0 && b >= 0) || (a > 0 && b <= 0)) {
+      double share = a / (a - b);
+      return time[k - 1] + share * (time[k] - time[k - 1]);
+    }
+  }
+  char text[120];
+  std::snprintf(text, sizeof text, "waveform never crosses %.6g after %.6g s", level, start);
+  throw std::runtime_error(text);
+}
+
+RampMeasure ramp_of(const std::vector<double>& time, const std::vector<double>& value,
+                    double start) {
+  if (value.size() < 2) throw std::runtime_error("waveform has fewer than two samples");
+  double first = value.front();
+  double final = value.back();
+  RampMeasure ramp{};
+  ramp.v20 = first + 0.2 * (final - first);
+  ramp.v80 = first + 0.8 * (final - first);
+  ramp.t20 = crossing_time(time, value, ramp.v20, start);
+  ramp.t80 = crossing_time(time, value, ramp.v80, start);
+  ramp.dv  = std::fabs(ramp.v80 - ramp.v20);
+  ramp.dt  = ramp.t80 - ramp.t20;
+  if (!(ramp.dt > 0)) throw std::runtime_error("ramp: the 80% crossing is not after the 20% one");
+  return ramp;
+}
+
+double solve_level(const std::function<double(double)>& f, double low, double high) {
+  double f_low  = f(low);
+  double f_high = f(high);
+  if (!(f_low * f_high <= 0))
+    throw std::runtime_error("DC level: no sign change on the search range");
+  for (int k = 0; k < 200 && high - low > 1e-12; ++k) {
+    double mid   = 0.5 * (low + high);
+    double f_mid = f(mid);
+    if ((f_mid <= 0) == (f_low <= 0)) {
+      low   = mid;
+      f_low = f_mid;
+    } else {
+      high = mid;
+    }
+  }
+  return 0.5 * (low + high);
+}
+
+}  // namespace gadrive::characterise

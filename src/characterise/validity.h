@@ -1,0 +1,43 @@
+// ---------------------------------------------------------------------------
+// validity.h  MOS sizes the kit's models reject at some corner
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "spice/session.h"
+
+namespace gadrive::characterise {
+
+// one size that ngspice's parameter check rejects, and the nearest size
+// (same device and l) that every corner accepts
+struct WidthFix {
+  std::string              device;
+  double                   w_old;     // netlist units (um)
+  double                   l;
+  double                   w_new;
+  std::vector<std::string> corners;   // where w_old is rejected
+  std::string              reason;    // the check's own message
+};
+
+// Loads every distinct MOS size of the text at every corner, one size a
+// device, in probe decks of a worker process's ngspice session.
+std::vector<WidthFix> probe_widths(const std::string& simulation_text,
+                                   const std::string& models_library,
+                                   const std::string& run_folder);
+
+// the probe itself, inside the worker
+std::vector<WidthFix> probe_widths_in(spice::Session& session, const std::string& simulation_text,
+                                      const std::string& models_library);
+
+// rewrite w= and m= of every instance a fix names, keeping w*m
+std::string apply_width_fixes(const std::string& text, const std::vector<WidthFix>& fixes,
+                              std::vector<std::string>* changed);
+
+nlohmann::json to_json(const std::vector<WidthFix>& fixes);
+std::vector<WidthFix> width_fixes_from_json(const nlohmann::json& data);
+
+}  // namespace gadrive::characterise

@@ -1,0 +1,75 @@
+// ---------------------------------------------------------------------------
+// commands.h  gadrive subcommands and their shared options
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/fixture.h"
+#include "characterise/validity.h"
+#include "netlist/netlist.h"
+
+namespace gadrive::cli {
+
+// --key value options and positional words; an unknown option fails
+class Arguments {
+ public:
+  explicit Arguments(const std::vector<std::string>& words);
+
+  std::string option(const std::string& key, const std::string& fallback) const;
+  bool        has(const std::string& key) const { return options_.count(key) != 0; }
+  const std::vector<std::string>& positional() const { return positional_; }
+
+  // every option given must be one of these
+  void allow(const std::vector<std::string>& keys) const;
+
+ private:
+  std::map<std::string, std::string> options_;
+  std::vector<std::string>           positional_;
+};
+
+// paths and defaults every step shares
+struct Paths {
+  std::string build;
+  std::string mode_file;
+  std::string kit_spice;
+  std::string models_library;
+};
+
+Paths paths_of(const Arguments& arguments);
+characterise::Mode mode_of(const Paths& paths);
+int jobs_of(const Arguments& arguments);
+
+// kit locations below $PDK_ROOT; an unset PDK_ROOT fails
+std::string kit_path(const std::string& below_pdk_root);
+
+std::string netlist_copy_path(const Paths& paths, const std::string& cell);
+std::string widths_path(const Paths& paths);
+
+// the hierarchy as simulated: bin rule, then the width fixes of the netlist
+// step; as_written keeps the rejected sizes and drops the binned devices
+struct SimulationCopy {
+  std::string                                text;
+  std::string                                as_written;
+  std::vector<netlist::Substitution>         substitutions;
+  std::vector<characterise::WidthFix>        width_fixes;
+  std::vector<std::string>                   width_changed;
+  std::vector<std::string>                   ports;
+};
+SimulationCopy simulation_copy(const Paths& paths, const std::string& source_path,
+                               const std::string& cell);
+
+void write_text(const std::string& path, const std::string& text);
+std::string ibis_path(const Paths& paths);
+
+int run_netlist(const Arguments& arguments);
+int run_characterise(const Arguments& arguments);
+int run_write(const Arguments& arguments);
+int run_playback(const Arguments& arguments);
+int run_agreement(const Arguments& arguments);
+int run_release(const Arguments& arguments);
+int run_ibis_json(const Arguments& arguments);
+
+}  // namespace gadrive::cli

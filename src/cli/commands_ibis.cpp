@@ -1,0 +1,197 @@
+// ---------------------------------------------------------------------------
+// commands_ibis.cpp  write, release and ibis-json steps
+// ---------------------------------------------------------------------------
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/characterise.h"
+#include "characterise/corners.h"
+#include "cli/commands.h"
+#include "ibis/json.h"
+#include "ibis/reader.h"
+#include "ibis/writer.h"
+
+namespace gadrive::cli {
+
+using json = nlohmann::json;
+
+namespace {
+
+const char* table_names[] = {"pulldown", "pullup", "gnd_clamp", "power_clamp"};
+
+ibis::IvTable& table_of(ibis::Model& model, const std::string& name) {
+  if (name == "pulldown") return model.pulldown;
+  if (name == "pullup") return model.pullup;
+  if (name == "gnd_clamp") return model.gnd_clamp;
+  return model.power_clamp;
+}
+
+std::string describe_vector(const characterise::Mode& mode) {
+  std::string text = "Vector:";
+  for (const auto& [pin, level] : mode.vector) text += " " + pin + "=" + (level == "0" ? "0" : "1");
+  return text + ".";
+}
+
+std::string short_number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.3g", value);
+  return text;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// write
+// ---------------------------------------------------------------------------
+int run_write(const Arguments& arguments) {
+  arguments.allow({"build", "kit", "mode", "spice"});
+  Paths paths             = paths_of(arguments);
+  characterise::Mode mode = mode_of(paths);
+
+  ibis::Model model;
+  model.name       = mode.model;
+  model.model_type = mode.model_type;
+  model.enable     = mode.enable_active == "0" ? "Active-Low" : "Active-High";
+  model.description = {describe_vector(mode), "Data pin " + mode.data_pin + ", enable pin " +
+                                                  mode.enable_pin + ", pad " + mode.pad + "."};
+  model.has_ramp    = true;
+  model.ramp.r_load = 50.0;
+
+  std::vector<std::string> notes;
+  bool first = true;
+  for (const auto& corner : characterise::corners()) {
+    std::string path = paths.build + "/char/" + corner.name + "/" + mode.model + ".json";
+    json data        = json::parse(characterise::read_text(path));
+    int c            = corner.column;
+
+    for (const char* name : table_names) {
+      const json& table = data.at("tables").at(name);
+      auto voltage      = table.at("voltage").get<std::vector<double>>();
+      auto current      = table.at("current").get<std::vector<double>>();
+      ibis::IvTable& iv = table_of(model, name);
+      if (first) {
+        iv.voltage = voltage;
+        iv.current.assign(voltage.size(), ibis::na_triple());
+      } else if (voltage != iv.voltage) {
+        throw std::runtime_error(path + ": the " + std::string(name) +
+                                 " grid differs from the other corners'");
+      }
+      for (size_t k = 0; k < voltage.size(); ++k) iv.current[k][c] = current[k];
+    }
+    model.c_comp[c]            = data.at("c_comp").at("value").get<double>();
+    model.temperature_range[c] = corner.temperature;
+    model.voltage_range[c]     = corner.vddio;
+    model.ramp.dv_rise[c]      = data.at("edges").at("rise").at("dv").get<double>();
+    model.ramp.dt_rise[c]      = data.at("edges").at("rise").at("dt").get<double>();
+    model.ramp.dv_fall[c]      = data.at("edges").at("fall").at("dv").get<double>();
+    model.ramp.dt_fall[c]      = data.at("edges").at("fall").at("dt").get<double>();
+    first = false;
+  }
+
+  // the bin substitution's measured effect, when it was measured
+  std::string effect_path = paths.build + "/char/tt/" + mode.model + ".substitution.json";
+  if (std::filesystem::exists(effect_path)) {
+    json effect = json::parse(characterise::read_text(effect_path));
+    notes.push_back(
+        "The input path's ESD nfet (w = 5.4 um, below its model's smallest bin) is simulated "
+        "at the nearest binned width with a fractional m that keeps W*m. With the device "
+        "removed instead, the tt pull tables move by at most " +
+        short_number(effect.at("pulldown").at("largest_difference").get<double>()) +
+        " A (pulldown) and " +
+        short_number(effect.at("pullup").at("largest_difference").get<double>()) +
+        " A (pullup).");
+  }
+  notes.insert(notes.begin(),
+               {"Tables from ngspice runs of the kit netlist sky130_fd_io__top_gpiov2 by "
+                "gadrive. Columns: typ tt 1.80/3.30 V 25 C, min ss 1.60/3.00 V 125 C, max ff "
+                "1.95/3.60 V -40 C.",
+                "[Pulldown] and [Pullup] are the driven currents less the driver-off current. "
+                "[GND Clamp] is the driver-off current up to VDDIO, held at its VDDIO value "
+                "above; [POWER Clamp] is the driver-off current above VDDIO less that value.",
+                "Linear interpolation of every I-V table is within 1% or 2 uA of the simulated "
+                "current at each interval's mid-point. [Ramp] is the 20 to 80% edge into 50 ohm "
+                "to GND (rising) and to VDDIO (falling)."});
+
+  ibis::File file;
+  file.file_name    = "gpiov2.ibs";
+  file.file_rev     = "0.1";
+  file.source       = "gadrive: ngspice 45 runs of the sky130A kit netlist";
+  file.notes        = notes;
+  file.component    = "sky130_fd_io__top_gpiov2";
+  file.manufacturer = "SkyWater sky130A open PDK";
+  file.pins         = {{"PAD", "PAD", "gpiov2_pad"}};
+  file.selectors    = {{"gpiov2_pad", {{model.name, describe_vector(mode)}}}};
+  file.models       = {model};
+
+  std::string path = ibis_path(paths);
+  write_text(path, ibis::write_ibis(file));
+  std::cout << "gadrive write: " << path << "\n";
+  return 0;
+}
+
+// ---------------------------------------------------------------------------
+// release: only models and columns whose playback passed
+// ---------------------------------------------------------------------------
+int run_release(const Arguments& arguments) {
+  arguments.allow({"build", "kit", "mode", "spice"});
+  Paths paths    = paths_of(arguments);
+  ibis::File file = ibis::read_ibis(ibis_path(paths));
+
+  std::vector<ibis::Model> kept;
+  std::vector<std::string> left_out;
+  for (auto model : file.models) {
+    bool typ_passed = false;
+    for (const auto& corner : characterise::corners()) {
+      std::string path = paths.build + "/playback/" + corner.name + "/" + model.name + ".json";
+      bool passed      = false;
+      if (std::filesystem::exists(path))
+        passed = json::parse(characterise::read_text(path)).value("passed", false);
+      if (passed) {
+        typ_passed = typ_passed || corner.column == ibis::typ;
+        continue;
+      }
+      left_out.push_back(model.name + " " + corner.name);
+      int c = corner.column;
+      for (const char* name : table_names)
+        for (auto& row : table_of(model, name).current) row[c] = NAN;
+      model.c_comp[c] = model.ramp.dv_rise[c] = model.ramp.dt_rise[c] = NAN;
+      model.ramp.dv_fall[c] = model.ramp.dt_fall[c] = NAN;
+    }
+    if (typ_passed) kept.push_back(model);
+  }
+
+  for (auto& selector : file.selectors) {
+    std::vector<ibis::SelectorEntry> entries;
+    for (const auto& entry : selector.entries)
+      for (const auto& model : kept)
+        if (model.name == entry.model) entries.push_back(entry);
+    selector.entries = entries;
+  }
+  file.models = kept;
+  if (kept.empty()) throw std::runtime_error("no model passed playback at the typical corner");
+
+  std::string path = paths.build + "/release/gpiov2.ibs";
+  write_text(path, ibis::write_ibis(file));
+  std::cout << "gadrive release: " << path << ", " << kept.size() << " model(s)";
+  for (const auto& miss : left_out) std::cout << "; left out " << miss;
+  std::cout << "\n";
+  return 0;
+}
+
+// ---------------------------------------------------------------------------
+// ibis-json
+// ---------------------------------------------------------------------------
+int run_ibis_json(const Arguments& arguments) {
+  arguments.allow({});
+  if (arguments.positional().size() != 1) throw std::runtime_error("usage: gadrive ibis-json FILE");
+  std::cout << ibis::to_json(ibis::read_ibis(arguments.positional()[0])).dump(1) << "\n";
+  return 0;
+}
+
+}  // namespace gadrive::cli

@@ -1,0 +1,276 @@
+// ---------------------------------------------------------------------------
+// commands_playback.cpp  DC playback and table agreement benches
+// ---------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/bench.h"
+#include "characterise/characterise.h"
+#include "characterise/corners.h"
+#include "characterise/tables.h"
+#include "cli/commands.h"
+#include "ibis/playback.h"
+#include "ibis/reader.h"
+#include "netlist/netlist.h"
+#include "spice/pool.h"
+
+namespace gadrive::cli {
+
+using json = nlohmann::json;
+
+namespace {
+
+// DC playback bound: 5% of the current or 0.2 mA
+constexpr double playback_fraction = 0.05;
+constexpr double playback_floor    = 0.2e-3;
+// table agreement bound: 0.5% of the current or 2 uA
+constexpr double agreement_fraction = 0.005;
+constexpr double agreement_floor    = 2e-6;
+
+// I/O strong DC loads
+const std::vector<double> strong_loads = {25.0, 100.0, 330.0, 1000.0};
+constexpr size_t          minimum_dc_points = 24;
+
+std::string environment(const char* name) {
+  const char* value = std::getenv(name);
+  return value == nullptr ? "" : value;
+}
+
+std::string number(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+// the corner and reference netlist a bench runs on
+struct Reference {
+  characterise::Corner corner;
+  std::string          header;
+  std::string          netlist;
+  std::string          folder;
+};
+
+Reference reference_of(const Arguments& arguments, const Paths& paths, const std::string& step) {
+  Reference reference;
+  std::string name = arguments.option("corner", environment("SIGNOFF_CORNER"));
+  if (name.empty()) throw std::runtime_error("no corner: give --corner or run under signoff");
+  reference.corner  = characterise::corner_named(name);
+  reference.header  = arguments.option("header", environment("SIGNOFF_HEADER"));
+  reference.netlist = arguments.option("netlist", environment("SIGNOFF_NETLIST"));
+  if (reference.header.empty() || reference.netlist.empty())
+    throw std::runtime_error("no reference: give --header and --netlist or run under signoff");
+
+  // the corner signoff runs must be the one the model claims
+  const auto& c = reference.corner;
+  auto agrees   = [](const std::string& text, double value) {
+    return text.empty() || std::fabs(std::stod(text) - value) < 1e-6;
+  };
+  if (!agrees(environment("SIGNOFF_VDD"), c.vccd) ||
+      !agrees(environment("SIGNOFF_VDDIO"), c.vddio) ||
+      !agrees(environment("SIGNOFF_TEMP"), c.temperature))
+    throw std::runtime_error("signoff's corner " + name + " differs from gadrive's (vccd " +
+                             number(c.vccd) + ", vddio " + number(c.vddio) + ", temperature " +
+                             number(c.temperature) + ")");
+  std::string process = environment("SIGNOFF_PROCESS");
+  if (!process.empty() && process != name)
+    throw std::runtime_error("signoff's process " + process + " is not corner " + name);
+
+  reference.folder = std::filesystem::absolute(paths.build + "/" + step + "/" + name).string();
+  std::filesystem::create_directories(reference.folder);
+  return reference;
+}
+
+// the reference netlist with the same substitutions as the characterised copy
+std::string reference_netlist(const Reference& reference, const characterise::Mode& mode,
+                              const Paths& paths, std::vector<std::string>& ports) {
+  SimulationCopy copy = simulation_copy(paths, reference.netlist, mode.cell);
+  ports               = copy.ports;
+  std::string path    = reference.folder + "/reference.spice";
+  write_text(path, copy.text);
+  return path;
+}
+
+spice::Worker& add_reference_worker(spice::Pool& pool, const Reference& reference,
+                                    const characterise::Mode& mode, const Paths& paths) {
+  std::vector<std::string> ports;
+  std::string netlist_path = reference_netlist(reference, mode, paths, ports);
+  characterise::FixtureInputs inputs{".include " + reference.header, netlist_path, false, ports};
+  std::string deck = characterise::fixture_deck(mode, reference.corner, inputs);
+  characterise::Corner corner = reference.corner;
+  return pool.add(
+      "reference", reference.folder + "/run-reference", spice::Settings{},
+      [deck](spice::Session& session) { session.load(deck, "reference"); },
+      [corner](spice::Session& session, const json& request) {
+        return characterise::fixture_request(session, corner, request);
+      });
+}
+
+const ibis::Model& model_of(const ibis::File& file, const characterise::Mode& mode,
+                            const std::string& path) {
+  const ibis::Model* model = file.find_model(mode.model);
+  if (model == nullptr) throw std::runtime_error(path + ": no model " + mode.model);
+  return *model;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// playback: IBIS model against the transistor pad on DC loads
+// ---------------------------------------------------------------------------
+int run_playback(const Arguments& arguments) {
+  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
+  Paths paths             = paths_of(arguments);
+  characterise::Mode mode = mode_of(paths);
+  Reference reference     = reference_of(arguments, paths, "playback");
+  std::string ibis_file   = arguments.option("ibis", ibis_path(paths));
+  ibis::File file         = ibis::read_ibis(ibis_file);
+  const ibis::Model& model = model_of(file, mode, ibis_file);
+  const auto& corner      = reference.corner;
+  const int column        = corner.column;
+
+  spice::Pool pool(jobs_of(arguments));
+  add_reference_worker(pool, reference, mode, paths);
+
+  // model decks, one per drive state
+  const std::string subckt_name = "ibis_" + model.name;
+  const std::string subckt      = ibis::playback_subckt(model, column, subckt_name);
+  for (int state = 0; state < 2; ++state) {
+    std::string deck = characterise::render(
+        characterise::deck_template("playback_dc.sp"),
+        {{"model", model.name}, {"column", ibis::column_names[column]},
+         {"state", state == 0 ? "driving low" : "driving high"}, {"subckt", subckt},
+         {"subckt_name", subckt_name}, {"vddio", number(corner.vddio)},
+         {"ku", state == 0 ? "0" : "1"}, {"kd", state == 0 ? "1" : "0"}});
+    pool.add(state == 0 ? "model-low" : "model-high",
+             reference.folder + (state == 0 ? "/run-model-low" : "/run-model-high"),
+             spice::Settings{},
+             [deck](spice::Session& session) { session.load(deck, "model"); },
+             [](spice::Session& session, const json& request) {
+               return characterise::load_sweep(session, request.at("r_load").get<double>(),
+                                               request.at("v_term").get<std::vector<double>>());
+             });
+  }
+
+  // every load, both data levels, on both sides
+  const double enable_on = mode.enable_active == "0" ? 0.0 : 1.0;
+  const std::vector<double> levels = {0.0, corner.vddio / 2, corner.vddio};
+  std::vector<std::pair<size_t, json>> requests;
+  for (int data = 0; data < 2; ++data)
+    for (double r_load : strong_loads) {
+      requests.emplace_back(0, json{{"op", "loads"}, {"data", data}, {"enable", enable_on},
+                                    {"r_load", r_load}, {"v_term", levels}});
+      requests.emplace_back(1 + data, json{{"r_load", r_load}, {"v_term", levels}});
+    }
+  auto replies = pool.run(requests);
+
+  json points = json::array();
+  std::vector<double> ratios;
+  for (size_t k = 0; k < requests.size(); k += 2) {
+    auto reference_current = replies[k].at("current").get<std::vector<double>>();
+    auto model_current     = replies[k + 1].at("current").get<std::vector<double>>();
+    auto reference_pad     = replies[k].at("pad").get<std::vector<double>>();
+    for (size_t j = 0; j < levels.size(); ++j) {
+      double bound = std::max(playback_fraction * std::fabs(reference_current[j]), playback_floor);
+      double ratio = std::fabs(model_current[j] - reference_current[j]) / bound;
+      ratios.push_back(ratio);
+      points.push_back({{"data", requests[k].second["data"]},
+                        {"r_load", requests[k].second["r_load"]},
+                        {"v_term", levels[j]},
+                        {"pad", reference_pad[j]},
+                        {"reference_current", reference_current[j]},
+                        {"model_current", model_current[j]},
+                        {"ratio", ratio}});
+    }
+  }
+
+  characterise::Worst worst = characterise::worst_of(ratios);
+  bool passed = worst.ratio <= 1.0 && ratios.size() >= minimum_dc_points;
+  json result = {{"generator", "gadrive playback"}, {"model", model.name},
+                 {"corner", corner.name}, {"ibis", ibis_file},
+                 {"reference_netlist", reference.netlist},
+                 {"dc_worst_ratio", worst.ratio}, {"dc_worst_point", points[worst.index]},
+                 {"dc_points", ratios.size()}, {"dc_minimum_points", minimum_dc_points},
+                 {"passed", passed}, {"points", points}};
+  characterise::write_json_atomic(paths.build + "/playback/" + corner.name + "/" + model.name +
+                                      ".json",
+                                  result);
+
+  std::cout << "dc_worst_ratio = " << number(worst.ratio) << "\n"
+            << "dc_points = " << ratios.size() << "\n";
+  return 0;
+}
+
+// ---------------------------------------------------------------------------
+// agreement: written pull tables against a direct DC run
+// ---------------------------------------------------------------------------
+int run_agreement(const Arguments& arguments) {
+  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
+  Paths paths             = paths_of(arguments);
+  characterise::Mode mode = mode_of(paths);
+  Reference reference     = reference_of(arguments, paths, "agreement");
+  std::string ibis_file   = arguments.option("ibis", ibis_path(paths));
+  ibis::File file         = ibis::read_ibis(ibis_file);
+  const ibis::Model& model = model_of(file, mode, ibis_file);
+  const auto& corner      = reference.corner;
+  const int column        = corner.column;
+
+  spice::Pool pool(1);
+  add_reference_worker(pool, reference, mode, paths);
+  const double enable_on  = mode.enable_active == "0" ? 0.0 : 1.0;
+  const double enable_off = 1.0 - enable_on;
+
+  struct Table {
+    const char*          name;
+    const ibis::IvTable* iv;
+    double               data;
+    bool                 relative;
+  };
+  const std::vector<Table> tables = {{"pulldown", &model.pulldown, 0.0, false},
+                                     {"pullup", &model.pullup, 1.0, true}};
+  std::vector<double> ratios;
+  json worst_points = json::object();
+  json rows         = json::array();
+  for (const auto& table : tables) {
+    std::vector<double> pad;
+    for (double v : table.iv->voltage) pad.push_back(table.relative ? corner.vddio - v : v);
+    auto replies = pool.run(
+        {{0, json{{"op", "sweep"}, {"data", table.data}, {"enable", enable_on}, {"points", pad}}},
+         {0, json{{"op", "sweep"}, {"data", 0.0}, {"enable", enable_off}, {"points", pad}}}});
+    auto on  = replies[0].at("current").get<std::vector<double>>();
+    auto off = replies[1].at("current").get<std::vector<double>>();
+    for (size_t k = 0; k < pad.size(); ++k) {
+      double written = table.iv->current[k][column];
+      if (std::isnan(written))
+        throw std::runtime_error(std::string(table.name) + " has NA at a grid point in column " +
+                                 ibis::column_names[column]);
+      double direct = on[k] - off[k];
+      double bound  = std::max(agreement_fraction * std::fabs(direct), agreement_floor);
+      double ratio  = std::fabs(written - direct) / bound;
+      ratios.push_back(ratio);
+      rows.push_back({{"table", table.name}, {"voltage", table.iv->voltage[k]},
+                      {"written", written}, {"direct", direct}, {"ratio", ratio}});
+    }
+  }
+
+  characterise::Worst worst = characterise::worst_of(ratios);
+  json result = {{"generator", "gadrive agreement"}, {"model", model.name},
+                 {"corner", corner.name}, {"ibis", ibis_file},
+                 {"agreement_worst_ratio", worst.ratio}, {"worst", rows[worst.index]},
+                 {"points", ratios.size()}, {"rows", rows}};
+  characterise::write_json_atomic(paths.build + "/agreement/" + corner.name + "/" + model.name +
+                                      ".json",
+                                  result);
+  std::cout << "agreement_worst_ratio = " << number(worst.ratio) << "\n"
+            << "agreement_points = " << ratios.size() << "\n";
+  return 0;
+}
+
+}  // namespace gadrive::cli

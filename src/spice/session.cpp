@@ -1,0 +1,175 @@
+// ---------------------------------------------------------------------------
+// session.cpp  libngspice callbacks, loading, commands, vectors
+// ---------------------------------------------------------------------------
+#include "spice/session.h"
+
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <ngspice/sharedspice.h>
+
+namespace gadrive::spice {
+
+namespace {
+
+Session* active = nullptr;
+
+const char* error_markers[] = {
+    "Error",                      "error:",
+    "Timestep too small",         "timestep too small",
+    "iteration limit reached",    "no convergence",
+    "simulation(s) aborted",      "Simulation interrupted",
+    "could not find a valid",     "singular matrix",
+    "Too many parameters",        "unknown subckt",
+    "Unknown subckt",             "unknown model",
+};
+
+// stepping fallbacks are reported as failed before a later method succeeds
+const char* benign_markers[] = {
+    "gmin stepping failed", "source stepping failed", "Warning: singular matrix",
+};
+
+}  // namespace
+
+bool is_error_line(const std::string& line) {
+  for (const char* benign : benign_markers)
+    if (line.find(benign) != std::string::npos) return false;
+  for (const char* marker : error_markers)
+    if (line.find(marker) != std::string::npos) return true;
+  if (line.find("failed") != std::string::npos) return true;
+  return false;
+}
+
+// ---------------------------------------------------------------------------
+// callbacks
+// ---------------------------------------------------------------------------
+struct SessionCallbacks {
+  static int output(char* text, int, void*) {
+    if (active != nullptr && text != nullptr) active->on_output(text);
+    return 0;
+  }
+  static int status(char*, int, void*) { return 0; }
+  static int controlled_exit(int status, NG_BOOL, NG_BOOL, int, void*) {
+    if (active != nullptr) {
+      active->exited_ = true;
+      active->errors_.push_back("ngspice exited with status " + std::to_string(status));
+    }
+    return 0;
+  }
+};
+
+// ---------------------------------------------------------------------------
+// session
+// ---------------------------------------------------------------------------
+Session::Session(const std::string& run_folder, const Settings& settings)
+    : run_folder_(std::filesystem::absolute(run_folder).lexically_normal().string()) {
+  if (active != nullptr) throw SpiceError("a libngspice session is already open in this process");
+  std::filesystem::create_directories(run_folder_);
+
+  // A .spiceinit in HOME or the working folder would be read at init, so
+  // both point at the run folder, which holds none.
+  setenv("HOME", run_folder_.c_str(), 1);
+  std::filesystem::current_path(run_folder_);
+
+  active = this;
+  ngSpice_Init(&SessionCallbacks::output, &SessionCallbacks::status,
+               &SessionCallbacks::controlled_exit, nullptr, nullptr, nullptr, nullptr);
+
+  command("set ngbehavior=" + settings.behaviour);
+  command("set num_threads=1");
+  command("set noaskquit");
+  command("set nomoremode");
+
+  // options need a circuit, so load() puts them in the deck
+  char line[256];
+  std::snprintf(line, sizeof line, ".options reltol=%g itl1=%d itl2=%d itl4=%d gminsteps=%d%s",
+                settings.reltol, settings.itl1, settings.itl2, settings.itl4, settings.gminsteps,
+                settings.klu ? " klu" : "");
+  options_line_ = line;
+}
+
+Session::~Session() {
+  active = nullptr;
+}
+
+void Session::on_output(const std::string& line) {
+  log_ += line;
+  log_ += '\n';
+  if (is_error_line(line)) errors_.push_back(line);
+}
+
+void Session::check_errors(const std::string& what) {
+  if (exited_ || !errors_.empty()) {
+    std::string message = what + ": ";
+    for (const auto& error : errors_) message += error + "; ";
+    errors_.clear();
+    fail(message);
+  }
+}
+
+void Session::fail(const std::string& message) const {
+  std::ofstream(run_folder_ + "/ngspice.log") << log_;
+  throw SpiceError(message + " (deck " + deck_path_ + ", log " + run_folder_ + "/ngspice.log)");
+}
+
+void Session::load(const std::string& deck_text, const std::string& name) {
+  deck_path_ = run_folder_ + "/" + name + ".sp";
+  std::ofstream(deck_path_) << deck_text;
+
+  // the solver is chosen when the circuit is set up
+  std::string text = deck_text;
+  auto end         = text.rfind("\n.end");
+  if (end == std::string::npos) fail("deck has no .end line");
+  text.insert(end + 1, options_line_ + "\n");
+
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  for (std::string line; std::getline(stream, line);) lines.push_back(line);
+  std::vector<char*> pointers;
+  for (auto& line : lines) pointers.push_back(line.data());
+  pointers.push_back(nullptr);
+
+  int status = ngSpice_Circ(pointers.data());
+  if (status != 0) errors_.push_back("ngSpice_Circ returned " + std::to_string(status));
+  check_errors("loading " + name);
+  if (ngSpice_CurPlot() == nullptr) fail("no circuit after loading " + name);
+}
+
+void Session::command(const std::string& line) {
+  std::vector<char> buffer(line.begin(), line.end());
+  buffer.push_back('\0');
+  int status = ngSpice_Command(buffer.data());
+  if (status != 0) errors_.push_back("command returned " + std::to_string(status));
+  check_errors("'" + line + "'");
+}
+
+std::vector<double> Session::real_vector(const std::string& name) const {
+  std::vector<char> buffer(name.begin(), name.end());
+  buffer.push_back('\0');
+  pvector_info info = ngGet_Vec_Info(buffer.data());
+  if (info == nullptr) fail("no vector " + name);
+  if (info->v_realdata == nullptr) fail("vector " + name + " is not real");
+  return std::vector<double>(info->v_realdata, info->v_realdata + info->v_length);
+}
+
+std::vector<std::complex<double>> Session::complex_vector(const std::string& name) const {
+  std::vector<char> buffer(name.begin(), name.end());
+  buffer.push_back('\0');
+  pvector_info info = ngGet_Vec_Info(buffer.data());
+  if (info == nullptr) fail("no vector " + name);
+  if (info->v_compdata == nullptr) fail("vector " + name + " is not complex");
+  std::vector<std::complex<double>> values;
+  for (int k = 0; k < info->v_length; ++k)
+    values.emplace_back(info->v_compdata[k].cx_real, info->v_compdata[k].cx_imag);
+  return values;
+}
+
+void Session::destroy_plots() {
+  command("destroy all");
+}
+
+}  // namespace gadrive::spice

@@ -1,0 +1,74 @@
+// ---------------------------------------------------------------------------
+// session.h  one libngspice instance in this process
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <complex>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace gadrive::spice {
+
+// any ngspice error, non-convergence or failed measure
+class SpiceError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// Simulator settings that decide run time and accuracy. The session sets
+// every option itself; a .spiceinit on disk is never read.
+struct Settings {
+  std::string behaviour  = "spe";     // ngbehavior
+  double      reltol     = 1e-4;
+  bool        klu        = true;
+  int         itl1       = 200;       // DC operating point iterations
+  int         itl2       = 100;       // DC sweep iterations a point
+  int         itl4       = 50;        // transient iterations a step
+  int         gminsteps  = 20;
+};
+
+class Session {
+ public:
+  // Only one session can exist in a process: libngspice is not reentrant.
+  Session(const std::string& run_folder, const Settings& settings);
+  ~Session();
+  Session(const Session&)            = delete;
+  Session& operator=(const Session&) = delete;
+
+  // deck text is written to <run_folder>/<name>.sp and loaded
+  void load(const std::string& deck_text, const std::string& name = "deck");
+
+  // one control command; fails on any error the command prints
+  void command(const std::string& line);
+
+  std::vector<double>               real_vector(const std::string& name) const;
+  std::vector<std::complex<double>> complex_vector(const std::string& name) const;
+
+  // drop every plot but the constants
+  void destroy_plots();
+
+  const std::string& log() const { return log_; }
+  const std::string& run_folder() const { return run_folder_; }
+  const std::string& deck_path() const { return deck_path_; }
+
+  // keep deck and log on disk and throw
+  [[noreturn]] void fail(const std::string& message) const;
+
+ private:
+  friend struct SessionCallbacks;
+  void on_output(const std::string& line);
+  void check_errors(const std::string& what);
+
+  std::string run_folder_;
+  std::string deck_path_;
+  std::string log_;
+  std::vector<std::string> errors_;
+  bool        exited_ = false;
+  std::string options_line_;
+};
+
+// lines of ngspice output that mean a failed run
+bool is_error_line(const std::string& line);
+
+}  // namespace gadrive::spice

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "characterise/bench.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -44,28 +45,41 @@ json sweep(spice::Session& session, const Corner& corner, const json& request) {
 
   auto points = request.at("points").get<std::vector<double>>();
   if (points.empty()) throw std::runtime_error("sweep with no points");
-  std::vector<double> current;
-  std::vector<double> pad;
-  for (size_t start = 0; start < points.size(); start += knot_count) {
-    size_t count = std::min<size_t>(knot_count, points.size() - start);
-    for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k) {
-      double value = points[start + std::min(k, count - 1)];
-      set_source(session, "vk" + std::to_string(k), value);
+
+  // Two sweeps leave 0 V, where the operating point is the pad's own, one
+  // rising and one falling, so that no point is reached across the clamps.
+  std::vector<size_t> rising, falling;
+  for (size_t k = 0; k < points.size(); ++k) (points[k] >= 0 ? rising : falling).push_back(k);
+  auto by_value = [&points](size_t a, size_t b) { return points[a] < points[b]; };
+  std::sort(rising.begin(), rising.end(), by_value);
+  std::sort(falling.begin(), falling.end(), [&](size_t a, size_t b) { return by_value(b, a); });
+
+  std::vector<double> current(points.size(), NAN);
+  std::vector<double> pad(points.size(), NAN);
+  for (const auto* order : {&rising, &falling}) {
+    for (size_t start = 0; start < order->size(); start += knot_count - 1) {
+      size_t count = std::min<size_t>(knot_count - 1, order->size() - start);
+      // knot 0 is the start level, then the points; the rest repeat the last
+      std::vector<double> knots = {start == 0 ? 0.0 : points[(*order)[start - 1]]};
+      for (size_t j = 0; j < count; ++j) knots.push_back(points[(*order)[start + j]]);
+      for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k)
+        set_source(session, "vk" + std::to_string(k), knots[std::min(k, knots.size() - 1)]);
+      session.command("dc vidx 0 " + std::to_string(knots.size() - 1) + " 1");
+      auto branch = session.real_vector("vsense#branch");
+      auto volts  = session.real_vector("pad_n");
+      if (branch.size() != knots.size() || volts.size() != knots.size())
+        session.fail("sweep returned " + std::to_string(branch.size()) + " points for " +
+                     std::to_string(knots.size()));
+      for (size_t j = 0; j < count; ++j) {
+        size_t k = (*order)[start + j];
+        // the forced level must reach PAD through the sense path
+        if (std::fabs(volts[j + 1] - points[k]) > 1e-5)
+          session.fail("PAD at " + number(volts[j + 1]) + " V, forced " + number(points[k]));
+        current[k] = branch[j + 1];
+        pad[k]     = volts[j + 1];
+      }
+      session.destroy_plots();
     }
-    session.command("dc vidx 0 " + std::to_string(count - 1) + " 1");
-    auto branch = session.real_vector("vsense#branch");
-    auto volts  = session.real_vector("pad_n");
-    if (branch.size() != count || volts.size() != count)
-      session.fail("sweep returned " + std::to_string(branch.size()) + " points for " +
-                   std::to_string(count));
-    for (size_t k = 0; k < count; ++k) {
-      // the forced level must reach PAD through the sense path
-      if (std::fabs(volts[k] - points[start + k]) > 1e-5)
-        session.fail("PAD at " + number(volts[k]) + " V, forced " + number(points[start + k]));
-      current.push_back(branch[k]);
-      pad.push_back(volts[k]);
-    }
-    session.destroy_plots();
   }
   return json{{"current", current}, {"pad", pad}};
 }

@@ -10,6 +10,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <set>
 #include <tuple>
 #include <stdexcept>
 
@@ -62,8 +63,48 @@ struct Run {
   double              enable_on;
   double              enable_off;
 
+  // currents already simulated: corner, state key, pad voltage
+  std::map<std::tuple<size_t, std::string, double>, double> known;
+
   explicit Run(int jobs) : pool(jobs) {}
 };
+
+// one batch of sweeps: per state, per corner, the pad voltages wanted;
+// every point already simulated is taken from the record
+struct SweepState {
+  double data;
+  double enable;
+  std::string key() const { return std::to_string(data) + "/" + std::to_string(enable); }
+};
+
+std::vector<CornerValues> sweep_states(Run& run, const std::vector<SweepState>& states,
+                                       const std::vector<std::vector<std::vector<double>>>& pads) {
+  std::vector<std::pair<size_t, json>> requests;
+  std::vector<std::pair<size_t, size_t>> owners;   // state, corner
+  for (size_t s = 0; s < states.size(); ++s)
+    for (size_t c = 0; c < run.corners.size(); ++c) {
+      std::set<double> missing;
+      for (double v : pads[s][c])
+        if (!run.known.count({c, states[s].key(), v})) missing.insert(v);
+      if (missing.empty()) continue;
+      requests.emplace_back(c, json{{"op", "sweep"}, {"data", states[s].data},
+                                    {"enable", states[s].enable},
+                                    {"points", std::vector<double>(missing.begin(), missing.end())}});
+      owners.emplace_back(s, c);
+    }
+  auto replies = run.pool.run(requests);
+  for (size_t r = 0; r < replies.size(); ++r) {
+    auto [s, c]  = owners[r];
+    auto points  = requests[r].second.at("points").get<std::vector<double>>();
+    auto current = replies[r].at("current").get<std::vector<double>>();
+    for (size_t k = 0; k < points.size(); ++k) run.known[{c, states[s].key(), points[k]}] = current[k];
+  }
+  std::vector<CornerValues> values(states.size(), CornerValues(run.corners.size()));
+  for (size_t s = 0; s < states.size(); ++s)
+    for (size_t c = 0; c < run.corners.size(); ++c)
+      for (double v : pads[s][c]) values[s][c].push_back(run.known.at({c, states[s].key(), v}));
+  return values;
+}
 
 spice::Handler fixture_handler(const Corner& corner) {
   return [corner](spice::Session& session, const json& request) {
@@ -73,19 +114,6 @@ spice::Handler fixture_handler(const Corner& corner) {
 
 spice::Setup fixture_setup(const std::string& deck, const std::string& name) {
   return [deck, name](spice::Session& session) { session.load(deck, name); };
-}
-
-// one sweep request per corner and state; replies in corner order
-CornerValues sweep_corners(Run& run, double data, double enable,
-                           const std::vector<std::vector<double>>& points) {
-  std::vector<std::pair<size_t, json>> requests;
-  for (size_t c = 0; c < run.corners.size(); ++c)
-    requests.emplace_back(c, json{{"op", "sweep"}, {"data", data}, {"enable", enable},
-                                  {"points", points[c]}});
-  auto replies = run.pool.run(requests);
-  CornerValues values;
-  for (auto& reply : replies) values.push_back(reply.at("current").get<std::vector<double>>());
-  return values;
 }
 
 // the pad voltage of each corner for a table point
@@ -112,21 +140,9 @@ CornerValues subtract(const CornerValues& a, const CornerValues& b) {
 // ---------------------------------------------------------------------------
 Simulate pull_table(Run& run, double data, bool relative) {
   return [&run, data, relative](const std::vector<double>& points) {
-    auto pads = pad_points(run, points, relative);
-    std::vector<std::pair<size_t, json>> requests;
-    for (size_t c = 0; c < run.corners.size(); ++c) {
-      requests.emplace_back(c, json{{"op", "sweep"}, {"data", data}, {"enable", run.enable_on},
-                                    {"points", pads[c]}});
-      requests.emplace_back(c, json{{"op", "sweep"}, {"data", 0.0}, {"enable", run.enable_off},
-                                    {"points", pads[c]}});
-    }
-    auto replies = run.pool.run(requests);
-    CornerValues on, off;
-    for (size_t c = 0; c < run.corners.size(); ++c) {
-      on.push_back(replies[2 * c].at("current").get<std::vector<double>>());
-      off.push_back(replies[2 * c + 1].at("current").get<std::vector<double>>());
-    }
-    return subtract(on, off);
+    auto pads   = pad_points(run, points, relative);
+    auto values = sweep_states(run, {{data, run.enable_on}, {0.0, run.enable_off}}, {pads, pads});
+    return subtract(values[0], values[1]);
   };
 }
 
@@ -139,7 +155,7 @@ Simulate gnd_clamp_table(Run& run) {
       for (double point : points) pad.push_back(std::min(point, corner.vddio));
       pads.push_back(pad);
     }
-    return sweep_corners(run, 0.0, run.enable_off, pads);
+    return sweep_states(run, {{0.0, run.enable_off}}, {pads})[0];
   };
 }
 
@@ -148,7 +164,7 @@ Simulate power_clamp_table(Run& run) {
   return [&run](const std::vector<double>& points) {
     auto pads = pad_points(run, points, true);
     for (size_t c = 0; c < run.corners.size(); ++c) pads[c].push_back(run.corners[c].vddio);
-    auto values = sweep_corners(run, 0.0, run.enable_off, pads);
+    auto values = sweep_states(run, {{0.0, run.enable_off}}, {pads})[0];
     for (auto& column : values) {
       double at_vddio = column.back();
       column.pop_back();

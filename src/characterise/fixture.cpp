@@ -28,20 +28,36 @@ std::string deck_template(const std::string& name) {
 }
 
 std::string render(std::string text, const std::map<std::string, std::string>& values) {
-  for (const auto& [key, value] : values) {
-    const std::string mark = "{" + key + "}";
-    for (size_t at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size()))
-      text.replace(at, mark.size(), value);
-  }
+  // every key of the template must have a value; values are not scanned
   for (size_t at = text.find('{'); at != std::string::npos; at = text.find('{', at + 1)) {
     size_t close = text.find('}', at);
     if (close == std::string::npos) break;
     std::string key = text.substr(at + 1, close - at - 1);
     bool plain = !key.empty();
     for (char c : key) plain = plain && (std::isalnum(static_cast<unsigned char>(c)) || c == '_');
-    if (plain) throw std::runtime_error("deck template key {" + key + "} has no value");
+    if (plain && !values.count(key))
+      throw std::runtime_error("deck template key {" + key + "} has no value");
   }
-  return text;
+
+  std::string out;
+  for (size_t at = 0; at < text.size();) {
+    size_t open = text.find('{', at);
+    if (open == std::string::npos) {
+      out += text.substr(at);
+      break;
+    }
+    size_t close = text.find('}', open);
+    auto value   = close == std::string::npos ? values.end()
+                                              : values.find(text.substr(open + 1, close - open - 1));
+    if (value == values.end()) {
+      out += text.substr(at, open - at + 1);
+      at = open + 1;
+      continue;
+    }
+    out += text.substr(at, open - at) + value->second;
+    at = close + 1;
+  }
+  return out;
 }
 
 Mode read_mode(const std::string& path) {
@@ -62,6 +78,8 @@ Mode read_mode(const std::string& path) {
     mode.enable_active = data.at("enable_active").get<std::string>();
     mode.vector        = data.at("vector").get<std::map<std::string, std::string>>();
     mode.rails         = data.at("rails").get<std::map<std::string, std::string>>();
+    if (data.contains("pulled_down"))
+      mode.pulled_down = data.at("pulled_down").get<std::map<std::string, double>>();
   } catch (const json::exception& error) {
     throw std::runtime_error(path + ": " + error.what());
   }
@@ -152,10 +170,21 @@ std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureIn
       node = "p_" + node_name(port);
       std::string source = port == mode.enable_pin ? "Venable" : "V" + node;
       pins += source + " " + node + " 0 dc " + number(level_value(pin->second, corner)) + "\n";
+    } else if (auto pull = mode.pulled_down.find(port); pull != mode.pulled_down.end()) {
+      // A floating analog bus has no DC path but leakage; left so, it gives
+      // the sweep a second solution and hundreds of iterations a point.
+      node = "bus_" + node_name(port);
+      pins += "R" + node + " " + node + " 0 " + number(pull->second) + "\n";
     } else {
       node = "nc_" + node_name(port);
     }
     ports += node + " ";
+  }
+  for (const auto& [pin, ohms] : mode.pulled_down) {
+    bool found = false;
+    for (const auto& port : inputs.ports) found = found || port == pin;
+    if (!found) throw std::runtime_error("pulled-down pin " + pin + " is not a port of " + mode.cell);
+    if (!(ohms > 0)) throw std::runtime_error("pulled-down pin " + pin + " needs a positive resistance");
   }
   for (const auto& [pin, level] : mode.vector) {
     bool found = false;

@@ -22,12 +22,13 @@ struct Mode {
   std::string                        enable_active;   // level that enables the driver
   std::map<std::string, std::string> vector;          // pin -> 0, vccd or vddio
   std::map<std::string, std::string> rails;           // rail -> 0, vccd or vddio
+  std::map<std::string, double>      pulled_down;     // pin -> ohms to ground
 };
 
 Mode read_mode(const std::string& path);
 
 // knots of the indexed pad-forcing table in every fixture
-inline constexpr int knot_count = 100;
+inline constexpr int knot_count = 128;
 
 struct FixtureInputs {
   std::string              models;        // .lib or .include lines, as the deck needs them

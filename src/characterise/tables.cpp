@@ -10,6 +10,12 @@
 
 namespace gadrive::characterise {
 
+// Grid voltages sit on whole nanovolts, so tables that share a point share
+// its simulation exactly.
+double on_nanovolts(double volts) {
+  return std::round(volts * 1e9) / 1e9;
+}
+
 double interpolation_bound(double current) {
   return std::max(interpolation_fraction * std::fabs(current), interpolation_floor);
 }
@@ -40,7 +46,7 @@ std::vector<double> uniform_points(double low, double high, double step) {
   if (!(high > low) || !(step > 0)) throw std::runtime_error("bad uniform range");
   int count = static_cast<int>(std::ceil((high - low) / step - 1e-9));
   std::vector<double> points;
-  for (int k = 0; k <= count; ++k) points.push_back(low + (high - low) * k / count);
+  for (int k = 0; k <= count; ++k) points.push_back(on_nanovolts(low + (high - low) * k / count));
   return points;
 }
 
@@ -62,91 +68,107 @@ void check_shape(const std::string& table, const CornerValues& values, size_t co
   }
 }
 
-// worst ratio over corners at the mid-point of interval k
-double midpoint_ratio(const Grid& grid, const CornerValues& mids, size_t interval, size_t mid) {
+// worst ratio over corners at the mid-point of an interval
+double midpoint_ratio(const CornerValues& ends, size_t lower, const CornerValues& mids, size_t mid) {
   double worst = 0;
   for (size_t c = 0; c < mids.size(); ++c) {
-    double line  = 0.5 * (grid.values[c][interval] + grid.values[c][interval + 1]);
+    double line  = 0.5 * (ends[c][lower] + ends[c][lower + 1]);
     double error = std::fabs(mids[c][mid] - line);
     worst        = std::max(worst, error / interpolation_bound(mids[c][mid]));
   }
   return worst;
 }
 
+// The interpolation error of a smooth curve falls with the square of the
+// step, so a failing interval is cut into enough pieces to pass at once.
+size_t pieces_for(double ratio) {
+  return std::clamp<size_t>(static_cast<size_t>(std::ceil(1.25 * std::sqrt(ratio))), 2, 8);
+}
+
+void check_points(const std::string& table, const std::vector<double>& points) {
+  if (points.size() < 2) throw std::runtime_error(table + ": a grid needs two points or more");
+  if (points.size() > max_rows)
+    throw std::runtime_error(table + ": " + std::to_string(points.size()) +
+                             " rows, over the limit of " + std::to_string(max_rows));
+  for (size_t k = 1; k < points.size(); ++k)
+    if (!(points[k] > points[k - 1])) throw std::runtime_error(table + ": grid is not increasing");
+}
+
+// simulate points and mid-points in one call and split the answer
+void simulate_both(const std::string& table, const Simulate& simulate, size_t corners,
+                   const std::vector<double>& points, const std::vector<double>& mids,
+                   CornerValues& point_values, CornerValues& mid_values) {
+  std::vector<double> all = points;
+  all.insert(all.end(), mids.begin(), mids.end());
+  CornerValues values = simulate(all);
+  check_shape(table, values, corners, all.size());
+  point_values.assign(corners, {});
+  mid_values.assign(corners, {});
+  for (size_t c = 0; c < corners; ++c) {
+    point_values[c].assign(values[c].begin(), values[c].begin() + points.size());
+    mid_values[c].assign(values[c].begin() + points.size(), values[c].end());
+  }
+}
+
+std::vector<double> midpoints_of(const std::vector<double>& points) {
+  std::vector<double> mids;
+  for (size_t k = 0; k + 1 < points.size(); ++k)
+    mids.push_back(on_nanovolts(0.5 * (points[k] + points[k + 1])));
+  return mids;
+}
+
 Grid run_grid(const std::string& table, std::vector<double> initial, const Simulate& simulate,
               size_t corners, bool may_refine) {
-  if (initial.size() < 2) throw std::runtime_error(table + ": a grid needs two points or more");
-  if (initial.size() > max_rows)
-    throw std::runtime_error(table + ": " + std::to_string(initial.size()) + " rows, over the limit of " +
-                             std::to_string(max_rows));
-  for (size_t k = 1; k < initial.size(); ++k)
-    if (!(initial[k] > initial[k - 1])) throw std::runtime_error(table + ": grid is not increasing");
-
+  check_points(table, initial);
   Grid grid;
   grid.points = std::move(initial);
-  grid.values = simulate(grid.points);
-  check_shape(table, grid.values, corners, grid.points.size());
+  grid.rounds = 1;
 
-  std::vector<bool> passed(grid.points.size() - 1, false);
-  for (;;) {
-    ++grid.rounds;
-    std::vector<size_t> open;
-    for (size_t k = 0; k < passed.size(); ++k)
-      if (!passed[k]) open.push_back(k);
-    if (open.empty()) break;
+  CornerValues mid_values;
+  std::vector<double> mids = midpoints_of(grid.points);
+  simulate_both(table, simulate, corners, grid.points, mids, grid.values, mid_values);
 
-    std::vector<double> mids;
-    for (size_t k : open) mids.push_back(0.5 * (grid.points[k] + grid.points[k + 1]));
-    CornerValues mid_values = simulate(mids);
-    check_shape(table, mid_values, corners, mids.size());
+  // every interval is open until its mid-point passes
+  std::vector<double> ratios(mids.size());
+  for (size_t k = 0; k < mids.size(); ++k) ratios[k] = midpoint_ratio(grid.values, k, mid_values, k);
 
-    // keep passed intervals, split the rest (from the top so indices hold)
-    std::vector<double> ratios(open.size());
-    for (size_t j = 0; j < open.size(); ++j) ratios[j] = midpoint_ratio(grid, mid_values, open[j], j);
-    if (!may_refine) {
-      for (size_t j = 0; j < open.size(); ++j) passed[open[j]] = true;
-      grid.midpoints       = mids;
-      grid.midpoint_values = mid_values;
-      grid.midpoint_ratio  = ratios;
-      Worst worst          = worst_of(ratios);
-      if (worst.ratio > 1.0) {
-        char text[200];
-        std::snprintf(text, sizeof text, "%s: interpolation error at %.6g V is %.3g of the bound",
-                      table.c_str(), mids[worst.index], worst.ratio);
-        throw std::runtime_error(text);
-      }
-      break;
+  while (may_refine) {
+    bool failing = false;
+    for (double ratio : ratios) failing = failing || ratio > 1.0;
+    if (!failing) break;
+
+    // the new grid: failing intervals cut into pieces
+    std::vector<double> points = {grid.points.front()};
+    for (size_t k = 0; k < ratios.size(); ++k) {
+      size_t pieces = ratios[k] > 1.0 ? pieces_for(ratios[k]) : 1;
+      for (size_t j = 1; j < pieces; ++j)
+        points.push_back(on_nanovolts(grid.points[k] + (grid.points[k + 1] - grid.points[k]) * j /
+                                                           static_cast<double>(pieces)));
+      points.push_back(grid.points[k + 1]);
     }
-    bool split = false;
-    for (size_t j = open.size(); j-- > 0;) {
-      size_t k = open[j];
-      if (ratios[j] <= 1.0) {
-        passed[k] = true;
-        continue;
-      }
-      split = true;
-      grid.points.insert(grid.points.begin() + k + 1, mids[j]);
-      for (size_t c = 0; c < corners; ++c)
-        grid.values[c].insert(grid.values[c].begin() + k + 1, mid_values[c][j]);
-      passed.insert(passed.begin() + k + 1, false);
-      passed[k] = false;
-    }
-    if (grid.points.size() > max_rows)
+    if (points.size() > max_rows)
       throw std::runtime_error(table + ": needs more than " + std::to_string(max_rows) +
                                " rows to meet the interpolation bound");
-    if (!split) {
-      grid.midpoints       = mids;
-      grid.midpoint_values = mid_values;
-      grid.midpoint_ratio  = ratios;
-    }
+    check_points(table, points);
+
+    // simulation answers points already known from its record
+    ++grid.rounds;
+    grid.points = points;
+    mids        = midpoints_of(grid.points);
+    simulate_both(table, simulate, corners, grid.points, mids, grid.values, mid_values);
+    ratios.assign(mids.size(), 0.0);
+    for (size_t k = 0; k < mids.size(); ++k) ratios[k] = midpoint_ratio(grid.values, k, mid_values, k);
   }
 
-  // the final check covers every interval: re-run it when refinement
-  // passed intervals in different rounds
-  if (may_refine) {
-    Grid checked = run_grid(table, grid.points, simulate, corners, false);
-    checked.rounds += grid.rounds;
-    return checked;
+  grid.midpoints       = mids;
+  grid.midpoint_values = mid_values;
+  grid.midpoint_ratio  = ratios;
+  Worst worst          = worst_of(ratios);
+  if (worst.ratio > 1.0) {
+    char text[200];
+    std::snprintf(text, sizeof text, "%s: interpolation error at %.6g V is %.3g of the bound",
+                  table.c_str(), mids[worst.index], worst.ratio);
+    throw std::runtime_error(text);
   }
   return grid;
 }

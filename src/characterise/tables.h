@@ -17,6 +17,7 @@ inline constexpr double interpolation_fraction = 0.01;
 inline constexpr double interpolation_floor    = 2e-6;
 
 double interpolation_bound(double current);
+double on_nanovolts(double volts);
 
 // linear interpolation on increasing x; linear beyond the ends
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);

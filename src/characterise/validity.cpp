@@ -3,13 +3,16 @@
 // ---------------------------------------------------------------------------
 #include "characterise/validity.h"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <map>
 #include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "characterise/corners.h"
 #include "characterise/fixture.h"
@@ -43,10 +46,17 @@ bool is_mos(const std::string& model) {
   return model.rfind("sky130_fd_pr__", 0) == 0 && model.find("fet") != std::string::npos;
 }
 
+// a plain number, or NaN for an expression or parameter name
+double plain_number(const std::string& text) {
+  char* end    = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  return (end == text.c_str() || *end != '\0') ? NAN : value;
+}
+
 double parameter(const netlist::Instance& instance, const char* key, double fallback) {
   const std::string* text = instance.param(key);
   if (text == nullptr) return fallback;
-  return std::stod(*text);
+  return plain_number(*text);
 }
 
 std::set<Size> sizes_of(const std::string& text) {
@@ -57,7 +67,9 @@ std::set<Size> sizes_of(const std::string& text) {
       if (instance.kind() == 'x' && is_mos(instance.model)) {
         if (instance.param("w") == nullptr || instance.param("l") == nullptr)
           throw std::runtime_error(subckt.name + " " + instance.name + ": MOS without w and l");
-        sizes.insert({instance.model, parameter(instance, "w", 0), parameter(instance, "l", 0)});
+        // a size given by a parameter cannot be probed on its own
+        double w = parameter(instance, "w", 0), l = parameter(instance, "l", 0);
+        if (!std::isnan(w) && !std::isnan(l)) sizes.insert({instance.model, w, l});
       }
   return sizes;
 }
@@ -76,47 +88,58 @@ std::string probe_deck(const std::vector<Size>& sizes, const Corner& corner,
   return deck.str();
 }
 
-// index of the probe instance the parameter check rejects, -1 when all
-// load, and the check's message
-int rejected(spice::Session& session, const std::vector<Size>& sizes, const Corner& corner,
-             const std::string& models_library, std::string& reason) {
-  size_t mark = session.log().size();
-  try {
-    session.load(probe_deck(sizes, corner, models_library), "probe");
-    session.command("op");
-    session.destroy_plots();
-    session.command("remcirc");
-    return -1;
-  } catch (const spice::SpiceError& error) {
-    std::string log = session.log().substr(mark);
-    static const std::regex checking("model xp([0-9]+):");
-    std::smatch match;
-    std::string last;
-    int index = -2;
-    for (auto it = std::sregex_iterator(log.begin(), log.end(), checking);
-         it != std::sregex_iterator(); ++it)
-      index = std::stoi((*it)[1]);
-    static const std::regex fatal("Fatal: [^\\n]*");
-    if (std::regex_search(log, match, fatal)) reason = match.str();
-    try {
-      session.command("remcirc");
-    } catch (const spice::SpiceError&) {
-    }
-    // a single size is rejected whatever the message (a width outside
-    // every bin fails before the parameter check)
-    if (sizes.size() == 1) return 0;
-    if (index < 0 || index >= static_cast<int>(sizes.size()))
-      throw std::runtime_error("size probe at " + corner.name +
-                               " failed without naming a device: " + error.what());
-    return index;
-  }
+// One probe deck in a fresh worker process: ngspice runs a model's
+// parameter check only for the first circuit of a process.
+std::string probe_log(const std::string& deck, const std::string& run_folder, bool& loaded) {
+  spice::Worker worker(
+      "size-probe", run_folder, spice::Settings{}, [](spice::Session&) {},
+      [deck](spice::Session& session, const nlohmann::json&) {
+        size_t mark = session.log().size();
+        try {
+          session.load(deck, "probe");
+          session.command("op");
+          return nlohmann::json{{"loaded", true}, {"log", session.log().substr(mark)}};
+        } catch (const spice::SpiceError&) {
+          return nlohmann::json{{"loaded", false}, {"log", session.log().substr(mark)}};
+        }
+      });
+  nlohmann::json reply = worker.call(nlohmann::json{{"op", "probe"}});
+  loaded               = reply.at("loaded").get<bool>();
+  return reply.at("log").get<std::string>();
 }
 
-bool accepted_everywhere(spice::Session& session, const Size& size,
-                         const std::string& models_library) {
+// index of the probe instance the parameter check rejects, -1 when all
+// load, and the check's message
+int rejected(const std::vector<Size>& sizes, const Corner& corner,
+             const std::string& models_library, const std::string& run_folder,
+             std::string& reason) {
+  bool loaded     = false;
+  std::string log = probe_log(probe_deck(sizes, corner, models_library), run_folder, loaded);
+  if (loaded) return -1;
+
+  static const std::regex checking("model xp([0-9]+):");
+  int index = -2;
+  for (auto it = std::sregex_iterator(log.begin(), log.end(), checking);
+       it != std::sregex_iterator(); ++it)
+    index = std::stoi((*it)[1]);
+  static const std::regex fatal("Fatal: [^\\n]*");
+  std::smatch match;
+  if (std::regex_search(log, match, fatal)) reason = match.str();
+
+  // a single size is rejected whatever the message (a width outside
+  // every bin fails before the parameter check)
+  if (sizes.size() == 1) return 0;
+  if (index < 0 || index >= static_cast<int>(sizes.size()))
+    throw std::runtime_error("size probe at " + corner.name + " failed without naming a device: " +
+                             log.substr(log.size() > 600 ? log.size() - 600 : 0));
+  return index;
+}
+
+bool accepted_everywhere(const Size& size, const std::string& models_library,
+                         const std::string& run_folder) {
   for (const auto& corner : corners()) {
     std::string reason;
-    if (rejected(session, {size}, corner, models_library, reason) >= 0) return false;
+    if (rejected({size}, corner, models_library, run_folder, reason) >= 0) return false;
   }
   return true;
 }
@@ -126,16 +149,6 @@ bool accepted_everywhere(spice::Session& session, const Size& size,
 std::vector<WidthFix> probe_widths(const std::string& simulation_text,
                                    const std::string& models_library,
                                    const std::string& run_folder) {
-  spice::Worker worker(
-      "size-probe", run_folder, spice::Settings{}, [](spice::Session&) {},
-      [simulation_text, models_library](spice::Session& session, const nlohmann::json&) {
-        return to_json(probe_widths_in(session, simulation_text, models_library));
-      });
-  return width_fixes_from_json(worker.call(nlohmann::json{{"op", "probe"}}));
-}
-
-std::vector<WidthFix> probe_widths_in(spice::Session& session, const std::string& simulation_text,
-                                      const std::string& models_library) {
   std::set<Size> distinct = sizes_of(simulation_text);
 
   std::map<Size, WidthFix> fixes;
@@ -143,7 +156,7 @@ std::vector<WidthFix> probe_widths_in(spice::Session& session, const std::string
     std::vector<Size> remaining(distinct.begin(), distinct.end());
     for (size_t round = 0; round <= distinct.size(); ++round) {
       std::string reason;
-      int index = rejected(session, remaining, corner, models_library, reason);
+      int index = rejected(remaining, corner, models_library, run_folder, reason);
       if (index < 0) break;
       Size size = remaining[static_cast<size_t>(index)];
       auto& fix = fixes[size];
@@ -164,7 +177,7 @@ std::vector<WidthFix> probe_widths_in(spice::Session& session, const std::string
       for (int sign : {+1, -1}) {
         Size trial{size.device, std::round((size.w + sign * k * width_step) * 1e6) / 1e6, size.l};
         if (trial.w <= 0) continue;
-        if (accepted_everywhere(session, trial, models_library)) {
+        if (accepted_everywhere(trial, models_library, run_folder)) {
           fix.w_new = trial.w;
           found     = true;
           break;
@@ -226,12 +239,15 @@ std::string apply_width_fixes(const std::string& text, const std::vector<WidthFi
       if (key == "m") m_word = &word;
     }
     if (!w_word || !l_word) continue;
-    double w = std::stod(w_word->text.substr(2));
-    double l = std::stod(l_word->text.substr(2));
+    double w = plain_number(w_word->text.substr(2));
+    double l = plain_number(l_word->text.substr(2));
+    if (std::isnan(w) || std::isnan(l)) continue;
     for (const auto& fix : fixes) {
       if (fix.device != device || std::fabs(fix.w_old - w) > 1e-9 || std::fabs(fix.l - l) > 1e-9)
         continue;
-      double m     = m_word ? std::stod(m_word->text.substr(2)) : 1.0;
+      double m = m_word ? plain_number(m_word->text.substr(2)) : 1.0;
+      if (std::isnan(m))
+        throw std::runtime_error(words.front().text + ": m is not a number, so w*m cannot be kept");
       double m_new = m * fix.w_old / fix.w_new;
 
       // replace from the right so earlier columns stay valid

@@ -8,8 +8,6 @@
 
 #include <nlohmann/json.hpp>
 
-#include "spice/session.h"
-
 namespace gadrive::characterise {
 
 // one size that ngspice's parameter check rejects, and the nearest size
@@ -24,14 +22,10 @@ struct WidthFix {
 };
 
 // Loads every distinct MOS size of the text at every corner, one size a
-// device, in probe decks of a worker process's ngspice session.
+// device, in probe decks, each in a fresh worker process.
 std::vector<WidthFix> probe_widths(const std::string& simulation_text,
                                    const std::string& models_library,
                                    const std::string& run_folder);
-
-// the probe itself, inside the worker
-std::vector<WidthFix> probe_widths_in(spice::Session& session, const std::string& simulation_text,
-                                      const std::string& models_library);
 
 // rewrite w= and m= of every instance a fix names, keeping w*m
 std::string apply_width_fixes(const std::string& text, const std::vector<WidthFix>& fixes,

@@ -104,8 +104,12 @@ SimulationCopy simulation_copy(const Paths& paths, const std::string& source_pat
   std::string widths = widths_path(paths);
   if (!std::filesystem::exists(widths))
     throw std::runtime_error(widths + ": missing; run gadrive netlist first");
-  copy.width_fixes =
-      characterise::width_fixes_from_json(nlohmann::json::parse(characterise::read_text(widths)));
+  try {
+    copy.width_fixes =
+        characterise::width_fixes_from_json(nlohmann::json::parse(characterise::read_text(widths)));
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(widths + ": " + error.what());
+  }
   copy.text = characterise::apply_width_fixes(binned, copy.width_fixes, &copy.width_changed);
 
   copy.as_written = binned;

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "spice/session.h"
 
+#include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -25,6 +26,7 @@ const char* error_markers[] = {
     "simulation(s) aborted",      "Simulation interrupted",
     "could not find a valid",     "singular matrix",
     "Too many parameters",        "unknown subckt",
+    "is not a valid",
     "Unknown subckt",             "unknown model",
 };
 
@@ -36,6 +38,8 @@ const char* benign_markers[] = {
 }  // namespace
 
 bool is_error_line(const std::string& line) {
+  // the deck's own title is echoed and may hold any word
+  if (line.rfind("stdout Circuit:", 0) == 0 || line.rfind("Circuit:", 0) == 0) return false;
   for (const char* benign : benign_markers)
     if (line.find(benign) != std::string::npos) return false;
   for (const char* marker : error_markers)
@@ -70,15 +74,18 @@ Session::Session(const std::string& run_folder, const Settings& settings)
   if (active != nullptr) throw SpiceError("a libngspice session is already open in this process");
   std::filesystem::create_directories(run_folder_);
 
-  // A .spiceinit in HOME or the working folder would be read at init, so
-  // both point at the run folder, which holds none.
-  setenv("HOME", run_folder_.c_str(), 1);
+  // ngspice reads a .spiceinit from the working folder at init, so the
+  // session works in its run folder, which holds none. One in the user's
+  // home folder is read too; every setting that decides a run is set again
+  // below and in load(), after it.
+  trace_ = std::getenv("GADRIVE_TRACE") != nullptr;
   std::filesystem::current_path(run_folder_);
 
   active = this;
   ngSpice_Init(&SessionCallbacks::output, &SessionCallbacks::status,
                &SessionCallbacks::controlled_exit, nullptr, nullptr, nullptr, nullptr);
 
+  behaviour_ = settings.behaviour;
   command("set ngbehavior=" + settings.behaviour);
   command("set num_threads=1");
   command("set noaskquit");
@@ -86,10 +93,12 @@ Session::Session(const std::string& run_folder, const Settings& settings)
 
   // options need a circuit, so load() puts them in the deck
   char line[256];
-  std::snprintf(line, sizeof line, ".options reltol=%g itl1=%d itl2=%d itl4=%d gminsteps=%d%s",
-                settings.reltol, settings.itl1, settings.itl2, settings.itl4, settings.gminsteps,
-                settings.klu ? " klu" : "");
+  std::snprintf(line, sizeof line,
+                ".options reltol=%g abstol=%g rshunt=%g itl1=%d itl2=%d itl4=%d%s",
+                settings.reltol, settings.abstol, settings.rshunt, settings.itl1, settings.itl2,
+                settings.itl4, settings.klu ? " klu" : "");
   options_line_ = line;
+  optran_       = settings.optran;
 }
 
 Session::~Session() {
@@ -117,14 +126,22 @@ void Session::fail(const std::string& message) const {
 }
 
 void Session::load(const std::string& deck_text, const std::string& name) {
-  deck_path_ = run_folder_ + "/" + name + ".sp";
-  std::ofstream(deck_path_) << deck_text;
-
-  // the solver is chosen when the circuit is set up
+  // the solver and tolerances are chosen when the circuit is set up
   std::string text = deck_text;
   auto end         = text.rfind("\n.end");
-  if (end == std::string::npos) fail("deck has no .end line");
+  if (end == std::string::npos) {
+    deck_path_ = run_folder_ + "/" + name + ".sp";
+    std::ofstream(deck_path_) << deck_text;
+    fail("deck has no .end line");
+  }
   text.insert(end + 1, options_line_ + "\n");
+
+  // the deck kept on disk is the one simulated, with its control commands noted
+  deck_path_ = run_folder_ + "/" + name + ".sp";
+  std::ofstream(deck_path_) << text
+                            << "* run with: set ngbehavior=" << behaviour_
+                            << ", set num_threads=1" << (optran_.empty() ? "" : ", optran " + optran_)
+                            << "\n";
 
   std::vector<std::string> lines;
   std::istringstream stream(text);
@@ -137,12 +154,21 @@ void Session::load(const std::string& deck_text, const std::string& name) {
   if (status != 0) errors_.push_back("ngSpice_Circ returned " + std::to_string(status));
   check_errors("loading " + name);
   if (ngSpice_CurPlot() == nullptr) fail("no circuit after loading " + name);
+
+  // Gmin and source stepping fail on the pad and take minutes doing so; a
+  // transient from the unpowered state finds the operating point instead.
+  if (!optran_.empty()) command("optran " + optran_);
 }
 
 void Session::command(const std::string& line) {
   std::vector<char> buffer(line.begin(), line.end());
   buffer.push_back('\0');
-  int status = ngSpice_Command(buffer.data());
+  auto started = std::chrono::steady_clock::now();
+  int status   = ngSpice_Command(buffer.data());
+  if (trace_) {
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    if (seconds > 0.5) std::fprintf(stderr, "gadrive: %s: %.1f s: %s\n", run_folder_.c_str(), seconds, line.c_str());
+  }
   if (status != 0) errors_.push_back("command returned " + std::to_string(status));
   check_errors("'" + line + "'");
 }

@@ -19,13 +19,15 @@ class SpiceError : public std::runtime_error {
 // Simulator settings that decide run time and accuracy. The session sets
 // every option itself; a .spiceinit on disk is never read.
 struct Settings {
-  std::string behaviour  = "spe";     // ngbehavior
-  double      reltol     = 1e-4;
-  bool        klu        = true;
-  int         itl1       = 200;       // DC operating point iterations
-  int         itl2       = 100;       // DC sweep iterations a point
-  int         itl4       = 50;        // transient iterations a step
-  int         gminsteps  = 20;
+  std::string behaviour = "spe";       // ngbehavior
+  double      reltol    = 1e-4;
+  double      abstol    = 1e-10;       // far below the tables' 2 uA floor
+  double      rshunt    = 1e12;        // every node to ground: 3.6 pA at 3.6 V
+  bool        klu       = true;
+  int         itl1      = 200;         // DC operating point iterations
+  int         itl2      = 500;         // DC sweep iterations a point
+  int         itl4      = 50;          // transient iterations a step
+  std::string optran    = "1 0 0 10n 1u 0";
 };
 
 class Session {
@@ -66,6 +68,9 @@ class Session {
   std::vector<std::string> errors_;
   bool        exited_ = false;
   std::string options_line_;
+  std::string optran_;
+  std::string behaviour_;
+  bool        trace_ = false;   // GADRIVE_TRACE: slow commands to stderr
 };
 
 // lines of ngspice output that mean a failed run

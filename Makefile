@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# Makefile  gadrive flow, tests and sign-off
+# ---------------------------------------------------------------------------
+BUILD ?= build
+JOBS  ?= $(shell nproc)
+
+GADRIVE = $(BUILD)/gadrive
+
+.PHONY: all check setup compile unit sample flow signoff release peers-test clean
+
+# main job: the flow at every corner, sign-off, then the released file
+all: setup compile flow signoff-any release
+
+# tests: build, unit tests, the CI sample and sign-off
+check: setup compile unit peers-test sample signoff
+
+setup:
+	sh tools/setup.sh
+
+compile:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD) -j $(JOBS)
+
+unit:
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+peers-test:
+	.venv/bin/python -m pytest -q tests/peers
+
+# the CI sample: push-pull fast (DM 110, SLOW 0) at tt, ss and ff
+sample flow:
+	$(GADRIVE) netlist
+	$(GADRIVE) characterise --jobs $(JOBS)
+	$(GADRIVE) write
+
+# the last line must read SIGNOFF PASS (or OPEN with only pending rows)
+signoff:
+	signoff run signoff/gpiov2.toml
+
+# the main job keeps going to the release step whatever sign-off says
+signoff-any:
+	-signoff run signoff/gpiov2.toml
+
+release:
+	$(GADRIVE) release
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,122 @@
+==========================
+gadrive design review table
+==========================
+
+1. Findings of the plan's review
+================================
+
+Each finding of the plan's design review is listed below with its failing case, its severity, the
+fix in the design, and the test or run that covers it. A fix that is not built yet names its row
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - SLOW changes only the pre-driver, so a finger-only signature merges DM 010, 011, 101 and
+       110 with their slow twins.
+     - blocker
+     - The signature holds every pre-driver net and device state that drives a final gate, and a
+       merge stands only if the 50-ohm edges agree.
+     - Not built yet: the tracer and grouping stand in ``signoff/pending`` (``gpiov2:plan:tracer``,
+       ``gpiov2:plan:grouping``). The one mode built here is read from
+       ``tests/cases/modes/gpiov2_dm6_fast.json``.
+   * - 2
+     - One strong pull-down finger of 24 at twice its length moves the current by about 2%,
+       below the 5% playback bound.
+     - blocker
+     - The table agreement figure compares the written grid points of the pull tables with a
+       direct DC run of the netlist that signoff hands the bench, within 0.5% or 2 uA.
+     - Spec row ``table_agreement`` at every corner and the planted fault
+       ``finger_length_doubled`` in ``signoff/gpiov2.toml``.
+   * - 3
+     - Held-out edge loads on which a crossing never happens (weak driver on 75 ohm, open drain on
+       capacitive loads, 80% at ss on 75 ohm).
+     - blocker
+     - Loads by model type, thresholds from the swing the reference reaches, a missing crossing
+       fails, and a minimum point count per group.
+     - Not built yet: ``gpiov2:plan:crossings``. The DC part is built: the I/O strong DC loads,
+       with a stated minimum of 24 points (spec row ``playback_dc_points``).
+   * - 4
+     - A hold vector with HLD_H_N applied last joins a live group; its OUT edge does nothing.
+     - major
+     - Pins are applied with ENABLE_H and HLD_H_N high and OUT last; held and disabled vectors
+       are reported apart; latch nodes get ``.nodeset``.
+     - Not built yet: ``gpiov2:plan:tracer``, ``gpiov2:plan:confirm``. The built mode keeps
+       ENABLE_H and HLD_H_N high.
+   * - 5
+     - A 12 ns window cuts off the pull-up tail; the last row is 14% short.
+     - major
+     - Each window passes a settling test (within 1% of the DC level that the tables and the
+       fixture predict), doubled up to four times, then the job fails.
+     - Built in ``gadrive characterise`` for the 50-ohm edges behind [Ramp]; the windows each
+       edge needed are in ``build/char/<C>/<model>.json``.
+   * - 6
+     - The input group cannot be written as an output model, and its currents sit under the
+       0.2 mA floor.
+     - major
+     - An ``Input`` model with clamps, C_comp, Vinl and Vinh, proved through resistors from
+       beyond the rails.
+     - Not built yet: ``gpiov2:plan:input_modes``, ``gpiov2:plan:thresholds``.
+   * - 7
+     - The CI budget did not close.
+     - blocker
+     - The budget is counted item by item and CI times itself on two cores.
+     - ``.ci/run`` prints ``ci_wall_seconds``; the measured figure and its run are in the README.
+   * - 8
+     - A deck including the kit's whole I/O file takes 29 s and 742 MB to expand.
+     - minor
+     - Decks include only the cell's hierarchy; only PAD and the data pin are saved; plots are
+       destroyed once read.
+     - ``gadrive netlist`` writes the hierarchy alone; every fixture includes that copy.
+   * - 9
+     - The 1% interpolation bound has no floor.
+     - minor
+     - The bound is 1% of the current or 2 uA, whichever is larger.
+     - Unit tests ``Tables.CheckJustPastTheBoundFails`` and ``Tables.BoundIsOnePercentOrTwoMicroamps``.
+
+2. Cases of the second review
+=============================
+
+The second review's cases are answered below. A case that held for the plan is entered with the
+rule now in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 18 48
+
+   * - No.
+     - Case
+     - Answer
+     - Rule and coverage
+   * - 1
+     - A model that fails playback stays in the file, because ``gadrive write`` runs before
+       playback.
+     - fixed
+     - ``gadrive release`` writes ``build/release/gpiov2.ibs`` after playback with only the models
+       and corners whose playback passed; a corner that failed is written as NA and a model whose
+       typical corner failed is left out. ``make all`` ends with it. A full sign-off run over every
+       model comes with the other modes (``gpiov2:plan:full_signoff_run``).
+   * - 2
+     - Scheduled models rely on a clamp and capacitance convention written only in the notes.
+     - not built yet
+     - Rule for the waveform issue: every scheduled V-t table is made for the extraction a
+       conforming tool performs from the file's keywords alone, and playback uses exactly that
+       extraction. Listed under ``gpiov2:plan:waveforms``.
+   * - 3
+     - The 0.2 mA floor leaves weak drivers' currents unchecked.
+     - not built yet
+     - Rule: for weak groups and the weak side of mixed groups a current point passes within 5% or
+       2 uA. Listed as ``gpiov2:plan:weak_floor``.
+   * - 4
+     - Input thresholds have no measurement, no model per mode and no check.
+     - not built yet
+     - Rule: Vinl and Vinh come from PAD-to-IN sweeps per input mode and corner, every I/O model
+       carries them, and they are checked against the transistor pad's IN. Listed as
+       ``gpiov2:plan:thresholds`` and ``gpiov2:plan:input_modes``.

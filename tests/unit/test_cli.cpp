@@ -1,0 +1,173 @@
+// ---------------------------------------------------------------------------
+// test_cli.cpp  option parsing, kit paths and the simulation copy
+// ---------------------------------------------------------------------------
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "cli/commands.h"
+
+namespace cli = gadrive::cli;
+namespace fs  = std::filesystem;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Helpers
+// ---------------------------------------------------------------------------
+
+std::string source_path(const std::string& below) {
+  return std::string(GADRIVE_SOURCE_DIR) + "/" + below;
+}
+
+std::string fresh_folder(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / "gadrive-tests" / "cli" / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder.string();
+}
+
+// message of the runtime_error the call throws, empty if none
+std::string error_of(const std::function<void()>& call) {
+  try {
+    call();
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  return {};
+}
+
+bool contains(const std::string& text, const std::string& part) {
+  return text.find(part) != std::string::npos;
+}
+
+bool starts_with(const std::string& text, const std::string& prefix) {
+  return text.compare(0, prefix.size(), prefix) == 0;
+}
+
+// sets or clears one environment variable and puts it back on exit
+class EnvironmentGuard {
+ public:
+  EnvironmentGuard(const std::string& name, const char* value) : name_(name) {
+    if (const char* old = std::getenv(name.c_str())) saved_ = old;
+    if (value) setenv(name.c_str(), value, 1);
+    else unsetenv(name.c_str());
+  }
+  ~EnvironmentGuard() {
+    if (saved_) setenv(name_.c_str(), saved_->c_str(), 1);
+    else unsetenv(name_.c_str());
+  }
+  EnvironmentGuard(const EnvironmentGuard&)            = delete;
+  EnvironmentGuard& operator=(const EnvironmentGuard&) = delete;
+
+ private:
+  std::string                name_;
+  std::optional<std::string> saved_;
+};
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Arguments
+// ---------------------------------------------------------------------------
+
+TEST(Cli, ArgumentsSplitOptionsAndWords) {
+  cli::Arguments arguments({"netlist", "--build", "out", "extra", "--jobs", "3"});
+  EXPECT_EQ(arguments.positional(), (std::vector<std::string>{"netlist", "extra"}));
+  EXPECT_TRUE(arguments.has("build"));
+  EXPECT_EQ(arguments.option("build", "build"), "out");
+  EXPECT_EQ(arguments.option("kit", "sky130A"), "sky130A");
+  EXPECT_EQ(cli::jobs_of(arguments), 3);
+}
+
+TEST(Cli, OptionWithoutValueFails) {
+  const std::string last = error_of([] { cli::Arguments({"netlist", "--jobs"}); });
+  EXPECT_TRUE(contains(last, "--jobs")) << last;
+  const std::string followed = error_of([] { cli::Arguments({"--build", "--jobs", "2"}); });
+  EXPECT_TRUE(contains(followed, "--build")) << followed;
+}
+
+TEST(Cli, AllowRejectsUnknownOption) {
+  cli::Arguments arguments({"netlist", "--build", "out", "--colour", "red"});
+  EXPECT_NO_THROW(arguments.allow({"build", "colour"}));
+  const std::string message = error_of([&] { arguments.allow({"build", "kit"}); });
+  EXPECT_TRUE(contains(message, "--colour")) << message;
+}
+
+TEST(Cli, JobsBelowOneFail) {
+  EXPECT_THROW(cli::jobs_of(cli::Arguments({"--jobs", "0"})), std::runtime_error);
+}
+
+// ---------------------------------------------------------------------------
+// Kit paths
+// ---------------------------------------------------------------------------
+
+TEST(Cli, KitPathNeedsPdkRoot) {
+  {
+    EnvironmentGuard unset("PDK_ROOT", nullptr);
+    const std::string message = error_of([] { cli::kit_path("sky130A"); });
+    EXPECT_TRUE(contains(message, "PDK_ROOT")) << message;
+  }
+  {
+    EnvironmentGuard empty("PDK_ROOT", "");
+    EXPECT_THROW(cli::kit_path("sky130A"), std::runtime_error);
+  }
+  EnvironmentGuard set("PDK_ROOT", "/pdk");
+  EXPECT_EQ(cli::kit_path("sky130A/libs.tech"), "/pdk/sky130A/libs.tech");
+}
+
+TEST(Cli, PathsOfWrongKitDoNotExist) {
+  const cli::Paths paths = cli::paths_of(cli::Arguments({"--kit", "nokit", "--build", "out"}));
+  EXPECT_EQ(paths.build, "out");
+  EXPECT_TRUE(contains(paths.kit_spice, "/nokit/")) << paths.kit_spice;
+  EXPECT_TRUE(contains(paths.models_library, "/nokit/")) << paths.models_library;
+  EXPECT_FALSE(fs::exists(paths.kit_spice)) << paths.kit_spice;
+  EXPECT_FALSE(fs::exists(paths.models_library)) << paths.models_library;
+  EXPECT_TRUE(fs::exists(paths.mode_file)) << paths.mode_file;
+}
+
+// ---------------------------------------------------------------------------
+// Simulation copy
+// ---------------------------------------------------------------------------
+
+TEST(Cli, SimulationCopyOfMissingNetlistNamesIt) {
+  const cli::Paths paths = cli::paths_of(cli::Arguments({"--kit", "nokit"}));
+  const std::string message = error_of([&] {
+    cli::simulation_copy(paths, paths.kit_spice, "sky130_fd_io__top_gpiov2");
+  });
+  EXPECT_TRUE(starts_with(message, paths.kit_spice + ": ")) << message;
+}
+
+TEST(Cli, SimulationCopyWithMissingModelsNamesThem) {
+  const cli::Paths paths = cli::paths_of(cli::Arguments({"--kit", "nokit"}));
+  const std::string message = error_of([&] {
+    cli::simulation_copy(paths, source_path("tests/cases/netlist/two_level.spice"), "demo_top");
+  });
+  EXPECT_TRUE(starts_with(message, paths.models_library + ": ")) << message;
+}
+
+TEST(Cli, SimulationCopyWithoutWidthsNamesThem) {
+  cli::Paths paths;
+  paths.build          = fresh_folder("widths");
+  paths.models_library = cli::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
+  const std::string netlist = source_path("tests/cases/netlist/two_level.spice");
+  const std::string widths  = cli::widths_path(paths);
+
+  const std::string message = error_of([&] { cli::simulation_copy(paths, netlist, "demo_top"); });
+  EXPECT_TRUE(starts_with(message, widths + ": ")) << message;
+
+  // an empty fix list is enough to go on
+  fs::create_directories(fs::path(widths).parent_path());
+  std::ofstream(widths) << "[]\n";
+  const cli::SimulationCopy copy = cli::simulation_copy(paths, netlist, "demo_top");
+  EXPECT_FALSE(copy.text.empty());
+  EXPECT_TRUE(copy.width_fixes.empty());
+  EXPECT_EQ(copy.ports.front(), "PAD");
+}

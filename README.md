@@ -1,0 +1,73 @@
+# gadrive
+
+gadrive characterises the sky130 general-purpose I/O pad, `sky130_fd_io__top_gpiov2`, from its
+transistor netlist and writes IBIS models of its drive modes. It reads one SPICE file, the kit's
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice`, with the device models of
+`libs.tech/combined/sky130.lib.spice`, and drives ngspice through libngspice. Each model is played
+back in ngspice against the transistor pad on loads that its tables never saw.
+
+This release characterises one drive mode, push-pull fast (DM[2:0] = 110, SLOW = 0, OE_N = 0,
+ENABLE_H = 1, HLD_H_N = 1), at three corners, with the DC half of the model: [Pulldown], [Pullup],
+[GND Clamp], [POWER Clamp], C_comp and [Ramp]. Everything else the design plans is listed, with its
+reason, in `signoff/pending`.
+
+## 1. Commands
+
+Two commands do all set-up on a fresh machine (Debian packages, the build and a Python venv) and
+then run.
+
+| command | what it does |
+|---|---|
+| `make all` | the main job: netlist, characterisation at tt, ss and ff, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose playback passed |
+| `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff) and `signoff run signoff/gpiov2.toml` |
+
+CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and its own wall time.
+
+## 2. Tools
+
+gadrive needs these tools on the machine. `tools/setup.sh` installs the Debian packages and the
+venv, and stops with a message when a machine tool is missing.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off. It runs the playback, table agreement and peer benches at each corner and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
+| ngspice 45 and libngspice | every simulation, through `sharedspice.h` (found by pkg-config) |
+| the sky130A kit in `$PDK_ROOT` | the pad netlist and the device models |
+| cmake, g++, GoogleTest, nlohmann-json | the build and the unit tests (Debian packages) |
+| pyibis-ami 10.1.0, ecdtools 0.7.0 | two independent IBIS parsers that must read every written file (venv `.venv`) |
+
+The IBIS parser pybis is not served by PyPI: the PyPI project of that name is an unrelated client
+for another system, so it is not installed. The peers used are pyibis-ami's IBIS parser and
+ecdtools.
+
+## 3. Flow
+
+Each step writes under `build/` and the next reads only that.
+
+| step | command | writes |
+|---|---|---|
+| netlist | `gadrive netlist` | `build/netlist/<cell>.spice` (the cell's hierarchy, verbatim), `widths.json`, `report.md` |
+| characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json`, the shared grid `build/char/<model>.grid.json` |
+| write | `gadrive write` | `build/ibis/gpiov2.ibs` |
+| playback | `gadrive playback` (a signoff bench) | DC figures on stdout, `build/playback/<C>/<model>.json` |
+| agreement | `gadrive agreement` (a signoff bench) | the table agreement figure, `build/agreement/<C>/<model>.json` |
+| release | `gadrive release` | `build/release/gpiov2.ibs` |
+
+`gadrive characterise` without `--corner` refines one voltage grid for all three corners together,
+because an IBIS table has one voltage column. With `--corner`, it checks the kept grid at that
+corner and fails if a mid-point misses the interpolation bound.
+
+The method, the fixture and the figures are described in `doc/gadrive.md`; the findings of the
+design review and what covers each are in `doc/design_review.rst`.
+
+## 4. Corners
+
+| IBIS column | process | VCCD | VDDIO | temperature |
+|---|---|---|---|---|
+| typ | tt | 1.80 V | 3.30 V | 25 C |
+| min | ss | 1.60 V | 3.00 V | 125 C |
+| max | ff | 1.95 V | 3.60 V | -40 C |
+
+## 5. CI time
+
+The CI wall time on two cores is stated here with the run that made it once measured.

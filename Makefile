@@ -6,13 +6,13 @@ JOBS  ?= $(shell nproc)
 
 GADRIVE = $(BUILD)/gadrive
 
-.PHONY: all check setup compile unit sample flow signoff release peers-test clean
+.PHONY: all check setup compile unit sample flow flow-test signoff signoff-any release peers-test clean
 
 # main job: the flow at every corner, sign-off, then the released file
 all: setup compile flow signoff-any release
 
 # tests: build, unit tests, the CI sample and sign-off
-check: setup compile unit peers-test sample signoff
+check: setup compile unit peers-test sample flow-test signoff
 
 setup:
 	sh tools/setup.sh
@@ -26,6 +26,10 @@ unit:
 
 peers-test:
 	.venv/bin/python -m pytest -q tests/peers
+
+# C_comp and [Ramp] of the sample against a second calculation
+flow-test:
+	.venv/bin/python -m pytest -q tests/flow
 
 # the CI sample: push-pull fast (DM 110, SLOW 0) at tt, ss and ff
 sample flow:

@@ -38,6 +38,16 @@ std::string describe_vector(const characterise::Mode& mode) {
   return text + ".";
 }
 
+// drive-mode bits, slew and enable, for the selector line
+std::string short_vector(const characterise::Mode& mode) {
+  auto bit = [&mode](const char* pin) {
+    auto found = mode.vector.find(pin);
+    return found == mode.vector.end() ? std::string("?") : found->second == "0" ? "0" : "1";
+  };
+  return "DM=" + bit("DM[2]") + bit("DM[1]") + bit("DM[0]") + " SLOW=" + bit("SLOW") +
+         " OE_N=" + bit("OE_N");
+}
+
 std::string short_number(double value) {
   char text[32];
   std::snprintf(text, sizeof text, "%.3g", value);
@@ -111,9 +121,10 @@ int run_write(const Arguments& arguments) {
                {"Tables from ngspice runs of the kit netlist sky130_fd_io__top_gpiov2 by "
                 "gadrive. Columns: typ tt 1.80/3.30 V 25 C, min ss 1.60/3.00 V 125 C, max ff "
                 "1.95/3.60 V -40 C.",
-                "[Pulldown] and [Pullup] are the driven currents less the driver-off current. "
-                "[GND Clamp] is the driver-off current up to VDDIO, held at its VDDIO value "
-                "above; [POWER Clamp] is the driver-off current above VDDIO less that value.",
+                "The pull tables are the driven currents less the driver-off current. The GND "
+                "clamp table is the driver-off current up to VDDIO, held at its VDDIO value "
+                "above; the POWER clamp table is the driver-off current above VDDIO less that "
+                "value.",
                 "Linear interpolation of every I-V table is within 1% or 2 uA of the simulated "
                 "current at each interval's mid-point. [Ramp] is the 20 to 80% edge into 50 ohm "
                 "to GND (rising) and to VDDIO (falling)."});
@@ -126,7 +137,7 @@ int run_write(const Arguments& arguments) {
   file.component    = "sky130_fd_io__top_gpiov2";
   file.manufacturer = "SkyWater sky130A open PDK";
   file.pins         = {{"PAD", "PAD", "gpiov2_pad"}};
-  file.selectors    = {{"gpiov2_pad", {{model.name, describe_vector(mode)}}}};
+  file.selectors    = {{"gpiov2_pad", {{model.name, short_vector(mode)}}}};
   file.models       = {model};
 
   std::string path = ibis_path(paths);

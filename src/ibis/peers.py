@@ -44,6 +44,9 @@ def as_number(value):
 
 
 def triple(values):
+    # gadrive's dump writes a triple as {"typ": .., "min": .., "max": ..}
+    if isinstance(values, dict):
+        values = [values.get(column) for column in COLUMNS]
     values = list(values or [])
     values += [None] * (3 - len(values))
     return [as_number(value) for value in values[:3]]

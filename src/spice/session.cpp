@@ -93,10 +93,17 @@ Session::Session(const std::string& run_folder, const Settings& settings)
 
   // options need a circuit, so load() puts them in the deck
   char line[256];
+  // A larger gmin speeds the pad's sweeps at tt but loses the operating
+  // point at ss (1e-10 S) or stalls ff (3e-11 S), so the default stays.
   std::snprintf(line, sizeof line,
-                ".options reltol=%g abstol=%g rshunt=%g itl1=%d itl2=%d itl4=%d%s",
-                settings.reltol, settings.abstol, settings.rshunt, settings.itl1, settings.itl2,
-                settings.itl4, settings.klu ? " klu" : "");
+                ".options reltol=%g abstol=%g gmin=%g itl1=%d itl2=%d itl4=%d%s", settings.reltol,
+                settings.abstol, settings.gmin, settings.itl1, settings.itl2, settings.itl4,
+                settings.klu ? " klu" : "");
+  if (settings.rshunt > 0) {
+    char shunt[64];
+    std::snprintf(shunt, sizeof shunt, " rshunt=%g", settings.rshunt);
+    std::strcat(line, shunt);
+  }
   options_line_ = line;
   optran_       = settings.optran;
 }

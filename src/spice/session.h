@@ -22,7 +22,8 @@ struct Settings {
   std::string behaviour = "spe";       // ngbehavior
   double      reltol    = 1e-4;
   double      abstol    = 1e-10;       // far below the tables' 2 uA floor
-  double      rshunt    = 1e12;        // every node to ground: 3.6 pA at 3.6 V
+  double      gmin      = 1e-12;       // junction conductance, ngspice's default
+  double      rshunt    = 0;           // every node to ground when set
   bool        klu       = true;
   int         itl1      = 200;         // DC operating point iterations
   int         itl2      = 500;         // DC sweep iterations a point

@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------------------
+# test_figures.py  C_comp and [Ramp] against a second calculation
+# ---------------------------------------------------------------------------
+import json
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+MODEL = "gpiov2_dm6_fast"
+
+
+def ibis_model_block():
+    text = (BUILD / "ibis" / "gpiov2.ibs").read_text()
+    start = text.index(f"[Model] {MODEL}")
+    return text[start:]
+
+
+SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+
+
+def number(token):
+    match = re.fullmatch(r"([-+0-9.eE]+)([TGMkmunpf]?)", token)
+    assert match, f"not an IBIS number: {token}"
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def ramp_typ(keyword):
+    block = ibis_model_block()
+    line = re.search(rf"^{re.escape(keyword)}\s+(\S+)", block, re.MULTILINE)
+    assert line, f"{keyword} missing"
+    dv, dt = line.group(1).split("/")
+    return number(dv) / number(dt)
+
+
+def ccomp_typ():
+    line = re.search(r"^C_comp\s+(\S+)", ibis_model_block(), re.MULTILINE)
+    assert line, "C_comp missing"
+    return number(line.group(1))
+
+
+# first crossing of level after start, by straight lines between samples
+def crossing(time, value, level, start):
+    for k in range(1, len(time)):
+        if time[k] < start:
+            continue
+        a, b = value[k - 1] - level, value[k] - level
+        if a == 0 or a * b < 0 or b == 0:
+            return time[k - 1] + (time[k] - time[k - 1]) * a / (a - b) if a != b else time[k]
+    raise AssertionError(f"level {level} never crossed")
+
+
+@pytest.mark.parametrize("edge, keyword", [("rise", "dV/dt_r"), ("fall", "dV/dt_f")])
+def test_ramp_matches_hand_calculation(edge, keyword):
+    wave = json.loads((BUILD / "char" / "tt" / f"{MODEL}.{edge}.wave.json").read_text())
+    time, pad, data = wave["time"], wave["pad"], wave["data"]
+    t0 = crossing(time, data, 0.5 * max(data), 0.0)
+    first, final = pad[0], pad[-1]
+    t20 = crossing(time, pad, first + 0.2 * (final - first), t0)
+    t80 = crossing(time, pad, first + 0.8 * (final - first), t0)
+    by_hand = 0.6 * abs(final - first) / (t80 - t20)
+    written = ramp_typ(keyword)
+    assert abs(written - by_hand) <= 0.005 * by_hand, (written, by_hand)
+
+
+def test_ccomp_matches_step_response():
+    # the characterised tt fixture, driver off, a 100 mV step through 1 kohm
+    deck = (BUILD / "run" / "char" / "tt" / "fixture.sp").read_text()
+    resistance, low, high = 1e3, 1.60, 1.70
+    control = f"""
+.control
+set num_threads=1
+optran 1 0 0 10n 1u 0
+alter venable dc = 1.8
+alter rforce = 1e12
+alter rload = {resistance}
+alter @vterm[pulse] = [ {low} {high} 1n 1p 1p 1 2 ]
+save v(pad_n)
+tran 5p 8n 0 5p
+wrdata step.txt v(pad_n)
+.endc
+"""
+    assert "\n.end\n" in deck and "Vterm     term       0  dc 0\n" in deck
+    deck = deck.replace("\n.end\n", "\n" + control + ".end\n", 1)
+    deck = deck.replace("Vterm     term       0  dc 0\n",
+                        f"Vterm     term       0  dc {low} pulse({low} {low} 1 1p 1p 1 2)\n")
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, ".spiceinit").write_text("set ngbehavior=spe\n")
+        Path(folder, "step.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=folder, capture_output=True,
+                             text=True, timeout=1800)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+        rows = [list(map(float, line.split())) for line in Path(folder, "step.txt").read_text().split("\n") if line.strip()]
+    time = [row[0] for row in rows]
+    pad = [row[1] for row in rows]
+    start = pad[0]
+    final = pad[-1]
+    assert final - start > 0.09, "the pad did not follow the step"
+    tau = crossing(time, pad, start + (1 - math.exp(-1)) * (final - start), 1e-9) - 1e-9
+    by_step = tau / resistance
+    written = ccomp_typ()
+    assert abs(written - by_step) <= 0.15 * by_step, (written, by_step)

@@ -1,0 +1,85 @@
+# gadrive: method and figures
+
+## 1. Fixture
+
+Every simulation of the pad uses one fixture deck, `decks/fixture.sp`. The cell's hierarchy is
+included as gadrive simulates it (section 2), with the corner's models. VDDIO, VDDIO_Q, VDDA and
+VSWITCH are tied to the corner's VDDIO, VCCD and VCCHIB to its VCCD, and every ground pin to 0 V.
+The mode's vector sets the control pins, OUT is a pulse source, and PAD is forced through a 0 V
+sense source from a behavioural source that reads an indexed table of 128 knot voltages. A DC
+sweep of the index therefore visits any list of PAD voltages in one run, each point starting from
+the solution of the one before.
+
+The analog buses AMUXBUS_A and AMUXBUS_B are tied to ground through 1 Mohm each. Left floating,
+they are held only by junction leakage; at tt a sweep of PAD then took hundreds of Newton
+iterations a point and, at 1.2 V and 2.4 V with OUT low, settled on a second solution carrying
+-32 mA and -21 mA instead of +65 mA and +74 mA. With the ties the same sweep is monotonic and the
+current at 0.6 V moves by 1 ppm.
+
+A sweep leaves 0 V twice, once rising and once falling. Reached from -0.6 V, the point at 0 V
+settled on a solution carrying -36.6 mA, against 0.12 uA from its own operating point, so no point
+is approached across the clamps.
+
+Simulator settings are set by the session itself: `ngbehavior=spe`, one thread, KLU,
+`reltol=1e-4`, `abstol=1e-10`, iteration limits by count (`itl1=200`,
+`itl2=500`, `itl4=50`) and `optran 1 0 0 10n 1u 0`. Gmin and source stepping both fail on the pad
+and take minutes before ngspice falls back to a transient operating point, so the transient is
+taken directly after one Newton attempt. At ngspice's default gmin of 1e-12 S a 4.7 mV sweep step
+of the pad at tt takes about 37 Newton iterations. A larger gmin was tried and left out: at
+1e-10 S a step took about 6.5 iterations at tt, but the ss operating point with OUT low failed,
+and at 3e-11 S the first ff sweep had not finished after five minutes. The unit test suite `Settings` checks the DC settings
+against a run at `reltol=1e-7` and under `hsa`, and the 50 ps KLU transient against a 5 ps step.
+
+## 2. Netlist as simulated
+
+`gadrive netlist` copies the cell's hierarchy verbatim from the kit file. Two kinds of device are
+simulated at another size, each keeping W·m, and both are listed in `build/netlist/report.md`.
+
+| rule | instances | reason |
+|---|---|---|
+| outside every bin of its model | the input path's ESD nfet, w = 5.4 um | ngspice finds no model (smallest bin 17.495 um) |
+| rejected by the model's parameter check | `sky130_fd_pr__nfet_05v0_nvt` at w = 1.0 um, l = 0.9 um (eight instances in the level shifters) | at ss, BSIM4 pdits is negative (-1.15e-5) and ngspice stops with a fatal error |
+
+The second rule is found by probe decks, one distinct MOS size an instance, loaded at every
+corner, each in a fresh process because ngspice checks a model's parameters only for the first
+circuit of a process. The nearest width in 0.01 um steps that every corner accepts is used.
+The playback reference that signoff hands a bench gets the same two rules.
+
+## 3. Tables
+
+One voltage grid is refined for all three corners together, because an IBIS table has one voltage
+column. The grid starts at 0.6 V steps over -3.6 V to 7.2 V (pull tables), -3.6 V to 3.6 V
+([GND Clamp]) or -3.6 V to 0 V ([POWER Clamp], against VDDIO - V), which covers -VDDIO to
+2·VDDIO at the highest VDDIO. At every interval's mid-point the simulated current is compared with
+the straight line between its ends. An interval whose error exceeds 1% of the current or 2 uA at
+any corner is cut into pieces, as many as the square root of its error ratio asks, and the new grid
+is checked again. A table that needs more than 100 rows fails. The mid-point ratios are kept in
+each corner's result file.
+
+| table | definition |
+|---|---|
+| [Pulldown] | current into PAD with OUT low less the driver-off current |
+| [Pullup] | current into PAD with OUT high less the driver-off current, against VDDIO - V |
+| [GND Clamp] | driver-off current up to VDDIO, held at its VDDIO value above |
+| [POWER Clamp] | driver-off current above VDDIO less its value at VDDIO, against VDDIO - V |
+| C_comp | imaginary part of PAD's admittance at 10 MHz over 2πf, driver off, PAD at VDDIO/2 |
+| [Ramp] | 20 to 80% of the swing into 50 ohm to GND (rising) and to VDDIO (falling), from the OUT edge |
+
+A transient window starts at 32 ns and is doubled, at most four times, until the last PAD sample
+lies within 1% of the DC level that the tables predict for the fixture; otherwise the job fails.
+
+## 4. Playback and agreement
+
+`gadrive playback` reads the written file with gadrive's own IBIS reader and builds an ngspice
+subcircuit of table-driven current sources for the corner's column. On each of the I/O strong DC
+loads (25, 100, 330 ohm and 1 kohm to GND, VDDIO/2 and VDDIO, with OUT low and high: 24 points,
+the stated minimum), the model's current is compared with the transistor pad's. The figure is the
+worst ratio of error to the larger of 5% and 0.2 mA; above 1 fails.
+
+`gadrive agreement` re-simulates the grid points of the written [Pulldown] and [Pullup] of the
+corner's column on the netlist that signoff hands the bench. The figure is the worst ratio of
+error to the larger of 0.5% and 2 uA.
+
+`gadrive release` writes `build/release/gpiov2.ibs` with only the models and columns whose DC
+playback passed; a failed column is written as NA, and a model whose typical column failed is left
+out.

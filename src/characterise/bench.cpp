@@ -85,6 +85,25 @@ json sweep(spice::Session& session, const Corner& corner, const json& request) {
 }
 
 // ---------------------------------------------------------------------------
+// DC path of PAD in the given order, with a probed node
+// ---------------------------------------------------------------------------
+json path(spice::Session& session, const Corner& corner, const json& request) {
+  set_state(session, corner, request);
+  set_resistor(session, "rforce", 1e-6);
+  set_resistor(session, "rload", 1e12);
+  auto points = request.at("points").get<std::vector<double>>();
+  if (points.empty() || points.size() > static_cast<size_t>(knot_count))
+    throw std::runtime_error("a path needs 1 to " + std::to_string(knot_count) + " points");
+  for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k)
+    set_source(session, "vk" + std::to_string(k), points[std::min(k, points.size() - 1)]);
+  std::string probe = request.at("probe").get<std::string>();
+  session.command("dc vidx 0 " + std::to_string(points.size() - 1) + " 1");
+  json reply = {{"pad", session.real_vector("pad_n")}, {"probe", session.real_vector(probe)}};
+  session.destroy_plots();
+  return reply;
+}
+
+// ---------------------------------------------------------------------------
 // small-signal admittance of PAD
 // ---------------------------------------------------------------------------
 json admittance(spice::Session& session, const Corner& corner, const json& request) {
@@ -172,6 +191,7 @@ json load_sweep(spice::Session& session, double r_load, const std::vector<double
 json fixture_request(spice::Session& session, const Corner& corner, const json& request) {
   const std::string op = request.at("op").get<std::string>();
   if (op == "sweep") return sweep(session, corner, request);
+  if (op == "path") return path(session, corner, request);
   if (op == "ac") return admittance(session, corner, request);
   if (op == "tran") return transient(session, corner, request);
   if (op == "loads") return loads(session, corner, request);

@@ -14,6 +14,7 @@ using json = nlohmann::json;
 
 // Requests (each reply is a JSON object):
 //   sweep  {data, enable, points}        -> {current}   current into PAD
+//   path   {data, enable, points, probe} -> {pad, probe} points in the order given
 //   ac     {enable, level, frequency}    -> {admittance_real, admittance_imag}
 //   tran   {data_from, data_to, stop, step_max, r_load, v_term, enable}
 //                                         -> {time, pad, data}

@@ -56,6 +56,8 @@ constexpr double data_delay = 1e-9;
 constexpr double data_edge  = 100e-12;
 // transient maximum step
 constexpr double step_max = 50e-12;
+// receiver thresholds: PAD steps over 0 to VDDIO
+constexpr int threshold_steps = 120;
 
 struct Run {
   spice::Pool         pool;
@@ -260,6 +262,39 @@ void characterise(const CharacteriseOptions& options) {
   }
   if (joint) write_json_atomic(grid_path, grid_file);
 
+  // receiver thresholds: PAD up from 0 and down from VDDIO, driver off
+  std::vector<json> thresholds(run.corners.size());
+  if (!options.mode.input_pin.empty()) {
+    std::string probe = "nc_" + node_name(options.mode.input_pin);
+    std::vector<std::pair<size_t, json>> requests;
+    for (size_t c = 0; c < run.corners.size(); ++c) {
+      std::vector<double> up;
+      for (int k = 0; k <= threshold_steps; ++k)
+        up.push_back(run.corners[c].vddio * k / threshold_steps);
+      std::vector<double> down(up.rbegin(), up.rend());
+      for (const auto& points : {up, down})
+        requests.emplace_back(c, json{{"op", "path"}, {"data", 0.0}, {"enable", run.enable_off},
+                                      {"points", points}, {"probe", probe}});
+    }
+    auto replies = run.pool.run(requests);
+    for (size_t c = 0; c < run.corners.size(); ++c) {
+      double half = 0.5 * run.corners[c].vccd;
+      auto crossing_of = [&](const json& reply, const char* what) {
+        auto pad   = reply.at("pad").get<std::vector<double>>();
+        auto probe = reply.at("probe").get<std::vector<double>>();
+        for (size_t k = 1; k < pad.size(); ++k)
+          if ((probe[k - 1] < half) != (probe[k] < half))
+            return pad[k - 1] + (pad[k] - pad[k - 1]) * (half - probe[k - 1]) / (probe[k] - probe[k - 1]);
+        throw std::runtime_error(run.corners[c].name + ": " + options.mode.input_pin +
+                                 " never switches on the " + what + " sweep");
+      };
+      thresholds[c] = {{"vinh", crossing_of(replies[2 * c], "rising")},
+                       {"vinl", crossing_of(replies[2 * c + 1], "falling")},
+                       {"step", run.corners[c].vddio / threshold_steps},
+                       {"probe", options.mode.input_pin}};
+    }
+  }
+
   // C_comp from the AC admittance with the driver off
   std::vector<std::pair<size_t, json>> ac_requests;
   for (size_t c = 0; c < run.corners.size(); ++c)
@@ -368,6 +403,7 @@ void characterise(const CharacteriseOptions& options) {
                     {"admittance_real", ac_replies[c].at("admittance_real")},
                     {"admittance_imag", imag}, {"level", corner.vddio / 2}}},
         {"edges", edge_results[c]},
+        {"thresholds", thresholds[c]},
     };
     write_json_atomic(options.build + "/char/" + corner.name + "/" + model + ".json", result);
   }

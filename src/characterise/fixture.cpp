@@ -74,6 +74,7 @@ Mode read_mode(const std::string& path) {
     mode.model_type    = data.at("model_type").get<std::string>();
     mode.pad           = data.at("pad").get<std::string>();
     mode.data_pin      = data.at("data_pin").get<std::string>();
+    mode.input_pin     = data.value("input_pin", "");
     mode.enable_pin    = data.at("enable_pin").get<std::string>();
     mode.enable_active = data.at("enable_active").get<std::string>();
     mode.vector        = data.at("vector").get<std::map<std::string, std::string>>();

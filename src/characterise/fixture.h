@@ -18,6 +18,7 @@ struct Mode {
   std::string                        model_type;
   std::string                        pad;
   std::string                        data_pin;
+  std::string                        input_pin;       // receiver output, empty if none
   std::string                        enable_pin;
   std::string                        enable_active;   // level that enables the driver
   std::map<std::string, std::string> vector;          // pin -> 0, vccd or vddio

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <stdexcept>
 
 namespace gadrive::characterise {
@@ -82,7 +83,23 @@ double midpoint_ratio(const CornerValues& ends, size_t lower, const CornerValues
 // The interpolation error of a smooth curve falls with the square of the
 // step, so a failing interval is cut into enough pieces to pass at once.
 size_t pieces_for(double ratio) {
-  return std::clamp<size_t>(static_cast<size_t>(std::ceil(1.25 * std::sqrt(ratio))), 2, 8);
+  return std::clamp<size_t>(static_cast<size_t>(std::ceil(1.1 * std::sqrt(ratio))), 2, 4);
+}
+
+// where the grid is dense, for a message
+std::string dense_regions(const std::vector<double>& points) {
+  std::string text;
+  for (size_t k = 0; k + 1 < points.size(); ++k) {
+    if (points[k + 1] - points[k] > 0.02) continue;
+    size_t end = k;
+    while (end + 1 < points.size() && points[end + 1] - points[end] <= 0.02) ++end;
+    char range[64];
+    std::snprintf(range, sizeof range, " %.3g to %.3g V (%zu rows)", points[k], points[end],
+                  end - k + 1);
+    text += range;
+    k = end;
+  }
+  return text.empty() ? " none" : text;
 }
 
 void check_points(const std::string& table, const std::vector<double>& points) {
@@ -132,9 +149,16 @@ Grid run_grid(const std::string& table, std::vector<double> initial, const Simul
   std::vector<double> ratios(mids.size());
   for (size_t k = 0; k < mids.size(); ++k) ratios[k] = midpoint_ratio(grid.values, k, mid_values, k);
 
+  const bool trace = std::getenv("GADRIVE_TRACE") != nullptr;
   while (may_refine) {
     bool failing = false;
     for (double ratio : ratios) failing = failing || ratio > 1.0;
+    if (trace) {
+      Worst worst = worst_of(ratios);
+      std::fprintf(stderr, "gadrive: %s round %d: %zu rows, worst %.3g at %.4g V, dense:%s\n",
+                   table.c_str(), grid.rounds, grid.points.size(), worst.ratio, mids[worst.index],
+                   dense_regions(grid.points).c_str());
+    }
     if (!failing) break;
 
     // the new grid: failing intervals cut into pieces
@@ -148,7 +172,8 @@ Grid run_grid(const std::string& table, std::vector<double> initial, const Simul
     }
     if (points.size() > max_rows)
       throw std::runtime_error(table + ": needs more than " + std::to_string(max_rows) +
-                               " rows to meet the interpolation bound");
+                               " rows to meet the interpolation bound; steps of 20 mV or less:" +
+                               dense_regions(points));
     check_points(table, points);
 
     // simulation answers points already known from its record

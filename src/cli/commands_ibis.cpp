@@ -101,6 +101,10 @@ int run_write(const Arguments& arguments) {
     model.ramp.dt_rise[c]      = data.at("edges").at("rise").at("dt").get<double>();
     model.ramp.dv_fall[c]      = data.at("edges").at("fall").at("dv").get<double>();
     model.ramp.dt_fall[c]      = data.at("edges").at("fall").at("dt").get<double>();
+    if (data.contains("thresholds") && !data.at("thresholds").is_null()) {
+      model.vinl[c] = data.at("thresholds").at("vinl").get<double>();
+      model.vinh[c] = data.at("thresholds").at("vinh").get<double>();
+    }
     first = false;
   }
 
@@ -127,7 +131,10 @@ int run_write(const Arguments& arguments) {
                 "value.",
                 "Linear interpolation of every I-V table is within 1% or 2 uA of the simulated "
                 "current at each interval's mid-point. [Ramp] is the 20 to 80% edge into 50 ohm "
-                "to GND (rising) and to VDDIO (falling)."});
+                "to GND (rising) and to VDDIO (falling).",
+                "Vinh and Vinl are the PAD levels at which IN crosses half of VCCD on a DC sweep "
+                "up from 0 V and down from VDDIO, with the driver off. They are switching "
+                "points, not levels with margin."});
 
   ibis::File file;
   file.file_name    = "gpiov2.ibs";

@@ -1,11 +1,8 @@
 // ---------------------------------------------------------------------------
 // test_cli.cpp  option parsing, kit paths and the simulation copy
 // ---------------------------------------------------------------------------
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <functional>
-#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -13,9 +10,16 @@
 #include <gtest/gtest.h>
 
 #include "cli/commands.h"
+#include "support.h"
 
 namespace cli = gadrive::cli;
 namespace fs  = std::filesystem;
+
+using gadrive::test::contains;
+using gadrive::test::EnvironmentGuard;
+using gadrive::test::error_of;
+using gadrive::test::fresh_folder;
+using gadrive::test::starts_with;
 
 namespace {
 
@@ -26,51 +30,6 @@ namespace {
 std::string source_path(const std::string& below) {
   return std::string(GADRIVE_SOURCE_DIR) + "/" + below;
 }
-
-std::string fresh_folder(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / "gadrive-tests" / "cli" / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder.string();
-}
-
-// message of the runtime_error the call throws, empty if none
-std::string error_of(const std::function<void()>& call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return {};
-}
-
-bool contains(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
-}
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-  return text.compare(0, prefix.size(), prefix) == 0;
-}
-
-// sets or clears one environment variable and puts it back on exit
-class EnvironmentGuard {
- public:
-  EnvironmentGuard(const std::string& name, const char* value) : name_(name) {
-    if (const char* old = std::getenv(name.c_str())) saved_ = old;
-    if (value) setenv(name.c_str(), value, 1);
-    else unsetenv(name.c_str());
-  }
-  ~EnvironmentGuard() {
-    if (saved_) setenv(name_.c_str(), saved_->c_str(), 1);
-    else unsetenv(name_.c_str());
-  }
-  EnvironmentGuard(const EnvironmentGuard&)            = delete;
-  EnvironmentGuard& operator=(const EnvironmentGuard&) = delete;
-
- private:
-  std::string                name_;
-  std::optional<std::string> saved_;
-};
 
 }  // namespace
 
@@ -155,7 +114,7 @@ TEST(Cli, SimulationCopyWithMissingModelsNamesThem) {
 
 TEST(Cli, SimulationCopyWithoutWidthsNamesThem) {
   cli::Paths paths;
-  paths.build          = fresh_folder("widths");
+  paths.build          = fresh_folder("cli", "widths");
   paths.models_library = cli::kit_path("sky130A/libs.tech/combined/sky130.lib.spice");
   const std::string netlist = source_path("tests/cases/netlist/two_level.spice");
   const std::string widths  = cli::widths_path(paths);

@@ -3,7 +3,6 @@
 // ---------------------------------------------------------------------------
 #include <cstdlib>
 #include <filesystem>
-#include <functional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -13,9 +12,14 @@
 
 #include "characterise/corners.h"
 #include "characterise/fixture.h"
+#include "support.h"
 
 namespace characterise = gadrive::characterise;
 namespace fs           = std::filesystem;
+
+using gadrive::test::contains;
+using gadrive::test::error_of;
+using gadrive::test::starts_with;
 
 namespace {
 
@@ -34,24 +38,6 @@ std::string kit_library(const std::string& kit) {
   const char* root = std::getenv("PDK_ROOT");
   if (root == nullptr || *root == '\0') return {};
   return std::string(root) + "/" + kit + "/libs.tech/combined/sky130.lib.spice";
-}
-
-// message of the runtime_error the call throws, empty if none
-std::string error_of(const std::function<void()>& call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return {};
-}
-
-bool contains(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
-}
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-  return text.compare(0, prefix.size(), prefix) == 0;
 }
 
 std::vector<std::string> lines_of(const std::string& text) {

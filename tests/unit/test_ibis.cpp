@@ -21,9 +21,12 @@
 #include "ibis/reader.h"
 #include "ibis/syntax.h"
 #include "ibis/writer.h"
+#include "support.h"
 
 namespace gadrive::ibis {
 namespace {
+
+using gadrive::test::contains;
 
 const std::string cases = std::string(GADRIVE_SOURCE_DIR) + "/tests/cases/ibis/";
 
@@ -116,10 +119,6 @@ std::vector<std::string> lines_of(const std::string& text) {
   std::string              line;
   while (std::getline(stream, line)) lines.push_back(line);
   return lines;
-}
-
-bool contains(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
 }
 
 std::string message_of(const std::function<void()>& action) {

@@ -3,20 +3,24 @@
 // ---------------------------------------------------------------------------
 #include "netlist/deck.h"
 #include "netlist/netlist.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <chrono>
 #include <cstdlib>
-#include <fstream>
-#include <functional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace netlist = gadrive::netlist;
+
+using gadrive::test::contains;
+using gadrive::test::error_of;
+using gadrive::test::file_text;
+using gadrive::test::starts_with;
 
 namespace {
 
@@ -36,31 +40,6 @@ std::vector<std::string> lines_of(const std::string& text) {
   std::istringstream       stream(text);
   for (std::string line; std::getline(stream, line);) lines.push_back(line);
   return lines;
-}
-
-std::string file_text(const std::string& path) {
-  std::ifstream      file(path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
-
-// message of the runtime_error the call throws, empty if none
-std::string error_of(const std::function<void()>& call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return {};
-}
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-  return text.compare(0, prefix.size(), prefix) == 0;
-}
-
-bool contains(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
 }
 
 const netlist::Instance* instance_named(const netlist::Subckt& subckt, const std::string& name) {

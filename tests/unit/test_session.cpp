@@ -2,7 +2,6 @@
 // test_session.cpp  ngspice session runs, failures and isolation
 // ---------------------------------------------------------------------------
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -16,10 +15,15 @@
 #include "characterise/fixture.h"
 #include "spice/pool.h"
 #include "spice/session.h"
+#include "support.h"
 
 namespace spice = gadrive::spice;
 namespace fs    = std::filesystem;
 using json      = nlohmann::json;
+
+using gadrive::test::contains;
+using gadrive::test::EnvironmentGuard;
+using gadrive::test::fresh_folder;
 
 namespace {
 
@@ -33,18 +37,6 @@ std::string case_path(const std::string& name) {
 
 std::string case_text(const std::string& name) {
   return gadrive::characterise::read_text(case_path(name));
-}
-
-// an empty folder of this test's own below the system temporary folder
-std::string fresh_folder(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / "gadrive-tests" / "session" / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder.string();
-}
-
-bool contains(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
 }
 
 // One session can exist in a process, so every simulation runs in a forked
@@ -99,7 +91,7 @@ TEST(Session, RcStepReachesSixtyThreePercentAfterOneTimeConstant) {
   const double edge        = 1e-9;
   const double tau         = resistance * capacitance;   // 1 us by hand
 
-  json reply = in_worker(fresh_folder("rc_step"), [](spice::Session& session) {
+  json reply = in_worker(fresh_folder("session", "rc_step"), [](spice::Session& session) {
     session.load(case_text("rc_step.sp"), "rc_step");
     session.command("tran 1n 6u 0 1n");
     return json{{"time", session.real_vector("time")}, {"out", session.real_vector("out")}};
@@ -120,7 +112,7 @@ TEST(Session, RcStepReachesSixtyThreePercentAfterOneTimeConstant) {
 // ---------------------------------------------------------------------------
 
 TEST(Session, UnknownModelFailsLoadAndKeepsDeckAndLog) {
-  const std::string folder = fresh_folder("unknown_model");
+  const std::string folder = fresh_folder("session", "unknown_model");
   json reply = load_case(folder, "unknown_model.sp", "unknown_model");
   ASSERT_TRUE(reply.at("spice_error").is_string()) << "load did not throw SpiceError";
   const std::string message = reply.at("spice_error").get<std::string>();
@@ -133,7 +125,7 @@ TEST(Session, UnknownModelFailsLoadAndKeepsDeckAndLog) {
 }
 
 TEST(Session, LoadFailureInSetupReachesTheCaller) {
-  const std::string folder = fresh_folder("setup_load");
+  const std::string folder = fresh_folder("session", "setup_load");
   const std::string deck   = case_text("unknown_model.sp");
   spice::Worker worker(
       "setup-load", folder, spice::Settings{},
@@ -151,7 +143,7 @@ TEST(Session, LoadFailureInSetupReachesTheCaller) {
 }
 
 TEST(Session, GarbledElementFailsLoad) {
-  const std::string folder = fresh_folder("garbled_element");
+  const std::string folder = fresh_folder("session", "garbled_element");
   json reply = load_case(folder, "garbled_element.sp", "garbled");
   ASSERT_TRUE(reply.at("spice_error").is_string()) << "load did not throw SpiceError";
   EXPECT_TRUE(fs::exists(folder + "/garbled.sp"));
@@ -160,7 +152,7 @@ TEST(Session, GarbledElementFailsLoad) {
 
 // ngspice drops these lines with a warning and simulates what is left
 TEST(Session, ElementMissingNodesFailsLoad) {
-  const std::string folder = fresh_folder("missing_nodes");
+  const std::string folder = fresh_folder("session", "missing_nodes");
   json reply = load_case(folder, "missing_nodes.sp", "missing_nodes");
   EXPECT_TRUE(reply.at("spice_error").is_string())
       << "load accepted a deck whose elements were dropped:\n"
@@ -168,7 +160,7 @@ TEST(Session, ElementMissingNodesFailsLoad) {
 }
 
 TEST(Session, TransientWithoutSolutionFails) {
-  const std::string folder = fresh_folder("algebraic_loop");
+  const std::string folder = fresh_folder("session", "algebraic_loop");
   json reply = in_worker(folder, [](spice::Session& session) {
     session.load(case_text("algebraic_loop.sp"), "algebraic_loop");
     return json{{"spice_error", spice_error_of([&] { session.command("tran 1n 3u"); })}};
@@ -181,7 +173,7 @@ TEST(Session, TransientWithoutSolutionFails) {
 }
 
 TEST(Session, CommandOnMissingSourceFails) {
-  const std::string folder = fresh_folder("bad_command");
+  const std::string folder = fresh_folder("session", "bad_command");
   json reply = in_worker(folder, [](spice::Session& session) {
     session.load(case_text("rc_step.sp"), "rc_step");
     return json{{"spice_error", spice_error_of([&] { session.command("dc vnosuch 0 1 0.1"); })}};
@@ -224,9 +216,9 @@ TEST(Session, RecoveredSteppingAndNotesAreNotErrors) {
 // ---------------------------------------------------------------------------
 
 TEST(Session, IgnoresSpiceinitInHomeAndWorkingFolder) {
-  const std::string home    = fresh_folder("spiceinit_home");
-  const std::string working = fresh_folder("spiceinit_working");
-  const std::string folder  = fresh_folder("spiceinit_run");
+  const std::string home    = fresh_folder("session", "spiceinit_home");
+  const std::string working = fresh_folder("session", "spiceinit_working");
+  const std::string folder  = fresh_folder("session", "spiceinit_run");
   const std::string marker  = "gadrive-spiceinit-marker";
   for (const auto& place : {home, working})
     std::ofstream(place + "/.spiceinit") << "* start-up file\n"
@@ -235,25 +227,24 @@ TEST(Session, IgnoresSpiceinitInHomeAndWorkingFolder) {
 
   // The worker forks in its constructor, so HOME and the working folder are
   // restored as soon as it exists.
-  const char*       old_home      = std::getenv("HOME");
-  const std::string saved_home    = old_home ? old_home : "";
-  const fs::path    saved_working = fs::current_path();
-  setenv("HOME", home.c_str(), 1);
-  fs::current_path(working);
-  auto worker = std::make_unique<spice::Worker>(
-      "spiceinit", folder, spice::Settings{}, [](spice::Session&) {},
-      [working](spice::Session& session, const json&) {
-        session.load(case_text("rc_step.sp"), "rc_step");
-        json reply = {{"log", session.log()}};
+  const fs::path                 saved_working = fs::current_path();
+  std::unique_ptr<spice::Worker> worker;
+  {
+    EnvironmentGuard home_guard("HOME", home.c_str());
+    fs::current_path(working);
+    worker = std::make_unique<spice::Worker>(
+        "spiceinit", folder, spice::Settings{}, [](spice::Session&) {},
+        [working](spice::Session& session, const json&) {
+          session.load(case_text("rc_step.sp"), "rc_step");
+          json reply = {{"log", session.log()}};
 
-        // sourcing the file by hand shows its echo does reach the log
-        session.command("source " + working + "/.spiceinit");
-        reply["sourced_log"] = session.log();
-        return reply;
-      });
-  if (old_home) setenv("HOME", saved_home.c_str(), 1);
-  else unsetenv("HOME");
-  fs::current_path(saved_working);
+          // sourcing the file by hand shows its echo does reach the log
+          session.command("source " + working + "/.spiceinit");
+          reply["sourced_log"] = session.log();
+          return reply;
+        });
+    fs::current_path(saved_working);
+  }
 
   json              reply = worker->call(json{{"op", "run"}});
   const std::string log   = reply.at("log").get<std::string>();

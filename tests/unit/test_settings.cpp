@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
-#include <filesystem>
 #include <map>
 #include <string>
 #include <vector>
@@ -16,12 +15,14 @@
 #include "characterise/tables.h"
 #include "spice/pool.h"
 #include "spice/session.h"
+#include "support.h"
 
 namespace characterise = gadrive::characterise;
 namespace spice        = gadrive::spice;
-namespace fs           = std::filesystem;
 using json             = nlohmann::json;
 using Vectors          = std::map<std::string, std::vector<double>>;
+
+using gadrive::test::fresh_folder;
 
 namespace {
 
@@ -39,13 +40,6 @@ constexpr double timing_fraction = 0.01;
 const std::string dc_sweep      = "dc vsweep -1 3.3 0.05";
 const std::string dc_currents[] = {"vmos#branch", "vdiode#branch"};
 
-std::string fresh_folder(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / "gadrive-tests" / "settings" / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder.string();
-}
-
 // a deck of tests/cases/session with the kit's tt models in place of {models}
 std::string kit_deck(const std::string& name) {
   const char* root = std::getenv("PDK_ROOT");
@@ -62,7 +56,7 @@ Vectors simulate(const std::string& run_name, const spice::Settings& settings,
                  const std::string& deck, const std::string& analysis,
                  const std::vector<std::string>& names) {
   spice::Worker worker(
-      run_name, fresh_folder(run_name), settings, [](spice::Session&) {},
+      run_name, fresh_folder("settings", run_name), settings, [](spice::Session&) {},
       [run_name, deck, analysis, names](spice::Session& session, const json&) {
         session.load(deck, run_name);
         session.command(analysis);

@@ -40,6 +40,9 @@ void set_state(spice::Session& session, const Corner& corner, const json& reques
 // ---------------------------------------------------------------------------
 json sweep(spice::Session& session, const Corner& corner, const json& request) {
   set_state(session, corner, request);
+  // the driver-off state may run at its own gmin
+  if (request.contains("gmin"))
+    session.command("option gmin=" + number(request.at("gmin").get<double>()));
   set_resistor(session, "rforce", 1e-6);
   set_resistor(session, "rload", 1e12);
 
@@ -57,30 +60,48 @@ json sweep(spice::Session& session, const Corner& corner, const json& request) {
   std::vector<double> current(points.size(), NAN);
   std::vector<double> pad(points.size(), NAN);
   for (const auto* order : {&rising, &falling}) {
-    for (size_t start = 0; start < order->size(); start += knot_count - 1) {
-      size_t count = std::min<size_t>(knot_count - 1, order->size() - start);
-      // knot 0 is the start level, then the points; the rest repeat the last
-      std::vector<double> knots = {start == 0 ? 0.0 : points[(*order)[start - 1]]};
-      for (size_t j = 0; j < count; ++j) knots.push_back(points[(*order)[start + j]]);
-      for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k)
-        set_source(session, "vk" + std::to_string(k), knots[std::min(k, knots.size() - 1)]);
-      session.command("dc vidx 0 " + std::to_string(knots.size() - 1) + " 1");
-      auto branch = session.real_vector("vsense#branch");
-      auto volts  = session.real_vector("pad_n");
-      if (branch.size() != knots.size() || volts.size() != knots.size())
-        session.fail("sweep returned " + std::to_string(branch.size()) + " points for " +
-                     std::to_string(knots.size()));
-      for (size_t j = 0; j < count; ++j) {
-        size_t k = (*order)[start + j];
-        // the forced level must reach PAD through the sense path
-        if (std::fabs(volts[j + 1] - points[k]) > 1e-5)
-          session.fail("PAD at " + number(volts[j + 1]) + " V, forced " + number(points[k]));
-        current[k] = branch[j + 1];
-        pad[k]     = volts[j + 1];
+    if (order->empty()) continue;
+
+    // the path from 0 V through every point, in steps of sweep_step or less:
+    // continuation from a near solution takes a few Newton iterations, a
+    // jump of a few tenths of a volt takes hundreds
+    std::vector<double> knots = {0.0};
+    std::vector<size_t> owner = {points.size()};
+    for (size_t k : *order) {
+      double from  = knots.back();
+      double gap   = points[k] - from;
+      int    steps = static_cast<int>(std::ceil(std::fabs(gap) / sweep_step - 1e-9));
+      for (int j = 1; j < steps; ++j) {
+        knots.push_back(from + gap * j / steps);
+        owner.push_back(points.size());
       }
-      session.destroy_plots();
+      knots.push_back(points[k]);
+      owner.push_back(k);
     }
+    if (knots.size() > static_cast<size_t>(knot_count))
+      throw std::runtime_error("sweep path of " + std::to_string(knots.size()) +
+                               " points is longer than the fixture's " +
+                               std::to_string(knot_count) + " knots");
+    for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k)
+      set_source(session, "vk" + std::to_string(k), knots[std::min(k, knots.size() - 1)]);
+    session.command("dc vidx 0 " + std::to_string(knots.size() - 1) + " 1");
+    auto branch = session.real_vector("vsense#branch");
+    auto volts  = session.real_vector("pad_n");
+    if (branch.size() != knots.size() || volts.size() != knots.size())
+      session.fail("sweep returned " + std::to_string(branch.size()) + " points for " +
+                   std::to_string(knots.size()));
+    for (size_t j = 0; j < knots.size(); ++j) {
+      size_t k = owner[j];
+      if (k == points.size()) continue;
+      // the forced level must reach PAD through the sense path
+      if (std::fabs(volts[j] - points[k]) > 1e-5)
+        session.fail("PAD at " + number(volts[j]) + " V, forced " + number(points[k]));
+      current[k] = branch[j];
+      pad[k]     = volts[j];
+    }
+    session.destroy_plots();
   }
+  if (request.contains("gmin")) session.command("option gmin=" + number(corner.gmin));
   return json{{"current", current}, {"pad", pad}};
 }
 
@@ -190,6 +211,14 @@ json load_sweep(spice::Session& session, double r_load, const std::vector<double
 
 json fixture_request(spice::Session& session, const Corner& corner, const json& request) {
   const std::string op = request.at("op").get<std::string>();
+  if (request.contains("gmin") && op != "sweep") {
+    session.command("option gmin=" + number(request.at("gmin").get<double>()));
+    json copy = request;
+    copy.erase("gmin");
+    json reply = fixture_request(session, corner, copy);
+    session.command("option gmin=" + number(corner.gmin));
+    return reply;
+  }
   if (op == "sweep") return sweep(session, corner, request);
   if (op == "path") return path(session, corner, request);
   if (op == "ac") return admittance(session, corner, request);

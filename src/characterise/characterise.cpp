@@ -24,6 +24,12 @@ namespace gadrive::characterise {
 
 using json = nlohmann::json;
 
+spice::Settings corner_settings(const Corner& corner) {
+  spice::Settings settings;
+  settings.gmin = corner.gmin;
+  return settings;
+}
+
 double highest_vddio() {
   double highest = 0;
   for (const auto& corner : corners()) highest = std::max(highest, corner.vddio);
@@ -89,9 +95,11 @@ std::vector<CornerValues> sweep_states(Run& run, const std::vector<SweepState>& 
       for (double v : pads[s][c])
         if (!run.known.count({c, states[s].key(), v})) missing.insert(v);
       if (missing.empty()) continue;
-      requests.emplace_back(c, json{{"op", "sweep"}, {"data", states[s].data},
-                                    {"enable", states[s].enable},
-                                    {"points", std::vector<double>(missing.begin(), missing.end())}});
+      json request = {{"op", "sweep"}, {"data", states[s].data}, {"enable", states[s].enable},
+                      {"points", std::vector<double>(missing.begin(), missing.end())}};
+      if (states[s].enable == run.enable_off && run.corners[c].off_gmin != run.corners[c].gmin)
+        request["gmin"] = run.corners[c].off_gmin;
+      requests.emplace_back(c, request);
       owners.emplace_back(s, c);
     }
   auto replies = run.pool.run(requests);
@@ -217,14 +225,14 @@ void characterise(const CharacteriseOptions& options) {
 
   const std::string model      = options.mode.model;
   const std::string grid_path  = options.build + "/char/" + model + ".grid.json";
-  const bool        joint      = run.corners.size() == corners().size();
+  const bool        joint      = run.corners.size() == characterised_corners().size();
 
   // workers
   for (const auto& corner : run.corners) {
     FixtureInputs inputs{models_header(options.models_library, corner.name), options.netlist,
                          true, options.ports};
     std::string   deck = fixture_deck(options.mode, corner, inputs);
-    run.pool.add(corner.name, options.build + "/run/char/" + corner.name, spice::Settings{},
+    run.pool.add(corner.name, options.build + "/run/char/" + corner.name, corner_settings(corner),
                  fixture_setup(deck, "fixture"), fixture_handler(corner));
   }
 
@@ -274,7 +282,8 @@ void characterise(const CharacteriseOptions& options) {
       std::vector<double> down(up.rbegin(), up.rend());
       for (const auto& points : {up, down})
         requests.emplace_back(c, json{{"op", "path"}, {"data", 0.0}, {"enable", run.enable_off},
-                                      {"points", points}, {"probe", probe}});
+                                      {"points", points}, {"probe", probe},
+                                      {"gmin", run.corners[c].off_gmin}});
     }
     auto replies = run.pool.run(requests);
     for (size_t c = 0; c < run.corners.size(); ++c) {
@@ -300,7 +309,8 @@ void characterise(const CharacteriseOptions& options) {
   for (size_t c = 0; c < run.corners.size(); ++c)
     ac_requests.emplace_back(c, json{{"op", "ac"}, {"enable", run.enable_off},
                                      {"level", run.corners[c].vddio / 2},
-                                     {"frequency", ccomp_frequency}});
+                                     {"frequency", ccomp_frequency},
+                                     {"gmin", run.corners[c].off_gmin}});
   auto ac_replies = run.pool.run(ac_requests);
 
   // 50-ohm edges: rising into GND, falling into VDDIO
@@ -422,7 +432,7 @@ void characterise(const CharacteriseOptions& options) {
     removed.enable_off = run.enable_off;
     FixtureInputs inputs{models_header(options.models_library, corner.name),
                          options.removed_netlist, true, options.ports};
-    removed.pool.add("tt-removed", options.build + "/run/char/tt-removed", spice::Settings{},
+    removed.pool.add("tt-removed", options.build + "/run/char/tt-removed", corner_settings(corner),
                      fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
                      fixture_handler(corner));
     json effect = {{"generator", "gadrive characterise"}, {"corner", "tt"}, {"model", model}};

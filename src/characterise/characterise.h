@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/fixture.h"
+#include "spice/session.h"
 
 namespace gadrive::characterise {
 
@@ -28,6 +29,9 @@ void characterise(const CharacteriseOptions& options);
 
 // write through a temporary file so a reader never sees half a file
 void write_json_atomic(const std::string& path, const nlohmann::json& data);
+
+// the session settings of a corner
+spice::Settings corner_settings(const Corner& corner);
 
 // table ranges shared by every corner: -VDDIO to 2 VDDIO of the highest VDDIO
 double highest_vddio();

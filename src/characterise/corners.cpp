@@ -13,4 +13,11 @@ const Corner& corner_named(const std::string& name) {
   throw std::runtime_error("unknown corner '" + name + "' (known: tt, ss, ff)");
 }
 
+std::vector<Corner> characterised_corners() {
+  std::vector<Corner> list;
+  for (const auto& corner : corners())
+    if (corner.characterised) list.push_back(corner);
+  return list;
+}
+
 }  // namespace gadrive::characterise

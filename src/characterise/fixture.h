@@ -29,7 +29,10 @@ struct Mode {
 Mode read_mode(const std::string& path);
 
 // knots of the indexed pad-forcing table in every fixture
-inline constexpr int knot_count = 128;
+inline constexpr int knot_count = 512;
+
+// largest PAD step between two sweep points; longer gaps get filler points
+inline constexpr double sweep_step = 0.02;
 
 struct FixtureInputs {
   std::string              models;        // .lib or .include lines, as the deck needs them

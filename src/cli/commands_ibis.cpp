@@ -74,8 +74,9 @@ int run_write(const Arguments& arguments) {
   model.ramp.r_load = 50.0;
 
   std::vector<std::string> notes;
+  std::vector<std::string> written;
   bool first = true;
-  for (const auto& corner : characterise::corners()) {
+  for (const auto& corner : characterise::characterised_corners()) {
     std::string path = paths.build + "/char/" + corner.name + "/" + mode.model + ".json";
     json data        = json::parse(characterise::read_text(path));
     int c            = corner.column;
@@ -105,6 +106,7 @@ int run_write(const Arguments& arguments) {
       model.vinl[c] = data.at("thresholds").at("vinl").get<double>();
       model.vinh[c] = data.at("thresholds").at("vinh").get<double>();
     }
+    written.push_back(corner.name);
     first = false;
   }
 

@@ -117,7 +117,8 @@ int run_characterise(const Arguments& arguments) {
     options.corners = {arguments.option("corner", "")};
     characterise::corner_named(options.corners[0]);
   } else {
-    for (const auto& corner : characterise::corners()) options.corners.push_back(corner.name);
+    for (const auto& corner : characterise::characterised_corners())
+      options.corners.push_back(corner.name);
     // the substituted devices removed and the rejected sizes as written, to
     // measure what the substitutions do where tt can run both
     if (!copy.substitutions.empty() || !copy.width_fixes.empty()) {

@@ -63,6 +63,8 @@ Reference reference_of(const Arguments& arguments, const Paths& paths, const std
   std::string name = arguments.option("corner", environment("SIGNOFF_CORNER"));
   if (name.empty()) throw std::runtime_error("no corner: give --corner or run under signoff");
   reference.corner  = characterise::corner_named(name);
+  if (!reference.corner.characterised)
+    throw std::runtime_error("corner " + name + " is not characterised (see signoff/pending)");
   reference.header  = arguments.option("header", environment("SIGNOFF_HEADER"));
   reference.netlist = arguments.option("netlist", environment("SIGNOFF_NETLIST"));
   if (reference.header.empty() || reference.netlist.empty())
@@ -106,7 +108,7 @@ spice::Worker& add_reference_worker(spice::Pool& pool, const Reference& referenc
   std::string deck = characterise::fixture_deck(mode, reference.corner, inputs);
   characterise::Corner corner = reference.corner;
   return pool.add(
-      "reference", reference.folder + "/run-reference", spice::Settings{},
+      "reference", reference.folder + "/run-reference", characterise::corner_settings(corner),
       [deck](spice::Session& session) { session.load(deck, "reference"); },
       [corner](spice::Session& session, const json& request) {
         return characterise::fixture_request(session, corner, request);
@@ -243,7 +245,8 @@ int run_agreement(const Arguments& arguments) {
     for (double v : table.iv->voltage) pad.push_back(table.relative ? corner.vddio - v : v);
     auto replies = pool.run(
         {{0, json{{"op", "sweep"}, {"data", table.data}, {"enable", enable_on}, {"points", pad}}},
-         {0, json{{"op", "sweep"}, {"data", 0.0}, {"enable", enable_off}, {"points", pad}}}});
+         {0, json{{"op", "sweep"}, {"data", 0.0}, {"enable", enable_off}, {"points", pad},
+                  {"gmin", corner.off_gmin}}}});
     auto on  = replies[0].at("current").get<std::vector<double>>();
     auto off = replies[1].at("current").get<std::vector<double>>();
     for (size_t k = 0; k < pad.size(); ++k) {

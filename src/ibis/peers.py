@@ -257,6 +257,10 @@ def compare(own_flat, peer_flats, failures):
                 continue
             own_value  = own_flat.get(label)
             peer_value = flat.get(label)
+            # a column written as NA reads as NA on both sides
+            if own_value is None and peer_value is None and label in own_flat and label in flat:
+                checked = True
+                continue
             if own_value is None or peer_value is None:
                 failures.add(f"missing {label}: own {own_value!r}, {peer} {peer_value!r}")
                 absent = True

@@ -122,3 +122,26 @@ def test_missing_peer_fails(tmp_path, package, figure):
     assert result.returncode != 0
     assert figures[figure] == 0
     assert "cannot import" in result.stderr
+
+
+def test_na_column_on_both_sides_agrees(tmp_path):
+    # the max column of [Pulldown] written as NA, and NA in the own dump
+    text = GOOD.read_text().replace("-98.7654m       -71.2345m       -131.234m",
+                                    "-98.7654m       -71.2345m       NA")
+    ibis = tmp_path / "peer_pad.ibs"
+    ibis.write_text(text)
+    own = write_own(tmp_path, lambda model: model["pulldown"]["max"].__setitem__(0, None))
+    result, figures = run_peers(ibis, "--own-json", str(own))
+    assert result.returncode == 0, result.stderr
+    assert figures["peers_value_mismatches"] == 0
+    assert figures["peers_values_missing"]   == 0
+
+
+def test_na_on_one_side_is_missing(tmp_path):
+    text = GOOD.read_text().replace("-98.7654m       -71.2345m       -131.234m",
+                                    "-98.7654m       -71.2345m       NA")
+    ibis = tmp_path / "peer_pad.ibs"
+    ibis.write_text(text)
+    result, figures = run_peers(ibis, "--own-json", str(OWN))
+    assert result.returncode != 0
+    assert figures["peers_values_missing"] == 1

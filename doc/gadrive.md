@@ -21,13 +21,14 @@ settled on a solution carrying -36.6 mA, against 0.12 uA from its own operating 
 is approached across the clamps.
 
 Simulator settings are set by the session itself: `ngbehavior=spe`, one thread, KLU,
-`reltol=1e-4`, `abstol=1e-10`, iteration limits by count (`itl1=200`,
+`reltol=1e-4`, `abstol=1e-10`, gmin by corner (below), iteration limits by count (`itl1=200`,
 `itl2=500`, `itl4=50`) and `optran 1 0 0 10n 1u 0`. Gmin and source stepping both fail on the pad
 and take minutes before ngspice falls back to a transient operating point, so the transient is
 taken directly after one Newton attempt. At ngspice's default gmin of 1e-12 S a 4.7 mV sweep step
-of the pad at tt takes about 37 Newton iterations. A larger gmin was tried and left out: at
-1e-10 S a step took about 6.5 iterations at tt, but the ss operating point with OUT low failed,
-and at 3e-11 S the first ff sweep had not finished after five minutes. The unit test suite `Settings` checks the DC settings
+of the pad at tt takes about 37 Newton iterations, and at 1e-10 S under 4, so tt runs at 1e-10 S
+(the pull-down current at 0.3 V moves from 25.75074 mA to 25.74920 mA). At 1e-10 S the ss
+operating point with OUT low fails, so ss keeps 1e-12 S. At ff no setting tried let the sweeps
+finish, and the max column is not characterised (`gpiov2:plan:corner_ff` in `signoff/pending`). The unit test suite `Settings` checks the DC settings
 against a run at `reltol=1e-7` and under `hsa`, and the 50 ps KLU transient against a 5 ps step.
 
 ## 2. Netlist as simulated

@@ -68,7 +68,9 @@ in ``signoff/pending``.
      - The CI budget did not close.
      - blocker
      - The budget is counted item by item and CI times itself on two cores.
-     - ``.ci/run`` prints ``ci_wall_seconds``; the measured figure and its run are in the README.
+     - ``.ci/run`` prints ``ci_wall_seconds``. The two-core figure is not measured yet: the
+       characterisation's DC sweeps at tt did not finish in the one run started (README,
+       section 5).
    * - 8
      - A deck including the kit's whole I/O file takes 29 s and 742 MB to expand.
      - minor

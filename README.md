@@ -73,4 +73,7 @@ setting tried, as the row `gpiov2:plan:corner_ff` of `signoff/pending` records.
 
 ## 5. CI time
 
-The CI wall time on two cores is stated here with the run that made it once measured.
+The CI wall time on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) has not been
+measured. The one such run started (2026-12-19, before the filler-point sweep paths and the
+driver-off gmin) passed set-up, build, the 123 unit tests and the 10 peer-parser tests in about
+two minutes and was stopped during characterisation, whose DC sweeps at tt did not finish.

@@ -18,7 +18,9 @@ current at 0.6 V moves by 1 ppm.
 
 A sweep leaves 0 V twice, once rising and once falling. Reached from -0.6 V, the point at 0 V
 settled on a solution carrying -36.6 mA, against 0.12 uA from its own operating point, so no point
-is approached across the clamps.
+is approached across the clamps. Between two requested points the path steps at most 20 mV:
+continuation from a near solution takes a few Newton iterations, while a jump of a few tenths
+of a volt took hundreds or fell back to a new operating point.
 
 Simulator settings are set by the session itself: `ngbehavior=spe`, one thread, KLU,
 `reltol=1e-4`, `abstol=1e-10`, gmin by corner (below), iteration limits by count (`itl1=200`,
@@ -26,8 +28,10 @@ Simulator settings are set by the session itself: `ngbehavior=spe`, one thread, 
 and take minutes before ngspice falls back to a transient operating point, so the transient is
 taken directly after one Newton attempt. At ngspice's default gmin of 1e-12 S a 4.7 mV sweep step
 of the pad at tt takes about 37 Newton iterations, and at 1e-10 S under 4, so tt runs at 1e-10 S
-(the pull-down current at 0.3 V moves from 25.75074 mA to 25.74920 mA). At 1e-10 S the ss
-operating point with OUT low fails, so ss keeps 1e-12 S. At ff no setting tried let the sweeps
+(the pull-down current at 0.3 V moves from 25.75074 mA to 25.74920 mA). With the driver off at
+tt, 1e-10 S left a 20 mV sweep unfinished after 200 s with OE_N at 1.80 V and at 1.81 V, while
+1.79 V and 1.95 V took 20 s and 36 s, so the driver-off state keeps 1e-12 S at every corner.
+At 1e-10 S the ss operating point with OUT low fails, so ss keeps 1e-12 S. At ff no setting tried let the sweeps
 finish, and the max column is not characterised (`gpiov2:plan:corner_ff` in `signoff/pending`). The unit test suite `Settings` checks the DC settings
 against a run at `reltol=1e-7` and under `hsa`, and the 50 ps KLU transient against a 5 ps step.
 

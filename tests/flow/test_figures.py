@@ -78,6 +78,7 @@ def test_ccomp_matches_step_response():
 .control
 set num_threads=1
 optran 1 0 0 10n 1u 0
+option gmin=1e-12
 alter venable dc = 1.8
 alter rforce = 1e12
 alter rload = {resistance}

@@ -24,8 +24,8 @@ in ``signoff/pending``.
      - blocker
      - The signature holds every pre-driver net and device state that drives a final gate, and a
        merge stands only if the 50-ohm edges agree.
-     - Not built yet: the tracer and grouping stand in ``signoff/pending`` (``gpiov2:plan:tracer``,
-       ``gpiov2:plan:grouping``). The one mode built here is read from
+     - Not built yet: the tracer and grouping stand in ``signoff/pending`` (``gadrive:plan:tracer``,
+       ``gadrive:plan:grouping``). The one mode built here is read from
        ``tests/cases/modes/gpiov2_dm6_fast.json``.
    * - 2
      - One strong pull-down finger of 24 at twice its length moves the current by about 2%,
@@ -41,14 +41,14 @@ in ``signoff/pending``.
      - blocker
      - Loads by model type, thresholds from the swing the reference reaches, a missing crossing
        fails, and a minimum point count per group.
-     - Not built yet: ``gpiov2:plan:crossings``. The DC part is built: the I/O strong DC loads,
+     - Not built yet: ``gadrive:plan:crossings``. The DC part is built: the I/O strong DC loads,
        with a stated minimum of 24 points (spec row ``playback_dc_points``).
    * - 4
      - A hold vector with HLD_H_N applied last joins a live group; its OUT edge does nothing.
      - major
      - Pins are applied with ENABLE_H and HLD_H_N high and OUT last; held and disabled vectors
        are reported apart; latch nodes get ``.nodeset``.
-     - Not built yet: ``gpiov2:plan:tracer``, ``gpiov2:plan:confirm``. The built mode keeps
+     - Not built yet: ``gadrive:plan:tracer``, ``gadrive:plan:confirm``. The built mode keeps
        ENABLE_H and HLD_H_N high.
    * - 5
      - A 12 ns window cuts off the pull-up tail; the last row is 14% short.
@@ -63,7 +63,7 @@ in ``signoff/pending``.
      - major
      - An ``Input`` model with clamps, C_comp, Vinl and Vinh, proved through resistors from
        beyond the rails.
-     - Not built yet: ``gpiov2:plan:input_modes``, ``gpiov2:plan:thresholds``.
+     - Not built yet: ``gadrive:plan:input_modes``, ``gadrive:plan:thresholds``.
    * - 7
      - The CI budget did not close.
      - blocker
@@ -104,21 +104,21 @@ rule now in the design.
      - ``gadrive release`` writes ``build/release/gpiov2.ibs`` after playback with only the models
        and corners whose playback passed; a corner that failed is written as NA and a model whose
        typical corner failed is left out. ``make all`` ends with it. A full sign-off run over every
-       model comes with the other modes (``gpiov2:plan:full_signoff_run``).
+       model comes with the other modes (``gadrive:plan:full_signoff_run``).
    * - 2
      - Scheduled models rely on a clamp and capacitance convention written only in the notes.
      - not built yet
      - Rule for the waveform issue: every scheduled V-t table is made for the extraction a
        conforming tool performs from the file's keywords alone, and playback uses exactly that
-       extraction. Listed under ``gpiov2:plan:waveforms``.
+       extraction. Listed under ``gadrive:plan:waveforms``.
    * - 3
      - The 0.2 mA floor leaves weak drivers' currents unchecked.
      - not built yet
      - Rule: for weak groups and the weak side of mixed groups a current point passes within 5% or
-       2 uA. Listed as ``gpiov2:plan:weak_floor``.
+       2 uA. Listed as ``gadrive:plan:weak_floor``.
    * - 4
      - Input thresholds have no measurement, no model per mode and no check.
      - not built yet
      - Rule: Vinl and Vinh come from PAD-to-IN sweeps per input mode and corner, every I/O model
        carries them, and they are checked against the transistor pad's IN. Listed as
-       ``gpiov2:plan:thresholds`` and ``gpiov2:plan:input_modes``.
+       ``gadrive:plan:thresholds`` and ``gadrive:plan:input_modes``.

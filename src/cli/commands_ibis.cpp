@@ -102,10 +102,9 @@ int run_write(const Arguments& arguments) {
     model.ramp.dt_rise[c]      = data.at("edges").at("rise").at("dt").get<double>();
     model.ramp.dv_fall[c]      = data.at("edges").at("fall").at("dv").get<double>();
     model.ramp.dt_fall[c]      = data.at("edges").at("fall").at("dt").get<double>();
-    if (data.contains("thresholds") && !data.at("thresholds").is_null()) {
-      model.vinl[c] = data.at("thresholds").at("vinl").get<double>();
-      model.vinh[c] = data.at("thresholds").at("vinh").get<double>();
-    }
+    // The measured thresholds stay out of the file until playback checks
+    // them against IN: at tt the rising sweep switched below the falling one
+    // (1.58 V against 1.72 V), and a run at another gmin gave 1.91 V and 1.31 V.
     written.push_back(corner.name);
     first = false;
   }
@@ -115,9 +114,10 @@ int run_write(const Arguments& arguments) {
   if (std::filesystem::exists(effect_path)) {
     json effect = json::parse(characterise::read_text(effect_path));
     notes.push_back(
-        "The input path's ESD nfet (w = 5.4 um, below its model's smallest bin) is simulated "
-        "at the nearest binned width with a fractional m that keeps W*m. With the device "
-        "removed instead, the tt pull tables move by at most " +
+        "The input path's ESD nfet (w = 5.4 um, below its model's smallest bin) and the "
+        "nfet_05v0_nvt devices the ss models reject at w = 1.0 um are simulated at the "
+        "nearest accepted width with a fractional m that keeps W*m. With the ESD nfet "
+        "removed and the others as written instead, the tt pull tables move by at most " +
         short_number(effect.at("pulldown").at("largest_difference").get<double>()) +
         " A (pulldown) and " +
         short_number(effect.at("pullup").at("largest_difference").get<double>()) +
@@ -133,10 +133,7 @@ int run_write(const Arguments& arguments) {
                 "value.",
                 "Linear interpolation of every I-V table is within 1% or 2 uA of the simulated "
                 "current at each interval's mid-point. [Ramp] is the 20 to 80% edge into 50 ohm "
-                "to GND (rising) and to VDDIO (falling).",
-                "Vinh and Vinl are the PAD levels at which IN crosses half of VCCD on a DC sweep "
-                "up from 0 V and down from VDDIO, with the driver off. They are switching "
-                "points, not levels with margin."});
+                "to GND (rising) and to VDDIO (falling)."});
 
   ibis::File file;
   file.file_name    = "gpiov2.ibs";

@@ -69,7 +69,7 @@ design review and what covers each are in `doc/design_review.rst`.
 | max | ff | 1.95 V | 3.60 V | -40 C (not characterised) |
 
 The max column is written as NA: the pad's DC sweeps at ff do not finish with any simulator
-setting tried, as the row `gpiov2:plan:corner_ff` of `signoff/pending` records.
+setting tried, as the row `gadrive:plan:corner_ff` of `signoff/pending` records.
 
 ## 5. CI time
 

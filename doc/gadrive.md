@@ -32,7 +32,7 @@ of the pad at tt takes about 37 Newton iterations, and at 1e-10 S under 4, so tt
 tt, 1e-10 S left a 20 mV sweep unfinished after 200 s with OE_N at 1.80 V and at 1.81 V, while
 1.79 V and 1.95 V took 20 s and 36 s, so the driver-off state keeps 1e-12 S at every corner.
 At 1e-10 S the ss operating point with OUT low fails, so ss keeps 1e-12 S. At ff no setting tried let the sweeps
-finish, and the max column is not characterised (`gpiov2:plan:corner_ff` in `signoff/pending`). The unit test suite `Settings` checks the DC settings
+finish, and the max column is not characterised (`gadrive:plan:corner_ff` in `signoff/pending`). The unit test suite `Settings` checks the DC settings
 against a run at `reltol=1e-7` and under `hsa`, and the 50 ps KLU transient against a 5 ps step.
 
 ## 2. Netlist as simulated
@@ -88,3 +88,37 @@ error to the larger of 0.5% and 2 uA.
 `gadrive release` writes `build/release/gpiov2.ibs` with only the models and columns whose DC
 playback passed; a failed column is written as NA, and a model whose typical column failed is left
 out.
+
+## 5. Measured figures
+
+The figures below come from one run on 2026-12-20: `gadrive netlist`, `gadrive characterise`
+(tt and ss), `gadrive write`, then `signoff run signoff/gpiov2.toml --only spec`. That sign-off
+run was stopped before it ended, as the last row says, so it gave no verdict.
+
+| figure | tt | ss |
+|---|---|---|
+| [Pulldown], [Pullup], [GND Clamp], [POWER Clamp] rows (shared grid) | 39, 43, 71, 66 | same grid |
+| worst mid-point error over the 1%/2 uA bound, per table (over both corners) | 0.961, 0.966, 0.996, 0.906 | same |
+| C_comp at 10 MHz | 0.606 pF | 0.603 pF |
+| [Ramp] rising, dV/dt into 50 ohm to GND | 0.911 V / 1.84 ns | 0.647 V / 3.45 ns |
+| [Ramp] falling, dV/dt into 50 ohm to VDDIO | 1.540 V / 5.55 ns | 1.187 V / 19.5 ns |
+| settled window, rising / falling | 128 / 128 ns | 128 / 256 ns |
+| DC level into 50 ohm, rising / falling | 1.518 / 0.731 V | 1.085 / 1.021 V |
+| table agreement, worst ratio over 0.5%/2 uA (82 points) | 0.022 | not a row |
+| DC playback, worst ratio over 5%/0.2 mA (24 points) | not finished: the reference had run 11 minutes on its first operating point when stopped | 117 (fails) |
+| peer parsers | both parse; 76 values agree; 1 missing | same file |
+
+The DC playback at ss fails on the transistor side. With OUT high and PAD terminated to 0 V
+through 25 ohm, 330 ohm or 1 kohm, the reference's operating point settled with PAD at 0 V and no
+current (ratios 117, 39 and 14). The same pad with 100 ohm to 0 V, or with any load to VDDIO/2,
+drives high and agrees with the model within 0.094 of the bound. The pad has more than one DC
+solution there, and the operating point does not choose the driven one. The power-up order and the
+latch `.nodeset`s of the tracer are planned to fix this. No point of these loads is eased or
+dropped.
+
+The missing peer value is C_comp's max column, which the file writes as NA. pyibis-ami reads an NA
+there as the typical value (6.06e-13), so that value is missing on gadrive's side and not on the
+peer's.
+
+Substituting the ESD nfet and the rejected nvt widths moves the tt pull tables by at most 85 nA
+([Pulldown]) and 2.6 uA ([Pullup], 0.011 of the interpolation bound there).

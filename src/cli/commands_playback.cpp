@@ -69,6 +69,9 @@ Reference reference_of(const Arguments& arguments, const Paths& paths, const std
   reference.netlist = arguments.option("netlist", environment("SIGNOFF_NETLIST"));
   if (reference.header.empty() || reference.netlist.empty())
     throw std::runtime_error("no reference: give --header and --netlist or run under signoff");
+  // workers run in their own folders
+  reference.header  = std::filesystem::absolute(reference.header).string();
+  reference.netlist = std::filesystem::absolute(reference.netlist).string();
 
   // the corner signoff runs must be the one the model claims
   const auto& c = reference.corner;

@@ -112,7 +112,10 @@ The DC playback at ss fails on the transistor side. With OUT high and PAD termin
 through 25 ohm, 330 ohm or 1 kohm, the reference's operating point settled with PAD at 0 V and no
 current (ratios 117, 39 and 14). The same pad with 100 ohm to 0 V, or with any load to VDDIO/2,
 drives high and agrees with the model within 0.094 of the bound. The pad has more than one DC
-solution there, and the operating point does not choose the driven one. The power-up order and the
+solution there, and the operating point does not choose the driven one. Starting the same
+sweeps at VDDIO instead, where the driven-high pad draws nothing, was tried once at ss: the 25 ohm
+and 100 ohm points to VDDIO then settled in the pulling-down state (PAD at 1.833 V and 0.500 V,
++46.7 mA and +25.0 mA, as with OUT low), a ratio of 20, so that order was not kept. The power-up order and the
 latch `.nodeset`s of the tracer are planned to fix this. No point of these loads is eased or
 dropped.
 

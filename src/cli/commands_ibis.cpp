@@ -74,7 +74,6 @@ int run_write(const Arguments& arguments) {
   model.ramp.r_load = 50.0;
 
   std::vector<std::string> notes;
-  std::vector<std::string> written;
   bool first = true;
   for (const auto& corner : characterise::characterised_corners()) {
     std::string path = paths.build + "/char/" + corner.name + "/" + mode.model + ".json";
@@ -105,7 +104,6 @@ int run_write(const Arguments& arguments) {
     // The measured thresholds stay out of the file until playback checks
     // them against IN: at tt the rising sweep switched below the falling one
     // (1.58 V against 1.72 V), and a run at another gmin gave 1.91 V and 1.31 V.
-    written.push_back(corner.name);
     first = false;
   }
 

@@ -33,8 +33,9 @@ in ``signoff/pending``.
      - blocker
      - The table agreement figure compares the written grid points of the pull tables with a
        direct DC run of the netlist that signoff hands the bench, within 0.5% or 2 uA.
-     - Spec row ``table_agreement`` at every corner and the planted fault
-       ``finger_length_doubled`` in ``signoff/gpiov2.toml``.
+     - Spec row ``table_agreement`` on the typical tables (0.022 of the bound over 82 points in
+       the run of 2026-12-20 that ``doc/gadrive.md`` section 5 lists) and the planted fault
+       ``finger_length_doubled`` in ``signoff/gpiov2.toml``, which has not been run yet.
    * - 3
      - Held-out edge loads on which a crossing never happens (weak driver on 75 ohm, open drain on
        capacitive loads, 80% at ss on 75 ohm).
@@ -55,8 +56,8 @@ in ``signoff/pending``.
      - major
      - Each window passes a settling test (within 1% of the DC level that the tables and the
        fixture predict), doubled up to four times, then the job fails.
-     - Built in ``gadrive characterise`` for the 50-ohm edges behind [Ramp]; the windows each
-       edge needed are in ``build/char/<C>/<model>.json``.
+     - Built in ``gadrive characterise`` for the 50-ohm edges behind [Ramp]. In the run of
+       2026-12-20 tt settled at 128 ns on both edges and ss at 128 ns rising and 256 ns falling.
    * - 6
      - The input group cannot be written as an output model, and its currents sit under the
        0.2 mA floor.

@@ -37,14 +37,7 @@ double highest_vddio() {
 }
 
 void write_json_atomic(const std::string& path, const json& data) {
-  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
-  std::string temporary = path + ".part";
-  {
-    std::ofstream file(temporary);
-    if (!file) throw std::runtime_error(path + ": cannot be written");
-    file << data.dump(1) << "\n";
-  }
-  std::filesystem::rename(temporary, path);
+  write_text(path, data.dump(1) + "\n");
 }
 
 namespace {
@@ -288,14 +281,15 @@ void characterise(const CharacteriseOptions& options) {
     auto replies = run.pool.run(requests);
     for (size_t c = 0; c < run.corners.size(); ++c) {
       double half = 0.5 * run.corners[c].vccd;
+      // PAD level where the probe crosses half of VCCD, either sweep direction
       auto crossing_of = [&](const json& reply, const char* what) {
-        auto pad   = reply.at("pad").get<std::vector<double>>();
-        auto probe = reply.at("probe").get<std::vector<double>>();
-        for (size_t k = 1; k < pad.size(); ++k)
-          if ((probe[k - 1] < half) != (probe[k] < half))
-            return pad[k - 1] + (pad[k] - pad[k - 1]) * (half - probe[k - 1]) / (probe[k] - probe[k - 1]);
-        throw std::runtime_error(run.corners[c].name + ": " + options.mode.input_pin +
-                                 " never switches on the " + what + " sweep");
+        try {
+          return crossing_time(reply.at("pad").get<std::vector<double>>(),
+                               reply.at("probe").get<std::vector<double>>(), half, -INFINITY);
+        } catch (const std::runtime_error& error) {
+          throw std::runtime_error(run.corners[c].name + ": " + options.mode.input_pin +
+                                   " on the " + what + " sweep: " + error.what());
+        }
       };
       thresholds[c] = {{"vinh", crossing_of(replies[2 * c], "rising")},
                        {"vinl", crossing_of(replies[2 * c + 1], "falling")},

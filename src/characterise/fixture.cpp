@@ -5,6 +5,7 @@
 
 #include <cctype>
 #include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -21,6 +22,17 @@ std::string read_text(const std::string& path) {
   std::stringstream buffer;
   buffer << file.rdbuf();
   return buffer.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
+  std::string temporary = path + ".part";
+  {
+    std::ofstream file(temporary);
+    if (!file) throw std::runtime_error(path + ": cannot be written");
+    file << text;
+  }
+  std::filesystem::rename(temporary, path);
 }
 
 std::string deck_template(const std::string& name) {

@@ -47,6 +47,9 @@ std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureIn
 std::string render(std::string text, const std::map<std::string, std::string>& values);
 
 std::string read_text(const std::string& path);
+
+// write through a temporary file so a reader never sees half a file
+void write_text(const std::string& path, const std::string& text);
 std::string deck_template(const std::string& name);   // decks/<name> in the source tree
 
 // ngspice node name of a port (lower case, brackets made plain)

@@ -61,7 +61,7 @@ struct SimulationCopy {
 SimulationCopy simulation_copy(const Paths& paths, const std::string& source_path,
                                const std::string& cell);
 
-void write_text(const std::string& path, const std::string& text);
+using characterise::write_text;
 std::string ibis_path(const Paths& paths);
 
 int run_netlist(const Arguments& arguments);

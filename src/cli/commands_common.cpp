@@ -80,16 +80,6 @@ std::string widths_path(const Paths& paths) {
   return paths.build + "/netlist/widths.json";
 }
 
-void write_text(const std::string& path, const std::string& text) {
-  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
-  std::string temporary = path + ".part";
-  {
-    std::ofstream file(temporary);
-    if (!file) throw std::runtime_error(path + ": cannot be written");
-    file << text;
-  }
-  std::filesystem::rename(temporary, path);
-}
 
 SimulationCopy simulation_copy(const Paths& paths, const std::string& source_path,
                                const std::string& cell) {

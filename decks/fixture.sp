@@ -13,8 +13,12 @@ Vvccd     vccd_n     0  dc {vccd}
 * rails and control pins
 {pins}
 
-* data pin
-Vdata     data_n     0  dc 0 pulse(0 {vccd} 1n 100p 100p 1 2)
+* data pin, on the VCCD node like the other core-side pins; its DC level is
+* Vdata's, and a transient's edge comes from Vedge, which is 0 V at every
+* operating point (a transient operating point reads a pulse's first value,
+* not the DC value that alter sets)
+Vdata     data_n     edge_n  dc {data_low}
+Vedge     edge_n     vccd_n  dc 0 pulse(0 0 1n 100p 100p 1 2)
 
 * pad forcing through an indexed knot table
 Vidx      idx        0  dc 0

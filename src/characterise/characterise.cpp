@@ -24,10 +24,8 @@ namespace gadrive::characterise {
 
 using json = nlohmann::json;
 
-spice::Settings corner_settings(const Corner& corner) {
-  spice::Settings settings;
-  settings.gmin = corner.gmin;
-  return settings;
+spice::Settings corner_settings(const Corner&) {
+  return spice::Settings{};
 }
 
 double highest_vddio() {
@@ -90,8 +88,6 @@ std::vector<CornerValues> sweep_states(Run& run, const std::vector<SweepState>& 
       if (missing.empty()) continue;
       json request = {{"op", "sweep"}, {"data", states[s].data}, {"enable", states[s].enable},
                       {"points", std::vector<double>(missing.begin(), missing.end())}};
-      if (states[s].enable == run.enable_off && run.corners[c].off_gmin != run.corners[c].gmin)
-        request["gmin"] = run.corners[c].off_gmin;
       requests.emplace_back(c, request);
       owners.emplace_back(s, c);
     }
@@ -275,8 +271,7 @@ void characterise(const CharacteriseOptions& options) {
       std::vector<double> down(up.rbegin(), up.rend());
       for (const auto& points : {up, down})
         requests.emplace_back(c, json{{"op", "path"}, {"data", 0.0}, {"enable", run.enable_off},
-                                      {"points", points}, {"probe", probe},
-                                      {"gmin", run.corners[c].off_gmin}});
+                                      {"points", points}, {"probe", probe}});
     }
     auto replies = run.pool.run(requests);
     for (size_t c = 0; c < run.corners.size(); ++c) {
@@ -303,8 +298,7 @@ void characterise(const CharacteriseOptions& options) {
   for (size_t c = 0; c < run.corners.size(); ++c)
     ac_requests.emplace_back(c, json{{"op", "ac"}, {"enable", run.enable_off},
                                      {"level", run.corners[c].vddio / 2},
-                                     {"frequency", ccomp_frequency},
-                                     {"gmin", run.corners[c].off_gmin}});
+                                     {"frequency", ccomp_frequency}});
   auto ac_replies = run.pool.run(ac_requests);
 
   // 50-ohm edges: rising into GND, falling into VDDIO

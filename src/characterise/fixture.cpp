@@ -115,6 +115,12 @@ std::string node_name(const std::string& port) {
   return node;
 }
 
+std::string level_node(const std::string& level) {
+  if (level == "0") return "0";
+  if (level == "vccd" || level == "vddio") return level + "_n";
+  throw std::runtime_error("unknown level '" + level + "'");
+}
+
 double level_value(const std::string& level, const Corner& corner) {
   if (level == "0") return 0.0;
   if (level == "vccd") return corner.vccd;
@@ -181,8 +187,15 @@ std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureIn
       node = "data_n";
     } else if (auto pin = mode.vector.find(port); pin != mode.vector.end()) {
       node = "p_" + node_name(port);
-      std::string source = port == mode.enable_pin ? "Venable" : "V" + node;
-      pins += source + " " + node + " 0 dc " + number(level_value(pin->second, corner)) + "\n";
+      // A pin at a rail's level is driven from that rail's node: OE_N held
+      // high by a source of its own at exactly VCCD left the ff driver-off
+      // sweep unfinished after minutes, and from the VCCD node it took 15 s.
+      // The enable pin toggles, so it sits on the VCCD node at level - VCCD.
+      if (port == mode.enable_pin)
+        pins += "Venable " + node + " vccd_n dc " +
+                number(level_value(pin->second, corner) - corner.vccd) + "\n";
+      else
+        pins += "V" + node + " " + node + " " + level_node(pin->second) + " dc 0\n";
     } else if (auto pull = mode.pulled_down.find(port); pull != mode.pulled_down.end()) {
       // A floating analog bus has no DC path but leakage; left so, it gives
       // the sweep a second solution and hundreds of iterations a point.
@@ -222,6 +235,7 @@ std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureIn
                  {"temp_line", inputs.set_temperature ? ".temp " + number(corner.temperature) : ""},
                  {"vddio", number(corner.vddio)},
                  {"vccd", number(corner.vccd)},
+                 {"data_low", number(-corner.vccd)},
                  {"pins", pins},
                  {"knots", knots},
                  {"knot_sum", sum},

@@ -32,7 +32,7 @@ Mode read_mode(const std::string& path);
 inline constexpr int knot_count = 512;
 
 // largest PAD step between two sweep points; longer gaps get filler points
-inline constexpr double sweep_step = 0.02;
+inline constexpr double sweep_step = 0.1;
 
 struct FixtureInputs {
   std::string              models;        // .lib or .include lines, as the deck needs them
@@ -56,6 +56,9 @@ std::string deck_template(const std::string& name);   // decks/<name> in the sou
 std::string node_name(const std::string& port);
 
 double level_value(const std::string& level, const Corner& corner);
+
+// the node a level is driven from: 0, vccd_n or vddio_n
+std::string level_node(const std::string& level);
 
 // The .lib section of a corner as plain lines with absolute .include paths.
 // ngspice reads these in 0.3 s against 7 s for the same section through .lib.

@@ -248,8 +248,7 @@ int run_agreement(const Arguments& arguments) {
     for (double v : table.iv->voltage) pad.push_back(table.relative ? corner.vddio - v : v);
     auto replies = pool.run(
         {{0, json{{"op", "sweep"}, {"data", table.data}, {"enable", enable_on}, {"points", pad}}},
-         {0, json{{"op", "sweep"}, {"data", 0.0}, {"enable", enable_off}, {"points", pad},
-                  {"gmin", corner.off_gmin}}}});
+         {0, json{{"op", "sweep"}, {"data", 0.0}, {"enable", enable_off}, {"points", pad}}}});
     auto on  = replies[0].at("current").get<std::vector<double>>();
     auto off = replies[1].at("current").get<std::vector<double>>();
     for (size_t k = 0; k < pad.size(); ++k) {

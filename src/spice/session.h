@@ -24,7 +24,7 @@ struct Settings {
   double      abstol    = 1e-10;       // far below the tables' 2 uA floor
   double      gmin      = 1e-12;       // junction conductance, ngspice's default
   double      rshunt    = 0;           // every node to ground when set
-  bool        klu       = true;
+  bool        klu       = false;       // Sparse 1.3; see session.cpp
   int         itl1      = 200;         // DC operating point iterations
   int         itl2      = 500;         // DC sweep iterations a point
   int         itl4      = 50;          // transient iterations a step

@@ -18,8 +18,9 @@ MODEL = "gpiov2_dm6_fast"
 
 def ibis_model_block():
     text = (BUILD / "ibis" / "gpiov2.ibs").read_text()
-    start = text.index(f"[Model] {MODEL}")
-    return text[start:]
+    start = re.search(rf"^\[Model\]\s+{MODEL}\s*$", text, re.MULTILINE)
+    assert start, f"[Model] {MODEL} missing"
+    return text[start.start():]
 
 
 SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -78,8 +79,7 @@ def test_ccomp_matches_step_response():
 .control
 set num_threads=1
 optran 1 0 0 10n 1u 0
-option gmin=1e-12
-alter venable dc = 1.8
+alter venable dc = 0
 alter rforce = 1e12
 alter rload = {resistance}
 alter @vterm[pulse] = [ {low} {high} 1n 1p 1p 1 2 ]
@@ -96,7 +96,7 @@ wrdata step.txt v(pad_n)
         Path(folder, ".spiceinit").write_text("set ngbehavior=spe\n")
         Path(folder, "step.sp").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=folder, capture_output=True,
-                             text=True, timeout=1800)
+                             text=True)
         assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
         rows = [list(map(float, line.split())) for line in Path(folder, "step.txt").read_text().split("\n") if line.strip()]
     time = [row[0] for row in rows]

@@ -183,13 +183,19 @@ TEST(Fixture, DeckMapsPortsAsFixtureDoes) {
       "p_hld_h_n", "nc_in",   "nc_tie_lo_esd", "vccd_n", cell};
   EXPECT_EQ(words_of(line_starting(deck, "Xdut ")), expected);
 
-  // held pins get their own sources; the enable pin's is Venable
+  // held pins get their own sources from their level's rail node; the
+  // enable pin's is Venable, on the VCCD node at its level less VCCD
   EXPECT_EQ(words_of(line_starting(deck, "Venable ")),
-            (std::vector<std::string>{"Venable", "p_oe_n", "0", "dc", "0"}));
+            (std::vector<std::string>{"Venable", "p_oe_n", "vccd_n", "dc", "-1.8"}));
   EXPECT_EQ(words_of(line_starting(deck, "Vp_dm_0 ")),
-            (std::vector<std::string>{"Vp_dm_0", "p_dm_0", "0", "dc", "1.8"}));
+            (std::vector<std::string>{"Vp_dm_0", "p_dm_0", "vccd_n", "dc", "0"}));
   EXPECT_EQ(words_of(line_starting(deck, "Vp_hld_h_n ")),
-            (std::vector<std::string>{"Vp_hld_h_n", "p_hld_h_n", "0", "dc", "3.3"}));
+            (std::vector<std::string>{"Vp_hld_h_n", "p_hld_h_n", "vddio_n", "dc", "0"}));
+  EXPECT_EQ(words_of(line_starting(deck, "Vdata ")),
+            (std::vector<std::string>{"Vdata", "data_n", "edge_n", "dc", "-1.8"}));
+  EXPECT_EQ(words_of(line_starting(deck, "Vedge ")),
+            (std::vector<std::string>{"Vedge", "edge_n", "vccd_n", "dc", "0", "pulse(0", "0",
+                                      "1n", "100p", "100p", "1", "2)"}));
 
   // one forcing knot per table row
   int knots = 0;
@@ -202,8 +208,8 @@ TEST(Fixture, DeckWithoutTemperatureLine) {
   characterise::FixtureInputs inputs{"* models\n", "/netlists/demo.spice", false, small_ports};
   const std::string deck = characterise::fixture_deck(small_mode(), corner, inputs);
   EXPECT_FALSE(contains(deck, "\n.temp")) << deck;
-  EXPECT_EQ(words_of(line_starting(deck, "Vp_hld_h_n ")),
-            (std::vector<std::string>{"Vp_hld_h_n", "p_hld_h_n", "0", "dc", "3"}));
+  EXPECT_EQ(words_of(line_starting(deck, "Venable ")),
+            (std::vector<std::string>{"Venable", "p_oe_n", "vccd_n", "dc", "-1.6"}));
 }
 
 TEST(Fixture, DeckFailsForModePinThatIsNoPort) {
@@ -254,4 +260,12 @@ TEST(Fixture, ModelsHeaderFailsForMissingLibrary) {
   const std::string library = source_path("tests/cases/fixture/nokit/sky130.lib.spice");
   const std::string message = error_of([&] { characterise::models_header(library, "tt"); });
   EXPECT_TRUE(starts_with(message, library + ": ")) << message;
+}
+
+TEST(Fixture, LevelNodeNamesTheRailOrFails) {
+  EXPECT_EQ(characterise::level_node("0"), "0");
+  EXPECT_EQ(characterise::level_node("vccd"), "vccd_n");
+  EXPECT_EQ(characterise::level_node("vddio"), "vddio_n");
+  EXPECT_THROW(characterise::level_node("vdda"), std::runtime_error);
+  EXPECT_THROW(characterise::level_node(""), std::runtime_error);
 }

@@ -140,16 +140,12 @@ TEST(Settings, HspiceBehaviourGivesSameDcCurrents) {
 // Transient step and solver
 // ---------------------------------------------------------------------------
 
-TEST(Settings, FiftyPicosecondStepWithKluMatchesFiveOnEdges) {
+TEST(Settings, FiftyPicosecondStepMatchesFiveOnEdges) {
   const std::string deck = kit_deck("settings_edge.sp");
   const std::vector<std::string> names = {"time", "in", "out"};
 
-  // the reference also changes solver, so KLU is checked against Sparse
-  spice::Settings sparse;
-  sparse.klu = false;
-
   Vectors run       = simulate("edge_50ps", spice::Settings{}, deck, "tran 100p 20n 0 50p", names);
-  Vectors reference = simulate("edge_5ps", sparse, deck, "tran 10p 20n 0 5p", names);
+  Vectors reference = simulate("edge_5ps", spice::Settings{}, deck, "tran 10p 20n 0 5p", names);
 
   // output falling from 0.5 ns, rising from 5.6 ns
   const double input_level = 1.65;

@@ -7,7 +7,7 @@ transistor netlist and writes IBIS models of its drive modes. It reads one SPICE
 back in ngspice against the transistor pad on loads that its tables never saw.
 
 This release characterises one drive mode, push-pull fast (DM[2:0] = 110, SLOW = 0, OE_N = 0,
-ENABLE_H = 1, HLD_H_N = 1), at the typ and min corners, with the DC half of the model: [Pulldown], [Pullup],
+ENABLE_H = 1, HLD_H_N = 1), at the typ, min and max corners, with the DC half of the model: [Pulldown], [Pullup],
 [GND Clamp], [POWER Clamp], C_comp and [Ramp]. Everything else the design plans is listed, with its
 reason, in `signoff/pending`.
 
@@ -18,8 +18,8 @@ then run.
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: netlist, characterisation at tt and ss, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose playback passed |
-| `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt and ss) and `signoff run signoff/gpiov2.toml` |
+| `make all` | the main job: netlist, characterisation at tt, ss and ff, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose playback passed |
+| `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff) and `signoff run signoff/gpiov2.toml` |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and its own wall time.
 
@@ -66,10 +66,10 @@ design review and what covers each are in `doc/design_review.rst`.
 |---|---|---|---|---|
 | typ | tt | 1.80 V | 3.30 V | 25 C |
 | min | ss | 1.60 V | 3.00 V | 125 C |
-| max | ff | 1.95 V | 3.60 V | -40 C (not characterised) |
+| max | ff | 1.95 V | 3.60 V | -40 C |
 
-The max column is written as NA: the pad's DC sweeps at ff do not finish with any simulator
-setting tried, as the row `gadrive:plan:corner_ff` of `signoff/pending` records.
+The temperatures stay at these values until the temperature search of the plan is built
+(`gadrive:plan:temperature_search` in `signoff/pending`).
 
 ## 5. CI time
 

@@ -11,29 +11,48 @@ sweep of the index therefore visits any list of PAD voltages in one run, each po
 the solution of the one before.
 
 The analog buses AMUXBUS_A and AMUXBUS_B are tied to ground through 1 Mohm each. Left floating,
-they are held only by junction leakage; at tt a sweep of PAD then took hundreds of Newton
+they are held only by junction leakage; under KLU (see below) at tt a sweep of PAD then took hundreds of Newton
 iterations a point and, at 1.2 V and 2.4 V with OUT low, settled on a second solution carrying
 -32 mA and -21 mA instead of +65 mA and +74 mA. With the ties the same sweep is monotonic and the
 current at 0.6 V moves by 1 ppm.
 
-A sweep leaves 0 V twice, once rising and once falling. Reached from -0.6 V, the point at 0 V
+A sweep leaves 0 V twice, once rising and once falling. Under KLU, reached from -0.6 V, the point at 0 V
 settled on a solution carrying -36.6 mA, against 0.12 uA from its own operating point, so no point
-is approached across the clamps. Between two requested points the path steps at most 20 mV:
-continuation from a near solution takes a few Newton iterations, while a jump of a few tenths
-of a volt took hundreds or fell back to a new operating point.
+is approached across the clamps. Between two requested points the path steps at most 0.1 V.
+Under KLU a jump of a few tenths of a volt took hundreds of Newton iterations, so the path then
+stepped 20 mV; under Sparse the three corners' tables from 0.1 V steps differ from those of
+20 mV steps by at most 0.074 of the interpolation bound, and the characterisation took 18
+minutes on two cores instead of 22 (runs of 2026-12-20).
 
-Simulator settings are set by the session itself: `ngbehavior=spe`, one thread, KLU,
-`reltol=1e-4`, `abstol=1e-10`, gmin by corner (below), iteration limits by count (`itl1=200`,
-`itl2=500`, `itl4=50`) and `optran 1 0 0 10n 1u 0`. Gmin and source stepping both fail on the pad
-and take minutes before ngspice falls back to a transient operating point, so the transient is
-taken directly after one Newton attempt. At ngspice's default gmin of 1e-12 S a 4.7 mV sweep step
-of the pad at tt takes about 37 Newton iterations, and at 1e-10 S under 4, so tt runs at 1e-10 S
-(the pull-down current at 0.3 V moves from 25.75074 mA to 25.74920 mA). With the driver off at
-tt, 1e-10 S left a 20 mV sweep unfinished after 200 s with OE_N at 1.80 V and at 1.81 V, while
-1.79 V and 1.95 V took 20 s and 36 s, so the driver-off state keeps 1e-12 S at every corner.
-At 1e-10 S the ss operating point with OUT low fails, so ss keeps 1e-12 S. At ff no setting tried let the sweeps
-finish, and the max column is not characterised (`gadrive:plan:corner_ff` in `signoff/pending`). The unit test suite `Settings` checks the DC settings
-against a run at `reltol=1e-7` and under `hsa`, and the 50 ps KLU transient against a 5 ps step.
+Simulator settings are set by the session itself: `ngbehavior=spe`, one thread, the Sparse 1.3
+solver, `reltol=1e-4`, `abstol=1e-10`, ngspice's default gmin of 1e-12 S, iteration limits by
+count (`itl1=200`, `itl2=500`, `itl4=50`) and `optran 1 0 0 10n 1u 0` (one Newton attempt, then a
+transient operating point instead of gmin and source stepping). The unit test suite `Settings`
+checks the DC settings against a run at `reltol=1e-7` and under `hsa`, and the 50 ps transient
+step against a 5 ps step.
+
+The plan asks for KLU in transients. On this pad under ngspice 45 KLU does not serve, DC or
+transient, so every analysis uses Sparse. The runs of 2026-12-20 that decided it used batch
+ngspice on a deck of the same hierarchy with PAD on a voltage source:
+
+| run | KLU | Sparse |
+|---|---|---|
+| 30 ns edge into 50 ohm (`tran 100p 30n 0 50p`), tt | no result in 500 s | 11.4 s |
+| the same at ff | stopped after 337 s and 151,977 iterations, no waveform | 13.6 s |
+| DC operating point, OUT high, tt process at -40 C | not found in 400 s | 0.6 s, 50 iterations |
+| DC operating point and a 145-point sweep of PAD, ff, each drive state | not found in 4 minutes (OUT high, OUT low) | 2.0 to 2.2 s and 11 to 13 s |
+
+With Sparse, every corner and drive state (OUT high, OUT low, driver off) found its operating
+point in 0.5 to 2.2 s and swept PAD over -VDDIO to 2·VDDIO in 50 mV steps in 5 to 13 s, at
+ngspice's default gmin; a gmin of 1e-10 S moved no current of those sweeps by more than 0.025 of
+the 1%/2 uA bound, and steps of 0.6 V gave the same currents as steps of 0.1 V within 0.004 of
+it. The earlier runs of this project, all under KLU, had shown sweeps that stalled at tt unless
+gmin was raised to 1e-10 S, ff sweeps that never finished, second solutions on the floating
+analog buses and across the clamps, and a playback reference at ss that settled with PAD at 0 V
+while OUT was high. Under Sparse the same ss operating points drive high: PAD at 0.587 V,
+2.581 V and 2.859 V on 25 ohm, 330 ohm and 1 kohm to ground. The analog-bus ties and the
+sweep paths above stay, as harmless, but the second solutions they answered were seen only
+under KLU.
 
 ## 2. Netlist as simulated
 

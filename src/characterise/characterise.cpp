@@ -53,8 +53,11 @@ constexpr double data_delay = 1e-9;
 constexpr double data_edge  = 100e-12;
 // transient maximum step
 constexpr double step_max = 50e-12;
-// receiver thresholds: PAD steps over 0 to VDDIO
-constexpr int threshold_steps = 120;
+// receiver thresholds: largest PAD step over 0 to VDDIO. With 27.5 mV steps
+// at tt the path left the input buffer's branch inside its hysteresis, and
+// IN crossed half of VCCD three times on the falling sweep; with 10 mV steps
+// it crossed once each way (runs of 2026-12-20).
+constexpr double threshold_step = 0.01;
 
 struct Run {
   spice::Pool         pool;
@@ -206,6 +209,54 @@ double predicted_level(const CornerTables& tables, const Corner& corner, double 
 // ---------------------------------------------------------------------------
 // characterise
 // ---------------------------------------------------------------------------
+// ---------------------------------------------------------------------------
+// receiver thresholds
+// ---------------------------------------------------------------------------
+std::vector<json> measure_thresholds(spice::Pool& pool,
+                                     const std::vector<std::pair<size_t, Corner>>& workers,
+                                     double enable_off, const std::string& input_pin) {
+  std::string probe = "nc_" + node_name(input_pin);
+  std::vector<std::pair<size_t, json>> requests;
+  for (const auto& [worker, corner] : workers) {
+    const int steps = static_cast<int>(std::ceil(corner.vddio / threshold_step));
+    std::vector<double> up;
+    for (int k = 0; k <= steps; ++k) up.push_back(corner.vddio * k / steps);
+    std::vector<double> down(up.rbegin(), up.rend());
+    for (const auto& points : {up, down})
+      requests.emplace_back(worker, json{{"op", "path"}, {"data", 0.0}, {"enable", enable_off},
+                                         {"points", points}, {"probe", probe}});
+  }
+  auto replies = pool.run(requests);
+  std::vector<json> thresholds;
+  for (size_t w = 0; w < workers.size(); ++w) {
+    const Corner& corner = workers[w].second;
+    double half          = 0.5 * corner.vccd;
+    // PAD level where the probe crosses half of VCCD, either sweep
+    // direction; more than one crossing means the path jumped between the
+    // buffer's two states, and the threshold is not decided
+    auto crossing_of = [&](const json& reply, const char* what) {
+      auto pad   = reply.at("pad").get<std::vector<double>>();
+      auto level = reply.at("probe").get<std::vector<double>>();
+      std::string where = corner.name + ": " + input_pin + " on the " + what + " sweep: ";
+      size_t count      = crossing_count(level, half);
+      if (count != 1)
+        throw std::runtime_error(where + "crosses half of VCCD " + std::to_string(count) +
+                                 " times, not once");
+      try {
+        return crossing_time(pad, level, half, -INFINITY);
+      } catch (const std::runtime_error& error) {
+        throw std::runtime_error(where + error.what());
+      }
+    };
+    const double step = corner.vddio / std::ceil(corner.vddio / threshold_step);
+    thresholds.push_back({{"vinh", crossing_of(replies[2 * w], "rising")},
+                          {"vinl", crossing_of(replies[2 * w + 1], "falling")},
+                          {"step", step},
+                          {"probe", input_pin}});
+  }
+  return thresholds;
+}
+
 void characterise(const CharacteriseOptions& options) {
   Run run(options.jobs);
   for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
@@ -262,35 +313,9 @@ void characterise(const CharacteriseOptions& options) {
   // receiver thresholds: PAD up from 0 and down from VDDIO, driver off
   std::vector<json> thresholds(run.corners.size());
   if (!options.mode.input_pin.empty()) {
-    std::string probe = "nc_" + node_name(options.mode.input_pin);
-    std::vector<std::pair<size_t, json>> requests;
-    for (size_t c = 0; c < run.corners.size(); ++c) {
-      std::vector<double> up;
-      for (int k = 0; k <= threshold_steps; ++k)
-        up.push_back(run.corners[c].vddio * k / threshold_steps);
-      std::vector<double> down(up.rbegin(), up.rend());
-      for (const auto& points : {up, down})
-        requests.emplace_back(c, json{{"op", "path"}, {"data", 0.0}, {"enable", run.enable_off},
-                                      {"points", points}, {"probe", probe}});
-    }
-    auto replies = run.pool.run(requests);
-    for (size_t c = 0; c < run.corners.size(); ++c) {
-      double half = 0.5 * run.corners[c].vccd;
-      // PAD level where the probe crosses half of VCCD, either sweep direction
-      auto crossing_of = [&](const json& reply, const char* what) {
-        try {
-          return crossing_time(reply.at("pad").get<std::vector<double>>(),
-                               reply.at("probe").get<std::vector<double>>(), half, -INFINITY);
-        } catch (const std::runtime_error& error) {
-          throw std::runtime_error(run.corners[c].name + ": " + options.mode.input_pin +
-                                   " on the " + what + " sweep: " + error.what());
-        }
-      };
-      thresholds[c] = {{"vinh", crossing_of(replies[2 * c], "rising")},
-                       {"vinl", crossing_of(replies[2 * c + 1], "falling")},
-                       {"step", run.corners[c].vddio / threshold_steps},
-                       {"probe", options.mode.input_pin}};
-    }
+    std::vector<std::pair<size_t, Corner>> workers;
+    for (size_t c = 0; c < run.corners.size(); ++c) workers.emplace_back(c, run.corners[c]);
+    thresholds = measure_thresholds(run.pool, workers, run.enable_off, options.mode.input_pin);
   }
 
   // C_comp from the AC admittance with the driver off

@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/fixture.h"
+#include "spice/pool.h"
 #include "spice/session.h"
 
 namespace gadrive::characterise {
@@ -29,6 +30,14 @@ void characterise(const CharacteriseOptions& options);
 
 // write through a temporary file so a reader never sees half a file
 void write_json_atomic(const std::string& path, const nlohmann::json& data);
+
+// Vinh and Vinl: the PAD levels where the input pin crosses half of VCCD on
+// a path up from 0 V and one down from VDDIO, driver off, in steps of 10 mV
+// or less; a path that crosses more than once fails. One request pair goes
+// to each listed worker, with its corner.
+std::vector<nlohmann::json> measure_thresholds(spice::Pool& pool,
+                                               const std::vector<std::pair<size_t, Corner>>& workers,
+                                               double enable_off, const std::string& input_pin);
 
 // the session settings of a corner
 spice::Settings corner_settings(const Corner& corner);

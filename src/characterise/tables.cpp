@@ -231,6 +231,23 @@ double crossing_time(const std::vector<double>& time, const std::vector<double>&
   throw std::runtime_error(text);
 }
 
+double threshold_ratio(double written, double measured, double step) {
+  if (std::isnan(written) || std::isnan(measured))
+    throw std::runtime_error("threshold missing (NA) where a value is needed");
+  if (!(step > 0)) throw std::runtime_error("threshold path step must be positive");
+  return std::fabs(written - measured) / step;
+}
+
+size_t crossing_count(const std::vector<double>& value, double level) {
+  size_t count = 0;
+  for (size_t k = 1; k < value.size(); ++k) {
+    double a = value[k - 1] - level;
+    double b = value[k] - level;
+    if ((a < 0 && b >= 0) || (a > 0 && b <= 0)) ++count;
+  }
+  return count;
+}
+
 RampMeasure ramp_of(const std::vector<double>& time, const std::vector<double>& value,
                     double start) {
   if (value.size() < 2) throw std::runtime_error("waveform has fewer than two samples");

@@ -64,6 +64,13 @@ std::vector<double> uniform_points(double low, double high, double step);
 double crossing_time(const std::vector<double>& time, const std::vector<double>& value,
                      double level, double start);
 
+// a written threshold's distance from the measured one in path steps; a
+// missing value or a step that is not positive fails
+double threshold_ratio(double written, double measured, double step);
+
+// how many times the samples cross level, counted as crossing_time counts
+size_t crossing_count(const std::vector<double>& value, double level);
+
 struct RampMeasure {
   double dv;       // 80% less 20% level, positive
   double dt;       // their time difference

@@ -69,6 +69,7 @@ int run_characterise(const Arguments& arguments);
 int run_write(const Arguments& arguments);
 int run_playback(const Arguments& arguments);
 int run_agreement(const Arguments& arguments);
+int run_thresholds(const Arguments& arguments);
 int run_release(const Arguments& arguments);
 int run_ibis_json(const Arguments& arguments);
 

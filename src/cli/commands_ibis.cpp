@@ -101,9 +101,11 @@ int run_write(const Arguments& arguments) {
     model.ramp.dt_rise[c]      = data.at("edges").at("rise").at("dt").get<double>();
     model.ramp.dv_fall[c]      = data.at("edges").at("fall").at("dv").get<double>();
     model.ramp.dt_fall[c]      = data.at("edges").at("fall").at("dt").get<double>();
-    // The measured thresholds stay out of the file until playback checks
-    // them against IN: at tt the rising sweep switched below the falling one
-    // (1.58 V against 1.72 V), and a run at another gmin gave 1.91 V and 1.31 V.
+    if (!mode.input_pin.empty()) {
+      const json& thresholds = data.at("thresholds");
+      model.vinl[c]          = thresholds.at("vinl").get<double>();
+      model.vinh[c]          = thresholds.at("vinh").get<double>();
+    }
     first = false;
   }
 

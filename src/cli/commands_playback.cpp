@@ -278,4 +278,52 @@ int run_agreement(const Arguments& arguments) {
   return 0;
 }
 
+// ---------------------------------------------------------------------------
+// thresholds: written Vinh and Vinl against the transistor pad's input pin
+// ---------------------------------------------------------------------------
+int run_thresholds(const Arguments& arguments) {
+  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
+  Paths paths             = paths_of(arguments);
+  characterise::Mode mode = mode_of(paths);
+  if (mode.input_pin.empty()) throw std::runtime_error(paths.mode_file + ": the mode names no input pin");
+  Reference reference      = reference_of(arguments, paths, "thresholds");
+  std::string ibis_file    = arguments.option("ibis", ibis_path(paths));
+  ibis::File file          = ibis::read_ibis(ibis_file);
+  const ibis::Model& model = model_of(file, mode, ibis_file);
+  const auto& corner       = reference.corner;
+  const int column         = corner.column;
+
+  spice::Pool pool(1);
+  add_reference_worker(pool, reference, mode, paths);
+  const double enable_on  = mode.enable_active == "0" ? 0.0 : 1.0;
+  json measured = characterise::measure_thresholds(pool, {{0, corner}}, 1.0 - enable_on,
+                                                   mode.input_pin)[0];
+  const double step = measured.at("step").get<double>();
+
+  std::vector<double> ratios;
+  json rows = json::array();
+  for (const char* name : {"vinh", "vinl"}) {
+    double written = (std::string(name) == "vinh" ? model.vinh : model.vinl)[column];
+    if (std::isnan(written))
+      throw std::runtime_error(ibis_file + ": " + model.name + " has no " + name + " in column " +
+                               ibis::column_names[column]);
+    double found = measured.at(name).get<double>();
+    double ratio = characterise::threshold_ratio(written, found, step);
+    ratios.push_back(ratio);
+    rows.push_back({{"threshold", name}, {"written", written}, {"measured", found}, {"ratio", ratio}});
+  }
+
+  characterise::Worst worst = characterise::worst_of(ratios);
+  json result = {{"generator", "gadrive thresholds"}, {"model", model.name},
+                 {"corner", corner.name}, {"ibis", ibis_file}, {"step", step},
+                 {"thresholds_worst_ratio", worst.ratio}, {"worst", rows[worst.index]},
+                 {"points", ratios.size()}, {"rows", rows}};
+  characterise::write_json_atomic(paths.build + "/thresholds/" + corner.name + "/" + model.name +
+                                      ".json",
+                                  result);
+  std::cout << "thresholds_worst_ratio = " << number(worst.ratio) << "\n"
+            << "thresholds_points = " << ratios.size() << "\n";
+  return 0;
+}
+
 }  // namespace gadrive::cli

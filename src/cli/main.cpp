@@ -21,6 +21,7 @@ const char* usage =
     "  write         the IBIS file from the characterised tables\n"
     "  playback      the IBIS models against the transistor pad (DC loads)\n"
     "  agreement     written typical pull tables against a direct DC run\n"
+    "  thresholds    written Vinh and Vinl against the transistor pad's input pin\n"
     "  release       the IBIS file with only what playback passed\n"
     "  ibis-json     gadrive's reading of an IBIS file, as JSON\n"
     "\n"
@@ -42,6 +43,7 @@ int main(int argc, char** argv) {
       {"write", gadrive::cli::run_write},
       {"playback", gadrive::cli::run_playback},
       {"agreement", gadrive::cli::run_agreement},
+      {"thresholds", gadrive::cli::run_thresholds},
       {"release", gadrive::cli::run_release},
       {"ibis-json", gadrive::cli::run_ibis_json},
   };

@@ -142,6 +142,30 @@ TEST(Tables, CrossingNeverReachedFails) {
   EXPECT_THROW(crossing_time(time, value, 0.25, 1.5e-9), std::runtime_error);
 }
 
+TEST(Tables, CrossingCountSeesEveryCrossingAndTouch) {
+  // none, one rising, one falling, and a fall, rise and fall (a branch jump)
+  EXPECT_EQ(crossing_count({0, 0.5, 0.8}, 0.9), 0u);
+  EXPECT_EQ(crossing_count({0, 0.5, 1.8}, 0.9), 1u);
+  EXPECT_EQ(crossing_count({1.8, 1.2, 0.0}, 0.9), 1u);
+  EXPECT_EQ(crossing_count({1.8, 0.0, 1.8, 0.0}, 0.9), 3u);
+  // a sample on the level counts once, as crossing_time finds it
+  EXPECT_EQ(crossing_count({0, 0.9, 1.8}, 0.9), 1u);
+  EXPECT_EQ(crossing_count({}, 0.9), 0u);
+}
+
+TEST(Tables, ThresholdRatioIsStepsAwayAndFailsOnMissingValues) {
+  // just inside and just past one 10 mV step, above and below
+  EXPECT_NEAR(threshold_ratio(1.9199, 1.91, 0.01), 0.99, 1e-9);
+  EXPECT_NEAR(threshold_ratio(1.9001, 1.91, 0.01), 0.99, 1e-9);
+  EXPECT_GT(threshold_ratio(1.9201, 1.91, 0.01), 1.0);
+  EXPECT_GT(threshold_ratio(1.8999, 1.91, 0.01), 1.0);
+  // swapped Vinl and Vinh are tens of steps away
+  EXPECT_GT(threshold_ratio(1.31, 1.92, 0.01), 60.0);
+  EXPECT_THROW(threshold_ratio(NAN, 1.91, 0.01), std::runtime_error);
+  EXPECT_THROW(threshold_ratio(1.91, NAN, 0.01), std::runtime_error);
+  EXPECT_THROW(threshold_ratio(1.91, 1.91, 0.0), std::runtime_error);
+}
+
 TEST(Tables, SolveLevelFindsRootAndRejectsNoSignChange) {
   EXPECT_NEAR(solve_level([](double v) { return v - 1.25; }, 0, 3), 1.25, 1e-9);
   EXPECT_THROW(solve_level([](double v) { return v * v + 1; }, -1, 1), std::runtime_error);

@@ -88,6 +88,14 @@ each corner's result file.
 | [POWER Clamp] | driver-off current above VDDIO less its value at VDDIO, against VDDIO - V |
 | C_comp | imaginary part of PAD's admittance at 10 MHz over 2πf, driver off, PAD at VDDIO/2 |
 | [Ramp] | 20 to 80% of the swing into 50 ohm to GND (rising) and to VDDIO (falling), from the OUT edge |
+| Vinh, Vinl | PAD level where IN crosses half of VCCD on a DC path up from 0 V (Vinh) and one down from VDDIO (Vinl), driver off, in steps of 10 mV or less; written as the typical value in the model and per column in [Model Spec] |
+
+The thresholds are the input buffer's own switching points, with no noise margin added. A path
+on which IN crosses half of VCCD more than once fails: with 27.5 mV steps the tt path jumped
+between the buffer's two states inside its hysteresis (IN crossed three times on the falling
+path, and the first crossings gave 1.58 V rising against 1.72 V falling), while 10 mV steps
+gave one crossing each way, 1.92 V and 1.31 V (runs of 2026-12-20 on the characterisation
+fixture in batch ngspice).
 
 A transient window starts at 32 ns and is doubled, at most four times, until the last PAD sample
 lies within 1% of the DC level that the tables predict for the fixture; otherwise the job fails.
@@ -103,6 +111,11 @@ worst ratio of error to the larger of 5% and 0.2 mA; above 1 fails.
 `gadrive agreement` re-simulates the grid points of the written [Pulldown] and [Pullup] of the
 corner's column on the netlist that signoff hands the bench. The figure is the worst ratio of
 error to the larger of 0.5% and 2 uA.
+
+`gadrive thresholds` measures Vinh and Vinl again, by the same paths, on the netlist that signoff
+hands the bench, and compares the written column with them. The figure is the worst distance in
+path steps (10 mV or less); above 1 fails. The step is the measurement's resolution, not a limit
+of the plan, which sets none for thresholds.
 
 `gadrive release` writes `build/release/gpiov2.ibs` with only the models and columns whose DC
 playback passed; a failed column is written as NA, and a model whose typical column failed is left

@@ -123,37 +123,36 @@ out.
 
 ## 5. Measured figures
 
-The figures below come from one run on 2026-12-20: `gadrive netlist`, `gadrive characterise`
-(tt and ss), `gadrive write`, then `signoff run signoff/gpiov2.toml --only spec`. That sign-off
-run was stopped before it ended, as the last row says, so it gave no verdict.
+The figures below come from two runs on 2026-12-20 at the commit that added the thresholds bench:
+`gadrive netlist`, `gadrive characterise --jobs 6` (tt, ss and ff together, 20 minutes), `gadrive
+write`, then `signoff run signoff/gpiov2.toml --only spec`, which ended with every spec row met
+(the faults were not part of that run; `make check` runs them).
 
-| figure | tt | ss |
-|---|---|---|
-| [Pulldown], [Pullup], [GND Clamp], [POWER Clamp] rows (shared grid) | 39, 43, 71, 66 | same grid |
-| worst mid-point error over the 1%/2 uA bound, per table (over both corners) | 0.961, 0.966, 0.996, 0.906 | same |
-| C_comp at 10 MHz | 0.606 pF | 0.603 pF |
-| [Ramp] rising, dV/dt into 50 ohm to GND | 0.911 V / 1.84 ns | 0.647 V / 3.45 ns |
-| [Ramp] falling, dV/dt into 50 ohm to VDDIO | 1.540 V / 5.55 ns | 1.187 V / 19.5 ns |
-| settled window, rising / falling | 128 / 128 ns | 128 / 256 ns |
-| DC level into 50 ohm, rising / falling | 1.518 / 0.731 V | 1.085 / 1.021 V |
-| table agreement, worst ratio over 0.5%/2 uA (82 points) | 0.022 | not a row |
-| DC playback, worst ratio over 5%/0.2 mA (24 points) | not finished: the reference had run 11 minutes on its first operating point when stopped | 117 (fails) |
-| peer parsers | both parse; 76 values agree; 1 missing | same file |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| [Pulldown], [Pullup], [GND Clamp], [POWER Clamp] rows (shared grid) | 43, 48, 90, 83 | same grid | same grid |
+| worst mid-point error over the 1%/2 uA bound, per table (over all corners) | 0.942, 0.966, 0.995, 0.987 | same | same |
+| C_comp at 10 MHz | 0.606 pF | 0.603 pF | 0.613 pF |
+| [Ramp] rising, dV/dt into 50 ohm to GND | 0.911 V / 1.85 ns | 0.647 V / 3.34 ns | 1.204 V / 5.32 ns |
+| [Ramp] falling, dV/dt into 50 ohm to VDDIO | 1.540 V / 5.55 ns | 1.187 V / 19.5 ns | 1.816 V / 3.42 ns |
+| settled window, rising / falling | 128 / 128 ns | 128 / 256 ns | 64 / 128 ns |
+| DC level into 50 ohm, rising / falling | 1.518 / 0.731 V | 1.085 / 1.021 V | 2.006 / 0.574 V |
+| Vinh / Vinl | 1.915 / 1.315 V | 1.775 / 1.235 V | 2.015 / 1.385 V |
+| DC playback, worst ratio over 5%/0.2 mA (24 points) | 0.092 | 0.094 | 0.082 |
+| table agreement, worst ratio over 0.5%/2 uA (typical tables only) | 0.093 | not a row | not a row |
+| thresholds against the reference's IN, worst distance in 10 mV steps | 0.000 | 0.000 | 0.000 |
+| peer parsers | both parse; no value differs or is missing | same file | same file |
 
-The DC playback at ss fails on the transistor side. With OUT high and PAD terminated to 0 V
-through 25 ohm, 330 ohm or 1 kohm, the reference's operating point settled with PAD at 0 V and no
-current (ratios 117, 39 and 14). The same pad with 100 ohm to 0 V, or with any load to VDDIO/2,
-drives high and agrees with the model within 0.094 of the bound. The pad has more than one DC
-solution there, and the operating point does not choose the driven one. Starting the same
-sweeps at VDDIO instead, where the driven-high pad draws nothing, was tried once at ss: the 25 ohm
-and 100 ohm points to VDDIO then settled in the pulling-down state (PAD at 1.833 V and 0.500 V,
-+46.7 mA and +25.0 mA, as with OUT low), a ratio of 20, so that order was not kept. The power-up order and the
-latch `.nodeset`s of the tracer are planned to fix this. No point of these loads is eased or
-dropped.
+The rising edge into 50 ohm to ground has a fast part and a slow tail: at tt PAD reaches 1.23 V
+6 ns after OUT and 1.46 V at 40 ns, and settles at 1.518 V. [Ramp] takes 20% and 80% of the
+settled swing, so at ff, where the 80% level (1.60 V) falls in the tail, the rising dV/dt
+(0.226 V/ns) is lower than at tt (0.489 V/ns). The waveform tables of the plan carry the
+whole edge; they are not built yet (`gadrive:plan:waveforms`).
 
-The missing peer value is C_comp's max column, which the file writes as NA. pyibis-ami reads an NA
-there as the typical value (6.06e-13), so that value is missing on gadrive's side and not on the
-peer's.
+The thresholds bench re-measures on the netlist that signoff hands it, which is the same kit
+netlist with the same substitutions, so its distance is near zero by construction; it guards the
+written file (a swapped or mis-scaled threshold is tens of steps away) rather than the method.
 
-Substituting the ESD nfet and the rejected nvt widths moves the tt pull tables by at most 85 nA
-([Pulldown]) and 2.6 uA ([Pullup], 0.011 of the interpolation bound there).
+Substituting the ESD nfet and the rejected nvt widths moves the tt pull tables by at most 7.1 uA
+([Pulldown], at -0.825 V) and 17.6 uA ([Pullup], at -1.0 V, 0.087 of the interpolation bound
+there). The runs of 2026-12-20 under KLU had given 85 nA and 2.6 uA; the KLU figures are not kept.

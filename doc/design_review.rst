@@ -33,9 +33,10 @@ in ``signoff/pending``.
      - blocker
      - The table agreement figure compares the written grid points of the pull tables with a
        direct DC run of the netlist that signoff hands the bench, within 0.5% or 2 uA.
-     - Spec row ``table_agreement`` on the typical tables (0.022 of the bound over 82 points in
+     - Spec row ``table_agreement`` on the typical tables (0.093 of the bound over 91 points in
        the run of 2026-12-20 that ``doc/gadrive.md`` section 5 lists) and the planted fault
-       ``finger_length_doubled`` in ``signoff/gpiov2.toml``, which has not been run yet.
+       ``finger_length_doubled`` in ``signoff/gpiov2.toml``, which the full sign-off run of
+       2026-12-20 caught (``faults``: the row failed with the fault planted).
    * - 3
      - Held-out edge loads on which a crossing never happens (weak driver on 75 ohm, open drain on
        capacitive loads, 80% at ss on 75 ohm).
@@ -57,14 +58,16 @@ in ``signoff/pending``.
      - Each window passes a settling test (within 1% of the DC level that the tables and the
        fixture predict), doubled up to four times, then the job fails.
      - Built in ``gadrive characterise`` for the 50-ohm edges behind [Ramp]. In the run of
-       2026-12-20 tt settled at 128 ns on both edges and ss at 128 ns rising and 256 ns falling.
+       2026-12-20 tt settled at 128 ns on both edges, ss at 128 ns rising and 256 ns falling, and
+       ff at 64 ns rising and 128 ns falling.
    * - 6
      - The input group cannot be written as an output model, and its currents sit under the
        0.2 mA floor.
      - major
      - An ``Input`` model with clamps, C_comp, Vinl and Vinh, proved through resistors from
        beyond the rails.
-     - Not built yet: ``gadrive:plan:input_modes``, ``gadrive:plan:thresholds``.
+     - Not built yet: ``gadrive:plan:input_modes``. The I/O model already carries Vinl and Vinh
+       from the input buffer (spec rows ``thresholds_ratio`` and ``thresholds_points``).
    * - 7
      - The CI budget did not close.
      - blocker
@@ -119,7 +122,9 @@ rule now in the design.
        2 uA. Listed as ``gadrive:plan:weak_floor``.
    * - 4
      - Input thresholds have no measurement, no model per mode and no check.
-     - not built yet
-     - Rule: Vinl and Vinh come from PAD-to-IN sweeps per input mode and corner, every I/O model
-       carries them, and they are checked against the transistor pad's IN. Listed as
-       ``gadrive:plan:thresholds`` and ``gadrive:plan:input_modes``.
+     - fixed for the built mode; the input modes are not built yet
+     - Vinl and Vinh come from PAD-to-IN DC paths (10 mV steps, one crossing required) at every
+       corner, the I/O model carries them in [Model Spec], and ``gadrive thresholds`` measures
+       them again on the netlist that signoff hands it (spec rows ``thresholds_ratio`` and
+       ``thresholds_points``; planted fault ``thresholds_swapped``). An Input model for each input
+       mode is listed as ``gadrive:plan:input_modes``.

@@ -47,12 +47,22 @@ point in 0.5 to 2.2 s and swept PAD over -VDDIO to 2·VDDIO in 50 mV steps in 5 
 ngspice's default gmin; a gmin of 1e-10 S moved no current of those sweeps by more than 0.025 of
 the 1%/2 uA bound, and steps of 0.6 V gave the same currents as steps of 0.1 V within 0.004 of
 it. The earlier runs of this project, all under KLU, had shown sweeps that stalled at tt unless
-gmin was raised to 1e-10 S, ff sweeps that never finished, second solutions on the floating
-analog buses and across the clamps, and a playback reference at ss that settled with PAD at 0 V
-while OUT was high. Under Sparse the same ss operating points drive high: PAD at 0.587 V,
-2.581 V and 2.859 V on 25 ohm, 330 ohm and 1 kohm to ground. The analog-bus ties and the
-sweep paths above stay, as harmless, but the second solutions they answered were seen only
-under KLU.
+gmin was raised to 1e-10 S, ff sweeps that never finished, and second solutions on the floating
+analog buses and across the clamps. The analog-bus ties and the sweep paths above stay, as
+harmless, but the second solutions they answered were seen only under KLU.
+
+Two more causes were found in the fixture itself, both on 2026-12-20 under Sparse:
+
+- OE_N held high by a source of its own at exactly VCCD left the ff driver-off sweep unfinished
+  after minutes; driven from the VCCD node it took 15 s. Every pin at a rail's level is now
+  driven from that rail's node, and OUT and OE_N sit on the VCCD node at their level less VCCD.
+- The playback reference at ss and ff settled with the driver in the wrong state (ratios 117 and
+  229): with OUT high and PAD loaded to 0 V, PAD stayed at 0 V. The data source carried the edge's
+  pulse, and when the Newton attempt failed the transient operating point read the pulse's first
+  value (OUT low) instead of the DC value that `alter` had set. The edge now comes from a separate
+  source, `Vedge`, which is 0 V at every operating point; the same ss operating points then drive
+  high (PAD at 0.587 V on 25 ohm to ground, as a deck with OUT written as a DC source gives) and
+  the playback ratios are those of section 5.
 
 ## 2. Netlist as simulated
 

@@ -125,19 +125,57 @@ const ibis::Model& model_of(const ibis::File& file, const characterise::Mode& mo
   return *model;
 }
 
+// what every playback-side bench reads: the mode, signoff's reference and
+// the written file, whose model for the mode must exist
+struct BenchInputs {
+  Paths              paths;
+  characterise::Mode mode;
+  Reference          reference;
+  std::string        ibis_file;
+  ibis::File         file;
+
+  const ibis::Model& model() const { return model_of(file, mode, ibis_file); }
+};
+
+BenchInputs bench_inputs(const Arguments& arguments, const std::string& step) {
+  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
+  BenchInputs inputs;
+  inputs.paths     = paths_of(arguments);
+  inputs.mode      = mode_of(inputs.paths);
+  inputs.reference = reference_of(arguments, inputs.paths, step);
+  inputs.ibis_file = arguments.option("ibis", ibis_path(inputs.paths));
+  inputs.file      = ibis::read_ibis(inputs.ibis_file);
+  inputs.model();
+  return inputs;
+}
+
+// the worst ratio of a bench, kept in build/<bench>/<corner>/<model>.json
+// and printed as <bench>_worst_ratio and <bench>_points for signoff
+int report_worst(const BenchInputs& inputs, const std::string& bench,
+                 const std::vector<double>& ratios, const json& rows, json result) {
+  characterise::Worst worst = characterise::worst_of(ratios);
+  const ibis::Model& model  = inputs.model();
+  const auto& corner        = inputs.reference.corner;
+  result.update({{"generator", "gadrive " + bench}, {"model", model.name},
+                 {"corner", corner.name}, {"ibis", inputs.ibis_file},
+                 {bench + "_worst_ratio", worst.ratio}, {"worst", rows[worst.index]},
+                 {"points", ratios.size()}, {"rows", rows}});
+  characterise::write_json_atomic(
+      inputs.paths.build + "/" + bench + "/" + corner.name + "/" + model.name + ".json", result);
+  std::cout << bench << "_worst_ratio = " << number(worst.ratio) << "\n"
+            << bench << "_points = " << ratios.size() << "\n";
+  return 0;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
 // playback: IBIS model against the transistor pad on DC loads
 // ---------------------------------------------------------------------------
 int run_playback(const Arguments& arguments) {
-  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
-  Paths paths             = paths_of(arguments);
-  characterise::Mode mode = mode_of(paths);
-  Reference reference     = reference_of(arguments, paths, "playback");
-  std::string ibis_file   = arguments.option("ibis", ibis_path(paths));
-  ibis::File file         = ibis::read_ibis(ibis_file);
-  const ibis::Model& model = model_of(file, mode, ibis_file);
+  BenchInputs inputs = bench_inputs(arguments, "playback");
+  auto& [paths, mode, reference, ibis_file, file] = inputs;
+  const ibis::Model& model = inputs.model();
   const auto& corner      = reference.corner;
   const int column        = corner.column;
 
@@ -217,13 +255,9 @@ int run_playback(const Arguments& arguments) {
 // agreement: written pull tables against a direct DC run
 // ---------------------------------------------------------------------------
 int run_agreement(const Arguments& arguments) {
-  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
-  Paths paths             = paths_of(arguments);
-  characterise::Mode mode = mode_of(paths);
-  Reference reference     = reference_of(arguments, paths, "agreement");
-  std::string ibis_file   = arguments.option("ibis", ibis_path(paths));
-  ibis::File file         = ibis::read_ibis(ibis_file);
-  const ibis::Model& model = model_of(file, mode, ibis_file);
+  BenchInputs inputs = bench_inputs(arguments, "agreement");
+  auto& [paths, mode, reference, ibis_file, file] = inputs;
+  const ibis::Model& model = inputs.model();
   const auto& corner      = reference.corner;
   const int column        = corner.column;
 
@@ -265,31 +299,17 @@ int run_agreement(const Arguments& arguments) {
     }
   }
 
-  characterise::Worst worst = characterise::worst_of(ratios);
-  json result = {{"generator", "gadrive agreement"}, {"model", model.name},
-                 {"corner", corner.name}, {"ibis", ibis_file},
-                 {"agreement_worst_ratio", worst.ratio}, {"worst", rows[worst.index]},
-                 {"points", ratios.size()}, {"rows", rows}};
-  characterise::write_json_atomic(paths.build + "/agreement/" + corner.name + "/" + model.name +
-                                      ".json",
-                                  result);
-  std::cout << "agreement_worst_ratio = " << number(worst.ratio) << "\n"
-            << "agreement_points = " << ratios.size() << "\n";
-  return 0;
+  return report_worst(inputs, "agreement", ratios, rows, json::object());
 }
 
 // ---------------------------------------------------------------------------
 // thresholds: written Vinh and Vinl against the transistor pad's input pin
 // ---------------------------------------------------------------------------
 int run_thresholds(const Arguments& arguments) {
-  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
-  Paths paths             = paths_of(arguments);
-  characterise::Mode mode = mode_of(paths);
+  BenchInputs inputs = bench_inputs(arguments, "thresholds");
+  auto& [paths, mode, reference, ibis_file, file] = inputs;
+  const ibis::Model& model = inputs.model();
   if (mode.input_pin.empty()) throw std::runtime_error(paths.mode_file + ": the mode names no input pin");
-  Reference reference      = reference_of(arguments, paths, "thresholds");
-  std::string ibis_file    = arguments.option("ibis", ibis_path(paths));
-  ibis::File file          = ibis::read_ibis(ibis_file);
-  const ibis::Model& model = model_of(file, mode, ibis_file);
   const auto& corner       = reference.corner;
   const int column         = corner.column;
 
@@ -313,17 +333,7 @@ int run_thresholds(const Arguments& arguments) {
     rows.push_back({{"threshold", name}, {"written", written}, {"measured", found}, {"ratio", ratio}});
   }
 
-  characterise::Worst worst = characterise::worst_of(ratios);
-  json result = {{"generator", "gadrive thresholds"}, {"model", model.name},
-                 {"corner", corner.name}, {"ibis", ibis_file}, {"step", step},
-                 {"thresholds_worst_ratio", worst.ratio}, {"worst", rows[worst.index]},
-                 {"points", ratios.size()}, {"rows", rows}};
-  characterise::write_json_atomic(paths.build + "/thresholds/" + corner.name + "/" + model.name +
-                                      ".json",
-                                  result);
-  std::cout << "thresholds_worst_ratio = " << number(worst.ratio) << "\n"
-            << "thresholds_points = " << ratios.size() << "\n";
-  return 0;
+  return report_worst(inputs, "thresholds", ratios, rows, json{{"step", step}});
 }
 
 }  // namespace gadrive::cli

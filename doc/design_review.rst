@@ -72,9 +72,9 @@ in ``signoff/pending``.
      - The CI budget did not close.
      - blocker
      - The budget is counted item by item and CI times itself on two cores.
-     - ``.ci/run`` prints ``ci_wall_seconds``. The two-core figure is not measured yet: the
-       characterisation's DC sweeps at tt did not finish in the one run started (README,
-       section 5).
+     - ``.ci/run`` prints ``ci_wall_seconds``: 2600 s on two cores for the three-corner CI
+       sample, its figure tests and the full sign-off run with four faults (README, section 5).
+       The budget closed once the Sparse solver replaced KLU (``doc/gadrive.md`` section 1).
    * - 8
      - A deck including the kit's whole I/O file takes 29 s and 742 MB to expand.
      - minor

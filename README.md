@@ -73,7 +73,9 @@ The temperatures stay at these values until the temperature search of the plan i
 
 ## 5. CI time
 
-The CI wall time on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone) has not been
-measured. The one such run started (2026-12-19, before the filler-point sweep paths and the
-driver-off gmin) passed set-up, build, the 123 unit tests and the 10 peer-parser tests in about
-two minutes and was stopped during characterisation, whose DC sweeps at tt did not finish.
+`.ci/run` on a clean clone of commit c19ff3e, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 2600 s (43 minutes):
+`signoff run` reported 282 s for its spec rows and 746 s for the four planted faults, and the
+rest of the run (set-up, build, the 126 unit tests, the 12 peer-parser tests, the CI sample at
+tt, ss and ff and the 3 figure tests) took the remaining 26 minutes. Its sign-off line was
+SIGNOFF PASS, with the rows of `signoff/pending` printed after it.

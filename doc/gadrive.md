@@ -136,7 +136,8 @@ out.
 The figures below come from two runs on 2026-12-20 at the commit that added the thresholds bench:
 `gadrive netlist`, `gadrive characterise --jobs 6` (tt, ss and ff together, 20 minutes), `gadrive
 write`, then `signoff run signoff/gpiov2.toml --only spec`, which ended with every spec row met
-(the faults were not part of that run; `make check` runs them).
+(the faults were not part of that run; `make check` runs them). The CI run of README section 5,
+on a clean clone, gave the same file byte for byte and the same spec figures.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -1,6 +1,6 @@
-| Sample of build/ibis/gpiov2.ibs, written by gadrive write after gadrive netlist
-| and gadrive characterise (tt, ss and ff) on 2026-12-20 at commit ce8c740;
-| generated, not edited.
+| Sample of build/ibis/gpiov2.ibs, written by gadrive write from the
+| characterisation run of 2026-12-20 (tt, ss and ff) that doc/gadrive.md
+| section 5 lists; generated, not edited.
 [IBIS Ver]          7.1
 [File Name]         gpiov2.ibs
 [File Rev]          0.1
@@ -16,6 +16,9 @@ The pull tables are the driven currents less the driver-off current. The GND
 Linear interpolation of every I-V table is within 1% or 2 uA of the simulated
   current at each interval's mid-point. [Ramp] is the 20 to 80% edge into 50 ohm
   to GND (rising) and to VDDIO (falling).
+Vinl and Vinh are the PAD levels at which IN crossed half of VCCD in DC sweeps
+  with the driver off, down from VDDIO (Vinl) and up from 0 V (Vinh) in steps of
+  10 mV or less, at the vector below; no noise margin is added.
 The input path's ESD nfet (w = 5.4 um, below its model's smallest bin) and the
   nfet_05v0_nvt devices the ss models reject at w = 1.0 um are simulated at the
   nearest accepted width with a fractional m that keeps W*m. With the ESD nfet

@@ -109,6 +109,12 @@ int run_write(const Arguments& arguments) {
     first = false;
   }
 
+  if (!mode.input_pin.empty())
+    notes.push_back("Vinl and Vinh are the PAD levels at which " + mode.input_pin +
+                    " crossed half of VCCD in DC sweeps with the driver off, down from VDDIO "
+                    "(Vinl) and up from 0 V (Vinh) in steps of 10 mV or less, at the vector "
+                    "below; no noise margin is added.");
+
   // the bin substitution's measured effect, when it was measured
   std::string effect_path = paths.build + "/char/tt/" + mode.model + ".substitution.json";
   if (std::filesystem::exists(effect_path)) {

@@ -72,7 +72,7 @@ in ``signoff/pending``.
      - The CI budget did not close.
      - blocker
      - The budget is counted item by item and CI times itself on two cores.
-     - ``.ci/run`` prints ``ci_wall_seconds``: 2600 s on two cores for the three-corner CI
+     - ``.ci/run`` prints ``ci_wall_seconds``: 2399 s on two cores for the three-corner CI
        sample, its figure tests and the full sign-off run with four faults (README, section 5).
        The budget closed once the Sparse solver replaced KLU (``doc/gadrive.md`` section 1).
    * - 8

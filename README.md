@@ -30,7 +30,7 @@ venv, and stops with a message when a machine tool is missing.
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off. It runs the playback, table agreement and peer benches at each corner and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
+| `signoff` | the project's sign-off. It runs the playback, table agreement, thresholds and peer benches at each corner and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
 | ngspice 45 and libngspice | every simulation, through `sharedspice.h` (found by pkg-config) |
 | the sky130A kit in `$PDK_ROOT` | the pad netlist and the device models |
 | cmake, g++, GoogleTest, nlohmann-json | the build and the unit tests (Debian packages) |
@@ -51,6 +51,7 @@ Each step writes under `build/` and the next reads only that.
 | write | `gadrive write` | `build/ibis/gpiov2.ibs` |
 | playback | `gadrive playback` (a signoff bench) | DC figures on stdout, `build/playback/<C>/<model>.json` |
 | agreement | `gadrive agreement` (a signoff bench) | the table agreement figure, `build/agreement/<C>/<model>.json` |
+| thresholds | `gadrive thresholds` (a signoff bench) | written Vinh and Vinl against the reference's IN, `build/thresholds/<C>/<model>.json` |
 | release | `gadrive release` | `build/release/gpiov2.ibs` |
 
 `gadrive characterise` without `--corner` refines one voltage grid for all three corners together,
@@ -73,9 +74,10 @@ The temperatures stay at these values until the temperature search of the plan i
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit c19ff3e, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 2600 s (43 minutes):
-`signoff run` reported 282 s for its spec rows and 746 s for the four planted faults, and the
+`.ci/run` on a clean clone of commit ba34ecf, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 2399 s (40 minutes):
+`signoff run` reported 238 s for its spec rows and 758 s for the four planted faults, and the
 rest of the run (set-up, build, the 126 unit tests, the 12 peer-parser tests, the CI sample at
-tt, ss and ff and the 3 figure tests) took the remaining 26 minutes. Its sign-off line was
-SIGNOFF PASS, with the rows of `signoff/pending` printed after it.
+tt, ss and ff and the 3 figure tests) took the remaining 23 minutes. Its sign-off line was
+SIGNOFF PASS, with the rows of `signoff/pending` printed after it. An earlier run of the same
+kind, on commit c19ff3e, took 2600 s; the CI limit is 60 minutes.

@@ -24,10 +24,6 @@ namespace gadrive::characterise {
 
 using json = nlohmann::json;
 
-spice::Settings corner_settings(const Corner&) {
-  return spice::Settings{};
-}
-
 double highest_vddio() {
   double highest = 0;
   for (const auto& corner : corners()) highest = std::max(highest, corner.vddio);
@@ -207,9 +203,6 @@ double predicted_level(const CornerTables& tables, const Corner& corner, double 
 }  // namespace
 
 // ---------------------------------------------------------------------------
-// characterise
-// ---------------------------------------------------------------------------
-// ---------------------------------------------------------------------------
 // receiver thresholds
 // ---------------------------------------------------------------------------
 std::vector<json> measure_thresholds(spice::Pool& pool,
@@ -257,6 +250,9 @@ std::vector<json> measure_thresholds(spice::Pool& pool,
   return thresholds;
 }
 
+// ---------------------------------------------------------------------------
+// characterise
+// ---------------------------------------------------------------------------
 void characterise(const CharacteriseOptions& options) {
   Run run(options.jobs);
   for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
@@ -272,7 +268,7 @@ void characterise(const CharacteriseOptions& options) {
     FixtureInputs inputs{models_header(options.models_library, corner.name), options.netlist,
                          true, options.ports};
     std::string   deck = fixture_deck(options.mode, corner, inputs);
-    run.pool.add(corner.name, options.build + "/run/char/" + corner.name, corner_settings(corner),
+    run.pool.add(corner.name, options.build + "/run/char/" + corner.name, spice::Settings{},
                  fixture_setup(deck, "fixture"), fixture_handler(corner));
   }
 
@@ -445,7 +441,7 @@ void characterise(const CharacteriseOptions& options) {
     removed.enable_off = run.enable_off;
     FixtureInputs inputs{models_header(options.models_library, corner.name),
                          options.removed_netlist, true, options.ports};
-    removed.pool.add("tt-removed", options.build + "/run/char/tt-removed", corner_settings(corner),
+    removed.pool.add("tt-removed", options.build + "/run/char/tt-removed", spice::Settings{},
                      fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
                      fixture_handler(corner));
     json effect = {{"generator", "gadrive characterise"}, {"corner", "tt"}, {"model", model}};

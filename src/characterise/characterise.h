@@ -39,9 +39,6 @@ std::vector<nlohmann::json> measure_thresholds(spice::Pool& pool,
                                                const std::vector<std::pair<size_t, Corner>>& workers,
                                                double enable_off, const std::string& input_pin);
 
-// the session settings of a corner
-spice::Settings corner_settings(const Corner& corner);
-
 // table ranges shared by every corner: -VDDIO to 2 VDDIO of the highest VDDIO
 double highest_vddio();
 

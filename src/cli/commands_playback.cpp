@@ -111,7 +111,7 @@ spice::Worker& add_reference_worker(spice::Pool& pool, const Reference& referenc
   std::string deck = characterise::fixture_deck(mode, reference.corner, inputs);
   characterise::Corner corner = reference.corner;
   return pool.add(
-      "reference", reference.folder + "/run-reference", characterise::corner_settings(corner),
+      "reference", reference.folder + "/run-reference", spice::Settings{},
       [deck](spice::Session& session) { session.load(deck, "reference"); },
       [corner](spice::Session& session, const json& request) {
         return characterise::fixture_request(session, corner, request);

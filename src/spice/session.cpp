@@ -94,8 +94,8 @@ Session::Session(const std::string& run_folder, const Settings& settings)
   // options need a circuit, so load() puts them in the deck
   char line[256];
   // Sparse, not KLU: on the pad deck under ngspice 45, KLU left the first
-  // operating point of the 50-ohm edge unfinished (ff: 337 s and 152,000
-  // iterations before the time-out; tt: no result in 500 s) and stalled the
+  // operating point of the 50-ohm edge unfinished (ff: ended after 337 s and
+  // 151,977 iterations with no waveform; tt: no result in 500 s) and stalled the
   // DC operating points at -40 C, where Sparse took 11 to 14 s for the whole
   // 30 ns edge and about 2 s for each operating point (runs of 2026-12-20).
   std::snprintf(line, sizeof line,

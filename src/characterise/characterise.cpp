@@ -205,7 +205,7 @@ double predicted_level(const CornerTables& tables, const Corner& corner, double 
 // ---------------------------------------------------------------------------
 // receiver thresholds
 // ---------------------------------------------------------------------------
-std::vector<json> measure_thresholds(spice::Pool& pool,
+std::vector<json> measure_thresholds(const Runner& run,
                                      const std::vector<std::pair<size_t, Corner>>& workers,
                                      double enable_off, const std::string& input_pin) {
   std::string probe = "nc_" + node_name(input_pin);
@@ -219,7 +219,7 @@ std::vector<json> measure_thresholds(spice::Pool& pool,
       requests.emplace_back(worker, json{{"op", "path"}, {"data", 0.0}, {"enable", enable_off},
                                          {"points", points}, {"probe", probe}});
   }
-  auto replies = pool.run(requests);
+  auto replies = run(requests);
   std::vector<json> thresholds;
   for (size_t w = 0; w < workers.size(); ++w) {
     const Corner& corner = workers[w].second;
@@ -311,7 +311,8 @@ void characterise(const CharacteriseOptions& options) {
   if (!options.mode.input_pin.empty()) {
     std::vector<std::pair<size_t, Corner>> workers;
     for (size_t c = 0; c < run.corners.size(); ++c) workers.emplace_back(c, run.corners[c]);
-    thresholds = measure_thresholds(run.pool, workers, run.enable_off, options.mode.input_pin);
+    thresholds = measure_thresholds(
+        [&run](const auto& requests) { return run.pool.run(requests); }, workers, run.enable_off, options.mode.input_pin);
   }
 
   // C_comp from the AC admittance with the driver off

@@ -103,7 +103,7 @@ std::string reference_netlist(const Reference& reference, const characterise::Mo
   return path;
 }
 
-spice::Worker& add_reference_worker(spice::Pool& pool, const Reference& reference,
+size_t add_reference_worker(spice::Pool& pool, const Reference& reference,
                                     const characterise::Mode& mode, const Paths& paths) {
   std::vector<std::string> ports;
   std::string netlist_path = reference_netlist(reference, mode, paths, ports);
@@ -316,7 +316,8 @@ int run_thresholds(const Arguments& arguments) {
   spice::Pool pool(1);
   add_reference_worker(pool, reference, mode, paths);
   const double enable_on  = mode.enable_active == "0" ? 0.0 : 1.0;
-  json measured = characterise::measure_thresholds(pool, {{0, corner}}, 1.0 - enable_on,
+  json measured = characterise::measure_thresholds(
+      [&pool](const auto& requests) { return pool.run(requests); }, {{0, corner}}, 1.0 - enable_on,
                                                    mode.input_pin)[0];
   const double step = measured.at("step").get<double>();
 

@@ -4,6 +4,7 @@
 #include "spice/pool.h"
 
 #include <poll.h>
+#include <sys/resource.h>
 #include <sys/socket.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -51,6 +52,34 @@ bool read_line(int fd, std::string& buffer, std::string& line) {
   }
 }
 
+// CPU seconds this process has used
+double cpu_seconds() {
+  rusage usage{};
+  ::getrusage(RUSAGE_SELF, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+         1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// what a step of the child cost, measured around it
+struct Meter {
+  double cpu;
+  long   iterations, transient_ops, points;
+
+  explicit Meter(Session& session)
+      : cpu(cpu_seconds()), iterations(session.iterations()),
+        transient_ops(session.transient_ops()), points(session.points()) {}
+
+  json since(Session& session) const {
+    Cost cost;
+    cost.count         = 1;
+    cost.cpu_seconds   = cpu_seconds() - cpu;
+    cost.iterations    = session.iterations() - iterations;
+    cost.transient_ops = session.transient_ops() - transient_ops;
+    cost.points        = session.points() - points;
+    return to_json(cost);
+  }
+};
+
 [[noreturn]] void child_main(int fd, const std::string& run_folder, const Settings& settings,
                              const Setup& setup, const Handler& handler) {
   std::string buffer;
@@ -58,16 +87,34 @@ bool read_line(int fd, std::string& buffer, std::string& line) {
   int         status = 0;
   try {
     Session session(run_folder, settings);
+    double load_cpu = cpu_seconds();
     setup(session);
+    Cost load;
+    load.count       = 1;
+    load.cpu_seconds = cpu_seconds() - load_cpu;
+    load.iterations  = session.iterations();
+    bool first       = true;
     while (read_line(fd, buffer, line)) {
       json request = json::parse(line);
       if (request.value("op", "") == "quit") break;
       json reply;
+      Meter meter(session);
       try {
         reply = handler(session, request);
+        if (!reply.is_object()) reply = json{{"error", "handler reply is not an object"}};
       } catch (const std::exception& error) {
-        reply = json{{"error", error.what()}};
+        std::string message = error.what();
+        if (message.find(session.deck_path()) == std::string::npos)
+          message += " (deck " + session.deck_path() + ")";
+        reply = json{{"error", message}};
       }
+      try {
+        reply["cost"] = meter.since(session);
+      } catch (const std::exception& error) {
+        reply = json{{"error", std::string("cost of the request: ") + error.what()}};
+      }
+      if (first) reply["load_cost"] = to_json(load);
+      first = false;
       write_all(fd, reply.dump() + "\n");
     }
   } catch (const std::exception& error) {
@@ -89,11 +136,41 @@ bool read_line(int fd, std::string& buffer, std::string& line) {
 }  // namespace
 
 // ---------------------------------------------------------------------------
+// cost
+// ---------------------------------------------------------------------------
+void Cost::add(const Cost& other) {
+  count += other.count;
+  points += other.points;
+  iterations += other.iterations;
+  transient_ops += other.transient_ops;
+  cpu_seconds += other.cpu_seconds;
+}
+
+json to_json(const Cost& cost) {
+  return json{{"count", cost.count},           {"points", cost.points},
+              {"iterations", cost.iterations}, {"transient_ops", cost.transient_ops},
+              {"cpu_seconds", cost.cpu_seconds}};
+}
+
+Cost cost_from_json(const json& data) {
+  Cost cost;
+  cost.count         = data.at("count").get<long>();
+  cost.points        = data.at("points").get<long>();
+  cost.iterations    = data.at("iterations").get<long>();
+  cost.transient_ops = data.at("transient_ops").get<long>();
+  cost.cpu_seconds   = data.at("cpu_seconds").get<double>();
+  return cost;
+}
+
+// ---------------------------------------------------------------------------
 // worker
 // ---------------------------------------------------------------------------
 Worker::Worker(std::string name, std::string run_folder, Settings settings, Setup setup,
                Handler handler)
-    : name_(std::move(name)) {
+    : name_(std::move(name)), run_folder_(std::move(run_folder)), settings_(std::move(settings)),
+      setup_(std::move(setup)), handler_(std::move(handler)) {}
+
+void Worker::start() {
   int pair[2];
   if (::socketpair(AF_UNIX, SOCK_STREAM, 0, pair) != 0)
     throw std::runtime_error("socketpair: " + std::string(std::strerror(errno)));
@@ -101,7 +178,7 @@ Worker::Worker(std::string name, std::string run_folder, Settings settings, Setu
   if (pid_ < 0) throw std::runtime_error("fork: " + std::string(std::strerror(errno)));
   if (pid_ == 0) {
     ::close(pair[0]);
-    child_main(pair[1], run_folder, settings, setup, handler);
+    child_main(pair[1], run_folder_, settings_, setup_, handler_);
   }
   ::close(pair[1]);
   socket_ = pair[0];
@@ -122,14 +199,25 @@ Worker::~Worker() {
 }
 
 void Worker::send(const json& request) {
+  if (pid_ < 0) start();
+  last_op_ = request.value("op", "request");
   write_all(socket_, request.dump() + "\n");
 }
 
 json Worker::receive() {
   std::string line;
-  if (!read_line(socket_, pending_, line))
+  if (socket_ < 0 || !read_line(socket_, pending_, line))
     throw std::runtime_error("worker " + name_ + " ended without a reply");
-  return json::parse(line);
+  json reply = json::parse(line);
+  if (reply.contains("load_cost")) {
+    costs_["load"].add(cost_from_json(reply["load_cost"]));
+    reply.erase("load_cost");
+  }
+  if (reply.contains("cost")) {
+    costs_[last_op_].add(cost_from_json(reply["cost"]));
+    reply.erase("cost");
+  }
+  return reply;
 }
 
 json Worker::call(const json& request) {
@@ -143,27 +231,50 @@ json Worker::call(const json& request) {
 // ---------------------------------------------------------------------------
 // pool
 // ---------------------------------------------------------------------------
-Worker& Pool::add(std::string name, std::string run_folder, Settings settings, Setup setup,
-                  Handler handler) {
-  workers_.push_back(std::make_unique<Worker>(std::move(name), std::move(run_folder),
-                                              settings, std::move(setup), std::move(handler)));
-  return *workers_.back();
+size_t Pool::add(std::string name, std::string run_folder, Settings settings, Setup setup,
+                 Handler handler, int workers) {
+  if (workers < 1) throw std::runtime_error("group " + name + " needs one worker or more");
+  Group group;
+  group.name = name;
+  for (int k = 0; k < workers; ++k) {
+    std::string suffix = k == 0 ? "" : "-" + std::to_string(k + 1);
+    group.workers.push_back(std::make_unique<Worker>(name + suffix, run_folder + suffix, settings,
+                                                     setup, handler));
+  }
+  groups_.push_back(std::move(group));
+  return groups_.size() - 1;
 }
 
 std::vector<json> Pool::run(const std::vector<std::pair<size_t, json>>& requests) {
+  for (const auto& [group, request] : requests)
+    if (group >= groups_.size())
+      throw std::runtime_error("request for group " + std::to_string(group) + " of " +
+                               std::to_string(groups_.size()));
+
+  // every worker by (group, index); busy holds its request index or -1
+  std::vector<Worker*> workers;
+  std::vector<size_t>  owner_group;
+  for (size_t g = 0; g < groups_.size(); ++g)
+    for (auto& worker : groups_[g].workers) {
+      workers.push_back(worker.get());
+      owner_group.push_back(g);
+    }
   std::vector<json>   replies(requests.size());
-  std::vector<int>    busy(workers_.size(), -1);   // request index per worker
+  std::vector<int>    busy(workers.size(), -1);
   std::deque<size_t>  queue;
   for (size_t k = 0; k < requests.size(); ++k) queue.push_back(k);
   int in_flight = 0;
 
   while (!queue.empty() || in_flight > 0) {
-    // start what may start
+    // start what may start: the first idle worker of the request's group
     for (auto it = queue.begin(); it != queue.end() && in_flight < jobs_;) {
-      size_t index = requests[*it].first;
-      if (busy.at(index) < 0) {
-        workers_[index]->send(requests[*it].second);
-        busy[index] = static_cast<int>(*it);
+      size_t group = requests[*it].first;
+      size_t idle  = workers.size();
+      for (size_t w = 0; w < workers.size() && idle == workers.size(); ++w)
+        if (owner_group[w] == group && busy[w] < 0) idle = w;
+      if (idle < workers.size()) {
+        workers[idle]->send(requests[*it].second);
+        busy[idle] = static_cast<int>(*it);
         ++in_flight;
         it = queue.erase(it);
       } else {
@@ -174,17 +285,20 @@ std::vector<json> Pool::run(const std::vector<std::pair<size_t, json>>& requests
     // wait for any reply
     std::vector<pollfd> polls;
     std::vector<size_t> owners;
-    for (size_t w = 0; w < workers_.size(); ++w)
+    for (size_t w = 0; w < workers.size(); ++w)
       if (busy[w] >= 0) {
-        polls.push_back(pollfd{workers_[w]->fd(), POLLIN, 0});
+        polls.push_back(pollfd{workers[w]->fd(), POLLIN, 0});
         owners.push_back(w);
       }
     if (::poll(polls.data(), polls.size(), -1) < 0 && errno != EINTR)
       throw std::runtime_error("poll: " + std::string(std::strerror(errno)));
     for (size_t p = 0; p < polls.size(); ++p) {
       if (polls[p].revents == 0) continue;
-      size_t w = owners[p];
-      replies[static_cast<size_t>(busy[w])] = workers_[w]->receive();
+      size_t w    = owners[p];
+      size_t k    = static_cast<size_t>(busy[w]);
+      replies[k]  = workers[w]->receive();
+      replies[k]["worker"] = workers[w]->name();
+      replies[k]["run_folder"] = workers[w]->run_folder();
       busy[w] = -1;
       --in_flight;
     }
@@ -192,9 +306,34 @@ std::vector<json> Pool::run(const std::vector<std::pair<size_t, json>>& requests
 
   for (size_t k = 0; k < replies.size(); ++k)
     if (replies[k].contains("error"))
-      throw SpiceError("worker " + workers_[requests[k].first]->name() + ": " +
+      throw SpiceError("worker " + replies[k]["worker"].get<std::string>() + " (run folder " +
+                       replies[k]["run_folder"].get<std::string>() + "): " +
                        replies[k]["error"].get<std::string>());
+  for (auto& reply : replies) {
+    reply.erase("worker");
+    reply.erase("run_folder");
+  }
   return replies;
+}
+
+json Pool::cost_report() const {
+  json rows = json::array();
+  for (const auto& group : groups_)
+    for (const auto& worker : group.workers)
+      for (const auto& [op, cost] : worker->costs()) {
+        json row = to_json(cost);
+        row["worker"] = worker->name();
+        row["group"]  = group.name;
+        row["op"]     = op;
+        rows.push_back(row);
+      }
+  return rows;
+}
+
+int workers_per_group(int jobs, size_t groups) {
+  if (groups == 0) return 1;
+  int share = (jobs + static_cast<int>(groups) - 1) / static_cast<int>(groups);
+  return share < 1 ? 1 : share;
 }
 
 int default_jobs() {

@@ -118,6 +118,8 @@ Session::~Session() {
 void Session::on_output(const std::string& line) {
   log_ += line;
   log_ += '\n';
+  if (line.find("Transient op started") != std::string::npos) ++transient_ops_;
+  if (capture_ != nullptr) capture_->push_back(line);
   if (is_error_line(line)) errors_.push_back(line);
 }
 
@@ -164,6 +166,7 @@ void Session::load(const std::string& deck_text, const std::string& name) {
   if (status != 0) errors_.push_back("ngSpice_Circ returned " + std::to_string(status));
   check_errors("loading " + name);
   if (ngSpice_CurPlot() == nullptr) fail("no circuit after loading " + name);
+  loaded_ = true;
 
   // Gmin and source stepping fail on the pad and take minutes doing so; a
   // transient from the unpowered state finds the operating point instead.
@@ -206,6 +209,25 @@ std::vector<std::complex<double>> Session::complex_vector(const std::string& nam
 
 void Session::destroy_plots() {
   command("destroy all");
+}
+
+long Session::iterations() {
+  if (!loaded_) return 0;
+  std::vector<std::string> lines;
+  capture_ = &lines;
+  try {
+    command("rusage totiter");
+  } catch (...) {
+    capture_ = nullptr;
+    throw;
+  }
+  capture_ = nullptr;
+  const std::string label = "Total iterations =";
+  for (const auto& line : lines) {
+    auto at = line.find(label);
+    if (at != std::string::npos) return std::stol(line.substr(at + label.size()));
+  }
+  fail("rusage printed no iteration count");
 }
 
 }  // namespace gadrive::spice

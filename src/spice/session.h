@@ -51,6 +51,14 @@ class Session {
   // drop every plot but the constants
   void destroy_plots();
 
+  // ngspice's Newton iterations on the loaded circuit so far (0 before a
+  // load), transient operating points started, and analysis points counted
+  // by the caller with count_points
+  long iterations();
+  long transient_ops() const { return transient_ops_; }
+  long points() const { return points_; }
+  void count_points(long points) { points_ += points; }
+
   const std::string& log() const { return log_; }
   const std::string& run_folder() const { return run_folder_; }
   const std::string& deck_path() const { return deck_path_; }
@@ -72,6 +80,10 @@ class Session {
   std::string optran_;
   std::string behaviour_;
   bool        trace_ = false;   // GADRIVE_TRACE: slow commands to stderr
+  bool        loaded_ = false;
+  long        transient_ops_ = 0;
+  long        points_        = 0;
+  std::vector<std::string>* capture_ = nullptr;
 };
 
 // lines of ngspice output that mean a failed run

@@ -20,6 +20,7 @@
 #include "ibis/playback.h"
 #include "ibis/reader.h"
 #include "netlist/netlist.h"
+#include "spice/cache.h"
 #include "spice/pool.h"
 
 namespace gadrive::cli {
@@ -103,19 +104,32 @@ std::string reference_netlist(const Reference& reference, const characterise::Mo
   return path;
 }
 
-size_t add_reference_worker(spice::Pool& pool, const Reference& reference,
-                                    const characterise::Mode& mode, const Paths& paths) {
+// the reference group, behind its cache in <build>/cache
+spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
+                                           const characterise::Mode& mode, const Paths& paths) {
   std::vector<std::string> ports;
   std::string netlist_path = reference_netlist(reference, mode, paths, ports);
   characterise::FixtureInputs inputs{".include " + reference.header, netlist_path, false, ports};
   std::string deck = characterise::fixture_deck(mode, reference.corner, inputs);
   characterise::Corner corner = reference.corner;
-  return pool.add(
+  size_t group = pool.add(
       "reference", reference.folder + "/run-reference", spice::Settings{},
       [deck](spice::Session& session) { session.load(deck, "reference"); },
       [corner](spice::Session& session, const json& request) {
         return characterise::fixture_request(session, corner, request);
       });
+  return spice::ReferenceCache(paths.build + "/cache", {deck, reference.header, netlist_path},
+                               group, spice::ngspice_version());
+}
+
+characterise::Runner runner_of(spice::Pool& pool) {
+  return [&pool](const std::vector<std::pair<size_t, json>>& requests) {
+    return pool.run(requests);
+  };
+}
+
+void report_cache(const std::string& bench, const spice::ReferenceCache& cache) {
+  std::cerr << "gadrive " << bench << ": reference cache: " << cache.summary() << "\n";
 }
 
 const ibis::Model& model_of(const ibis::File& file, const characterise::Mode& mode,
@@ -180,7 +194,7 @@ int run_playback(const Arguments& arguments) {
   const int column        = corner.column;
 
   spice::Pool pool(jobs_of(arguments));
-  add_reference_worker(pool, reference, mode, paths);
+  spice::ReferenceCache cache = add_reference_worker(pool, reference, mode, paths);
 
   // model decks, one per drive state
   const std::string subckt_name = "ibis_" + model.name;
@@ -208,11 +222,13 @@ int run_playback(const Arguments& arguments) {
   std::vector<std::pair<size_t, json>> requests;
   for (int data = 0; data < 2; ++data)
     for (double r_load : strong_loads) {
-      requests.emplace_back(0, json{{"op", "loads"}, {"data", data}, {"enable", enable_on},
-                                    {"r_load", r_load}, {"v_term", levels}});
+      requests.emplace_back(cache.group(),
+                            json{{"op", "loads"}, {"data", data}, {"enable", enable_on},
+                                 {"r_load", r_load}, {"v_term", levels}});
       requests.emplace_back(1 + data, json{{"r_load", r_load}, {"v_term", levels}});
     }
-  auto replies = pool.run(requests);
+  auto replies = cache.run(runner_of(pool), requests);
+  report_cache("playback", cache);
 
   json points = json::array();
   std::vector<double> ratios;
@@ -262,7 +278,8 @@ int run_agreement(const Arguments& arguments) {
   const int column        = corner.column;
 
   spice::Pool pool(1);
-  add_reference_worker(pool, reference, mode, paths);
+  spice::ReferenceCache cache = add_reference_worker(pool, reference, mode, paths);
+  const size_t group      = cache.group();
   const double enable_on  = mode.enable_active == "0" ? 0.0 : 1.0;
   const double enable_off = 1.0 - enable_on;
 
@@ -280,9 +297,10 @@ int run_agreement(const Arguments& arguments) {
   for (const auto& table : tables) {
     std::vector<double> pad;
     for (double v : table.iv->voltage) pad.push_back(table.relative ? corner.vddio - v : v);
-    auto replies = pool.run(
-        {{0, json{{"op", "sweep"}, {"data", table.data}, {"enable", enable_on}, {"points", pad}}},
-         {0, json{{"op", "sweep"}, {"data", 0.0}, {"enable", enable_off}, {"points", pad}}}});
+    auto replies = cache.run(
+        runner_of(pool),
+        {{group, {{"op", "sweep"}, {"data", table.data}, {"enable", enable_on}, {"points", pad}}},
+         {group, {{"op", "sweep"}, {"data", 0.0}, {"enable", enable_off}, {"points", pad}}}});
     auto on  = replies[0].at("current").get<std::vector<double>>();
     auto off = replies[1].at("current").get<std::vector<double>>();
     for (size_t k = 0; k < pad.size(); ++k) {
@@ -299,6 +317,7 @@ int run_agreement(const Arguments& arguments) {
     }
   }
 
+  report_cache("agreement", cache);
   return report_worst(inputs, "agreement", ratios, rows, json::object());
 }
 
@@ -314,11 +333,12 @@ int run_thresholds(const Arguments& arguments) {
   const int column         = corner.column;
 
   spice::Pool pool(1);
-  add_reference_worker(pool, reference, mode, paths);
+  spice::ReferenceCache cache = add_reference_worker(pool, reference, mode, paths);
   const double enable_on  = mode.enable_active == "0" ? 0.0 : 1.0;
   json measured = characterise::measure_thresholds(
-      [&pool](const auto& requests) { return pool.run(requests); }, {{0, corner}}, 1.0 - enable_on,
-                                                   mode.input_pin)[0];
+      [&](const auto& requests) { return cache.run(runner_of(pool), requests); },
+      {{cache.group(), corner}}, 1.0 - enable_on, mode.input_pin)[0];
+  report_cache("thresholds", cache);
   const double step = measured.at("step").get<double>();
 
   std::vector<double> ratios;

@@ -36,7 +36,8 @@ void write_text(const std::string& path, const std::string& text) {
 }
 
 std::string deck_template(const std::string& name) {
-  return read_text(std::string(GADRIVE_SOURCE_DIR) + "/decks/" + name);
+  extern std::string source_directory();  // characterise/source_directory.h
+  return read_text(source_directory() + "/decks/" + name);
 }
 
 std::string render(std::string text, const std::map<std::string, std::string>& values) {

@@ -9,6 +9,7 @@
 #include <stdexcept>
 #include <thread>
 
+#include "characterise/source_directory.h"
 #include "cli/commands.h"
 #include "spice/pool.h"
 
@@ -51,7 +52,7 @@ Paths paths_of(const Arguments& arguments) {
   Paths paths;
   paths.build     = arguments.option("build", "build");
   paths.mode_file = arguments.option(
-      "mode", std::string(GADRIVE_SOURCE_DIR) + "/tests/cases/modes/gpiov2_dm6_fast.json");
+      "mode", characterise::source_directory() + "/tests/cases/modes/gpiov2_dm6_fast.json");
   paths.kit_spice = arguments.option("spice", "");
   if (paths.kit_spice.empty())
     paths.kit_spice = kit_path(arguments.option("kit", "sky130A") +

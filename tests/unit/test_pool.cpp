@@ -1,0 +1,413 @@
+// ---------------------------------------------------------------------------
+// test_pool.cpp  worker groups, batches, failures and costs
+// ---------------------------------------------------------------------------
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <thread>
+#include <utility>
+#include <vector>
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include "spice/pool.h"
+#include "spice/session.h"
+#include "support.h"
+
+namespace spice = gadrive::spice;
+namespace fs    = std::filesystem;
+using json      = nlohmann::json;
+
+using gadrive::test::contains;
+using gadrive::test::error_of;
+using gadrive::test::file_text;
+using gadrive::test::fresh_folder;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Helpers
+// ---------------------------------------------------------------------------
+
+using Batch = std::vector<std::pair<size_t, json>>;
+
+std::string case_text(const std::string& name) {
+  return file_text(std::string(GADRIVE_SOURCE_DIR) + "/tests/cases/session/" + name);
+}
+
+// steady clock reading, comparable between forked workers
+long long now_nanoseconds() {
+  return std::chrono::duration_cast<std::chrono::nanoseconds>(
+             std::chrono::steady_clock::now().time_since_epoch())
+      .count();
+}
+
+// A group whose handler answers with the group's name, the worker's run
+// folder, the request's index and when the handler ran.
+size_t add_echo_group(spice::Pool& pool, const std::string& name, const std::string& run_folder,
+                      int workers, int sleep_milliseconds) {
+  return pool.add(
+      name, run_folder, spice::Settings{}, [](spice::Session&) {},
+      [name, sleep_milliseconds](spice::Session& session, const json& request) {
+        long long started = now_nanoseconds();
+        std::this_thread::sleep_for(std::chrono::milliseconds(sleep_milliseconds));
+        return json{{"group", name},
+                    {"folder", session.run_folder()},
+                    {"index", request.at("index")},
+                    {"started", started},
+                    {"finished", now_nanoseconds()}};
+      },
+      workers);
+}
+
+// run folders of a group: the first, then -2, -3 and so on
+std::vector<std::string> group_folders(const std::string& run_folder, int workers) {
+  std::vector<std::string> folders = {run_folder};
+  for (int k = 2; k <= workers; ++k) folders.push_back(run_folder + "-" + std::to_string(k));
+  return folders;
+}
+
+bool is_one_of(const std::string& folder, const std::vector<std::string>& folders) {
+  return std::find(folders.begin(), folders.end(), folder) != folders.end();
+}
+
+Batch echo_batch(const std::vector<size_t>& groups) {
+  Batch requests;
+  for (size_t k = 0; k < groups.size(); ++k)
+    requests.push_back({groups[k], json{{"op", "echo"}, {"index", k}}});
+  return requests;
+}
+
+// Most handler runs under way at one moment. A handler runs inside the
+// time its request is in flight, so this never exceeds the pool's count.
+int most_at_once(const std::vector<json>& replies) {
+  std::vector<std::pair<long long, int>> events;
+  for (const auto& reply : replies) {
+    events.push_back({reply.at("started").get<long long>(), +1});
+    events.push_back({reply.at("finished").get<long long>(), -1});
+  }
+  std::sort(events.begin(), events.end());
+  int running = 0;
+  int most    = 0;
+  for (const auto& [time, step] : events) {
+    running += step;
+    most = std::max(most, running);
+  }
+  return most;
+}
+
+// the cost report's row for one worker and request kind, null if none
+json cost_row(const json& report, const std::string& worker, const std::string& op) {
+  for (const auto& row : report)
+    if (row.at("worker") == worker && row.at("op") == op) return row;
+  return nullptr;
+}
+
+size_t line_count(const std::string& path) {
+  std::ifstream file(path);
+  size_t        count = 0;
+  for (std::string line; std::getline(file, line);) ++count;
+  return count;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Groups
+// ---------------------------------------------------------------------------
+
+TEST(Pool, RequestsRunOnlyOnWorkersOfTheirOwnGroup) {
+  const std::string base = fresh_folder("pool", "own_group");
+  spice::Pool       pool(4);
+  const size_t      tt = add_echo_group(pool, "tt", base + "/tt", 3, 20);
+  const size_t      ss = add_echo_group(pool, "ss", base + "/ss", 3, 20);
+
+  const std::map<size_t, std::string>              names   = {{tt, "tt"}, {ss, "ss"}};
+  const std::map<size_t, std::vector<std::string>> folders = {
+      {tt, group_folders(base + "/tt", 3)}, {ss, group_folders(base + "/ss", 3)}};
+
+  // seven requests for tt and two for ss
+  const std::vector<std::pair<std::string, std::vector<size_t>>> orders = {
+      {"tt first",    {tt, tt, tt, tt, tt, tt, tt, ss, ss}},
+      {"ss first",    {ss, ss, tt, tt, tt, tt, tt, tt, tt}},
+      {"interleaved", {tt, ss, tt, ss, tt, tt, tt, tt, tt}},
+  };
+  for (const auto& [order, groups] : orders) {
+    SCOPED_TRACE(order);
+    std::vector<json> replies = pool.run(echo_batch(groups));
+    ASSERT_EQ(replies.size(), groups.size());
+    for (size_t k = 0; k < replies.size(); ++k) {
+      const json& reply = replies[k];
+      EXPECT_EQ(reply.at("index"), k);
+      EXPECT_EQ(reply.at("group"), names.at(groups[k])) << reply.dump();
+      EXPECT_TRUE(is_one_of(reply.at("folder"), folders.at(groups[k]))) << reply.dump();
+    }
+    EXPECT_LE(most_at_once(replies), 4);
+  }
+}
+
+TEST(Pool, BusyWorkersShareTheirGroupsRequests) {
+  const std::string base = fresh_folder("pool", "spread");
+  spice::Pool       pool(3);
+  const size_t      tt = add_echo_group(pool, "tt", base + "/tt", 3, 200);
+
+  std::vector<json>     replies = pool.run(echo_batch({tt, tt, tt}));
+  std::set<std::string> used;
+  for (const auto& reply : replies) used.insert(reply.at("folder").get<std::string>());
+  const auto folders = group_folders(base + "/tt", 3);
+  EXPECT_EQ(used, std::set<std::string>(folders.begin(), folders.end()));
+}
+
+TEST(Pool, JobsBoundRequestsInFlightAndIdleGroupsNeverStart) {
+  const std::string base = fresh_folder("pool", "bounded");
+  spice::Pool       pool(2);
+  const size_t      tt = add_echo_group(pool, "tt", base + "/tt", 3, 100);
+  add_echo_group(pool, "ss", base + "/ss", 2, 0);
+
+  std::vector<json> replies = pool.run(echo_batch({tt, tt, tt, tt, tt}));
+  ASSERT_EQ(replies.size(), 5u);
+  EXPECT_LE(most_at_once(replies), 2);
+
+  // a worker's session makes its run folder as it starts
+  EXPECT_FALSE(fs::exists(base + "/ss"));
+  EXPECT_FALSE(fs::exists(base + "/ss-2"));
+}
+
+TEST(Pool, EmptyBatchStartsNoWorker) {
+  const std::string base = fresh_folder("pool", "empty");
+  spice::Pool       pool(2);
+  add_echo_group(pool, "tt", base + "/tt", 2, 0);
+  EXPECT_TRUE(pool.run({}).empty());
+  EXPECT_FALSE(fs::exists(base + "/tt"));
+}
+
+// ---------------------------------------------------------------------------
+// Failures
+// ---------------------------------------------------------------------------
+
+TEST(Pool, FailedRequestFailsTheBatchNamingWorkerAndDeck) {
+  const std::string base  = fresh_folder("pool", "failed_request");
+  const std::string calls = base + "/calls.txt";
+  const std::string deck  = case_text("divider_sweep.sp");
+  spice::Pool       pool(4);
+  const size_t      tt = pool.add(
+      "tt", base + "/tt", spice::Settings{},
+      [deck](spice::Session& session) { session.load(deck, "divider"); },
+      [calls](spice::Session&, const json& request) {
+        // Every handler notes its call just before it answers, so a batch
+        // that ended early would leave the sleeping ones unnoted.
+        if (request.value("refuse", false)) {
+          std::ofstream(calls, std::ios::app) << "refused\n";
+          throw std::runtime_error("level refused");
+        }
+        std::this_thread::sleep_for(std::chrono::milliseconds(300));
+        std::ofstream(calls, std::ios::app) << "answered\n";
+        return json{{"index", request.at("index")}};
+      },
+      2);
+
+  Batch requests;
+  for (int k = 0; k < 4; ++k)
+    requests.push_back({tt, json{{"op", "level"}, {"index", k}, {"refuse", k == 0}}});
+
+  std::string message;
+  try {
+    pool.run(requests);
+    ADD_FAILURE() << "the batch passed although one request failed";
+  } catch (const spice::SpiceError& error) {
+    message = error.what();
+  }
+  EXPECT_EQ(line_count(calls), 4u);
+  EXPECT_TRUE(contains(message, "level refused")) << message;
+
+  // the worker named is the one whose deck is named
+  int named = 0;
+  for (const auto& [worker, folder] :
+       std::vector<std::pair<std::string, std::string>>{{"tt", base + "/tt"},
+                                                        {"tt-2", base + "/tt-2"}}) {
+    if (!contains(message, "worker " + worker + " (run folder " + folder + ")")) continue;
+    ++named;
+    EXPECT_TRUE(contains(message, folder + "/divider.sp")) << message;
+  }
+  EXPECT_EQ(named, 1) << message;
+
+  // the pool answers the next batch in order
+  Batch next;
+  for (int k = 0; k < 3; ++k) next.push_back({tt, json{{"op", "level"}, {"index", k}}});
+  std::vector<json> replies = pool.run(next);
+  ASSERT_EQ(replies.size(), 3u);
+  for (size_t k = 0; k < replies.size(); ++k) EXPECT_EQ(replies[k].at("index"), k);
+}
+
+TEST(Pool, DeckThatFailsToLoadFailsTheBatch) {
+  const std::string base = fresh_folder("pool", "failed_load");
+  const std::string deck = case_text("unknown_model.sp");
+  spice::Pool       pool(1);
+  const size_t      ss = pool.add(
+      "ss", base + "/ss", spice::Settings{},
+      [deck](spice::Session& session) { session.load(deck, "unknown_model"); },
+      [](spice::Session&, const json&) { return json{{"ran", true}}; });
+
+  std::string message;
+  try {
+    pool.run({{ss, json{{"op", "level"}}}});
+    ADD_FAILURE() << "the batch passed although the deck did not load";
+  } catch (const spice::SpiceError& error) {
+    message = error.what();
+  }
+  EXPECT_TRUE(contains(message, "worker ss (run folder " + base + "/ss)")) << message;
+  EXPECT_TRUE(contains(message, base + "/ss/unknown_model.sp")) << message;
+}
+
+TEST(Pool, RequestForMissingGroupFails) {
+  const std::string base = fresh_folder("pool", "missing_group");
+  spice::Pool       pool(2);
+  const size_t      tt = add_echo_group(pool, "tt", base + "/tt", 1, 0);
+
+  EXPECT_THROW(pool.run({{tt, json{{"op", "echo"}, {"index", 0}}},
+                         {tt + 1, json{{"op", "echo"}, {"index", 1}}}}),
+               std::runtime_error);
+  EXPECT_FALSE(fs::exists(base + "/tt"));
+
+  spice::Pool empty(1);
+  EXPECT_THROW(empty.run({{0, json{{"op", "echo"}, {"index", 0}}}}), std::runtime_error);
+}
+
+// The pool adds "worker" and "run_folder" to each reply while it collects
+// them, and the child adds "cost"; a handler's own keys of those names must
+// still come back.
+TEST(Pool, ReplyKeepsEveryKeyTheHandlerSet) {
+  const std::string base = fresh_folder("pool", "reply_keys");
+  spice::Pool       pool(1);
+  const size_t      tt = pool.add(
+      "tt", base + "/tt", spice::Settings{}, [](spice::Session&) {},
+      [](spice::Session& session, const json&) {
+        return json{{"worker", "handler"}, {"run_folder", session.run_folder()}, {"cost", 7}};
+      });
+
+  std::vector<json> replies = pool.run({{tt, json{{"op", "echo"}}}});
+  ASSERT_EQ(replies.size(), 1u);
+  EXPECT_EQ(replies[0].value("worker", json()), "handler") << replies[0].dump();
+  EXPECT_EQ(replies[0].value("run_folder", json()), base + "/tt") << replies[0].dump();
+  EXPECT_EQ(replies[0].value("cost", json()), 7) << replies[0].dump();
+}
+
+// A worker that dies without a reply must fail the batch with its name; the
+// pool is then destroyed, and the process must survive that.
+TEST(PoolDeathTest, WorkerThatDiesFailsTheBatchAndThePoolClosesCleanly) {
+  const std::string base = fresh_folder("pool", "dead_worker");
+  EXPECT_EXIT(
+      {
+        {
+          spice::Pool  pool(2);
+          const size_t tt = pool.add(
+              "tt", base + "/tt", spice::Settings{}, [](spice::Session&) {},
+              [](spice::Session&, const json& request) {
+                if (request.value("die", false)) std::_Exit(3);
+                std::this_thread::sleep_for(std::chrono::milliseconds(200));
+                return json{{"ran", true}};
+              },
+              2);
+          std::string message = error_of([&] {
+            pool.run({{tt, json{{"op", "echo"}, {"die", true}}}, {tt, json{{"op", "echo"}}}});
+          });
+          std::fprintf(stderr, "batch error: %s\n", message.c_str());
+        }
+        std::fprintf(stderr, "pool closed\n");
+        std::exit(0);
+      },
+      ::testing::ExitedWithCode(0), "batch error: worker tt.* ended without a reply");
+}
+
+// ---------------------------------------------------------------------------
+// Costs
+// ---------------------------------------------------------------------------
+
+TEST(Pool, CostReportMatchesHandCountedSweeps) {
+  const std::string base = fresh_folder("pool", "sweep_cost");
+  const std::string deck = case_text("divider_sweep.sp");
+  spice::Pool       pool(1);
+  const size_t      divider = pool.add(
+      "divider", base + "/divider", spice::Settings{},
+      [deck](spice::Session& session) { session.load(deck, "divider"); },
+      [](spice::Session& session, const json&) {
+        session.command("dc vsupply 0 1 0.1");
+        session.count_points(11);
+        std::vector<double> out = session.real_vector("out");
+        return json{{"levels", out.size()}, {"last", out.back()}};
+      });
+
+  std::vector<json> replies =
+      pool.run({{divider, json{{"op", "sweep"}}}, {divider, json{{"op", "sweep"}}}});
+  ASSERT_EQ(replies.size(), 2u);
+  for (const auto& reply : replies) {
+    EXPECT_EQ(reply.at("levels"), 11);
+    EXPECT_NEAR(reply.at("last").get<double>(), 0.5, 1e-9);
+  }
+
+  // Each sweep takes 11 levels (0, 0.1, ..., 1.0 V), so two take 22.
+  const json report = pool.cost_report();
+  const json sweep  = cost_row(report, "divider", "sweep");
+  ASSERT_TRUE(sweep.is_object()) << report.dump(2);
+  EXPECT_EQ(sweep.at("group"), "divider");
+  EXPECT_EQ(sweep.at("count"), 2);
+  EXPECT_EQ(sweep.at("points"), 22);
+  EXPECT_EQ(sweep.at("transient_ops"), 0);
+  EXPECT_GE(sweep.at("cpu_seconds").get<double>(), 0.0);
+
+  // one Newton iteration a level at least
+  EXPECT_GE(sweep.at("iterations").get<long>(), 22);
+
+  const json load = cost_row(report, "divider", "load");
+  ASSERT_TRUE(load.is_object()) << report.dump(2);
+  EXPECT_EQ(load.at("count"), 1);
+  EXPECT_EQ(load.at("points"), 0);
+  EXPECT_GE(load.at("cpu_seconds").get<double>(), 0.0);
+  EXPECT_EQ(report.size(), 2u) << report.dump(2);
+}
+
+TEST(Pool, CostReportCountsTransientOperatingPoints) {
+  const std::string base = fresh_folder("pool", "transient_op");
+  const std::string deck = case_text("floating_node.sp");
+  spice::Pool       pool(1);
+  const size_t      floating = pool.add(
+      "floating", base + "/floating", spice::Settings{},
+      [deck](spice::Session& session) { session.load(deck, "floating"); },
+      [](spice::Session& session, const json&) {
+        session.command("op");
+        return json{{"out", session.real_vector("out").at(0)}};
+      });
+
+  // The default optran skips gmin and source stepping, so the singular
+  // matrix at out goes straight to a transient, which charges it to half.
+  std::vector<json> replies = pool.run({{floating, json{{"op", "operating_point"}}}});
+  ASSERT_EQ(replies.size(), 1u);
+  EXPECT_NEAR(replies[0].at("out").get<double>(), 0.5, 0.01);
+
+  const json report = pool.cost_report();
+  const json row    = cost_row(report, "floating", "operating_point");
+  ASSERT_TRUE(row.is_object()) << report.dump(2);
+  EXPECT_EQ(row.at("count"), 1);
+  EXPECT_GE(row.at("transient_ops").get<long>(), 1);
+  EXPECT_GT(row.at("iterations").get<long>(), 0);
+}
+
+// ---------------------------------------------------------------------------
+// Sharing jobs
+// ---------------------------------------------------------------------------
+
+TEST(Pool, WorkersPerGroupShareTheJobs) {
+  EXPECT_EQ(spice::workers_per_group(8, 3), 3);
+  EXPECT_EQ(spice::workers_per_group(2, 3), 1);
+  EXPECT_EQ(spice::workers_per_group(1, 1), 1);
+  EXPECT_EQ(spice::workers_per_group(8, 0), 1);
+  EXPECT_EQ(spice::workers_per_group(0, 0), 1);
+}

@@ -6,7 +6,7 @@ JOBS  ?= $(shell nproc)
 
 GADRIVE = $(BUILD)/gadrive
 
-.PHONY: all check setup compile unit sample flow flow-test signoff signoff-any release peers-test clean
+.PHONY: all check setup compile unit sample flow flow-test signoff signoff-any release peers-test bench clean
 
 # main job: the flow at every corner, sign-off, then the released file
 all: setup compile flow signoff-any release
@@ -47,6 +47,11 @@ signoff-any:
 
 release:
 	$(GADRIVE) release
+
+# gadrive's DC tables against fixed-grid batch decks at tt, one job at a time
+bench:
+	$(GADRIVE) netlist
+	$(GADRIVE) benchmark --corner tt --jobs 1
 
 clean:
 	rm -rf $(BUILD)

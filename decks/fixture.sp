@@ -20,10 +20,12 @@ Vvccd     vccd_n     0  dc {vccd}
 Vdata     data_n     edge_n  dc {data_low}
 Vedge     edge_n     vccd_n  dc 0 pulse(0 0 1n 100p 100p 1 2)
 
-* pad forcing through an indexed knot table
+* pad forcing: an indexed knot table for any list of levels, and Vpad in
+* series for a plain sweep of evenly spaced levels
 Vidx      idx        0  dc 0
 {knots}
-Bforce    force      0  V = {knot_sum}
+Bforce    table      0  V = {knot_sum}
+Vpad      force      table  dc 0
 Vsense    force      sense  dc 0 ac 0
 Rforce    sense      pad_n  {r_short}
 

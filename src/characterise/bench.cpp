@@ -45,10 +45,29 @@ void set_state(spice::Session& session, const Corner& corner, const json& reques
 // ---------------------------------------------------------------------------
 // DC sweep of PAD over any list of voltages
 // ---------------------------------------------------------------------------
-json sweep(spice::Session& session, const Corner& corner, const json& request) {
-  set_state(session, corner, request);
+void force_pad(spice::Session& session) {
   set_resistor(session, "rforce", 1e-6);
   set_resistor(session, "rload", 1e12);
+}
+
+// one dc run of the knot table along a path; currents and PAD levels
+void run_knots(spice::Session& session, const std::vector<double>& knots,
+               std::vector<double>& current, std::vector<double>& pad) {
+  for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k)
+    set_source(session, "vk" + std::to_string(k), knots[std::min(k, knots.size() - 1)]);
+  session.command("dc vidx 0 " + std::to_string(knots.size() - 1) + " 1");
+  current = session.real_vector("vsense#branch");
+  pad     = session.real_vector("pad_n");
+  if (current.size() != knots.size() || pad.size() != knots.size())
+    session.fail("sweep returned " + std::to_string(current.size()) + " points for " +
+                 std::to_string(knots.size()));
+  session.count_points(static_cast<long>(knots.size()));
+  session.destroy_plots();
+}
+
+json sweep(spice::Session& session, const Corner& corner, const json& request) {
+  set_state(session, corner, request);
+  force_pad(session);
 
   auto points = request.at("points").get<std::vector<double>>();
   if (points.empty()) throw std::runtime_error("sweep with no points");
@@ -66,10 +85,7 @@ json sweep(spice::Session& session, const Corner& corner, const json& request) {
   for (const auto* order : {&rising, &falling}) {
     if (order->empty()) continue;
 
-    // the path from 0 V through every point, in steps of sweep_step or less;
-    // with 0.1 V instead of 20 mV the three corners' tables moved by at most
-    // 0.074 of the interpolation bound and the characterisation took 18
-    // minutes on two cores instead of 22 (runs of 2026-12-20)
+    // the path from 0 V through every point, in steps of sweep_step or less
     std::vector<double> knots = {0.0};
     std::vector<size_t> owner = {points.size()};
     for (size_t k : *order) {
@@ -83,52 +99,107 @@ json sweep(spice::Session& session, const Corner& corner, const json& request) {
       knots.push_back(points[k]);
       owner.push_back(k);
     }
-    if (knots.size() > static_cast<size_t>(knot_count))
-      throw std::runtime_error("sweep path of " + std::to_string(knots.size()) +
-                               " points is longer than the fixture's " +
-                               std::to_string(knot_count) + " knots");
-    for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k)
-      set_source(session, "vk" + std::to_string(k), knots[std::min(k, knots.size() - 1)]);
     if (std::getenv("GADRIVE_TRACE") != nullptr) {
       std::ofstream trace("sweep_path.txt");
       for (double v : knots) trace << number(v) << "\n";
     }
-    session.command("dc vidx 0 " + std::to_string(knots.size() - 1) + " 1");
-    auto branch = session.real_vector("vsense#branch");
-    auto volts  = session.real_vector("pad_n");
-    if (branch.size() != knots.size() || volts.size() != knots.size())
-      session.fail("sweep returned " + std::to_string(branch.size()) + " points for " +
-                   std::to_string(knots.size()));
-    for (size_t j = 0; j < knots.size(); ++j) {
-      size_t k = owner[j];
-      if (k == points.size()) continue;
-      // the forced level must reach PAD through the sense path
-      if (std::fabs(volts[j] - points[k]) > 1e-5)
-        session.fail("PAD at " + number(volts[j]) + " V, forced " + number(points[k]));
-      current[k] = branch[j];
-      pad[k]     = volts[j];
+
+    // A path longer than the knot table runs in pieces; each piece starts
+    // from an operating point at the last level of the one before.
+    for (size_t first = 0; first + 1 < knots.size() || first == 0;) {
+      size_t last = std::min(knots.size(), first + static_cast<size_t>(knot_count));
+      std::vector<double> piece(knots.begin() + first, knots.begin() + last);
+      std::vector<double> piece_current, piece_pad;
+      run_knots(session, piece, piece_current, piece_pad);
+      for (size_t j = 0; j < piece.size(); ++j) {
+        size_t k = owner[first + j];
+        if (k == points.size() || !std::isnan(current[k])) continue;
+        // the forced level must reach PAD through the sense path
+        if (std::fabs(piece_pad[j] - points[k]) > 1e-5)
+          session.fail("PAD at " + number(piece_pad[j]) + " V, forced " + number(points[k]));
+        current[k] = piece_current[j];
+        pad[k]     = piece_pad[j];
+      }
+      if (last == knots.size()) break;
+      first = last - 1;
     }
-    session.destroy_plots();
   }
   return json{{"current", current}, {"pad", pad}};
 }
 
 // ---------------------------------------------------------------------------
-// DC path of PAD in the given order, with a probed node
+// DC path of PAD through knots, each interval in equal divisions
 // ---------------------------------------------------------------------------
-json path(spice::Session& session, const Corner& corner, const json& request) {
+// One operating point at the first knot, then every level along the path:
+// an interval's step is its length over the divisions, so long intervals
+// make coarse steps and short ones fine steps in the same run.
+json knot_path(spice::Session& session, const Corner& corner, const json& request) {
   set_state(session, corner, request);
-  set_resistor(session, "rforce", 1e-6);
-  set_resistor(session, "rload", 1e12);
-  auto points = request.at("points").get<std::vector<double>>();
-  if (points.empty() || points.size() > static_cast<size_t>(knot_count))
-    throw std::runtime_error("a path needs 1 to " + std::to_string(knot_count) + " points");
+  force_pad(session);
+  auto knots    = request.at("knots").get<std::vector<double>>();
+  int divisions = request.at("divisions").get<int>();
+  if (knots.size() < 2 || knots.size() > static_cast<size_t>(knot_count))
+    throw std::runtime_error("a path needs 2 to " + std::to_string(knot_count) + " knots");
+  if (divisions < 1) throw std::runtime_error("a path needs one division or more");
   for (size_t k = 0; k < static_cast<size_t>(knot_count); ++k)
-    set_source(session, "vk" + std::to_string(k), points[std::min(k, points.size() - 1)]);
-  std::string probe = request.at("probe").get<std::string>();
-  session.command("dc vidx 0 " + std::to_string(points.size() - 1) + " 1");
-  json reply = {{"pad", session.real_vector("pad_n")}, {"probe", session.real_vector(probe)}};
+    set_source(session, "vk" + std::to_string(k), knots[std::min(k, knots.size() - 1)]);
+  const size_t count = (knots.size() - 1) * static_cast<size_t>(divisions) + 1;
+  session.command("dc vidx 0 " + number(knots.size() - 1 + 0.5 / divisions) + " " +
+                  number(1.0 / divisions));
+  auto current = session.real_vector("vsense#branch");
+  auto pad     = session.real_vector("pad_n");
+  if (current.size() != count || pad.size() != count)
+    session.fail("path returned " + std::to_string(current.size()) + " points for " +
+                 std::to_string(count));
+  for (size_t j = 0; j < count; ++j) {
+    size_t k      = std::min(j / divisions, knots.size() - 2);
+    double share  = static_cast<double>(j - k * divisions) / divisions;
+    double forced = knots[k] + share * (knots[k + 1] - knots[k]);
+    if (std::fabs(pad[j] - forced) > 1e-5)
+      session.fail("PAD at " + number(pad[j]) + " V, forced " + number(forced));
+  }
+  session.count_points(static_cast<long>(count));
   session.destroy_plots();
+  return json{{"pad", pad}, {"current", current}};
+}
+
+// ---------------------------------------------------------------------------
+// DC sweep of PAD over evenly spaced levels, with an optional probed node
+// ---------------------------------------------------------------------------
+json lattice(spice::Session& session, const Corner& corner, const json& request) {
+  set_state(session, corner, request);
+  force_pad(session);
+  const double from  = request.at("from").get<double>();
+  const double to    = request.at("to").get<double>();
+  const double step  = std::fabs(request.at("step").get<double>());
+  if (!(step > 0)) throw std::runtime_error("lattice sweep needs a positive step");
+  const long   count = std::lround(std::fabs(to - from) / step);
+  if (count < 1 || std::fabs(count * step - std::fabs(to - from)) > 1e-9 * count)
+    throw std::runtime_error("lattice sweep from " + number(from) + " to " + number(to) +
+                             " is not a whole number of " + number(step) + " V steps");
+
+  // the knot table gives 0 V at index 0, so Vpad alone forces PAD
+  set_source(session, "vidx", 0.0);
+  set_source(session, "vk0", 0.0);
+  const double signed_step = to > from ? step : -step;
+  session.command("dc vpad " + number(from) + " " + number(to + signed_step / 2) + " " +
+                  number(signed_step));
+  auto current = session.real_vector("vsense#branch");
+  auto pad     = session.real_vector("pad_n");
+  if (current.size() != static_cast<size_t>(count + 1) || pad.size() != current.size())
+    session.fail("lattice sweep returned " + std::to_string(current.size()) + " points for " +
+                 std::to_string(count + 1));
+  for (long k = 0; k <= count; ++k) {
+    double forced = from + signed_step * k;
+    if (std::fabs(pad[k] - forced) > 1e-5)
+      session.fail("PAD at " + number(pad[k]) + " V, forced " + number(forced));
+  }
+  json reply = {{"pad", pad}, {"current", current}};
+  if (request.contains("probe"))
+    reply["probe"] = session.real_vector(request.at("probe").get<std::string>());
+  session.count_points(count + 1);
+  session.destroy_plots();
+  set_source(session, "vpad", 0.0);
   return reply;
 }
 
@@ -147,6 +218,7 @@ json admittance(spice::Session& session, const Corner& corner, const json& reque
   double frequency = request.at("frequency").get<double>();
   session.command("ac lin 1 " + number(frequency) + " " + number(frequency));
   auto branch = session.complex_vector("vsense#branch");
+  session.count_points(static_cast<long>(branch.size()));
   session.destroy_plots();
   session.command("alter @vsense[acmag] = 0");
   if (branch.size() != 1) session.fail("AC run returned no point");
@@ -159,6 +231,8 @@ json admittance(spice::Session& session, const Corner& corner, const json& reque
 // ---------------------------------------------------------------------------
 // transient of a data edge into a load
 // ---------------------------------------------------------------------------
+// The run is paused at the end of each window and resumed into the next one
+// while PAD has not settled, so a longer window never simulates the edge again.
 json transient(spice::Session& session, const Corner& corner, const json& request) {
   set_core_pin(session, "venable", corner, request.at("enable").get<double>());
   set_resistor(session, "rforce", 1e12);
@@ -173,13 +247,55 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
   session.command("alter @vedge[pulse] = [ 0 " + number((to - from) * corner.vccd) + " " +
                   number(delay) + " " + number(edge) + " " + number(edge) + " 1 2 ]");
 
-  double stop     = request.at("stop").get<double>();
-  double step_max = request.at("step_max").get<double>();
-  session.command("save v(pad_n) v(data_n)");
-  session.command("tran " + number(step_max * 2) + " " + number(stop) + " 0 " + number(step_max));
-  json reply = {{"time", session.real_vector("time")},
-                {"pad", session.real_vector("pad_n")},
-                {"data", session.real_vector("data_n")}};
+  auto   windows   = request.at("windows").get<std::vector<double>>();
+  double step_max  = request.at("step_max").get<double>();
+  double step_tail = request.at("step_tail").get<double>();
+  double level     = request.at("settle_level").get<double>();
+  double bound     = request.at("settle_bound").get<double>();
+  if (windows.empty()) throw std::runtime_error("transient with no window");
+  for (size_t k = 1; k < windows.size(); ++k)
+    if (!(windows[k] > windows[k - 1])) throw std::runtime_error("windows must grow");
+
+  // the step limit lifts once PAD has passed its release level
+  if (request.contains("release_level")) {
+    double release = request.at("release_level").get<double>();
+    session.set_step_limit(step_max, delay, "pad_n", release,
+                           request.at("release_rising").get<bool>());
+  } else {
+    session.set_step_limit(step_max, 1e99, "pad_n", 0, true);
+  }
+
+  json reply;
+  try {
+    session.command("save v(pad_n) v(data_n)");
+    size_t used = 0;
+    for (; used < windows.size(); ++used) {
+      session.command("stop when time > " + number(delay + windows[used]));
+      if (used == 0)
+        session.command("tran " + number(step_max * 2) + " " + number(delay + windows.back()) +
+                        " 0 " + number(step_tail));
+      else
+        session.command("resume");
+      session.command("delete all");
+      auto pad = session.real_vector("pad_n");
+      if (pad.empty()) session.fail("transient gave no PAD sample");
+      if (std::fabs(pad.back() - level) <= bound) break;
+    }
+    bool settled = used < windows.size();
+    if (!settled) used = windows.size() - 1;
+    auto time = session.real_vector("time");
+    reply = {{"time", time},
+             {"pad", session.real_vector("pad_n")},
+             {"data", session.real_vector("data_n")},
+             {"window", windows[used]},
+             {"settled", settled},
+             {"step_limit_lifted", session.step_limit_lifted_at()}};
+    session.count_points(static_cast<long>(time.size()));
+  } catch (...) {
+    session.clear_step_limit();
+    throw;
+  }
+  session.clear_step_limit();
   session.destroy_plots();
   session.command("save all");
   session.command("alter @vedge[pulse] = [ 0 0 1n 100p 100p 1 2 ]");
@@ -213,6 +329,7 @@ json load_sweep(spice::Session& session, double r_load, const std::vector<double
   if (pad.size() != levels.size()) session.fail("load sweep returned a wrong point count");
   std::vector<double> current;
   for (size_t k = 0; k < levels.size(); ++k) current.push_back((levels[k] - pad[k]) / r_load);
+  session.count_points(static_cast<long>(pad.size()));
   session.destroy_plots();
   set_resistor(session, "rload", 1e12);
   return json{{"pad", pad}, {"current", current}};
@@ -221,7 +338,8 @@ json load_sweep(spice::Session& session, double r_load, const std::vector<double
 json fixture_request(spice::Session& session, const Corner& corner, const json& request) {
   const std::string op = request.at("op").get<std::string>();
   if (op == "sweep") return sweep(session, corner, request);
-  if (op == "path") return path(session, corner, request);
+  if (op == "lattice") return lattice(session, corner, request);
+  if (op == "path") return knot_path(session, corner, request);
   if (op == "ac") return admittance(session, corner, request);
   if (op == "tran") return transient(session, corner, request);
   if (op == "loads") return loads(session, corner, request);

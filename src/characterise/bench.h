@@ -13,11 +13,15 @@ namespace gadrive::characterise {
 using json = nlohmann::json;
 
 // Requests (each reply is a JSON object):
-//   sweep  {data, enable, points}        -> {current}   current into PAD
-//   path   {data, enable, points, probe} -> {pad, probe} points in the order given
-//   ac     {enable, level, frequency}    -> {admittance_real, admittance_imag}
-//   tran   {data_from, data_to, stop, step_max, r_load, v_term, enable}
-//                                         -> {time, pad, data}
+//   sweep    {data, enable, points}            -> {current, pad}  current into PAD
+//   lattice  {data, enable, from, to, step[, probe]}
+//                                              -> {pad, current[, probe]} from, from+step, ..., to
+//   path     {data, enable, knots, divisions}  -> {pad, current} every division of every interval
+//   ac       {enable, level, frequency}        -> {admittance_real, admittance_imag}
+//   tran     {data_from, data_to, delay, edge, r_load, v_term, enable, windows,
+//             step_max, step_tail, settle_level, settle_bound[, release_level, release_rising]}
+//                                              -> {time, pad, data, window, settled,
+//                                                  step_limit_lifted}
 //   loads  {data, enable, r_load, v_term} -> {pad, current}  DC, current into PAD
 json fixture_request(spice::Session& session, const Corner& corner, const json& request);
 

@@ -4,6 +4,7 @@
 #include "characterise/characterise.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -11,8 +12,8 @@
 #include <iostream>
 #include <map>
 #include <set>
-#include <tuple>
 #include <stdexcept>
+#include <tuple>
 
 #include <nlohmann/json.hpp>
 
@@ -36,8 +37,16 @@ void write_json_atomic(const std::string& path, const json& data) {
 
 namespace {
 
-// initial step of every grid before bisection
-constexpr double initial_step   = 0.6;
+// longest interval of a table
+constexpr double longest_step   = 0.6;
+// first pass: every state swept from 0 V both ways on this lattice (0.6/16),
+// which holds 0 V and every corner's VDDIO
+constexpr double coarse_step    = 0.0375;
+// a region is swept again at most this fine (0.6/512) and at most this often
+constexpr double finest_step    = 0.6 / 512;
+constexpr int    max_passes     = 4;
+// a level swept twice must agree to this share of the interpolation bound
+constexpr double repeat_share   = 0.1;
 // doublings of a transient window before the job fails
 constexpr int    window_doublings = 4;
 // settling: the last sample within this share of the DC level
@@ -47,129 +56,333 @@ constexpr double ccomp_frequency  = 10e6;
 // data edge of the fixture
 constexpr double data_delay = 1e-9;
 constexpr double data_edge  = 100e-12;
-// transient maximum step
-constexpr double step_max = 50e-12;
+// Transient step: at most 50 ps until PAD has passed 80% of its swing,
+// then up to 1 ns in the tail.
+constexpr double step_max      = 50e-12;
+constexpr double step_tail     = 1e-9;
+constexpr double release_share = 0.8;
 // receiver thresholds: largest PAD step over 0 to VDDIO. With 27.5 mV steps
 // at tt the path left the input buffer's branch inside its hysteresis, and
 // IN crossed half of VCCD three times on the falling sweep; with 10 mV steps
 // it crossed once each way (runs of 2026-12-20).
 constexpr double threshold_step = 0.01;
 
+long long nanovolts(double volts) {
+  return std::llround(volts * 1e9);
+}
+
+double volts_of(long long key) {
+  return static_cast<double>(key) * 1e-9;
+}
+
+// ---------------------------------------------------------------------------
+// drive states and their simulated currents
+// ---------------------------------------------------------------------------
+// current into PAD by PAD level in whole nanovolts
+using Curve = std::map<long long, double>;
+
+enum State : size_t { driving_low = 0, driving_high = 1, driver_off = 2, state_count = 3 };
+const char* state_names[] = {"low", "high", "off"};
+
 struct Run {
   spice::Pool         pool;
   std::vector<Corner> corners;
-  double              enable_on;
-  double              enable_off;
-
-  // currents already simulated: corner, state key, pad voltage
-  std::map<std::tuple<size_t, std::string, double>, double> known;
+  double              enable_on  = 1;
+  double              enable_off = 0;
+  // curves[corner][state]
+  std::vector<std::array<Curve, state_count>> curves;
+  int                 passes = 0;
 
   explicit Run(int jobs) : pool(jobs) {}
+
+  double data_of(State state) const { return state == driving_high ? 1.0 : 0.0; }
+  double enable_of(State state) const { return state == driver_off ? enable_off : enable_on; }
 };
 
-// one batch of sweeps: per state, per corner, the pad voltages wanted;
-// every point already simulated is taken from the record
-struct SweepState {
-  double data;
-  double enable;
-  std::string key() const { return std::to_string(data) + "/" + std::to_string(enable); }
+// one evenly spaced sweep of a state at a corner
+struct Lattice {
+  size_t corner;
+  State  state;
+  double from, to, step;
 };
 
-std::vector<CornerValues> sweep_states(Run& run, const std::vector<SweepState>& states,
-                                       const std::vector<std::vector<std::vector<double>>>& pads) {
+json lattice_request(const Run& run, const Lattice& sweep) {
+  return json{{"op", "lattice"},       {"data", run.data_of(sweep.state)},
+              {"enable", run.enable_of(sweep.state)}, {"from", sweep.from},
+              {"to", sweep.to},        {"step", sweep.step}};
+}
+
+// A range is swept from 0 V, or from its end nearer to 0 V in a first pass
+// that starts there, so that no level is reached across the clamps.
+void add_range(std::vector<Lattice>& sweeps, size_t corner, State state, double low, double high,
+               double step) {
+  low  = volts_of(nanovolts(std::floor(low / step + 1e-9) * step));
+  high = volts_of(nanovolts(std::ceil(high / step - 1e-9) * step));
+  if (low < 0 && high > 0) {
+    sweeps.push_back({corner, state, 0.0, high, step});
+    sweeps.push_back({corner, state, 0.0, low, step});
+  } else if (high <= 0) {
+    sweeps.push_back({corner, state, high, low, step});
+  } else {
+    sweeps.push_back({corner, state, low, high, step});
+  }
+}
+
+// one finer stretch of a state's levels, on one side of 0 V, by distance
+struct Stretch {
+  double near, far, step;
+};
+
+// Ranges of one state at one corner that overlap or touch become one, at the
+// finest of their steps, and are split at 0 V into the two sides.
+std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> stretches_of(
+    const std::vector<Lattice>& sweeps) {
+  struct Range {
+    double low, high, step;
+  };
+  std::map<std::pair<size_t, size_t>, std::vector<Range>> ranges;
+  for (const auto& sweep : sweeps)
+    ranges[{sweep.corner, sweep.state}].push_back(
+        {std::min(sweep.from, sweep.to), std::max(sweep.from, sweep.to), sweep.step});
+  std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> result;
+  for (auto& [key, list] : ranges) {
+    std::sort(list.begin(), list.end(), [](const Range& a, const Range& b) { return a.low < b.low; });
+    std::vector<Range> joined;
+    for (const auto& range : list) {
+      if (!joined.empty() && range.low <= joined.back().high + 1e-12) {
+        joined.back().high = std::max(joined.back().high, range.high);
+        joined.back().step = std::min(joined.back().step, range.step);
+      } else {
+        joined.push_back(range);
+      }
+    }
+    for (const auto& range : joined) {
+      if (range.high > 0)
+        result[{key.first, key.second, 1}].push_back({std::max(range.low, 0.0), range.high, range.step});
+      if (range.low < 0)
+        result[{key.first, key.second, -1}].push_back({std::max(-range.high, 0.0), -range.low, range.step});
+    }
+  }
+  for (auto& [key, list] : result)
+    std::sort(list.begin(), list.end(), [](const Stretch& a, const Stretch& b) { return a.near < b.near; });
+  return result;
+}
+
+// Knots of a walk from 0 V out through the stretches: knots lie a coarse
+// step times the divisions apart between stretches and a stretch's own step
+// times the divisions apart inside it, so every level of the walk is a
+// whole multiple of a lattice step. Distances from 0 V.
+std::vector<double> walk_knots(const std::vector<Stretch>& stretches, int divisions) {
+  auto aligned = [](double value, double spacing, bool up) {
+    double count = value / spacing;
+    return volts_of(nanovolts((up ? std::ceil(count - 1e-9) : std::floor(count + 1e-9)) * spacing));
+  };
+  std::vector<double> knots = {0.0};
+  const double approach = coarse_step * divisions;
+  for (const auto& stretch : stretches) {
+    const double spacing = stretch.step * divisions;
+    double near          = std::max(aligned(stretch.near, spacing, false), knots.back());
+    double far           = aligned(stretch.far, spacing, true);
+    while (knots.back() + approach < near - 1e-12) knots.push_back(volts_of(nanovolts(knots.back() + approach)));
+    if (near > knots.back() + 1e-12) knots.push_back(near);
+    while (knots.back() < far - 1e-12)
+      knots.push_back(volts_of(nanovolts(std::min(far, knots.back() + spacing))));
+  }
+  return knots;
+}
+
+// files one reply's currents; a level already known must come out the
+// same, or the pad has two solutions there and the job fails
+void file_currents(Run& run, size_t corner, State state, const std::vector<long long>& keys,
+                   const std::vector<double>& current, const std::string& how) {
+  Curve& curve = run.curves[corner][state];
+  for (size_t k = 0; k < current.size(); ++k) {
+    auto known = curve.find(keys[k]);
+    if (known != curve.end() &&
+        std::fabs(known->second - current[k]) > repeat_share * interpolation_bound(known->second)) {
+      char text[320];
+      std::snprintf(text, sizeof text,
+                    "%s, state %s: PAD at %.6g V gave %.6g A on one sweep and %.6g A on %s",
+                    run.corners[corner].name.c_str(), state_names[state], volts_of(keys[k]),
+                    known->second, current[k], how.c_str());
+      throw std::runtime_error(text);
+    }
+    if (known == curve.end()) curve[keys[k]] = current[k];
+  }
+}
+
+// First pass: plain evenly spaced sweeps from 0 V.
+void run_lattices(Run& run, const std::vector<Lattice>& sweeps) {
   std::vector<std::pair<size_t, json>> requests;
-  std::vector<std::pair<size_t, size_t>> owners;   // state, corner
-  for (size_t s = 0; s < states.size(); ++s)
-    for (size_t c = 0; c < run.corners.size(); ++c) {
-      std::set<double> missing;
-      for (double v : pads[s][c])
-        if (!run.known.count({c, states[s].key(), v})) missing.insert(v);
-      if (missing.empty()) continue;
-      json request = {{"op", "sweep"}, {"data", states[s].data}, {"enable", states[s].enable},
-                      {"points", std::vector<double>(missing.begin(), missing.end())}};
-      requests.emplace_back(c, request);
-      owners.emplace_back(s, c);
-    }
+  for (const auto& sweep : sweeps) requests.emplace_back(sweep.corner, lattice_request(run, sweep));
   auto replies = run.pool.run(requests);
-  for (size_t r = 0; r < replies.size(); ++r) {
-    auto [s, c]  = owners[r];
-    auto points  = requests[r].second.at("points").get<std::vector<double>>();
+  for (size_t r = 0; r < sweeps.size(); ++r) {
+    const Lattice& sweep = sweeps[r];
     auto current = replies[r].at("current").get<std::vector<double>>();
-    for (size_t k = 0; k < points.size(); ++k) run.known[{c, states[s].key(), points[k]}] = current[k];
+    double direction = sweep.to > sweep.from ? 1.0 : -1.0;
+    std::vector<long long> keys;
+    for (size_t k = 0; k < current.size(); ++k)
+      keys.push_back(nanovolts(sweep.from + direction * sweep.step * static_cast<double>(k)));
+    char how[120];
+    std::snprintf(how, sizeof how, "the sweep from %.6g to %.6g V in %.6g V steps", sweep.from,
+                  sweep.to, sweep.step);
+    file_currents(run, sweep.corner, sweep.state, keys, current, how);
   }
-  std::vector<CornerValues> values(states.size(), CornerValues(run.corners.size()));
-  for (size_t s = 0; s < states.size(); ++s)
-    for (size_t c = 0; c < run.corners.size(); ++c)
-      for (double v : pads[s][c]) values[s][c].push_back(run.known.at({c, states[s].key(), v}));
-  return values;
+  ++run.passes;
 }
 
-spice::Handler fixture_handler(const Corner& corner) {
-  return [corner](spice::Session& session, const json& request) {
-    return fixture_request(session, corner, request);
+// Later passes: each state and side is walked once from 0 V through all its
+// finer stretches. An operating point away from 0 V can land in another
+// state: at ss with the driver off, PAD at -0.2625 V gave -1.51 uA from its
+// own operating point and -1.30 uA when reached from 0 V in steps of
+// 37.5 mV or 2.3 mV (runs of 2026-12-20).
+void run_walks(Run& run, const std::vector<Lattice>& wanted) {
+  struct Walk {
+    size_t corner;
+    State  state;
+    std::vector<double> knots;
+    int    divisions;
   };
-}
-
-spice::Setup fixture_setup(const std::string& deck, const std::string& name) {
-  return [deck, name](spice::Session& session) { session.load(deck, name); };
-}
-
-// the pad voltage of each corner for a table point
-std::vector<std::vector<double>> pad_points(const Run& run, const std::vector<double>& points,
-                                            bool relative_to_vddio) {
-  std::vector<std::vector<double>> pads;
-  for (const auto& corner : run.corners) {
-    std::vector<double> pad;
-    for (double point : points) pad.push_back(relative_to_vddio ? corner.vddio - point : point);
-    pads.push_back(pad);
+  std::vector<Walk> walks;
+  for (const auto& [key, stretches] : stretches_of(wanted)) {
+    auto [corner, state, side] = key;
+    int divisions = 16;
+    std::vector<double> knots = walk_knots(stretches, divisions);
+    if (knots.size() > static_cast<size_t>(knot_count)) {
+      divisions = 32;
+      knots     = walk_knots(stretches, divisions);
+    }
+    if (knots.size() > static_cast<size_t>(knot_count))
+      throw std::runtime_error(run.corners[corner].name + ", state " + state_names[state] +
+                               ": a walk needs " + std::to_string(knots.size()) +
+                               " knots, over the fixture's " + std::to_string(knot_count));
+    for (double& knot : knots) knot = volts_of(nanovolts(side * knot));
+    walks.push_back({corner, static_cast<State>(state), knots, divisions});
   }
-  return pads;
-}
-
-CornerValues subtract(const CornerValues& a, const CornerValues& b) {
-  CornerValues out = a;
-  for (size_t c = 0; c < a.size(); ++c)
-    for (size_t k = 0; k < a[c].size(); ++k) out[c][k] = a[c][k] - b[c][k];
-  return out;
+  std::vector<std::pair<size_t, json>> requests;
+  for (const auto& walk : walks)
+    requests.emplace_back(walk.corner, json{{"op", "path"}, {"data", run.data_of(walk.state)},
+                                            {"enable", run.enable_of(walk.state)},
+                                            {"knots", walk.knots}, {"divisions", walk.divisions}});
+  auto replies = run.pool.run(requests);
+  for (size_t r = 0; r < walks.size(); ++r) {
+    const Walk& walk = walks[r];
+    auto current = replies[r].at("current").get<std::vector<double>>();
+    std::vector<long long> keys;
+    for (size_t j = 0; j < current.size(); ++j) {
+      size_t k     = std::min(j / walk.divisions, walk.knots.size() - 2);
+      long long a  = nanovolts(walk.knots[k]);
+      long long b  = nanovolts(walk.knots[k + 1]);
+      long long m  = static_cast<long long>(j - k * walk.divisions);
+      if (((b - a) * m) % walk.divisions != 0)
+        throw std::runtime_error("a walk level falls between whole nanovolts");
+      keys.push_back(a + (b - a) * m / walk.divisions);
+    }
+    char how[120];
+    std::snprintf(how, sizeof how, "a walk from 0 V to %.6g V through %zu knots",
+                  walk.knots.back(), walk.knots.size());
+    file_currents(run, walk.corner, walk.state, keys, current, how);
+  }
+  ++run.passes;
 }
 
 // ---------------------------------------------------------------------------
-// table simulations
+// tables as functions of the state currents
 // ---------------------------------------------------------------------------
-Simulate pull_table(Run& run, double data, bool relative) {
-  return [&run, data, relative](const std::vector<double>& points) {
-    auto pads   = pad_points(run, points, relative);
-    auto values = sweep_states(run, {{data, run.enable_on}, {0.0, run.enable_off}}, {pads, pads});
-    return subtract(values[0], values[1]);
-  };
+// a table point needs these (state, PAD level) pairs at a corner
+struct Need {
+  State  state;
+  double pad;
+};
+
+struct TableSpec {
+  std::string name;
+  double      low, high;   // table voltage range
+
+  std::vector<Need> needs(const Corner& corner, double v) const {
+    if (name == "pulldown") return {{driving_low, v}, {driver_off, v}};
+    if (name == "pullup") return {{driving_high, corner.vddio - v}, {driver_off, corner.vddio - v}};
+    if (name == "gnd_clamp") return {{driver_off, std::min(v, corner.vddio)}};
+    return {{driver_off, corner.vddio - v}, {driver_off, corner.vddio}};
+  }
+
+  // the table's current from the curves, NaN where one is missing
+  double value(const Run& run, size_t c, double v) const {
+    auto needs_here = needs(run.corners[c], v);
+    std::vector<double> currents;
+    for (const auto& need : needs_here) {
+      const Curve& curve = run.curves[c][need.state];
+      auto found         = curve.find(nanovolts(need.pad));
+      if (found == curve.end()) return NAN;
+      currents.push_back(found->second);
+    }
+    if (name == "gnd_clamp") return currents[0];
+    return currents[0] - currents[1];
+  }
+
+  // the table voltage at which a PAD level falls at a corner
+  double voltage_of(const Corner& corner, long long pad) const {
+    double level = volts_of(pad);
+    if (name == "pullup" || name == "power_clamp") return corner.vddio - level;
+    return level;
+  }
+};
+
+// every table voltage at which all corners know the table's current
+Samples samples_of(const Run& run, const TableSpec& spec) {
+  std::set<long long> candidates;
+  for (size_t c = 0; c < run.corners.size(); ++c)
+    for (size_t s = 0; s < state_count; ++s)
+      for (const auto& [pad, current] : run.curves[c][s]) {
+        double v = spec.voltage_of(run.corners[c], pad);
+        if (nanovolts(v) >= nanovolts(spec.low) && nanovolts(v) <= nanovolts(spec.high))
+          candidates.insert(nanovolts(v));
+      }
+  // the GND clamp is held at its VDDIO value above VDDIO: every lattice
+  // level there is a candidate
+  if (spec.name == "gnd_clamp")
+    for (long long key = nanovolts(spec.low); key <= nanovolts(spec.high);
+         key += nanovolts(coarse_step))
+      candidates.insert(key);
+
+  Samples samples;
+  samples.values.assign(run.corners.size(), {});
+  for (long long key : candidates) {
+    double v = volts_of(key);
+    std::vector<double> values;
+    for (size_t c = 0; c < run.corners.size(); ++c) values.push_back(spec.value(run, c, v));
+    if (std::any_of(values.begin(), values.end(), [](double x) { return std::isnan(x); })) continue;
+    samples.voltage.push_back(v);
+    for (size_t c = 0; c < run.corners.size(); ++c) samples.values[c].push_back(values[c]);
+  }
+  return samples;
 }
 
-// GND clamp: the driver-off current up to VDDIO, held at its VDDIO value above
-Simulate gnd_clamp_table(Run& run) {
-  return [&run](const std::vector<double>& points) {
-    std::vector<std::vector<double>> pads;
-    for (const auto& corner : run.corners) {
-      std::vector<double> pad;
-      for (double point : points) pad.push_back(std::min(point, corner.vddio));
-      pads.push_back(pad);
-    }
-    return sweep_states(run, {{0.0, run.enable_off}}, {pads})[0];
-  };
+// the sweeps that give a table's voltage range [low, high] at a step
+void add_table_range(std::vector<Lattice>& sweeps, const Run& run, const TableSpec& spec,
+                     double low, double high, double step) {
+  for (size_t c = 0; c < run.corners.size(); ++c) {
+    const Corner& corner = run.corners[c];
+    std::map<State, std::pair<double, double>> ranges;
+    for (double v : {low, high})
+      for (const auto& need : spec.needs(corner, v)) {
+        auto [it, fresh] = ranges.emplace(need.state, std::make_pair(need.pad, need.pad));
+        it->second.first  = std::min(it->second.first, need.pad);
+        it->second.second = std::max(it->second.second, need.pad);
+      }
+    for (const auto& [state, range] : ranges)
+      if (range.second > range.first) add_range(sweeps, c, state, range.first, range.second, step);
+  }
 }
 
-// POWER clamp: the driver-off current above VDDIO less its value at VDDIO
-Simulate power_clamp_table(Run& run) {
-  return [&run](const std::vector<double>& points) {
-    auto pads = pad_points(run, points, true);
-    for (size_t c = 0; c < run.corners.size(); ++c) pads[c].push_back(run.corners[c].vddio);
-    auto values = sweep_states(run, {{0.0, run.enable_off}}, {pads})[0];
-    for (auto& column : values) {
-      double at_vddio = column.back();
-      column.pop_back();
-      for (double& value : column) value -= at_vddio;
-    }
-    return values;
-  };
+// a step of the lattice, the coarse step over a power of two, for a shortfall
+double finer_step(const Shortfall& shortfall) {
+  double spacing = shortfall.spacing / 2;   // the mid-point's distance
+  double wanted  = std::isfinite(shortfall.ratio) ? spacing / std::sqrt(shortfall.ratio) / 2
+                                                  : spacing / 2;
+  double step = coarse_step;
+  while (step > wanted * (1 + 1e-9) && step / 2 >= finest_step * (1 - 1e-9)) step /= 2;
+  return step;
 }
 
 json table_json(const Grid& grid, size_t corner) {
@@ -177,7 +390,128 @@ json table_json(const Grid& grid, size_t corner) {
               {"current", grid.values.at(corner)},
               {"midpoint_worst_ratio", worst_of(grid.midpoint_ratio).ratio},
               {"midpoints", grid.midpoints.size()},
+              {"sample_worst_ratio", grid.sample_worst_ratio},
+              {"samples_checked", grid.samples_checked},
               {"rounds", grid.rounds}};
+}
+
+std::vector<TableSpec> table_specs() {
+  const double top = highest_vddio();
+  return {{"pulldown", -top, 2 * top},
+          {"pullup", -top, 2 * top},
+          {"gnd_clamp", -top, top},
+          {"power_clamp", -top, 0.0}};
+}
+
+// First pass: every state from 0 V both ways over the whole range of the
+// tables that read it, on the coarse lattice.
+void first_pass(Run& run) {
+  std::vector<Lattice> sweeps;
+  for (size_t c = 0; c < run.corners.size(); ++c) {
+    std::array<std::pair<double, double>, state_count> ranges;
+    for (auto& range : ranges) range = {INFINITY, -INFINITY};
+    for (const auto& spec : table_specs())
+      for (double v : {spec.low, spec.high})
+        for (const auto& need : spec.needs(run.corners[c], v)) {
+          ranges[need.state].first  = std::min(ranges[need.state].first, need.pad);
+          ranges[need.state].second = std::max(ranges[need.state].second, need.pad);
+        }
+    for (size_t s = 0; s < state_count; ++s)
+      add_range(sweeps, c, static_cast<State>(s), ranges[s].first, ranges[s].second, coarse_step);
+  }
+  run_lattices(run, sweeps);
+}
+
+// Grids chosen jointly over corners; each shortfall is swept again, finer,
+// over its interval and one coarse step either side, until none is left.
+std::map<std::string, Grid> joint_grids(Run& run) {
+  first_pass(run);
+  for (;;) {
+    std::map<std::string, Grid> grids;
+    std::vector<Lattice> sweeps;
+    std::string missing;
+    for (const auto& spec : table_specs()) {
+      std::vector<Shortfall> shortfalls;
+      Samples samples = samples_of(run, spec);
+      Grid grid       = select_grid(spec.name, samples, longest_step, shortfalls);
+      grid.rounds     = run.passes;
+      std::cerr << "gadrive: " << spec.name << " pass " << run.passes << ": " << grid.points.size()
+                << " rows from " << samples.voltage.size() << " samples, " << shortfalls.size()
+                << " intervals short\n";
+      for (const auto& shortfall : shortfalls) {
+        double step = finer_step(shortfall);
+        if (!(step < shortfall.spacing / 2 * (1 - 1e-9))) {
+          char text[200];
+          std::snprintf(text, sizeof text,
+                        " %s %.6g to %.6g V (%.3g of the bound with samples %.3g mV apart);",
+                        spec.name.c_str(), shortfall.low, shortfall.high, shortfall.ratio,
+                        shortfall.spacing * 500);
+          missing += text;
+          continue;
+        }
+        add_table_range(sweeps, run, spec, std::max(spec.low, shortfall.low - coarse_step),
+                        std::min(spec.high, shortfall.high + coarse_step), step);
+      }
+      grids[spec.name] = std::move(grid);
+    }
+    if (!missing.empty())
+      throw std::runtime_error("no grid meets the interpolation bound at the finest step:" + missing);
+    if (sweeps.empty()) return grids;
+    if (run.passes >= max_passes)
+      throw std::runtime_error("grids still short of the interpolation bound after " +
+                               std::to_string(max_passes) + " passes");
+    run_walks(run, sweeps);
+  }
+}
+
+// a kept grid at the corners of the run: its points and mid-points are swept
+// in clusters on the finest lattice that holds them, then checked
+std::map<std::string, Grid> kept_grids(Run& run, const json& kept) {
+  first_pass(run);
+  std::vector<Lattice> sweeps;
+  std::map<std::string, std::vector<double>> points;
+  for (const auto& spec : table_specs()) {
+    points[spec.name] = kept.at(spec.name).get<std::vector<double>>();
+    std::vector<double> wanted = points[spec.name];
+    for (size_t k = 0; k + 1 < points[spec.name].size(); ++k)
+      wanted.push_back(on_nanovolts(0.5 * (points[spec.name][k] + points[spec.name][k + 1])));
+    std::sort(wanted.begin(), wanted.end());
+
+    // levels the first pass missed, in clusters no wider than the coarse step apart
+    std::vector<double> absent;
+    for (double v : wanted)
+      for (size_t c = 0; c < run.corners.size(); ++c)
+        if (std::isnan(spec.value(run, c, v))) {
+          absent.push_back(v);
+          break;
+        }
+    for (size_t first = 0; first < absent.size();) {
+      size_t last = first;
+      while (last + 1 < absent.size() && absent[last + 1] - absent[last] <= coarse_step + 1e-12)
+        ++last;
+      double step = coarse_step;
+      auto on_lattice = [&](double s) {
+        for (size_t k = first; k <= last; ++k)
+          if (nanovolts(absent[k]) % nanovolts(s) != 0) return false;
+        return true;
+      };
+      while (!on_lattice(step) && step / 2 >= finest_step * (1 - 1e-9)) step /= 2;
+      if (!on_lattice(step))
+        throw std::runtime_error(spec.name + ": kept grid level " + std::to_string(absent[first]) +
+                                 " V is on no lattice of the sweeps");
+      add_table_range(sweeps, run, spec, absent[first] - step, absent[last] + step, step);
+      first = last + 1;
+    }
+  }
+  if (!sweeps.empty()) run_walks(run, sweeps);
+
+  std::map<std::string, Grid> grids;
+  for (const auto& spec : table_specs()) {
+    Grid grid   = check_grid(spec.name, points[spec.name], samples_of(run, spec));
+    grid.rounds = run.passes;
+    grids[spec.name] = std::move(grid);
+  }
+  return grids;
 }
 
 // ---------------------------------------------------------------------------
@@ -200,62 +534,119 @@ double predicted_level(const CornerTables& tables, const Corner& corner, double 
   return solve_level(balance, -corner.vddio, 2 * corner.vddio);
 }
 
+spice::Handler fixture_handler(const Corner& corner) {
+  return [corner](spice::Session& session, const json& request) {
+    return fixture_request(session, corner, request);
+  };
+}
+
+spice::Setup fixture_setup(const std::string& deck, const std::string& name) {
+  return [deck, name](spice::Session& session) { session.load(deck, name); };
+}
+
+// cost per worker and request kind, as a table on stderr and a JSON file
+void report_cost(const json& rows, const std::string& path) {
+  double total = 0;
+  for (const auto& row : rows) total += row.at("cpu_seconds").get<double>();
+  write_json_atomic(path, json{{"generator", "gadrive characterise"}, {"rows", rows},
+                               {"cpu_seconds", total}});
+  std::fprintf(stderr, "%-14s %-8s %6s %8s %10s %8s %9s\n", "worker", "request", "count", "points",
+               "iterations", "tran_op", "cpu_s");
+  for (const auto& row : rows)
+    std::fprintf(stderr, "%-14s %-8s %6ld %8ld %10ld %8ld %9.1f\n",
+                 row.at("worker").get<std::string>().c_str(), row.at("op").get<std::string>().c_str(),
+                 row.at("count").get<long>(), row.at("points").get<long>(),
+                 row.at("iterations").get<long>(), row.at("transient_ops").get<long>(),
+                 row.at("cpu_seconds").get<double>());
+  std::fprintf(stderr, "total CPU %.1f s (%.2f min), %s\n", total, total / 60, path.c_str());
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
 // receiver thresholds
 // ---------------------------------------------------------------------------
+std::vector<json> threshold_requests(const Corner& corner, double enable_off,
+                                     const std::string& input_pin) {
+  const double step  = corner.vddio / std::ceil(corner.vddio / threshold_step);
+  const std::string probe = "nc_" + node_name(input_pin);
+  std::vector<json> requests;
+  for (const auto& [from, to] : {std::make_pair(0.0, corner.vddio), std::make_pair(corner.vddio, 0.0)})
+    requests.push_back(json{{"op", "lattice"}, {"data", 0.0}, {"enable", enable_off},
+                            {"from", from}, {"to", to}, {"step", step}, {"probe", probe}});
+  return requests;
+}
+
+json thresholds_of(const Corner& corner, const std::string& input_pin, const json& rising,
+                   const json& falling) {
+  const double half = 0.5 * corner.vccd;
+  // PAD level where the probe crosses half of VCCD, either sweep direction;
+  // more than one crossing means the path jumped between the buffer's two
+  // states, and the threshold is not decided
+  auto crossing_of = [&](const json& reply, const char* what) {
+    auto pad   = reply.at("pad").get<std::vector<double>>();
+    auto level = reply.at("probe").get<std::vector<double>>();
+    std::string where = corner.name + ": " + input_pin + " on the " + what + " sweep: ";
+    size_t count      = crossing_count(level, half);
+    if (count != 1)
+      throw std::runtime_error(where + "crosses half of VCCD " + std::to_string(count) +
+                               " times, not once");
+    try {
+      return crossing_time(pad, level, half, -INFINITY);
+    } catch (const std::runtime_error& error) {
+      throw std::runtime_error(where + error.what());
+    }
+  };
+  const double step = corner.vddio / std::ceil(corner.vddio / threshold_step);
+  return json{{"vinh", crossing_of(rising, "rising")},
+              {"vinl", crossing_of(falling, "falling")},
+              {"step", step},
+              {"probe", input_pin}};
+}
+
 std::vector<json> measure_thresholds(const Runner& run,
                                      const std::vector<std::pair<size_t, Corner>>& workers,
                                      double enable_off, const std::string& input_pin) {
-  std::string probe = "nc_" + node_name(input_pin);
   std::vector<std::pair<size_t, json>> requests;
-  for (const auto& [worker, corner] : workers) {
-    const int steps = static_cast<int>(std::ceil(corner.vddio / threshold_step));
-    std::vector<double> up;
-    for (int k = 0; k <= steps; ++k) up.push_back(corner.vddio * k / steps);
-    std::vector<double> down(up.rbegin(), up.rend());
-    for (const auto& points : {up, down})
-      requests.emplace_back(worker, json{{"op", "path"}, {"data", 0.0}, {"enable", enable_off},
-                                         {"points", points}, {"probe", probe}});
-  }
+  for (const auto& [worker, corner] : workers)
+    for (auto& request : threshold_requests(corner, enable_off, input_pin))
+      requests.emplace_back(worker, request);
   auto replies = run(requests);
   std::vector<json> thresholds;
-  for (size_t w = 0; w < workers.size(); ++w) {
-    const Corner& corner = workers[w].second;
-    double half          = 0.5 * corner.vccd;
-    // PAD level where the probe crosses half of VCCD, either sweep
-    // direction; more than one crossing means the path jumped between the
-    // buffer's two states, and the threshold is not decided
-    auto crossing_of = [&](const json& reply, const char* what) {
-      auto pad   = reply.at("pad").get<std::vector<double>>();
-      auto level = reply.at("probe").get<std::vector<double>>();
-      std::string where = corner.name + ": " + input_pin + " on the " + what + " sweep: ";
-      size_t count      = crossing_count(level, half);
-      if (count != 1)
-        throw std::runtime_error(where + "crosses half of VCCD " + std::to_string(count) +
-                                 " times, not once");
-      try {
-        return crossing_time(pad, level, half, -INFINITY);
-      } catch (const std::runtime_error& error) {
-        throw std::runtime_error(where + error.what());
-      }
-    };
-    const double step = corner.vddio / std::ceil(corner.vddio / threshold_step);
-    thresholds.push_back({{"vinh", crossing_of(replies[2 * w], "rising")},
-                          {"vinl", crossing_of(replies[2 * w + 1], "falling")},
-                          {"step", step},
-                          {"probe", input_pin}});
-  }
+  for (size_t w = 0; w < workers.size(); ++w)
+    thresholds.push_back(
+        thresholds_of(workers[w].second, input_pin, replies[2 * w], replies[2 * w + 1]));
   return thresholds;
 }
 
 // ---------------------------------------------------------------------------
 // characterise
 // ---------------------------------------------------------------------------
+TablesRun characterise_tables(const CharacteriseOptions& options) {
+  Run run(options.jobs);
+  for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
+  run.curves.assign(run.corners.size(), {});
+  run.enable_on  = options.mode.enable_active == "0" ? 0.0 : 1.0;
+  run.enable_off = 1.0 - run.enable_on;
+  const int per_corner = spice::workers_per_group(options.jobs, run.corners.size());
+  for (const auto& corner : run.corners) {
+    FixtureInputs inputs{models_header(options.models_library, corner.name), options.netlist,
+                         true, options.ports};
+    run.pool.add(corner.name, options.build + "/run/tables/" + corner.name, spice::Settings{},
+                 fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
+                 fixture_handler(corner), per_corner);
+  }
+  TablesRun result;
+  result.corners = run.corners;
+  result.grids   = joint_grids(run);
+  result.cost    = run.pool.cost_report();
+  return result;
+}
+
 void characterise(const CharacteriseOptions& options) {
   Run run(options.jobs);
   for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
+  run.curves.assign(run.corners.size(), {});
   run.enable_on  = options.mode.enable_active == "0" ? 0.0 : 1.0;
   run.enable_off = 1.0 - run.enable_on;
 
@@ -263,67 +654,42 @@ void characterise(const CharacteriseOptions& options) {
   const std::string grid_path  = options.build + "/char/" + model + ".grid.json";
   const bool        joint      = run.corners.size() == characterised_corners().size();
 
-  // workers
+  // worker groups, one a corner, sharing the jobs
+  const int per_corner = spice::workers_per_group(options.jobs, run.corners.size());
   for (const auto& corner : run.corners) {
     FixtureInputs inputs{models_header(options.models_library, corner.name), options.netlist,
                          true, options.ports};
     std::string   deck = fixture_deck(options.mode, corner, inputs);
     run.pool.add(corner.name, options.build + "/run/char/" + corner.name, spice::Settings{},
-                 fixture_setup(deck, "fixture"), fixture_handler(corner));
+                 fixture_setup(deck, "fixture"), fixture_handler(corner), per_corner);
   }
 
-  // grids: refined jointly over all corners, or checked on the kept grid
-  const double top = highest_vddio();
-  struct TableSpec {
-    std::string name;
-    double      low, high;
-    Simulate    simulate;
-  };
-  std::vector<TableSpec> specs = {
-      {"pulldown", -top, 2 * top, pull_table(run, 0.0, false)},
-      {"pullup", -top, 2 * top, pull_table(run, 1.0, true)},
-      {"gnd_clamp", -top, top, gnd_clamp_table(run)},
-      {"power_clamp", -top, 0.0, power_clamp_table(run)},
-  };
+  // the substitutions' effect: the same pull tables with the device removed
+  const bool removed = joint && !options.removed_netlist.empty() && !options.tables_only;
+  size_t removed_group = 0;
+  if (removed) {
+    const Corner& tt = corner_named("tt");
+    FixtureInputs inputs{models_header(options.models_library, tt.name), options.removed_netlist,
+                         true, options.ports};
+    removed_group = run.pool.add("tt-removed", options.build + "/run/char/tt-removed",
+                                 spice::Settings{}, fixture_setup(fixture_deck(options.mode, tt, inputs), "fixture"),
+                                 fixture_handler(tt));
+  }
 
+  // grids: chosen jointly over all corners, or the kept grid checked
   json kept;
   if (!joint) {
     if (!std::filesystem::exists(grid_path))
       throw std::runtime_error(grid_path + ": no kept grid; characterise every corner together first");
     kept = json::parse(read_text(grid_path));
   }
-
-  std::map<std::string, Grid> grids;
-  json grid_file;
-  for (const auto& spec : specs) {
-    std::cerr << "gadrive: " << model << " " << spec.name << "\n";
-    Grid grid = joint ? refine_grid(spec.name, uniform_points(spec.low, spec.high, initial_step),
-                                    spec.simulate, run.corners.size())
-                      : check_grid(spec.name, kept.at(spec.name).get<std::vector<double>>(),
-                                   spec.simulate, run.corners.size());
-    grid_file[spec.name] = grid.points;
-    grids[spec.name]     = std::move(grid);
-  }
-  if (joint) write_json_atomic(grid_path, grid_file);
-
-  // receiver thresholds: PAD up from 0 and down from VDDIO, driver off
-  std::vector<json> thresholds(run.corners.size());
-  if (!options.mode.input_pin.empty()) {
-    std::vector<std::pair<size_t, Corner>> workers;
-    for (size_t c = 0; c < run.corners.size(); ++c) workers.emplace_back(c, run.corners[c]);
-    thresholds = measure_thresholds(
-        [&run](const auto& requests) { return run.pool.run(requests); }, workers, run.enable_off, options.mode.input_pin);
+  std::map<std::string, Grid> grids = joint ? joint_grids(run) : kept_grids(run, kept);
+  if (joint) {
+    json grid_file;
+    for (const auto& [name, grid] : grids) grid_file[name] = grid.points;
+    write_json_atomic(grid_path, grid_file);
   }
 
-  // C_comp from the AC admittance with the driver off
-  std::vector<std::pair<size_t, json>> ac_requests;
-  for (size_t c = 0; c < run.corners.size(); ++c)
-    ac_requests.emplace_back(c, json{{"op", "ac"}, {"enable", run.enable_off},
-                                     {"level", run.corners[c].vddio / 2},
-                                     {"frequency", ccomp_frequency}});
-  auto ac_replies = run.pool.run(ac_requests);
-
-  // 50-ohm edges: rising into GND, falling into VDDIO
   std::vector<CornerTables> tables(run.corners.size());
   for (size_t c = 0; c < run.corners.size(); ++c) {
     auto& t = tables[c];
@@ -332,141 +698,185 @@ void characterise(const CharacteriseOptions& options) {
     t.gc_v  = grids["gnd_clamp"].points;   t.gc_i = grids["gnd_clamp"].values[c];
     t.pc_v  = grids["power_clamp"].points; t.pc_i = grids["power_clamp"].values[c];
   }
+  auto table_results = [&](size_t c) {
+    return json{{"pulldown", table_json(grids["pulldown"], c)},
+                {"pullup", table_json(grids["pullup"], c)},
+                {"gnd_clamp", table_json(grids["gnd_clamp"], c)},
+                {"power_clamp", table_json(grids["power_clamp"], c)}};
+  };
+
+  // DC tables only: the corner's other results are kept as they were
+  if (options.tables_only) {
+    for (size_t c = 0; c < run.corners.size(); ++c) {
+      std::string path = options.build + "/char/" + run.corners[c].name + "/" + model + ".json";
+      if (!std::filesystem::exists(path))
+        throw std::runtime_error(path + ": no result to update; characterise the corner first");
+      json result = json::parse(read_text(path));
+      result["tables"] = table_results(c);
+      write_json_atomic(path, result);
+    }
+    report_cost(run.pool.cost_report(), options.build + "/char/cost.json");
+    return;
+  }
+
+  // one batch: thresholds, C_comp, both 50-ohm edges and the removed-device tables
+  std::vector<std::pair<size_t, json>> requests;
+  std::vector<size_t> threshold_at(run.corners.size()), ac_at(run.corners.size());
+  for (size_t c = 0; c < run.corners.size(); ++c) {
+    threshold_at[c] = requests.size();
+    if (!options.mode.input_pin.empty())
+      for (auto& request : threshold_requests(run.corners[c], run.enable_off, options.mode.input_pin))
+        requests.emplace_back(c, request);
+    ac_at[c] = requests.size();
+    requests.emplace_back(c, json{{"op", "ac"}, {"enable", run.enable_off},
+                                  {"level", run.corners[c].vddio / 2},
+                                  {"frequency", ccomp_frequency}});
+  }
 
   struct Edge {
     std::string name;
-    double      data_from, data_to, ku, kd, v_term_share;
+    double      data_from, data_to, v_term_share;
   };
-  const std::vector<Edge> edges = {{"rise", 0.0, 1.0, 1.0, 0.0, 0.0},
-                                   {"fall", 1.0, 0.0, 0.0, 1.0, 1.0}};
-  std::vector<json> edge_results(run.corners.size());
-  for (const auto& edge : edges) {
-    std::vector<double> window(run.corners.size(), options.first_window);
-    std::vector<bool>   settled(run.corners.size(), false);
-    for (int attempt = 0; attempt <= window_doublings; ++attempt) {
-      std::vector<std::pair<size_t, json>> requests;
-      std::vector<size_t> which;
-      for (size_t c = 0; c < run.corners.size(); ++c) {
-        if (settled[c]) continue;
-        requests.emplace_back(c, json{{"op", "tran"}, {"enable", run.enable_on},
-                                      {"data_from", edge.data_from}, {"data_to", edge.data_to},
-                                      {"delay", data_delay}, {"edge", data_edge},
-                                      {"stop", data_delay + window[c]}, {"step_max", step_max},
-                                      {"r_load", 50.0},
-                                      {"v_term", edge.v_term_share * run.corners[c].vddio}});
-        which.push_back(c);
-      }
-      if (requests.empty()) break;
-      auto replies = run.pool.run(requests);
-      for (size_t j = 0; j < replies.size(); ++j) {
-        size_t c              = which[j];
-        const Corner& corner  = run.corners[c];
-        auto time             = replies[j].at("time").get<std::vector<double>>();
-        auto pad              = replies[j].at("pad").get<std::vector<double>>();
-        auto data             = replies[j].at("data").get<std::vector<double>>();
-        double v_term         = edge.v_term_share * corner.vddio;
-        double level          = predicted_level(tables[c], corner, edge.ku, edge.kd, 50.0, v_term);
-        double miss           = std::fabs(pad.back() - level);
-        bool   ok             = miss <= settle_fraction * std::fabs(level);
-        std::cerr << "gadrive: " << corner.name << " " << edge.name << " window "
-                  << window[c] * 1e9 << " ns: end " << pad.back() << " V, DC level " << level
-                  << " V\n";
-        if (!ok) {
-          if (attempt == window_doublings) {
-            char text[240];
-            std::snprintf(text, sizeof text,
-                          "%s %s edge: after %.4g ns the pad is at %.6g V, %.3g%% from the DC level "
-                          "%.6g V that the tables predict (limit %.3g%%)",
-                          corner.name.c_str(), edge.name.c_str(), window[c] * 1e9, pad.back(),
-                          100 * miss / std::fabs(level), level, 100 * settle_fraction);
-            throw std::runtime_error(text);
-          }
-          window[c] *= 2;
-          continue;
-        }
-        settled[c]        = true;
-        double time_zero  = crossing_time(time, data, 0.5 * corner.vccd, 0.0);
-        RampMeasure ramp  = ramp_of(time, pad, time_zero);
-        edge_results[c][edge.name] = {
-            {"window", window[c]},       {"dc_level", level},     {"end_level", pad.back()},
-            {"settle_miss", miss},       {"time_zero", time_zero},
-            {"dv", ramp.dv},             {"dt", ramp.dt},
-            {"v20", ramp.v20},           {"v80", ramp.v80},
-            {"t20", ramp.t20},           {"t80", ramp.t80},
-            {"r_load", 50.0},            {"v_term", v_term}};
-        json waves = {{"time", time}, {"pad", pad}, {"data", data}};
-        write_json_atomic(options.build + "/char/" + corner.name + "/" + model + "." + edge.name +
-                              ".wave.json",
-                          waves);
-      }
+  const std::vector<Edge> edges = {{"rise", 0.0, 1.0, 0.0}, {"fall", 1.0, 0.0, 1.0}};
+  std::vector<double> windows;
+  for (int k = 0; k <= window_doublings; ++k) windows.push_back(options.first_window * (1 << k));
+  struct EdgeRun {
+    size_t corner, edge, request;
+    double start, level, v_term;
+  };
+  std::vector<EdgeRun> edge_runs;
+  for (size_t c = 0; c < run.corners.size(); ++c)
+    for (size_t e = 0; e < edges.size(); ++e) {
+      const Corner& corner = run.corners[c];
+      const Edge&   edge   = edges[e];
+      double v_term = edge.v_term_share * corner.vddio;
+      double start  = predicted_level(tables[c], corner, edge.data_from, 1 - edge.data_from, 50.0, v_term);
+      double level  = predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, 50.0, v_term);
+      edge_runs.push_back({c, e, requests.size(), start, level, v_term});
+      requests.emplace_back(c, json{{"op", "tran"}, {"enable", run.enable_on},
+                                    {"data_from", edge.data_from}, {"data_to", edge.data_to},
+                                    {"delay", data_delay}, {"edge", data_edge},
+                                    {"windows", windows}, {"step_max", step_max},
+                                    {"step_tail", step_tail}, {"r_load", 50.0}, {"v_term", v_term},
+                                    {"settle_level", level},
+                                    {"settle_bound", settle_fraction * std::fabs(level)},
+                                    {"release_level", start + release_share * (level - start)},
+                                    {"release_rising", level > start}});
     }
+
+  size_t removed_at = requests.size();
+  const Grid& pulldown = grids["pulldown"];
+  const Grid& pullup   = grids["pullup"];
+  if (removed) {
+    const Corner& tt = corner_named("tt");
+    std::vector<double> pullup_pads;
+    for (double v : pullup.points) pullup_pads.push_back(tt.vddio - v);
+    for (const auto& [data, enable, pads] :
+         std::vector<std::tuple<double, double, std::vector<double>>>{
+             {0.0, run.enable_on, pulldown.points}, {0.0, run.enable_off, pulldown.points},
+             {1.0, run.enable_on, pullup_pads}, {0.0, run.enable_off, pullup_pads}})
+      requests.emplace_back(removed_group, json{{"op", "sweep"}, {"data", data},
+                                                {"enable", enable}, {"points", pads}});
+  }
+
+  auto replies = run.pool.run(requests);
+
+  // edges
+  std::vector<json> edge_results(run.corners.size());
+  for (const auto& edge_run : edge_runs) {
+    const Corner& corner = run.corners[edge_run.corner];
+    const Edge&   edge   = edges[edge_run.edge];
+    const json&   reply  = replies[edge_run.request];
+    auto time   = reply.at("time").get<std::vector<double>>();
+    auto pad    = reply.at("pad").get<std::vector<double>>();
+    auto data   = reply.at("data").get<std::vector<double>>();
+    double window = reply.at("window").get<double>();
+    double miss   = std::fabs(pad.back() - edge_run.level);
+    std::cerr << "gadrive: " << corner.name << " " << edge.name << " window " << window * 1e9
+              << " ns: end " << pad.back() << " V, DC level " << edge_run.level << " V\n";
+    if (!reply.at("settled").get<bool>()) {
+      char text[240];
+      std::snprintf(text, sizeof text,
+                    "%s %s edge: after %.4g ns the pad is at %.6g V, %.3g%% from the DC level "
+                    "%.6g V that the tables predict (limit %.3g%%)",
+                    corner.name.c_str(), edge.name.c_str(), window * 1e9, pad.back(),
+                    100 * miss / std::fabs(edge_run.level), edge_run.level, 100 * settle_fraction);
+      throw std::runtime_error(text);
+    }
+    double time_zero = crossing_time(time, data, 0.5 * corner.vccd, 0.0);
+    RampMeasure ramp = ramp_of(time, pad, time_zero);
+    edge_results[edge_run.corner][edge.name] = {
+        {"window", window},          {"dc_level", edge_run.level}, {"end_level", pad.back()},
+        {"settle_miss", miss},       {"time_zero", time_zero},
+        {"dv", ramp.dv},             {"dt", ramp.dt},
+        {"v20", ramp.v20},           {"v80", ramp.v80},
+        {"t20", ramp.t20},           {"t80", ramp.t80},
+        {"r_load", 50.0},            {"v_term", edge_run.v_term},
+        {"samples", time.size()},
+        {"step_limit_lifted", reply.at("step_limit_lifted")}};
+    write_json_atomic(options.build + "/char/" + corner.name + "/" + model + "." + edge.name +
+                          ".wave.json",
+                      json{{"time", time}, {"pad", pad}, {"data", data}});
   }
 
   // results
   for (size_t c = 0; c < run.corners.size(); ++c) {
     const Corner& corner = run.corners[c];
-    double imag          = ac_replies[c].at("admittance_imag").get<double>();
+    const json&   ac     = replies[ac_at[c]];
+    double imag          = ac.at("admittance_imag").get<double>();
     double c_comp        = std::fabs(imag) / (2 * M_PI * ccomp_frequency);
+    json thresholds      = options.mode.input_pin.empty()
+                               ? json()
+                               : thresholds_of(corner, options.mode.input_pin,
+                                               replies[threshold_at[c]], replies[threshold_at[c] + 1]);
     json result = {
         {"generator", "gadrive characterise"},
         {"model", model},
         {"model_type", options.mode.model_type},
         {"corner", {{"name", corner.name}, {"column", corner.column}, {"vccd", corner.vccd},
                     {"vddio", corner.vddio}, {"temperature", corner.temperature}}},
-        {"tables", {{"pulldown", table_json(grids["pulldown"], c)},
-                    {"pullup", table_json(grids["pullup"], c)},
-                    {"gnd_clamp", table_json(grids["gnd_clamp"], c)},
-                    {"power_clamp", table_json(grids["power_clamp"], c)}}},
+        {"tables", table_results(c)},
         {"interpolation_bound", {{"fraction", interpolation_fraction},
                                  {"floor", interpolation_floor}}},
         {"c_comp", {{"value", c_comp}, {"frequency", ccomp_frequency},
-                    {"admittance_real", ac_replies[c].at("admittance_real")},
+                    {"admittance_real", ac.at("admittance_real")},
                     {"admittance_imag", imag}, {"level", corner.vddio / 2}}},
         {"edges", edge_results[c]},
-        {"thresholds", thresholds[c]},
+        {"thresholds", thresholds},
     };
     write_json_atomic(options.build + "/char/" + corner.name + "/" + model + ".json", result);
   }
 
-  // effect of the bin substitution: the same tables with the device removed
-  if (!options.removed_netlist.empty()) {
-    const Corner& corner = corner_named("tt");
+  // effect of the bin substitution at tt
+  if (removed) {
     auto where = std::find_if(run.corners.begin(), run.corners.end(),
                               [](const Corner& c) { return c.name == "tt"; });
-    if (where == run.corners.end()) return;
     size_t tt = static_cast<size_t>(where - run.corners.begin());
-
-    Run removed(1);
-    removed.corners    = {corner};
-    removed.enable_on  = run.enable_on;
-    removed.enable_off = run.enable_off;
-    FixtureInputs inputs{models_header(options.models_library, corner.name),
-                         options.removed_netlist, true, options.ports};
-    removed.pool.add("tt-removed", options.build + "/run/char/tt-removed", spice::Settings{},
-                     fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
-                     fixture_handler(corner));
     json effect = {{"generator", "gadrive characterise"}, {"corner", "tt"}, {"model", model}};
-    for (const auto& [name, relative, data] :
-         std::vector<std::tuple<std::string, bool, double>>{{"pulldown", false, 0.0},
-                                                            {"pullup", true, 1.0}}) {
-      const Grid& grid = grids[name];
-      auto values      = pull_table(removed, data, relative)(grid.points);
+    for (const auto& [name, grid, on, off] :
+         std::vector<std::tuple<std::string, const Grid*, size_t, size_t>>{
+             {"pulldown", &pulldown, removed_at, removed_at + 1},
+             {"pullup", &pullup, removed_at + 2, removed_at + 3}}) {
+      auto on_current  = replies[on].at("current").get<std::vector<double>>();
+      auto off_current = replies[off].at("current").get<std::vector<double>>();
       double largest_share = 0, largest_current = 0, at = 0;
-      for (size_t k = 0; k < grid.points.size(); ++k) {
-        double difference = std::fabs(values[0][k] - grid.values[tt][k]);
-        double share      = difference / interpolation_bound(grid.values[tt][k]);
+      for (size_t k = 0; k < grid->points.size(); ++k) {
+        double difference = std::fabs(on_current[k] - off_current[k] - grid->values[tt][k]);
+        double share      = difference / interpolation_bound(grid->values[tt][k]);
         if (share > largest_share) {
           largest_share   = share;
           largest_current = difference;
-          at              = grid.points[k];
+          at              = grid->points[k];
         }
       }
       effect[name] = {{"largest_difference", largest_current},
                       {"share_of_interpolation_bound", largest_share},
-                      {"at_voltage", at}, {"points", grid.points.size()}};
+                      {"at_voltage", at}, {"points", grid->points.size()}};
     }
     write_json_atomic(options.build + "/char/tt/" + model + ".substitution.json", effect);
   }
+
+  report_cost(run.pool.cost_report(), options.build + "/char/cost.json");
 }
 
 }  // namespace gadrive::characterise

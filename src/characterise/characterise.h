@@ -4,12 +4,14 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
 #include <nlohmann/json.hpp>
 
 #include "characterise/fixture.h"
+#include "characterise/tables.h"
 #include "spice/pool.h"
 #include "spice/session.h"
 
@@ -25,9 +27,19 @@ struct CharacteriseOptions {
   std::vector<std::string> ports;
   std::string              models_library;  // sky130.lib.spice
   double                   first_window = 32e-9;
+  bool                     tables_only = false;   // DC tables of the kept grid, nothing else
 };
 
 void characterise(const CharacteriseOptions& options);
+
+// The DC tables of the mode at the options' corners, on a grid chosen for
+// those corners alone; nothing is written. For comparisons of method.
+struct TablesRun {
+  std::vector<Corner>         corners;
+  std::map<std::string, Grid> grids;       // pulldown, pullup, gnd_clamp, power_clamp
+  nlohmann::json              cost;        // the workers' cost rows
+};
+TablesRun characterise_tables(const CharacteriseOptions& options);
 
 // write through a temporary file so a reader never sees half a file
 void write_json_atomic(const std::string& path, const nlohmann::json& data);

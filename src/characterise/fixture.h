@@ -28,8 +28,11 @@ struct Mode {
 
 Mode read_mode(const std::string& path);
 
-// knots of the indexed pad-forcing table in every fixture
-inline constexpr int knot_count = 512;
+// knots of the indexed pad-forcing table in every fixture. Each knot is a
+// term of the forcing source that ngspice evaluates at every iteration: with
+// 512 knots an iteration of the pad took 10.7 ms against 8.1 ms with a plain
+// source (tt, run of 2026-12-20).
+inline constexpr int knot_count = 128;
 
 // largest PAD step between two sweep points; longer gaps get filler points
 inline constexpr double sweep_step = 0.1;

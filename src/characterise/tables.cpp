@@ -52,55 +52,9 @@ std::vector<double> uniform_points(double low, double high, double step) {
 }
 
 // ---------------------------------------------------------------------------
-// grid refinement
+// grid selection
 // ---------------------------------------------------------------------------
 namespace {
-
-void check_shape(const std::string& table, const CornerValues& values, size_t corners,
-                 size_t count) {
-  if (values.size() != corners)
-    throw std::runtime_error(table + ": simulation returned " + std::to_string(values.size()) +
-                             " corners, expected " + std::to_string(corners));
-  for (const auto& column : values) {
-    if (column.size() != count)
-      throw std::runtime_error(table + ": simulation returned a wrong point count");
-    for (double value : column)
-      if (!std::isfinite(value)) throw std::runtime_error(table + ": a simulated value is not finite");
-  }
-}
-
-// worst ratio over corners at the mid-point of an interval
-double midpoint_ratio(const CornerValues& ends, size_t lower, const CornerValues& mids, size_t mid) {
-  double worst = 0;
-  for (size_t c = 0; c < mids.size(); ++c) {
-    double line  = 0.5 * (ends[c][lower] + ends[c][lower + 1]);
-    double error = std::fabs(mids[c][mid] - line);
-    worst        = std::max(worst, error / interpolation_bound(mids[c][mid]));
-  }
-  return worst;
-}
-
-// The interpolation error of a smooth curve falls with the square of the
-// step, so a failing interval is cut into enough pieces to pass at once.
-size_t pieces_for(double ratio) {
-  return std::clamp<size_t>(static_cast<size_t>(std::ceil(1.1 * std::sqrt(ratio))), 2, 4);
-}
-
-// where the grid is dense, for a message
-std::string dense_regions(const std::vector<double>& points) {
-  std::string text;
-  for (size_t k = 0; k + 1 < points.size(); ++k) {
-    if (points[k + 1] - points[k] > 0.02) continue;
-    size_t end = k;
-    while (end + 1 < points.size() && points[end + 1] - points[end] <= 0.02) ++end;
-    char range[64];
-    std::snprintf(range, sizeof range, " %.3g to %.3g V (%zu rows)", points[k], points[end],
-                  end - k + 1);
-    text += range;
-    k = end;
-  }
-  return text.empty() ? " none" : text;
-}
 
 void check_points(const std::string& table, const std::vector<double>& points) {
   if (points.size() < 2) throw std::runtime_error(table + ": a grid needs two points or more");
@@ -111,103 +65,153 @@ void check_points(const std::string& table, const std::vector<double>& points) {
     if (!(points[k] > points[k - 1])) throw std::runtime_error(table + ": grid is not increasing");
 }
 
-// simulate points and mid-points in one call and split the answer
-void simulate_both(const std::string& table, const Simulate& simulate, size_t corners,
-                   const std::vector<double>& points, const std::vector<double>& mids,
-                   CornerValues& point_values, CornerValues& mid_values) {
-  std::vector<double> all = points;
-  all.insert(all.end(), mids.begin(), mids.end());
-  CornerValues values = simulate(all);
-  check_shape(table, values, corners, all.size());
-  point_values.assign(corners, {});
-  mid_values.assign(corners, {});
-  for (size_t c = 0; c < corners; ++c) {
-    point_values[c].assign(values[c].begin(), values[c].begin() + points.size());
-    mid_values[c].assign(values[c].begin() + points.size(), values[c].end());
+long long nanovolts(double volts) {
+  return std::llround(volts * 1e9);
+}
+
+// worst ratio over corners and over every sample strictly inside [a, b],
+// and the mid-point's own ratio; mid is the index of the mid-point or npos
+struct IntervalCheck {
+  double worst = 0, mid = 0;
+  size_t count = 0;
+};
+
+IntervalCheck check_interval(const Samples& samples, size_t a, size_t b) {
+  IntervalCheck check;
+  const auto& x    = samples.voltage;
+  const long long middle = (nanovolts(x[a]) + nanovolts(x[b])) / 2;
+  for (size_t k = a + 1; k < b; ++k) {
+    double share = (x[k] - x[a]) / (x[b] - x[a]);
+    double ratio = 0;
+    for (const auto& column : samples.values) {
+      double line = column[a] + share * (column[b] - column[a]);
+      ratio       = std::max(ratio, std::fabs(column[k] - line) / interpolation_bound(column[k]));
+    }
+    check.worst = std::max(check.worst, ratio);
+    if (nanovolts(x[k]) == middle) check.mid = ratio;
+    ++check.count;
   }
+  return check;
 }
 
-std::vector<double> midpoints_of(const std::vector<double>& points) {
-  std::vector<double> mids;
-  for (size_t k = 0; k + 1 < points.size(); ++k)
-    mids.push_back(on_nanovolts(0.5 * (points[k] + points[k + 1])));
-  return mids;
+// index of the sample at exactly the mid-point of [a, b], or npos
+size_t midpoint_index(const Samples& samples, size_t a, size_t b) {
+  const auto& x = samples.voltage;
+  long long twice = nanovolts(x[a]) + nanovolts(x[b]);
+  if (twice % 2 != 0) return std::string::npos;
+  long long middle = twice / 2;
+  auto at = std::lower_bound(x.begin() + a, x.begin() + b, 0.0, [middle](double v, double) {
+    return nanovolts(v) < middle;
+  });
+  if (at == x.begin() + b || nanovolts(*at) != middle) return std::string::npos;
+  return static_cast<size_t>(at - x.begin());
 }
 
-Grid run_grid(const std::string& table, std::vector<double> initial, const Simulate& simulate,
-              size_t corners, bool may_refine) {
-  check_points(table, initial);
+Grid grid_of(const Samples& samples, const std::vector<size_t>& rows) {
   Grid grid;
-  grid.points = std::move(initial);
-  grid.rounds = 1;
-
-  CornerValues mid_values;
-  std::vector<double> mids = midpoints_of(grid.points);
-  simulate_both(table, simulate, corners, grid.points, mids, grid.values, mid_values);
-
-  // every interval is open until its mid-point passes
-  std::vector<double> ratios(mids.size());
-  for (size_t k = 0; k < mids.size(); ++k) ratios[k] = midpoint_ratio(grid.values, k, mid_values, k);
-
-  const bool trace = std::getenv("GADRIVE_TRACE") != nullptr;
-  while (may_refine) {
-    bool failing = false;
-    for (double ratio : ratios) failing = failing || ratio > 1.0;
-    if (trace) {
-      Worst worst = worst_of(ratios);
-      std::fprintf(stderr, "gadrive: %s round %d: %zu rows, worst %.3g at %.4g V, dense:%s\n",
-                   table.c_str(), grid.rounds, grid.points.size(), worst.ratio, mids[worst.index],
-                   dense_regions(grid.points).c_str());
-    }
-    if (!failing) break;
-
-    // the new grid: failing intervals cut into pieces
-    std::vector<double> points = {grid.points.front()};
-    for (size_t k = 0; k < ratios.size(); ++k) {
-      size_t pieces = ratios[k] > 1.0 ? pieces_for(ratios[k]) : 1;
-      for (size_t j = 1; j < pieces; ++j)
-        points.push_back(on_nanovolts(grid.points[k] + (grid.points[k + 1] - grid.points[k]) * j /
-                                                           static_cast<double>(pieces)));
-      points.push_back(grid.points[k + 1]);
-    }
-    if (points.size() > max_rows)
-      throw std::runtime_error(table + ": needs more than " + std::to_string(max_rows) +
-                               " rows to meet the interpolation bound; steps of 20 mV or less:" +
-                               dense_regions(points));
-    check_points(table, points);
-
-    // simulation answers points already known from its record
-    ++grid.rounds;
-    grid.points = points;
-    mids        = midpoints_of(grid.points);
-    simulate_both(table, simulate, corners, grid.points, mids, grid.values, mid_values);
-    ratios.assign(mids.size(), 0.0);
-    for (size_t k = 0; k < mids.size(); ++k) ratios[k] = midpoint_ratio(grid.values, k, mid_values, k);
+  grid.values.assign(samples.values.size(), {});
+  for (size_t row : rows) {
+    grid.points.push_back(samples.voltage[row]);
+    for (size_t c = 0; c < samples.values.size(); ++c)
+      grid.values[c].push_back(samples.values[c][row]);
   }
-
-  grid.midpoints       = mids;
-  grid.midpoint_values = mid_values;
-  grid.midpoint_ratio  = ratios;
-  Worst worst          = worst_of(ratios);
-  if (worst.ratio > 1.0) {
-    char text[200];
-    std::snprintf(text, sizeof text, "%s: interpolation error at %.6g V is %.3g of the bound",
-                  table.c_str(), mids[worst.index], worst.ratio);
-    throw std::runtime_error(text);
+  for (size_t k = 0; k + 1 < rows.size(); ++k) {
+    IntervalCheck check = check_interval(samples, rows[k], rows[k + 1]);
+    grid.midpoints.push_back(on_nanovolts(0.5 * (grid.points[k] + grid.points[k + 1])));
+    grid.midpoint_ratio.push_back(check.mid);
+    grid.sample_worst_ratio = std::max(grid.sample_worst_ratio, check.worst);
+    grid.samples_checked += check.count;
   }
   return grid;
 }
 
 }  // namespace
 
-Grid refine_grid(const std::string& table, std::vector<double> initial, const Simulate& simulate,
-                 size_t corner_count) {
-  return run_grid(table, std::move(initial), simulate, corner_count, true);
+void check_samples(const std::string& table, const Samples& samples, size_t corners) {
+  if (samples.values.size() != corners)
+    throw std::runtime_error(table + ": samples of " + std::to_string(samples.values.size()) +
+                             " corners, expected " + std::to_string(corners));
+  if (samples.voltage.size() < 2) throw std::runtime_error(table + ": fewer than two samples");
+  for (size_t k = 1; k < samples.voltage.size(); ++k)
+    if (!(samples.voltage[k] > samples.voltage[k - 1]))
+      throw std::runtime_error(table + ": sample voltages are not increasing");
+  for (const auto& column : samples.values) {
+    if (column.size() != samples.voltage.size())
+      throw std::runtime_error(table + ": a corner has a wrong sample count");
+    for (double value : column)
+      if (!std::isfinite(value)) throw std::runtime_error(table + ": a sample is not finite");
+  }
+}
+
+Grid select_grid(const std::string& table, const Samples& samples, double longest,
+                 std::vector<Shortfall>& shortfalls) {
+  check_samples(table, samples, samples.values.size());
+  const auto& x = samples.voltage;
+  std::vector<size_t> rows = {0};
+  for (size_t a = 0; a + 1 < x.size();) {
+    // the farthest end that passes, trying the longest first
+    size_t chosen = std::string::npos;
+    size_t far    = a + 1;
+    while (far + 1 < x.size() && x[far + 1] - x[a] <= longest + 1e-12) ++far;
+    for (size_t b = far; b > a + 1 && chosen == std::string::npos; --b) {
+      if (midpoint_index(samples, a, b) == std::string::npos) continue;
+      if (check_interval(samples, a, b).worst <= 1.0) chosen = b;
+    }
+    if (chosen == std::string::npos) {
+      // the shortest interval with a mid-point, or the next sample
+      size_t shortest = a + 1;
+      for (size_t b = a + 2; b <= far; ++b)
+        if (midpoint_index(samples, a, b) != std::string::npos) {
+          shortest = b;
+          break;
+        }
+      double ratio = shortest > a + 1 ? check_interval(samples, a, shortest).worst : INFINITY;
+      shortfalls.push_back({x[a], x[shortest], ratio, x[shortest] - x[a]});
+      chosen = shortest;
+    }
+    rows.push_back(chosen);
+    a = chosen;
+  }
+  Grid grid = grid_of(samples, rows);
+  check_points(table, grid.points);
+  return grid;
 }
 
 Grid check_grid(const std::string& table, const std::vector<double>& points,
-                const Simulate& simulate, size_t corner_count) {
-  return run_grid(table, points, simulate, corner_count, false);
+                const Samples& samples) {
+  check_points(table, points);
+  check_samples(table, samples, samples.values.size());
+  std::vector<size_t> rows;
+  for (double point : points) {
+    long long key = nanovolts(point);
+    auto at = std::lower_bound(samples.voltage.begin(), samples.voltage.end(), 0.0,
+                               [key](double v, double) { return nanovolts(v) < key; });
+    if (at == samples.voltage.end() || nanovolts(*at) != key) {
+      char text[160];
+      std::snprintf(text, sizeof text, "%s: no sample at the grid point %.9g V", table.c_str(), point);
+      throw std::runtime_error(text);
+    }
+    rows.push_back(static_cast<size_t>(at - samples.voltage.begin()));
+  }
+  for (size_t k = 0; k + 1 < rows.size(); ++k)
+    if (midpoint_index(samples, rows[k], rows[k + 1]) == std::string::npos) {
+      char text[160];
+      std::snprintf(text, sizeof text, "%s: no sample at the mid-point of %.9g to %.9g V",
+                    table.c_str(), points[k], points[k + 1]);
+      throw std::runtime_error(text);
+    }
+  Grid grid = grid_of(samples, rows);
+  for (size_t k = 0; k + 1 < rows.size(); ++k) {
+    IntervalCheck check = check_interval(samples, rows[k], rows[k + 1]);
+    if (check.worst > 1.0) {
+      char text[200];
+      std::snprintf(text, sizeof text,
+                    "%s: interpolation error between %.6g and %.6g V is %.3g of the bound",
+                    table.c_str(), points[k], points[k + 1], check.worst);
+      throw std::runtime_error(text);
+    }
+  }
+  return grid;
 }
 
 // ---------------------------------------------------------------------------

@@ -30,29 +30,48 @@ struct Worst {
 Worst worst_of(const std::vector<double>& ratios);
 
 // ---------------------------------------------------------------------------
-// adaptive grid shared by every corner
+// grid shared by every corner, chosen from simulated samples
 // ---------------------------------------------------------------------------
 // values[c][k]: corner c at point k
 using CornerValues = std::vector<std::vector<double>>;
-using Simulate     = std::function<CornerValues(const std::vector<double>& points)>;
+
+// a table simulated at every corner on the same voltages (increasing)
+struct Samples {
+  std::vector<double> voltage;
+  CornerValues        values;
+};
 
 struct Grid {
   std::vector<double>  points;
   CornerValues         values;
-  std::vector<double>  midpoints;          // the final check points
-  CornerValues         midpoint_values;
+  std::vector<double>  midpoints;          // the mid-point of every interval
   std::vector<double>  midpoint_ratio;     // worst over corners, per interval
-  int                  rounds = 0;
+  double               sample_worst_ratio = 0;  // every sample inside an interval
+  size_t               samples_checked    = 0;
+  int                  rounds             = 0;   // simulation passes
 };
 
-// Bisect every interval whose mid-point misses the bound at any corner,
-// until all pass. More than max_rows points fails.
-Grid refine_grid(const std::string& table, std::vector<double> initial, const Simulate& simulate,
-                 size_t corner_count);
+// an interval that no grid of these samples can pass: it needs samples
+// closer together than `spacing`, the closest it has
+struct Shortfall {
+  double low, high, ratio, spacing;
+};
 
-// Check a fixed grid at its mid-points; no refinement.
+// Longest intervals first: from the low end, each row is the farthest
+// sample within `longest` whose interval passes the interpolation bound at
+// every corner, at its mid-point (which must be a sample) and at every other
+// sample inside it. Where none passes, the shortest interval is taken and
+// listed as a shortfall. More than max_rows rows fails.
+Grid select_grid(const std::string& table, const Samples& samples, double longest,
+                 std::vector<Shortfall>& shortfalls);
+
+// A kept grid checked against samples that hold its points and mid-points;
+// any miss of the bound, a missing point or more than max_rows rows fails.
 Grid check_grid(const std::string& table, const std::vector<double>& points,
-                const Simulate& simulate, size_t corner_count);
+                const Samples& samples);
+
+// a sample set's shape: equal counts, increasing voltages, finite values
+void check_samples(const std::string& table, const Samples& samples, size_t corner_count);
 
 std::vector<double> uniform_points(double low, double high, double step);
 

@@ -72,5 +72,6 @@ int run_agreement(const Arguments& arguments);
 int run_thresholds(const Arguments& arguments);
 int run_release(const Arguments& arguments);
 int run_ibis_json(const Arguments& arguments);
+int run_benchmark(const Arguments& arguments);
 
 }  // namespace gadrive::cli

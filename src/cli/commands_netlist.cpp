@@ -93,7 +93,7 @@ int run_netlist(const Arguments& arguments) {
 // characterise
 // ---------------------------------------------------------------------------
 int run_characterise(const Arguments& arguments) {
-  arguments.allow({"build", "kit", "mode", "corner", "jobs", "window"});
+  arguments.allow({"build", "kit", "mode", "corner", "jobs", "window", "only"});
   Paths paths                = paths_of(arguments);
   characterise::Mode mode    = mode_of(paths);
   std::string copy_path      = netlist_copy_path(paths, mode.cell);
@@ -113,6 +113,12 @@ int run_characterise(const Arguments& arguments) {
   options.models_library = paths.models_library;
   if (arguments.has("window")) options.first_window = std::stod(arguments.option("window", "")) * 1e-9;
 
+  if (arguments.has("only")) {
+    if (arguments.option("only", "") != "tables")
+      throw std::runtime_error("--only takes 'tables'");
+    if (!arguments.has("corner")) throw std::runtime_error("--only tables needs --corner");
+    options.tables_only = true;
+  }
   if (arguments.has("corner")) {
     options.corners = {arguments.option("corner", "")};
     characterise::corner_named(options.corners[0]);

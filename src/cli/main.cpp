@@ -24,6 +24,7 @@ const char* usage =
     "  thresholds    written Vinh and Vinl against the transistor pad's input pin\n"
     "  release       the IBIS file with only what playback passed\n"
     "  ibis-json     gadrive's reading of an IBIS file, as JSON\n"
+    "  benchmark     DC tables against fixed-grid batch decks (tt, 1 job by default)\n"
     "\n"
     "common options:\n"
     "  --build DIR   build folder (default build)\n"
@@ -46,6 +47,7 @@ int main(int argc, char** argv) {
       {"thresholds", gadrive::cli::run_thresholds},
       {"release", gadrive::cli::run_release},
       {"ibis-json", gadrive::cli::run_ibis_json},
+      {"benchmark", gadrive::cli::run_benchmark},
   };
   auto command = commands.find(argv[1]);
   if (command == commands.end()) {

@@ -23,7 +23,8 @@ namespace {
 void write_all(int fd, const std::string& text) {
   size_t done = 0;
   while (done < text.size()) {
-    ssize_t count = ::write(fd, text.data() + done, text.size() - done);
+    // a worker that has died must fail the call, not end this process
+    ssize_t count = ::send(fd, text.data() + done, text.size() - done, MSG_NOSIGNAL);
     if (count < 0) {
       if (errno == EINTR) continue;
       throw std::runtime_error(std::string("worker pipe write: ") + std::strerror(errno));
@@ -97,25 +98,26 @@ struct Meter {
     while (read_line(fd, buffer, line)) {
       json request = json::parse(line);
       if (request.value("op", "") == "quit") break;
-      json reply;
+      // the handler's reply travels inside an envelope with its cost
+      json envelope;
       Meter meter(session);
       try {
-        reply = handler(session, request);
-        if (!reply.is_object()) reply = json{{"error", "handler reply is not an object"}};
+        envelope["reply"] = handler(session, request);
+        if (!envelope["reply"].is_object()) throw std::runtime_error("handler reply is not an object");
       } catch (const std::exception& error) {
         std::string message = error.what();
         if (message.find(session.deck_path()) == std::string::npos)
           message += " (deck " + session.deck_path() + ")";
-        reply = json{{"error", message}};
+        envelope = json{{"error", message}};
       }
       try {
-        reply["cost"] = meter.since(session);
+        envelope["cost"] = meter.since(session);
       } catch (const std::exception& error) {
-        reply = json{{"error", std::string("cost of the request: ") + error.what()}};
+        envelope = json{{"error", std::string("cost of the request: ") + error.what()}};
       }
-      if (first) reply["load_cost"] = to_json(load);
+      if (first) envelope["load_cost"] = to_json(load);
       first = false;
-      write_all(fd, reply.dump() + "\n");
+      write_all(fd, envelope.dump() + "\n");
     }
   } catch (const std::exception& error) {
     // setup failed: answer every request with the reason
@@ -208,16 +210,12 @@ json Worker::receive() {
   std::string line;
   if (socket_ < 0 || !read_line(socket_, pending_, line))
     throw std::runtime_error("worker " + name_ + " ended without a reply");
-  json reply = json::parse(line);
-  if (reply.contains("load_cost")) {
-    costs_["load"].add(cost_from_json(reply["load_cost"]));
-    reply.erase("load_cost");
-  }
-  if (reply.contains("cost")) {
-    costs_[last_op_].add(cost_from_json(reply["cost"]));
-    reply.erase("cost");
-  }
-  return reply;
+  json envelope = json::parse(line);
+  if (envelope.contains("load_cost")) costs_["load"].add(cost_from_json(envelope["load_cost"]));
+  if (envelope.contains("cost")) costs_[last_op_].add(cost_from_json(envelope["cost"]));
+  if (envelope.contains("error")) return json{{"error", envelope["error"]}};
+  if (!envelope.contains("reply")) throw std::runtime_error("worker " + name_ + " sent no reply");
+  return envelope["reply"];
 }
 
 json Worker::call(const json& request) {
@@ -260,6 +258,7 @@ std::vector<json> Pool::run(const std::vector<std::pair<size_t, json>>& requests
       owner_group.push_back(g);
     }
   std::vector<json>   replies(requests.size());
+  std::vector<size_t> answered_by(requests.size(), 0);
   std::vector<int>    busy(workers.size(), -1);
   std::deque<size_t>  queue;
   for (size_t k = 0; k < requests.size(); ++k) queue.push_back(k);
@@ -294,25 +293,21 @@ std::vector<json> Pool::run(const std::vector<std::pair<size_t, json>>& requests
       throw std::runtime_error("poll: " + std::string(std::strerror(errno)));
     for (size_t p = 0; p < polls.size(); ++p) {
       if (polls[p].revents == 0) continue;
-      size_t w    = owners[p];
-      size_t k    = static_cast<size_t>(busy[w]);
-      replies[k]  = workers[w]->receive();
-      replies[k]["worker"] = workers[w]->name();
-      replies[k]["run_folder"] = workers[w]->run_folder();
-      busy[w] = -1;
+      size_t w       = owners[p];
+      size_t k       = static_cast<size_t>(busy[w]);
+      replies[k]     = workers[w]->receive();
+      answered_by[k] = w;
+      busy[w]        = -1;
       --in_flight;
     }
   }
 
   for (size_t k = 0; k < replies.size(); ++k)
-    if (replies[k].contains("error"))
-      throw SpiceError("worker " + replies[k]["worker"].get<std::string>() + " (run folder " +
-                       replies[k]["run_folder"].get<std::string>() + "): " +
+    if (replies[k].contains("error")) {
+      const Worker& worker = *workers[answered_by[k]];
+      throw SpiceError("worker " + worker.name() + " (run folder " + worker.run_folder() + "): " +
                        replies[k]["error"].get<std::string>());
-  for (auto& reply : replies) {
-    reply.erase("worker");
-    reply.erase("run_folder");
-  }
+    }
   return replies;
 }
 

@@ -57,6 +57,27 @@ struct SessionCallbacks {
     return 0;
   }
   static int status(char*, int, void*) { return 0; }
+  // Asked before every transient step; may only shorten it. A transient
+  // operating point steps through time too, before the analysis has written
+  // its first point: the limit is left off there, because held to 50 ps the
+  // operating point of a 50-ohm edge took 40,000 iterations instead of about
+  // 1,000 (tt, run of 2026-12-20).
+  static int sync(double time, double* delta, double, int, int, int, void*) {
+    if (active == nullptr || !active->limit_active_) return 0;
+    Session& session = *active;
+    std::vector<char> name(session.limit_vector_.begin(), session.limit_vector_.end());
+    name.push_back('\0');
+    pvector_info info = ngGet_Vec_Info(name.data());
+    if (info == nullptr || info->v_realdata == nullptr || info->v_length == 0) return 0;
+    if (session.lifted_at_ < 0 && time >= session.limit_after_) {
+      double last = info->v_realdata[info->v_length - 1];
+      bool   past = session.limit_rising_ ? last >= session.limit_level_
+                                          : last <= session.limit_level_;
+      if (past) session.lifted_at_ = time;
+    }
+    if (session.lifted_at_ < 0 && *delta > session.limit_step_) *delta = session.limit_step_;
+    return 0;
+  }
   static int controlled_exit(int status, NG_BOOL, NG_BOOL, int, void*) {
     if (active != nullptr) {
       active->exited_ = true;
@@ -84,6 +105,10 @@ Session::Session(const std::string& run_folder, const Settings& settings)
   active = this;
   ngSpice_Init(&SessionCallbacks::output, &SessionCallbacks::status,
                &SessionCallbacks::controlled_exit, nullptr, nullptr, nullptr, nullptr);
+  // The step callback stays installed for the session's life: it changes
+  // nothing while no limit is set.
+  int ident = 0;
+  ngSpice_Init_Sync(nullptr, nullptr, &SessionCallbacks::sync, &ident, nullptr);
 
   behaviour_ = settings.behaviour;
   command("set ngbehavior=" + settings.behaviour);
@@ -209,6 +234,23 @@ std::vector<std::complex<double>> Session::complex_vector(const std::string& nam
 
 void Session::destroy_plots() {
   command("destroy all");
+}
+
+void Session::set_step_limit(double max_step, double not_before, const std::string& vector,
+                             double level, bool rising) {
+  if (!(max_step > 0)) throw SpiceError("step limit must be positive");
+  limit_active_ = true;
+  limit_step_   = max_step;
+  limit_after_  = not_before;
+  limit_vector_ = vector;
+  limit_level_  = level;
+  limit_rising_ = rising;
+  lifted_at_    = -1;
+}
+
+void Session::clear_step_limit() {
+  limit_active_ = false;
+  lifted_at_    = -1;
 }
 
 long Session::iterations() {

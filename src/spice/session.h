@@ -63,6 +63,15 @@ class Session {
   const std::string& run_folder() const { return run_folder_; }
   const std::string& deck_path() const { return deck_path_; }
 
+  // Transient steps are held to max_step until the vector has reached
+  // level (from below when rising), no earlier than not_before; after that
+  // the step may grow to the analysis' own maximum. Cleared by clear_step_limit.
+  void set_step_limit(double max_step, double not_before, const std::string& vector, double level,
+                      bool rising);
+  void clear_step_limit();
+  // the time at which the step limit was lifted, or a negative value
+  double step_limit_lifted_at() const { return lifted_at_; }
+
   // keep deck and log on disk and throw
   [[noreturn]] void fail(const std::string& message) const;
 
@@ -84,6 +93,15 @@ class Session {
   long        transient_ops_ = 0;
   long        points_        = 0;
   std::vector<std::string>* capture_ = nullptr;
+
+  // transient step limit
+  bool        limit_active_ = false;
+  double      limit_step_   = 0;
+  double      limit_after_  = 0;
+  std::string limit_vector_;
+  double      limit_level_  = 0;
+  bool        limit_rising_ = true;
+  double      lifted_at_    = -1;
 };
 
 // lines of ngspice output that mean a failed run

@@ -225,10 +225,11 @@ TEST(Session, IgnoresSpiceinitInHomeAndWorkingFolder) {
                                          << "set ngbehavior=hsa\n"
                                          << "echo " << marker << "\n";
 
-  // The worker forks in its constructor, so HOME and the working folder are
-  // restored as soon as it exists.
+  // The worker forks on its first request, so HOME and the working folder
+  // stay set until the reply is in.
   const fs::path                 saved_working = fs::current_path();
   std::unique_ptr<spice::Worker> worker;
+  json                           reply;
   {
     EnvironmentGuard home_guard("HOME", home.c_str());
     fs::current_path(working);
@@ -243,11 +244,11 @@ TEST(Session, IgnoresSpiceinitInHomeAndWorkingFolder) {
           reply["sourced_log"] = session.log();
           return reply;
         });
+    reply = worker->call(json{{"op", "run"}});
     fs::current_path(saved_working);
   }
 
-  json              reply = worker->call(json{{"op", "run"}});
-  const std::string log   = reply.at("log").get<std::string>();
+  const std::string log = reply.at("log").get<std::string>();
   EXPECT_FALSE(contains(log, marker)) << log;
   EXPECT_TRUE(contains(log, "Compatibility modes selected: spe")) << log;
   EXPECT_FALSE(contains(log, "Compatibility modes selected: hs")) << log;

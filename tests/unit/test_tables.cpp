@@ -1,7 +1,8 @@
 // ---------------------------------------------------------------------------
-// test_tables.cpp  grid refinement, interpolation, worst picker, edges
+// test_tables.cpp  grid selection, interpolation, worst picker, edges
 // ---------------------------------------------------------------------------
 #include <cmath>
+#include <functional>
 #include <stdexcept>
 
 #include <gtest/gtest.h>
@@ -48,34 +49,60 @@ TEST(Tables, WorstPicksGreatestInEitherOrder) {
 }
 
 // ---------------------------------------------------------------------------
-// grid refinement
+// grid selection from samples
 // ---------------------------------------------------------------------------
 namespace {
 
-Simulate from(std::function<double(double)> f, size_t corners = 1) {
-  return [f, corners](const std::vector<double>& points) {
-    CornerValues values(corners);
-    for (size_t c = 0; c < corners; ++c)
-      for (double v : points) values[c].push_back(f(v) * (1.0 + 0.1 * c));
-    return values;
-  };
+// a function sampled on an even lattice, corner c scaled by 1 + 0.1 c
+Samples sampled(const std::function<double(double)>& f, double low, double high, double step,
+                size_t corners = 1) {
+  Samples samples;
+  samples.voltage = uniform_points(low, high, step);
+  samples.values.assign(corners, {});
+  for (size_t c = 0; c < corners; ++c)
+    for (double v : samples.voltage) samples.values[c].push_back(f(v) * (1.0 + 0.1 * c));
+  return samples;
 }
 
 }  // namespace
 
-TEST(Tables, RefinedGridMeetsBoundAtEveryMidpoint) {
+TEST(Tables, SelectedGridMeetsBoundAtEverySample) {
   auto diode = [](double v) { return 1e-12 * (std::exp(v / 0.04) - 1); };
-  Grid grid  = refine_grid("diode", uniform_points(-1.0, 0.9, 0.3), from(diode, 3), 3);
+  Samples samples = sampled(diode, -1.0, 0.92, 0.00375, 3);
+  std::vector<Shortfall> shortfalls;
+  Grid grid = select_grid("diode", samples, 0.6, shortfalls);
+  EXPECT_TRUE(shortfalls.empty());
   EXPECT_LE(grid.points.size(), max_rows);
   EXPECT_EQ(grid.midpoints.size(), grid.points.size() - 1);
-  for (size_t k = 0; k + 1 < grid.points.size(); ++k) {
-    double mid = 0.5 * (grid.points[k] + grid.points[k + 1]);
-    for (int c = 0; c < 3; ++c) {
-      double exact = diode(mid) * (1.0 + 0.1 * c);
-      double line  = interpolate(grid.points, grid.values[c], mid);
-      EXPECT_LE(std::fabs(line - exact), interpolation_bound(exact) * (1 + 1e-9));
+  EXPECT_LE(grid.sample_worst_ratio, 1.0);
+  for (size_t k = 0; k < samples.voltage.size(); ++k)
+    for (size_t c = 0; c < 3; ++c) {
+      double line = interpolate(grid.points, grid.values[c], samples.voltage[k]);
+      EXPECT_LE(std::fabs(line - samples.values[c][k]),
+                interpolation_bound(samples.values[c][k]) * (1 + 1e-9));
     }
-  }
+}
+
+TEST(Tables, StraightLineTakesLongestIntervals) {
+  Samples samples = sampled([](double v) { return 1e-3 * v; }, -1.2, 1.2, 0.0375);
+  std::vector<Shortfall> shortfalls;
+  Grid grid = select_grid("line", samples, 0.6, shortfalls);
+  EXPECT_EQ(grid.points, (std::vector<double>{-1.2, -0.6, 0.0, 0.6, 1.2}));
+}
+
+TEST(Tables, SampleOffTheLineBesideTheMidpointFailsTheInterval) {
+  // the mid-point 0.5 lies on the chord, the sample at 0.25 is 3 uA off it
+  Samples samples;
+  samples.voltage = {0.0, 0.25, 0.5, 0.75, 1.0};
+  samples.values  = {{0.0, 3e-6, 0.0, 0.0, 0.0}};
+  std::vector<Shortfall> shortfalls;
+  Grid grid = select_grid("bump", samples, 1.0, shortfalls);
+  EXPECT_EQ(grid.points, (std::vector<double>{0.0, 0.5, 1.0}));
+  ASSERT_EQ(shortfalls.size(), 1u);
+  EXPECT_DOUBLE_EQ(shortfalls[0].low, 0.0);
+  EXPECT_DOUBLE_EQ(shortfalls[0].high, 0.5);
+  EXPECT_NEAR(shortfalls[0].ratio, 1.5, 1e-12);
+  EXPECT_THROW(check_grid("bump", {0.0, 1.0}, samples), std::runtime_error);
 }
 
 TEST(Tables, CheckJustPastTheBoundFails) {
@@ -84,31 +111,58 @@ TEST(Tables, CheckJustPastTheBoundFails) {
   const double h = 1.0;
   auto under     = [h](double v) { return 0.99 * 2e-6 * v * v / (h * h / 4); };
   auto over      = [h](double v) { return 1.01 * 2e-6 * v * v / (h * h / 4); };
-  EXPECT_NO_THROW(check_grid("under", {-0.5, 0.5}, from(under), 1));
-  EXPECT_THROW(check_grid("over", {-0.5, 0.5}, from(over), 1), std::runtime_error);
+  EXPECT_NO_THROW(check_grid("under", {-0.5, 0.5}, sampled(under, -0.5, 0.5, 0.5)));
+  EXPECT_THROW(check_grid("over", {-0.5, 0.5}, sampled(over, -0.5, 0.5, 0.5)), std::runtime_error);
+}
+
+TEST(Tables, WorstSampleRatioIsKeptInEitherOrder) {
+  // two intervals with unequal errors, the larger first and then second
+  for (bool larger_first : {true, false}) {
+    Samples samples;
+    samples.voltage = {0.0, 0.5, 1.0, 1.5, 2.0};
+    double first    = larger_first ? 1.6e-6 : 0.8e-6;
+    double second   = larger_first ? 0.8e-6 : 1.6e-6;
+    samples.values  = {{0.0, first, 0.0, second, 0.0}};
+    Grid grid = check_grid("two", {0.0, 1.0, 2.0}, samples);
+    EXPECT_NEAR(grid.sample_worst_ratio, 0.8, 1e-12);
+    EXPECT_EQ(worst_of(grid.midpoint_ratio).index, larger_first ? 0u : 1u);
+  }
 }
 
 TEST(Tables, RowLimitJustPastFails) {
+  auto line = [](double v) { return v; };
   std::vector<double> hundred = uniform_points(0.0, 99.0, 1.0);
   ASSERT_EQ(hundred.size(), 100u);
-  EXPECT_NO_THROW(check_grid("linear", hundred, from([](double v) { return v; }), 1));
+  EXPECT_NO_THROW(check_grid("linear", hundred, sampled(line, 0.0, 99.0, 0.5)));
   std::vector<double> over = uniform_points(0.0, 100.0, 1.0);
   ASSERT_EQ(over.size(), 101u);
-  EXPECT_THROW(check_grid("linear", over, from([](double v) { return v; }), 1), std::runtime_error);
-  // a curve that needs more than 100 rows fails refinement
+  EXPECT_THROW(check_grid("linear", over, sampled(line, 0.0, 100.0, 0.5)), std::runtime_error);
+  // a curve that needs more than 100 rows fails selection
   auto wiggle = [](double v) { return 1e-3 * std::sin(40 * v); };
-  EXPECT_THROW(refine_grid("wiggle", uniform_points(0, 10, 1), from(wiggle), 1), std::runtime_error);
+  std::vector<Shortfall> shortfalls;
+  EXPECT_THROW(select_grid("wiggle", sampled(wiggle, 0, 10, 0.0025), 0.6, shortfalls),
+               std::runtime_error);
 }
 
-TEST(Tables, SimulationOfWrongShapeFails) {
-  Simulate short_reply = [](const std::vector<double>& points) {
-    return CornerValues{std::vector<double>(points.size() - 1, 0.0)};
-  };
-  EXPECT_THROW(check_grid("short", {0.0, 1.0, 2.0}, short_reply, 1), std::runtime_error);
-  Simulate nan_reply = [](const std::vector<double>& points) {
-    return CornerValues{std::vector<double>(points.size(), NAN)};
-  };
-  EXPECT_THROW(check_grid("nan", {0.0, 1.0}, nan_reply, 1), std::runtime_error);
+TEST(Tables, GarbledSamplesFail) {
+  std::vector<Shortfall> shortfalls;
+  Samples nan_value = sampled([](double v) { return v; }, 0.0, 1.0, 0.5);
+  nan_value.values[0][1] = NAN;
+  EXPECT_THROW(select_grid("nan", nan_value, 0.6, shortfalls), std::runtime_error);
+  Samples short_column = sampled([](double v) { return v; }, 0.0, 1.0, 0.5);
+  short_column.values[0].pop_back();
+  EXPECT_THROW(select_grid("short", short_column, 0.6, shortfalls), std::runtime_error);
+  Samples unordered = sampled([](double v) { return v; }, 0.0, 1.0, 0.5);
+  std::swap(unordered.voltage[0], unordered.voltage[1]);
+  EXPECT_THROW(select_grid("unordered", unordered, 0.6, shortfalls), std::runtime_error);
+}
+
+TEST(Tables, KeptGridWithoutItsSamplesFails) {
+  Samples samples = sampled([](double v) { return v; }, 0.0, 1.0, 0.5);
+  // a grid point with no sample, and an interval with no mid-point sample
+  EXPECT_THROW(check_grid("point", {0.0, 0.75}, samples), std::runtime_error);
+  EXPECT_THROW(check_grid("mid", {0.0, 0.5}, sampled([](double v) { return v; }, 0.0, 0.5, 0.5)),
+               std::runtime_error);
 }
 
 // ---------------------------------------------------------------------------

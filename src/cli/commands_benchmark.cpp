@@ -54,6 +54,12 @@ std::string number(double value) {
   return text;
 }
 
+std::string significant(double value, int digits) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.*g", digits, value);
+  return text;
+}
+
 std::string fixed(double value, int digits) {
   char text[64];
   std::snprintf(text, sizeof text, "%.*f", digits, value);
@@ -252,6 +258,7 @@ std::vector<BatchRun> run_batch(const characterise::CharacteriseOptions& options
   const double from = -corner.vddio;
   const double step = 3 * corner.vddio / static_cast<double>(batch_points - 1);
   for (auto& run : runs) {
+    // the deck's version command puts the program's version in the log
     const std::string log = run.folder + "/ngspice.log";
     if (characterise::read_text(log).find("ngspice-" + spice::ngspice_version()) ==
         std::string::npos)
@@ -463,18 +470,17 @@ int run_benchmark(const Arguments& arguments) {
     out << "gadrive_rows_" << name << " = " << tables.grids.at(name).points.size() << "\n";
   out << "batch_rows = " << batch_points << "\n";
   for (const char* name : table_names) {
-    const Comparison& c = comparisons.at(name);
-    out << "worst_difference_" << name << " = " << fixed(c.worst, 3) << "\n"
-        << "worst_voltage_" << name << " = " << number(c.voltage) << "\n"
-        << "compared_points_" << name << " = " << c.compared << "\n";
+    const Comparison& comparison = comparisons.at(name);
+    out << "worst_difference_" << name << " = " << significant(comparison.worst, 3) << "\n"
+        << "worst_voltage_" << name << " = " << number(comparison.voltage) << "\n"
+        << "compared_points_" << name << " = " << comparison.compared << "\n";
   }
   for (const char* name : table_names)
     if (comparisons.at(name).method == "interpolated")
       out << name << " shares no voltage with the batch grid; gadrive's table is interpolated "
                      "at the batch points.\n";
-  out << "Corner " << corner.name << ", mode " << mode.model << " (" << paths.mode_file << "), "
-      << jobs << (jobs == 1 ? " job" : " jobs") << "; differences are in interpolation bounds "
-      << "of the batch current.\n";
+  out << "Corner " << corner.name << ", mode " << mode.model << ", " << jobs
+      << (jobs == 1 ? " job" : " jobs") << "; differences in interpolation bounds of the batch current.\n";
   std::cout << out.str();
 
   json result = {{"generator", "gadrive benchmark"},
@@ -493,14 +499,14 @@ int run_benchmark(const Arguments& arguments) {
                  {"batch_rows", batch_points},
                  {"gadrive_cost", tables.cost}};
   for (const char* name : table_names) {
-    const Comparison& c = comparisons.at(name);
+    const Comparison& comparison = comparisons.at(name);
     result["tables"][name] = json{{"gadrive_rows", tables.grids.at(name).points.size()},
                                   {"batch_rows", batch.at(name).size()},
-                                  {"method", c.method},
-                                  {"compared_points", c.compared},
-                                  {"worst_difference", c.worst},
-                                  {"worst_voltage", c.voltage},
-                                  {"points", c.points}};
+                                  {"method", comparison.method},
+                                  {"compared_points", comparison.compared},
+                                  {"worst_difference", comparison.worst},
+                                  {"worst_voltage", comparison.voltage},
+                                  {"points", comparison.points}};
   }
   for (const auto& run : runs)
     result["batch_decks"].push_back(json{{"deck", run.folder + "/" + run.deck},

@@ -7,6 +7,7 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -168,25 +169,30 @@ std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> stretches_of(
   return result;
 }
 
-// Knots of a walk from 0 V out through the stretches: knots lie a coarse
-// step times the divisions apart between stretches and a stretch's own step
-// times the divisions apart inside it, so every level of the walk is a
-// whole multiple of a lattice step. Distances from 0 V.
+// Knots of a walk from 0 V out through the stretches, by distance from 0 V.
+// From each knot the next lies as far on as the largest spacing that the
+// knot is a whole multiple of, up to the coarse step times the divisions,
+// and no more than a stretch's own step times the divisions inside or
+// across that stretch; every level of the walk is then a whole multiple of
+// its lattice step.
 std::vector<double> walk_knots(const std::vector<Stretch>& stretches, int divisions) {
-  auto aligned = [](double value, double spacing, bool up) {
-    double count = value / spacing;
-    return volts_of(nanovolts((up ? std::ceil(count - 1e-9) : std::floor(count + 1e-9)) * spacing));
-  };
+  const long long widest = nanovolts(coarse_step * divisions);
+  long long end = 0;
+  for (const auto& stretch : stretches) end = std::max(end, nanovolts(stretch.far));
   std::vector<double> knots = {0.0};
-  const double approach = coarse_step * divisions;
-  for (const auto& stretch : stretches) {
-    const double spacing = stretch.step * divisions;
-    double near          = std::max(aligned(stretch.near, spacing, false), knots.back());
-    double far           = aligned(stretch.far, spacing, true);
-    while (knots.back() + approach < near - 1e-12) knots.push_back(volts_of(nanovolts(knots.back() + approach)));
-    if (near > knots.back() + 1e-12) knots.push_back(near);
-    while (knots.back() < far - 1e-12)
-      knots.push_back(volts_of(nanovolts(std::min(far, knots.back() + spacing))));
+  for (long long at = 0; at < end;) {
+    long long spacing = widest;
+    for (;;) {
+      bool fits = at % spacing == 0;
+      for (const auto& stretch : stretches)
+        if (at < nanovolts(stretch.far) && at + spacing > nanovolts(stretch.near) &&
+            spacing > nanovolts(stretch.step * divisions))
+          fits = false;
+      if (fits || spacing % 2 != 0 || spacing <= nanovolts(finest_step * divisions)) break;
+      spacing /= 2;
+    }
+    at += spacing;
+    knots.push_back(volts_of(at));
   }
   return knots;
 }
@@ -257,6 +263,12 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
                                ": a walk needs " + std::to_string(knots.size()) +
                                " knots, over the fixture's " + std::to_string(knot_count));
     for (double& knot : knots) knot = volts_of(nanovolts(side * knot));
+    if (std::getenv("GADRIVE_TRACE") != nullptr) {
+      std::fprintf(stderr, "gadrive: walk %s %s:", run.corners[corner].name.c_str(), state_names[state]);
+      for (const auto& stretch : stretches)
+        std::fprintf(stderr, " [%.6g, %.6g] by %.6g", side * stretch.near, side * stretch.far, stretch.step);
+      std::fprintf(stderr, "; %zu knots, %d divisions\n", knots.size(), divisions);
+    }
     walks.push_back({corner, static_cast<State>(state), knots, divisions});
   }
   std::vector<std::pair<size_t, json>> requests;

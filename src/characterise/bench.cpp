@@ -158,9 +158,12 @@ json knot_path(spice::Session& session, const Corner& corner, const json& reques
     if (std::fabs(pad[j] - forced) > 1e-5)
       session.fail("PAD at " + number(pad[j]) + " V, forced " + number(forced));
   }
+  json reply = {{"pad", pad}, {"current", current}};
+  if (request.contains("probe"))
+    reply["probe"] = session.real_vector(request.at("probe").get<std::string>());
   session.count_points(static_cast<long>(count));
   session.destroy_plots();
-  return json{{"pad", pad}, {"current", current}};
+  return reply;
 }
 
 // ---------------------------------------------------------------------------
@@ -271,9 +274,10 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
     size_t used = 0;
     for (; used < windows.size(); ++used) {
       session.command("stop when time > " + number(delay + windows[used]));
+      // the run's end lies past the last window, so each window ends by its stop
       if (used == 0)
-        session.command("tran " + number(step_max * 2) + " " + number(delay + windows.back()) +
-                        " 0 " + number(step_tail));
+        session.command("tran " + number(step_max * 2) + " " +
+                        number(delay + 1.05 * windows.back()) + " 0 " + number(step_tail));
       else
         session.command("resume");
       session.command("delete all");

@@ -16,7 +16,8 @@ using json = nlohmann::json;
 //   sweep    {data, enable, points}            -> {current, pad}  current into PAD
 //   lattice  {data, enable, from, to, step[, probe]}
 //                                              -> {pad, current[, probe]} from, from+step, ..., to
-//   path     {data, enable, knots, divisions}  -> {pad, current} every division of every interval
+//   path     {data, enable, knots, divisions[, probe]}
+//                                              -> {pad, current[, probe]} every division of every interval
 //   ac       {enable, level, frequency}        -> {admittance_real, admittance_imag}
 //   tran     {data_from, data_to, delay, edge, r_load, v_term, enable, windows,
 //             step_max, step_tail, settle_level, settle_bound[, release_level, release_rising]}

@@ -58,9 +58,10 @@ constexpr double ccomp_frequency  = 10e6;
 constexpr double data_delay = 1e-9;
 constexpr double data_edge  = 100e-12;
 // Transient step: at most 50 ps until PAD has passed 80% of its swing,
-// then up to 1 ns in the tail.
+// then up to 200 ps in the tail. With 1 ns the inverter edge of the unit
+// tests ended 2.5 mV from its 5 ps reference, with 200 ps within 1 mV.
 constexpr double step_max      = 50e-12;
-constexpr double step_tail     = 1e-9;
+constexpr double step_tail     = 200e-12;
 constexpr double release_share = 0.8;
 // receiver thresholds: largest PAD step over 0 to VDDIO. With 27.5 mV steps
 // at tt the path left the input buffer's branch inside its hysteresis, and
@@ -452,6 +453,9 @@ std::map<std::string, Grid> joint_grids(Run& run) {
                 << " intervals short\n";
       for (const auto& shortfall : shortfalls) {
         double step = finer_step(shortfall);
+        if (std::getenv("GADRIVE_TRACE") != nullptr)
+          std::fprintf(stderr, "gadrive: %s short %.6g to %.6g V, %.3g of the bound, next step %.4g mV\n",
+                       spec.name.c_str(), shortfall.low, shortfall.high, shortfall.ratio, step * 1e3);
         if (!(step < shortfall.spacing / 2 * (1 - 1e-9))) {
           char text[200];
           std::snprintf(text, sizeof text,
@@ -578,40 +582,46 @@ void report_cost(const json& rows, const std::string& path) {
 // ---------------------------------------------------------------------------
 // receiver thresholds
 // ---------------------------------------------------------------------------
-std::vector<json> threshold_requests(const Corner& corner, double enable_off,
-                                     const std::string& input_pin) {
-  const double step  = corner.vddio / std::ceil(corner.vddio / threshold_step);
-  const std::string probe = "nc_" + node_name(input_pin);
-  std::vector<json> requests;
-  for (const auto& [from, to] : {std::make_pair(0.0, corner.vddio), std::make_pair(corner.vddio, 0.0)})
-    requests.push_back(json{{"op", "lattice"}, {"data", 0.0}, {"enable", enable_off},
-                            {"from", from}, {"to", to}, {"step", step}, {"probe", probe}});
-  return requests;
+// One walk from 0 V up to VDDIO and back to 0 V. The falling half starts
+// from the rising half's end, not from an operating point at VDDIO: at ff
+// that operating point and the path down from it took 19,356 iterations and
+// 113 s, the whole walk 3,640 iterations and 22 s, with the same Vinh and
+// Vinl (runs of 2026-12-20).
+json threshold_request(const Corner& corner, double enable_off, const std::string& input_pin) {
+  const int divisions = static_cast<int>(std::ceil(corner.vddio / threshold_step));
+  return json{{"op", "path"},         {"data", 0.0},
+              {"enable", enable_off}, {"knots", {0.0, corner.vddio, 0.0}},
+              {"divisions", divisions}, {"probe", "nc_" + node_name(input_pin)}};
 }
 
-json thresholds_of(const Corner& corner, const std::string& input_pin, const json& rising,
-                   const json& falling) {
-  const double half = 0.5 * corner.vccd;
-  // PAD level where the probe crosses half of VCCD, either sweep direction;
+json thresholds_of(const Corner& corner, const std::string& input_pin, const json& reply) {
+  const double half      = 0.5 * corner.vccd;
+  const size_t divisions = static_cast<size_t>(std::ceil(corner.vddio / threshold_step));
+  auto pad   = reply.at("pad").get<std::vector<double>>();
+  auto level = reply.at("probe").get<std::vector<double>>();
+  if (pad.size() != 2 * divisions + 1 || level.size() != pad.size())
+    throw std::runtime_error(corner.name + ": threshold walk of " + std::to_string(pad.size()) +
+                             " points, expected " + std::to_string(2 * divisions + 1));
+  // PAD level where the probe crosses half of VCCD on each half of the walk;
   // more than one crossing means the path jumped between the buffer's two
   // states, and the threshold is not decided
-  auto crossing_of = [&](const json& reply, const char* what) {
-    auto pad   = reply.at("pad").get<std::vector<double>>();
-    auto level = reply.at("probe").get<std::vector<double>>();
+  auto crossing_of = [&](size_t first, size_t last, const char* what) {
+    std::vector<double> part_pad(pad.begin() + first, pad.begin() + last + 1);
+    std::vector<double> part_level(level.begin() + first, level.begin() + last + 1);
     std::string where = corner.name + ": " + input_pin + " on the " + what + " sweep: ";
-    size_t count      = crossing_count(level, half);
+    size_t count      = crossing_count(part_level, half);
     if (count != 1)
       throw std::runtime_error(where + "crosses half of VCCD " + std::to_string(count) +
                                " times, not once");
     try {
-      return crossing_time(pad, level, half, -INFINITY);
+      return crossing_time(part_pad, part_level, half, -INFINITY);
     } catch (const std::runtime_error& error) {
       throw std::runtime_error(where + error.what());
     }
   };
-  const double step = corner.vddio / std::ceil(corner.vddio / threshold_step);
-  return json{{"vinh", crossing_of(rising, "rising")},
-              {"vinl", crossing_of(falling, "falling")},
+  const double step = corner.vddio / static_cast<double>(divisions);
+  return json{{"vinh", crossing_of(0, divisions, "rising")},
+              {"vinl", crossing_of(divisions, 2 * divisions, "falling")},
               {"step", step},
               {"probe", input_pin}};
 }
@@ -621,13 +631,11 @@ std::vector<json> measure_thresholds(const Runner& run,
                                      double enable_off, const std::string& input_pin) {
   std::vector<std::pair<size_t, json>> requests;
   for (const auto& [worker, corner] : workers)
-    for (auto& request : threshold_requests(corner, enable_off, input_pin))
-      requests.emplace_back(worker, request);
+    requests.emplace_back(worker, threshold_request(corner, enable_off, input_pin));
   auto replies = run(requests);
   std::vector<json> thresholds;
   for (size_t w = 0; w < workers.size(); ++w)
-    thresholds.push_back(
-        thresholds_of(workers[w].second, input_pin, replies[2 * w], replies[2 * w + 1]));
+    thresholds.push_back(thresholds_of(workers[w].second, input_pin, replies[w]));
   return thresholds;
 }
 
@@ -737,8 +745,7 @@ void characterise(const CharacteriseOptions& options) {
   for (size_t c = 0; c < run.corners.size(); ++c) {
     threshold_at[c] = requests.size();
     if (!options.mode.input_pin.empty())
-      for (auto& request : threshold_requests(run.corners[c], run.enable_off, options.mode.input_pin))
-        requests.emplace_back(c, request);
+      requests.emplace_back(c, threshold_request(run.corners[c], run.enable_off, options.mode.input_pin));
     ac_at[c] = requests.size();
     requests.emplace_back(c, json{{"op", "ac"}, {"enable", run.enable_off},
                                   {"level", run.corners[c].vddio / 2},
@@ -839,8 +846,7 @@ void characterise(const CharacteriseOptions& options) {
     double c_comp        = std::fabs(imag) / (2 * M_PI * ccomp_frequency);
     json thresholds      = options.mode.input_pin.empty()
                                ? json()
-                               : thresholds_of(corner, options.mode.input_pin,
-                                               replies[threshold_at[c]], replies[threshold_at[c] + 1]);
+                               : thresholds_of(corner, options.mode.input_pin, replies[threshold_at[c]]);
     json result = {
         {"generator", "gadrive characterise"},
         {"model", model},

@@ -153,19 +153,13 @@ Grid select_grid(const std::string& table, const Samples& samples, double longes
     size_t chosen = std::string::npos;
     size_t far    = a + 1;
     while (far + 1 < x.size() && x[far + 1] - x[a] <= longest + 1e-12) ++far;
-    for (size_t b = far; b > a + 1 && chosen == std::string::npos; --b) {
-      if (midpoint_index(samples, a, b) == std::string::npos) continue;
-      if (check_interval(samples, a, b).worst <= 1.0) chosen = b;
-    }
+    // an end one sample short of the last would leave an interval with none inside
+    for (size_t b = far; b > a + 1 && chosen == std::string::npos; --b)
+      if (b + 2 != x.size() && check_interval(samples, a, b).worst <= 1.0) chosen = b;
     if (chosen == std::string::npos) {
-      // the shortest interval with a mid-point, or the next sample
-      size_t shortest = a + 1;
-      for (size_t b = a + 2; b <= far; ++b)
-        if (midpoint_index(samples, a, b) != std::string::npos) {
-          shortest = b;
-          break;
-        }
-      double ratio = shortest > a + 1 ? check_interval(samples, a, shortest).worst : INFINITY;
+      // the shortest interval with a sample inside, or the next sample
+      size_t shortest = far > a + 1 ? a + 2 : a + 1;
+      double ratio    = shortest > a + 1 ? check_interval(samples, a, shortest).worst : INFINITY;
       shortfalls.push_back({x[a], x[shortest], ratio, x[shortest] - x[a]});
       chosen = shortest;
     }

@@ -59,9 +59,10 @@ struct Shortfall {
 
 // Longest intervals first: from the low end, each row is the farthest
 // sample within `longest` whose interval passes the interpolation bound at
-// every corner, at its mid-point (which must be a sample) and at every other
-// sample inside it. Where none passes, the shortest interval is taken and
-// listed as a shortfall. More than max_rows rows fails.
+// every corner at every sample inside it, the mid-point among them where it
+// is a sample; an interval needs one sample inside or more. Where none
+// passes, the shortest interval is taken and listed as a shortfall. More
+// than max_rows rows fails.
 Grid select_grid(const std::string& table, const Samples& samples, double longest,
                  std::vector<Shortfall>& shortfalls);
 

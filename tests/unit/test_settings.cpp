@@ -164,3 +164,59 @@ TEST(Settings, FiftyPicosecondStepMatchesFiveOnEdges) {
   }
   RecordProperty("worst_share_of_bound", std::to_string(worst));
 }
+
+TEST(Settings, GrowingStepAfterTheEdgeMatchesFiveOnCrossingsAndLevel) {
+  const std::string deck = kit_deck("settings_edge.sp");
+  const std::vector<std::string> names = {"time", "in", "out"};
+  Vectors reference = simulate("grow_5ps", spice::Settings{}, deck, "tran 10p 6n 0 5p", names);
+
+  // the falling output edge after the input rises at 0.5 ns
+  const double input_level = 1.65;
+  const double before = 0.5e-9, settled = 5.5e-9;
+  const double from = characterise::interpolate(reference.at("time"), reference.at("out"), before);
+  const double to   = characterise::interpolate(reference.at("time"), reference.at("out"), settled);
+  const double release = from + 0.8 * (to - from);
+
+  // held to 50 ps until the 80% level, then up to 200 ps, in two windows
+  spice::Worker worker(
+      "grow", fresh_folder("settings", "grow"), spice::Settings{}, [](spice::Session&) {},
+      [deck, release](spice::Session& session, const json&) {
+        session.load(deck, "grow");
+        session.set_step_limit(50e-12, 0.5e-9, "out", release, false);
+        session.command("stop when time > 2n");
+        session.command("tran 100p 6n 0 200p");
+        session.command("delete all");
+        session.command("stop when time > 5.5n");
+        session.command("resume");
+        session.command("delete all");
+        json reply = {{"time", session.real_vector("time")}, {"in", session.real_vector("in")},
+                      {"out", session.real_vector("out")},
+                      {"lifted", session.step_limit_lifted_at()}};
+        session.clear_step_limit();
+        return reply;
+      });
+  json reply = worker.call(json{{"op", "run"}});
+  Vectors run;
+  for (const auto& name : names) run[name] = reply.at(name).get<std::vector<double>>();
+
+  // the limit was lifted after the edge, and the tail took longer steps
+  const double lifted = reply.at("lifted").get<double>();
+  EXPECT_GT(lifted, before);
+  EXPECT_LT(lifted, settled);
+  const auto& time = run.at("time");
+  ASSERT_GT(time.size(), 3u);
+  EXPECT_NEAR(time.back(), settled, 200e-12);
+  double longest = 0;
+  for (size_t k = 1; k < time.size(); ++k)
+    if (time[k - 1] >= lifted) longest = std::max(longest, time[k] - time[k - 1]);
+  EXPECT_GT(longest, 50e-12);
+
+  auto delays = edge_delays(run, input_level, before, settled);
+  auto truth  = edge_delays(reference, input_level, before, settled);
+  const char* shares[] = {"20%", "50%", "80%"};
+  for (size_t k = 0; k < truth.size(); ++k)
+    EXPECT_NEAR(delays[k], truth[k], timing_fraction * truth[k]) << shares[k] << " crossing";
+  // a tenth of the settling test's bound, 1% of the level, at the window's end
+  const double end = characterise::interpolate(reference.at("time"), reference.at("out"), time.back());
+  EXPECT_NEAR(run.at("out").back(), end, 0.1 * 0.01 * std::fabs(end));
+}

@@ -358,6 +358,32 @@ Comparison compare(const characterise::Grid& grid, const Table& batch) {
   return result;
 }
 
+// The batch table read between its own rows: interpolated at gadrive's
+// grid points inside its range and held against gadrive's simulated values,
+// in interpolation bounds of those values.
+Comparison batch_between_rows(const characterise::Grid& grid, const Table& batch) {
+  std::vector<double> voltage, current;
+  for (const auto& [key, value] : batch) {
+    voltage.push_back(static_cast<double>(key) * 1e-9);
+    current.push_back(value);
+  }
+  Comparison result;
+  result.method = "batch interpolated at gadrive's rows";
+  for (size_t k = 0; k < grid.points.size(); ++k) {
+    const double v = grid.points[k];
+    if (v < voltage.front() || v > voltage.back()) continue;
+    const double truth = grid.values.at(0).at(k);
+    const double line  = characterise::interpolate(voltage, current, v);
+    const double ratio = std::fabs(line - truth) / characterise::interpolation_bound(truth);
+    if (ratio > result.worst) {
+      result.worst   = ratio;
+      result.voltage = v;
+    }
+    ++result.compared;
+  }
+  return result;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -450,11 +476,12 @@ int run_benchmark(const Arguments& arguments) {
   if (!(gadrive_cpu > 0)) throw std::runtime_error("gadrive's workers report no CPU time");
 
   // compare
-  std::map<std::string, Comparison> comparisons;
+  std::map<std::string, Comparison> comparisons, between;
   for (const char* name : table_names) {
     auto grid = tables.grids.find(name);
     if (grid == tables.grids.end()) throw std::runtime_error(std::string("gadrive gave no ") + name + " table");
     comparisons[name] = compare(grid->second, batch.at(name));
+    between[name]     = batch_between_rows(grid->second, batch.at(name));
   }
 
   // report
@@ -474,6 +501,11 @@ int run_benchmark(const Arguments& arguments) {
     out << "worst_difference_" << name << " = " << significant(comparison.worst, 3) << "\n"
         << "worst_voltage_" << name << " = " << number(comparison.voltage) << "\n"
         << "compared_points_" << name << " = " << comparison.compared << "\n";
+  }
+  for (const char* name : table_names) {
+    const Comparison& check = between.at(name);
+    out << "batch_interpolation_worst_" << name << " = " << significant(check.worst, 3) << "\n"
+        << "batch_interpolation_voltage_" << name << " = " << number(check.voltage) << "\n";
   }
   for (const char* name : table_names)
     if (comparisons.at(name).method == "interpolated")
@@ -506,7 +538,10 @@ int run_benchmark(const Arguments& arguments) {
                                   {"compared_points", comparison.compared},
                                   {"worst_difference", comparison.worst},
                                   {"worst_voltage", comparison.voltage},
-                                  {"points", comparison.points}};
+                                  {"points", comparison.points},
+                                  {"batch_interpolation_worst", between.at(name).worst},
+                                  {"batch_interpolation_voltage", between.at(name).voltage},
+                                  {"batch_interpolation_points", between.at(name).compared}};
   }
   for (const auto& run : runs)
     result["batch_decks"].push_back(json{{"deck", run.folder + "/" + run.deck},

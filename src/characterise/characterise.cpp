@@ -642,8 +642,10 @@ std::vector<json> measure_thresholds(const Runner& run,
 // ---------------------------------------------------------------------------
 // characterise
 // ---------------------------------------------------------------------------
-TablesRun characterise_tables(const CharacteriseOptions& options) {
-  Run run(options.jobs);
+namespace {
+
+// the run's corners and states, and a worker group a corner sharing the jobs
+void open_run(Run& run, const CharacteriseOptions& options, const std::string& folder) {
   for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
   run.curves.assign(run.corners.size(), {});
   run.enable_on  = options.mode.enable_active == "0" ? 0.0 : 1.0;
@@ -652,10 +654,17 @@ TablesRun characterise_tables(const CharacteriseOptions& options) {
   for (const auto& corner : run.corners) {
     FixtureInputs inputs{models_header(options.models_library, corner.name), options.netlist,
                          true, options.ports};
-    run.pool.add(corner.name, options.build + "/run/tables/" + corner.name, spice::Settings{},
+    run.pool.add(corner.name, folder + "/" + corner.name, spice::Settings{},
                  fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
                  fixture_handler(corner), per_corner);
   }
+}
+
+}  // namespace
+
+TablesRun characterise_tables(const CharacteriseOptions& options) {
+  Run run(options.jobs);
+  open_run(run, options, options.build + "/run/tables");
   TablesRun result;
   result.corners = run.corners;
   result.grids   = joint_grids(run);
@@ -665,24 +674,11 @@ TablesRun characterise_tables(const CharacteriseOptions& options) {
 
 void characterise(const CharacteriseOptions& options) {
   Run run(options.jobs);
-  for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
-  run.curves.assign(run.corners.size(), {});
-  run.enable_on  = options.mode.enable_active == "0" ? 0.0 : 1.0;
-  run.enable_off = 1.0 - run.enable_on;
+  open_run(run, options, options.build + "/run/char");
 
   const std::string model      = options.mode.model;
   const std::string grid_path  = options.build + "/char/" + model + ".grid.json";
   const bool        joint      = run.corners.size() == characterised_corners().size();
-
-  // worker groups, one a corner, sharing the jobs
-  const int per_corner = spice::workers_per_group(options.jobs, run.corners.size());
-  for (const auto& corner : run.corners) {
-    FixtureInputs inputs{models_header(options.models_library, corner.name), options.netlist,
-                         true, options.ports};
-    std::string   deck = fixture_deck(options.mode, corner, inputs);
-    run.pool.add(corner.name, options.build + "/run/char/" + corner.name, spice::Settings{},
-                 fixture_setup(deck, "fixture"), fixture_handler(corner), per_corner);
-  }
 
   // the substitutions' effect: the same pull tables with the device removed
   const bool removed = joint && !options.removed_netlist.empty() && !options.tables_only;

@@ -12,6 +12,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "characterise/source_directory.h"
+
 namespace gadrive::characterise {
 
 using json = nlohmann::json;
@@ -36,7 +38,6 @@ void write_text(const std::string& path, const std::string& text) {
 }
 
 std::string deck_template(const std::string& name) {
-  extern std::string source_directory();  // characterise/source_directory.h
   return read_text(source_directory() + "/decks/" + name);
 }
 

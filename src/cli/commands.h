@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/characterise.h"
 #include "characterise/fixture.h"
 #include "characterise/validity.h"
 #include "netlist/netlist.h"
@@ -60,6 +61,14 @@ struct SimulationCopy {
 };
 SimulationCopy simulation_copy(const Paths& paths, const std::string& source_path,
                                const std::string& cell);
+
+// the simulation copy written for a run and the options that name it;
+// a missing netlist copy fails
+struct CharacteriseSetup {
+  SimulationCopy                    copy;
+  characterise::CharacteriseOptions options;
+};
+CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mode& mode, int jobs);
 
 using characterise::write_text;
 std::string ibis_path(const Paths& paths);

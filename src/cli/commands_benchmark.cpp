@@ -440,20 +440,8 @@ int run_benchmark(const Arguments& arguments) {
   const characterise::Corner& corner = characterise::corner_named(arguments.option("corner", "tt"));
   const int jobs                     = arguments.has("jobs") ? jobs_of(arguments) : 1;
 
-  std::string copy_path = netlist_copy_path(paths, mode.cell);
-  if (!std::filesystem::exists(copy_path))
-    throw std::runtime_error(copy_path + ": missing; run gadrive netlist first");
-  SimulationCopy copy  = simulation_copy(paths, copy_path, mode.cell);
-  std::string sim_path = paths.build + "/netlist/" + mode.cell + ".sim.spice";
-  write_text(sim_path, copy.text);
-
-  characterise::CharacteriseOptions options;
-  options.build          = paths.build;
-  options.jobs           = jobs;
-  options.mode           = mode;
-  options.netlist        = absolute(sim_path);
-  options.ports          = copy.ports;
-  options.models_library = paths.models_library;
+  CharacteriseSetup setup = characterise_setup(paths, mode, jobs);
+  auto& options           = setup.options;
   options.corners        = {corner.name};
 
   // Batch first: a deck that fails ends the run before the longer side.

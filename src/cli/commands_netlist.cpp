@@ -92,25 +92,33 @@ int run_netlist(const Arguments& arguments) {
 // ---------------------------------------------------------------------------
 // characterise
 // ---------------------------------------------------------------------------
-int run_characterise(const Arguments& arguments) {
-  arguments.allow({"build", "kit", "mode", "corner", "jobs", "window", "only"});
-  Paths paths                = paths_of(arguments);
-  characterise::Mode mode    = mode_of(paths);
-  std::string copy_path      = netlist_copy_path(paths, mode.cell);
+CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mode& mode, int jobs) {
+  std::string copy_path = netlist_copy_path(paths, mode.cell);
   if (!std::filesystem::exists(copy_path))
     throw std::runtime_error(copy_path + ": missing; run gadrive netlist first");
 
-  SimulationCopy copy   = simulation_copy(paths, copy_path, mode.cell);
-  std::string sim_path  = paths.build + "/netlist/" + mode.cell + ".sim.spice";
-  write_text(sim_path, copy.text);
+  CharacteriseSetup setup;
+  setup.copy           = simulation_copy(paths, copy_path, mode.cell);
+  std::string sim_path = paths.build + "/netlist/" + mode.cell + ".sim.spice";
+  write_text(sim_path, setup.copy.text);
 
-  characterise::CharacteriseOptions options;
+  auto& options          = setup.options;
   options.build          = paths.build;
-  options.jobs           = jobs_of(arguments);
+  options.jobs           = jobs;
   options.mode           = mode;
   options.netlist        = absolute(sim_path);
-  options.ports          = copy.ports;
+  options.ports          = setup.copy.ports;
   options.models_library = paths.models_library;
+  return setup;
+}
+
+int run_characterise(const Arguments& arguments) {
+  arguments.allow({"build", "kit", "mode", "corner", "jobs", "window", "only"});
+  Paths paths             = paths_of(arguments);
+  characterise::Mode mode = mode_of(paths);
+  CharacteriseSetup setup = characterise_setup(paths, mode, jobs_of(arguments));
+  auto& options           = setup.options;
+  const SimulationCopy& copy = setup.copy;
   if (arguments.has("window")) options.first_window = std::stod(arguments.option("window", "")) * 1e-9;
 
   if (arguments.has("only")) {

@@ -72,9 +72,10 @@ in ``signoff/pending``.
      - The CI budget did not close.
      - blocker
      - The budget is counted item by item and CI times itself on two cores.
-     - ``.ci/run`` prints ``ci_wall_seconds``: 2399 s on two cores for the three-corner CI
-       sample, its figure tests and the full sign-off run with four faults (README, section 5).
-       The budget closed once the Sparse solver replaced KLU (``doc/gadrive.md`` section 1).
+     - ``.ci/run`` prints ``ci_wall_seconds``; README section 5 gives the clean-clone run on two
+       cores with the CI sample, its figure tests and the full sign-off run with four faults. The
+       budget once the waveforms land is counted in ``doc/gadrive.md`` section 6 (row 2 of
+       section 3 below).
    * - 8
      - A deck including the kit's whole I/O file takes 29 s and 742 MB to expand.
      - minor
@@ -128,3 +129,34 @@ rule now in the design.
        them again on the netlist that signoff hands it (spec rows ``thresholds_ratio`` and
        ``thresholds_points``; planted fault ``thresholds_swapped``). An Input model for each input
        mode is listed as ``gadrive:plan:input_modes``.
+
+3. Findings of the review of the changed plan
+=============================================
+
+The findings of the review of the changed plan are entered below as far as the work so far has
+answered them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2
+     - About 22 whole-pad transients a corner, ten with 64 to 256 ns tails, at a 50 ps step
+       throughout, and windows simulated again when they double, do not fit the CI budget.
+     - major
+     - 50 ps until PAD passes 80% of its swing and a growing step after it, checked against a
+       5 ps reference; one simulation a window; the finger fault's rebuild DC-only; a counted
+       budget.
+     - The step limit and the resumed windows are built in ``gadrive characterise`` and checked
+       by the unit test ``Settings.GrowingStepAfterTheEdgeMatchesFiveOnCrossingsAndLevel`` on the
+       inverter edge of ``tests/cases/session`` (the pad's own edges were not run against a 5 ps
+       reference). The finger fault rebuilds with ``--only tables``. The budget in
+       ``doc/gadrive.md`` section 6 counts 76 CPU minutes against 120 at the rates of the run of
+       section 5 there. The end levels still come from the tables' prediction, not from DC
+       operating points of the reference.
+

@@ -20,6 +20,7 @@ then run.
 |---|---|
 | `make all` | the main job: netlist, characterisation at tt, ss and ff, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose playback passed |
 | `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff) and `signoff run signoff/gpiov2.toml` |
+| `make bench` | not part of the others: gadrive's DC tables at tt against the fixed-grid batch method, with both CPU times (section 6) |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and its own wall time.
 
@@ -33,7 +34,7 @@ venv, and stops with a message when a machine tool is missing.
 | `signoff` | the project's sign-off. It runs the playback, table agreement, thresholds and peer benches at each corner and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
 | ngspice 45 and libngspice | every simulation, through `sharedspice.h` (found by pkg-config) |
 | the sky130A kit in `$PDK_ROOT` | the pad netlist and the device models |
-| cmake, g++, GoogleTest, nlohmann-json | the build and the unit tests (Debian packages) |
+| cmake, g++, ccache, GoogleTest, nlohmann-json | the build and the unit tests (Debian packages); every compile goes through ccache, kept in `build/ccache`, so that a planted fault's copy rebuilds only the file its patch changes |
 | pyibis-ami 10.1.0, ecdtools 0.7.0 | two independent IBIS parsers that must read every written file (venv `.venv`) |
 
 The IBIS parser pybis is not served by PyPI: the PyPI project of that name is an unrelated client
@@ -54,9 +55,12 @@ Each step writes under `build/` and the next reads only that.
 | thresholds | `gadrive thresholds` (a signoff bench) | written Vinh and Vinl against the reference's IN, `build/thresholds/<C>/<model>.json` |
 | release | `gadrive release` | `build/release/gpiov2.ibs` |
 
-`gadrive characterise` without `--corner` refines one voltage grid for all three corners together,
+`gadrive characterise` without `--corner` chooses one voltage grid for all three corners together,
 because an IBIS table has one voltage column. With `--corner`, it checks the kept grid at that
-corner and fails if a mid-point misses the interpolation bound.
+corner and fails if an interval misses the interpolation bound; `--only tables` then writes only
+the DC tables into that corner's result. Every characterisation writes the cost of each worker and
+kind of request to `build/char/cost.json` and prints it as a table. The playback, agreement and
+thresholds benches keep their transistor results in `build/cache/`, keyed by file contents.
 
 The method, the fixture and the figures are described in `doc/gadrive.md`; the findings of the
 design review and what covers each are in `doc/design_review.rst`.
@@ -74,10 +78,21 @@ The temperatures stay at these values until the temperature search of the plan i
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit ba34ecf, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 2399 s (40 minutes):
-`signoff run` reported 238 s for its spec rows and 758 s for the four planted faults, and the
-rest of the run (set-up, build, the 126 unit tests, the 12 peer-parser tests, the CI sample at
-tt, ss and ff and the 3 figure tests) took the remaining 23 minutes. Its sign-off line was
-SIGNOFF PASS, with the rows of `signoff/pending` printed after it. An earlier run of the same
-kind, on commit c19ff3e, took 2600 s; the CI limit is 60 minutes.
+`.ci/run` on a clean clone of commit dd12b9e, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 989 s (16.5 minutes):
+the characterisation's workers used 862 CPU seconds, `signoff run` reported 262 s for its spec
+rows and 91 s for the four planted faults, and its sign-off line was SIGNOFF PASS, with the rows
+of `signoff/pending` printed after it. The run before the cost repair, on commit ba34ecf, took
+2399 s, 758 s of them for the faults; the CI limit is 60 minutes.
+
+## 6. Benchmark
+
+`make bench` on commit fb0376f (2026-12-20, one core, `taskset -c 0`) characterised the DC tables
+of push-pull fast at tt both ways. gadrive's workers used 74.4 CPU seconds for tables of 30, 31,
+42 and 36 rows; the fixed-grid batch method (three `ngspice -b` decks, one a drive state, each a
+100-point sweep of PAD from -VDDIO to 2·VDDIO on the same fixture) used 22.7 s. The ratio of
+batch to gadrive CPU is 0.31, short of the goal of 2, and stands in `signoff/pending`. At the
+voltages that both grids hold the tables agree within 0.025 of the interpolation bound. Read
+between its rows at gadrive's rows, the batch [GND Clamp] misses the interpolation bound by up to
+181 times, [POWER Clamp] by 71, [Pulldown] by 3.8 and [Pullup] by 2.7, so the batch method's
+tables would not meet the bound that gadrive's are chosen to meet.

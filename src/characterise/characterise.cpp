@@ -46,8 +46,6 @@ constexpr double coarse_step    = 0.0375;
 // a region is swept again at most this fine (0.6/512) and at most this often
 constexpr double finest_step    = 0.6 / 512;
 constexpr int    max_passes     = 4;
-// a level swept twice must agree to this share of the interpolation bound
-constexpr double repeat_share   = 0.1;
 // doublings of a transient window before the job fails
 constexpr int    window_doublings = 4;
 // settling: the last sample within this share of the DC level
@@ -130,11 +128,6 @@ void add_range(std::vector<Lattice>& sweeps, size_t corner, State state, double 
   }
 }
 
-// one finer stretch of a state's levels, on one side of 0 V, by distance
-struct Stretch {
-  double near, far, step;
-};
-
 // Ranges of one state at one corner that overlap or touch become one, at the
 // finest of their steps, and are split at 0 V into the two sides.
 std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> stretches_of(
@@ -170,34 +163,6 @@ std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> stretches_of(
   return result;
 }
 
-// Knots of a walk from 0 V out through the stretches, by distance from 0 V.
-// From each knot the next lies as far on as the largest spacing that the
-// knot is a whole multiple of, up to the coarse step times the divisions,
-// and no more than a stretch's own step times the divisions inside or
-// across that stretch; every level of the walk is then a whole multiple of
-// its lattice step.
-std::vector<double> walk_knots(const std::vector<Stretch>& stretches, int divisions) {
-  const long long widest = nanovolts(coarse_step * divisions);
-  long long end = 0;
-  for (const auto& stretch : stretches) end = std::max(end, nanovolts(stretch.far));
-  std::vector<double> knots = {0.0};
-  for (long long at = 0; at < end;) {
-    long long spacing = widest;
-    for (;;) {
-      bool fits = at % spacing == 0;
-      for (const auto& stretch : stretches)
-        if (at < nanovolts(stretch.far) && at + spacing > nanovolts(stretch.near) &&
-            spacing > nanovolts(stretch.step * divisions))
-          fits = false;
-      if (fits || spacing % 2 != 0 || spacing <= nanovolts(finest_step * divisions)) break;
-      spacing /= 2;
-    }
-    at += spacing;
-    knots.push_back(volts_of(at));
-  }
-  return knots;
-}
-
 // files one reply's currents; a level already known must come out the
 // same, or the pad has two solutions there and the job fails
 void file_currents(Run& run, size_t corner, State state, const std::vector<long long>& keys,
@@ -205,8 +170,7 @@ void file_currents(Run& run, size_t corner, State state, const std::vector<long 
   Curve& curve = run.curves[corner][state];
   for (size_t k = 0; k < current.size(); ++k) {
     auto known = curve.find(keys[k]);
-    if (known != curve.end() &&
-        std::fabs(known->second - current[k]) > repeat_share * interpolation_bound(known->second)) {
+    if (known != curve.end() && !same_current(known->second, current[k])) {
       char text[320];
       std::snprintf(text, sizeof text,
                     "%s, state %s: PAD at %.6g V gave %.6g A on one sweep and %.6g A on %s",
@@ -254,10 +218,10 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
   for (const auto& [key, stretches] : stretches_of(wanted)) {
     auto [corner, state, side] = key;
     int divisions = 16;
-    std::vector<double> knots = walk_knots(stretches, divisions);
+    std::vector<double> knots = walk_knots(stretches, divisions, coarse_step, finest_step);
     if (knots.size() > static_cast<size_t>(knot_count)) {
       divisions = 32;
-      knots     = walk_knots(stretches, divisions);
+      knots     = walk_knots(stretches, divisions, coarse_step, finest_step);
     }
     if (knots.size() > static_cast<size_t>(knot_count))
       throw std::runtime_error(run.corners[corner].name + ", state " + state_names[state] +

@@ -57,6 +57,17 @@ std::vector<nlohmann::json> measure_thresholds(const Runner& run,
                                                const std::vector<std::pair<size_t, Corner>>& workers,
                                                double enable_off, const std::string& input_pin);
 
+// the walk request for one corner's Vinh and Vinl: PAD from 0 V up to VDDIO
+// and back, driver off, steps of 10 mV or less, the input pin probed
+nlohmann::json threshold_request(const Corner& corner, double enable_off,
+                                 const std::string& input_pin);
+
+// Vinh from the rising half of that walk's reply, Vinl from the falling
+// half; a reply of the wrong length, or a half on which the probe crosses
+// half of VCCD other than once, fails
+nlohmann::json thresholds_of(const Corner& corner, const std::string& input_pin,
+                             const nlohmann::json& reply);
+
 // table ranges shared by every corner: -VDDIO to 2 VDDIO of the highest VDDIO
 double highest_vddio();
 

@@ -209,6 +209,44 @@ Grid check_grid(const std::string& table, const std::vector<double>& points,
 }
 
 // ---------------------------------------------------------------------------
+// sweep paths
+// ---------------------------------------------------------------------------
+bool same_current(double first, double second) {
+  if (!std::isfinite(first) || !std::isfinite(second)) return false;
+  return std::fabs(first - second) <= repeat_share * interpolation_bound(first);
+}
+
+std::vector<double> walk_knots(const std::vector<Stretch>& stretches, int divisions,
+                               double coarse_step, double finest_step) {
+  if (divisions < 1 || !(finest_step > 0) || !(coarse_step >= finest_step))
+    throw std::runtime_error("a walk needs divisions and a coarse step no finer than the finest");
+  const long long widest = nanovolts(coarse_step * divisions);
+  const long long least  = nanovolts(finest_step * divisions);
+  long long end = 0;
+  for (const auto& stretch : stretches) {
+    if (!(stretch.step >= finest_step * (1 - 1e-9)) || stretch.near < 0 || stretch.far < stretch.near)
+      throw std::runtime_error("a walk stretch needs 0 <= near <= far and a step no finer than the finest");
+    end = std::max(end, nanovolts(stretch.far));
+  }
+  std::vector<double> knots = {0.0};
+  for (long long at = 0; at < end;) {
+    long long spacing = widest;
+    for (;;) {
+      bool fits = at % spacing == 0;
+      for (const auto& stretch : stretches)
+        if (at < nanovolts(stretch.far) && at + spacing > nanovolts(stretch.near) &&
+            spacing > nanovolts(stretch.step * divisions))
+          fits = false;
+      if (fits || spacing % 2 != 0 || spacing <= least) break;
+      spacing /= 2;
+    }
+    at += spacing;
+    knots.push_back(on_nanovolts(static_cast<double>(at) * 1e-9));
+  }
+  return knots;
+}
+
+// ---------------------------------------------------------------------------
 // edges
 // ---------------------------------------------------------------------------
 double crossing_time(const std::vector<double>& time, const std::vector<double>& value,

@@ -77,6 +77,30 @@ void check_samples(const std::string& table, const Samples& samples, size_t corn
 std::vector<double> uniform_points(double low, double high, double step);
 
 // ---------------------------------------------------------------------------
+// sweep paths
+// ---------------------------------------------------------------------------
+// a level simulated twice must give the same current to a tenth of the
+// interpolation bound of the first
+inline constexpr double repeat_share = 0.1;
+bool same_current(double first, double second);
+
+// a stretch of levels on one side of 0 V, by distance from 0 V, and the
+// step it needs
+struct Stretch {
+  double near, far, step;
+};
+
+// Knots of a walk from 0 V out through the stretches, by distance from 0 V;
+// every knot interval is walked in `divisions` equal steps. From each knot
+// the next lies as far on as the largest spacing that the knot is a whole
+// multiple of, from coarse_step times the divisions down, and no more than a
+// stretch's own step times the divisions inside or across that stretch
+// (nor less than finest_step times the divisions). Every level of the walk
+// is then a whole multiple of its lattice step.
+std::vector<double> walk_knots(const std::vector<Stretch>& stretches, int divisions,
+                               double coarse_step, double finest_step);
+
+// ---------------------------------------------------------------------------
 // edges
 // ---------------------------------------------------------------------------
 // first time the waveform crosses level after start (linear between samples);

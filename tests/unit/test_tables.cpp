@@ -224,3 +224,66 @@ TEST(Tables, SolveLevelFindsRootAndRejectsNoSignChange) {
   EXPECT_NEAR(solve_level([](double v) { return v - 1.25; }, 0, 3), 1.25, 1e-9);
   EXPECT_THROW(solve_level([](double v) { return v * v + 1; }, -1, 1), std::runtime_error);
 }
+
+// ---------------------------------------------------------------------------
+// sweep paths
+// ---------------------------------------------------------------------------
+TEST(Tables, RepeatedLevelJustPastATenthOfTheBoundFails) {
+  // 1 mA: the bound is 10 uA, a tenth of it 1 uA; 3 uA: the floor, 0.2 uA
+  EXPECT_TRUE(same_current(1e-3, 1e-3 + 0.99e-6));
+  EXPECT_FALSE(same_current(1e-3, 1e-3 + 1.01e-6));
+  EXPECT_FALSE(same_current(1e-3, 1e-3 - 1.01e-6));
+  EXPECT_TRUE(same_current(3e-7, 3e-7 + 0.19e-6));
+  EXPECT_FALSE(same_current(3e-7, 3e-7 + 0.21e-6));
+  EXPECT_FALSE(same_current(1e-3, NAN));
+}
+
+namespace {
+
+// every level a walk visits, by distance from 0 V
+std::vector<double> walk_levels(const std::vector<double>& knots, int divisions) {
+  std::vector<double> levels = {knots.front()};
+  for (size_t k = 0; k + 1 < knots.size(); ++k)
+    for (int j = 1; j <= divisions; ++j)
+      levels.push_back(knots[k] + (knots[k + 1] - knots[k]) * j / divisions);
+  return levels;
+}
+
+}  // namespace
+
+TEST(Tables, WalkKeepsEachStretchsStepAndCoarseStepsBetween) {
+  const double coarse = 0.0375, finest = 0.6 / 512;
+  // a fine stretch inside the reach of a coarser one, as in the CI sample
+  std::vector<Stretch> stretches = {{0.0, 0.0375, 0.009375}, {0.2625, 1.0875, finest}};
+  auto knots = walk_knots(stretches, 16, coarse, finest);
+  ASSERT_GE(knots.size(), 2u);
+  EXPECT_DOUBLE_EQ(knots.front(), 0.0);
+  EXPECT_GE(knots.back(), 1.0875 - 1e-12);
+  auto levels = walk_levels(knots, 16);
+  for (size_t k = 1; k < levels.size(); ++k) {
+    double middle = 0.5 * (levels[k] + levels[k - 1]);
+    double step   = levels[k] - levels[k - 1];
+    if (middle > 0.2625 && middle < 1.0875) {
+      EXPECT_LE(step, finest * (1 + 1e-9)) << levels[k];
+    }
+    if (middle < 0.0375) {
+      EXPECT_LE(step, 0.009375 * (1 + 1e-9)) << levels[k];
+    }
+    EXPECT_LE(step, coarse * (1 + 1e-9));
+    // a whole number of nanovolts on the lattice of its own step
+    double in_steps = levels[k] / finest;
+    EXPECT_NEAR(in_steps, std::round(in_steps), 1e-6) << levels[k];
+  }
+  // between the stretches the walk is coarser than the fine stretch
+  double longest_between = 0;
+  for (size_t k = 1; k < levels.size(); ++k)
+    if (levels[k] <= 0.2625 && levels[k - 1] >= 0.0375)
+      longest_between = std::max(longest_between, levels[k] - levels[k - 1]);
+  EXPECT_GT(longest_between, finest * 2);
+}
+
+TEST(Tables, WalkWithBadStretchOrStepsFails) {
+  EXPECT_THROW(walk_knots({{0.5, 0.2, 0.01}}, 16, 0.0375, 0.001), std::runtime_error);
+  EXPECT_THROW(walk_knots({{0.0, 0.2, 0.0001}}, 16, 0.0375, 0.001), std::runtime_error);
+  EXPECT_THROW(walk_knots({{0.0, 0.2, 0.01}}, 0, 0.0375, 0.001), std::runtime_error);
+}

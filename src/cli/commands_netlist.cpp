@@ -114,6 +114,10 @@ CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mod
 
 int run_characterise(const Arguments& arguments) {
   arguments.allow({"build", "kit", "mode", "corner", "jobs", "window", "only"});
+  if (arguments.has("only") && arguments.option("only", "") != "tables")
+    throw std::runtime_error("--only takes 'tables'");
+  if (arguments.has("only") && !arguments.has("corner"))
+    throw std::runtime_error("--only tables needs --corner");
   Paths paths             = paths_of(arguments);
   characterise::Mode mode = mode_of(paths);
   CharacteriseSetup setup = characterise_setup(paths, mode, jobs_of(arguments));
@@ -121,12 +125,7 @@ int run_characterise(const Arguments& arguments) {
   const SimulationCopy& copy = setup.copy;
   if (arguments.has("window")) options.first_window = std::stod(arguments.option("window", "")) * 1e-9;
 
-  if (arguments.has("only")) {
-    if (arguments.option("only", "") != "tables")
-      throw std::runtime_error("--only takes 'tables'");
-    if (!arguments.has("corner")) throw std::runtime_error("--only tables needs --corner");
-    options.tables_only = true;
-  }
+  options.tables_only = arguments.has("only");
   if (arguments.has("corner")) {
     options.corners = {arguments.option("corner", "")};
     characterise::corner_named(options.corners[0]);

@@ -130,3 +130,22 @@ TEST(Cli, SimulationCopyWithoutWidthsNamesThem) {
   EXPECT_TRUE(copy.width_fixes.empty());
   EXPECT_EQ(copy.ports.front(), "PAD");
 }
+
+// ---------------------------------------------------------------------------
+// Characterise options
+// ---------------------------------------------------------------------------
+
+TEST(Cli, OnlyTablesNeedsACornerAndNoOtherWord) {
+  const std::string build = fresh_folder("cli", "only");
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::run_characterise(cli::Arguments({"--build", build, "--corner", "tt", "--only", "edges"}));
+  }), "--only takes 'tables'"));
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::run_characterise(cli::Arguments({"--build", build, "--only", "tables"}));
+  }), "--only tables needs --corner"));
+  // with both given, the next thing missing is the netlist copy
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::run_characterise(cli::Arguments({"--build", build, "--corner", "tt", "--only", "tables"}));
+  }), "missing; run gadrive netlist first"));
+}
+

@@ -154,8 +154,9 @@ answered them.
        budget.
      - The step limit and the resumed windows are built in ``gadrive characterise`` and checked
        by the unit test ``Settings.GrowingStepAfterTheEdgeMatchesFiveOnCrossingsAndLevel`` on the
-       inverter edge of ``tests/cases/session`` (the pad's own edges were not run against a 5 ps
-       reference). The finger fault rebuilds with ``--only tables``. The budget in
+       inverter edge of ``tests/cases/session``. The pad's rising edge at tt was run once against a
+       5 ps step (``doc/gadrive.md`` section 3): the crossings came within 0.10 of the bound; the
+       other five edges were not run so. The finger fault rebuilds with ``--only tables``. The budget in
        ``doc/gadrive.md`` section 6 counts 76 CPU minutes against 120 at the rates of the run of
        section 5 there. The end levels still come from the tables' prediction, not from DC
        operating points of the reference.

@@ -127,7 +127,11 @@ predicted swing and may then grow to 200 ps. The limit is set through libngspice
 and it is left off while ngspice finds the transient's operating point by stepping through time:
 held to 50 ps there, the operating point of a 50-ohm edge took 40,000 iterations instead of about
 1,000. On the inverter edge of the unit tests, a 1 ns tail step ended 2.5 mV from the 5 ps
-reference and 200 ps within a tenth of the settling bound.
+reference and 200 ps within a tenth of the settling bound. The pad's rising edge at tt was run
+once against a 5 ps maximum step (batch ngspice on the fixture of commit de96785, 282 s and
+13,013 points against 475): the 20, 50 and 80% crossings of the swing to the window's end came
+within 0.5, 0.06 and 20 ps of the reference (at most 0.10 of the 5% crossing bound), and the
+level at the window's end within 0.19 mV.
 
 ## 4. Playback and agreement
 

@@ -112,8 +112,10 @@ json lattice_request(const Run& run, const Lattice& sweep) {
               {"to", sweep.to},        {"step", sweep.step}};
 }
 
-// A range is swept from 0 V, or from its end nearer to 0 V in a first pass
-// that starts there, so that no level is reached across the clamps.
+// A range on the step's lattice. One that holds 0 V, as every range of the
+// first pass does, becomes two sweeps leaving 0 V, so that no level is
+// reached across the clamps; later passes read only a range's ends, for
+// their walks from 0 V.
 void add_range(std::vector<Lattice>& sweeps, size_t corner, State state, double low, double high,
                double step) {
   low  = volts_of(nanovolts(std::floor(low / step + 1e-9) * step));

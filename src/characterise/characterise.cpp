@@ -446,43 +446,28 @@ std::map<std::string, Grid> joint_grids(Run& run) {
   }
 }
 
-// a kept grid at the corners of the run: its points and mid-points are swept
-// in clusters on the finest lattice that holds them, then checked
+// A kept grid at the corners of the run. Every interval is swept on the
+// coarsest lattice that holds both its ends with a level inside it, which
+// the first pass is for most intervals; the rest are walked, then every
+// interval is checked as the joint choice checked it.
 std::map<std::string, Grid> kept_grids(Run& run, const json& kept) {
   first_pass(run);
   std::vector<Lattice> sweeps;
   std::map<std::string, std::vector<double>> points;
   for (const auto& spec : table_specs()) {
     points[spec.name] = kept.at(spec.name).get<std::vector<double>>();
-    std::vector<double> wanted = points[spec.name];
-    for (size_t k = 0; k + 1 < points[spec.name].size(); ++k)
-      wanted.push_back(on_nanovolts(0.5 * (points[spec.name][k] + points[spec.name][k + 1])));
-    std::sort(wanted.begin(), wanted.end());
-
-    // levels the first pass missed, in clusters no wider than the coarse step apart
-    std::vector<double> absent;
-    for (double v : wanted)
-      for (size_t c = 0; c < run.corners.size(); ++c)
-        if (std::isnan(spec.value(run, c, v))) {
-          absent.push_back(v);
-          break;
-        }
-    for (size_t first = 0; first < absent.size();) {
-      size_t last = first;
-      while (last + 1 < absent.size() && absent[last + 1] - absent[last] <= coarse_step + 1e-12)
-        ++last;
+    const auto& rows  = points[spec.name];
+    for (size_t k = 0; k + 1 < rows.size(); ++k) {
+      long long a = nanovolts(rows[k]), b = nanovolts(rows[k + 1]);
       double step = coarse_step;
-      auto on_lattice = [&](double s) {
-        for (size_t k = first; k <= last; ++k)
-          if (nanovolts(absent[k]) % nanovolts(s) != 0) return false;
-        return true;
-      };
-      while (!on_lattice(step) && step / 2 >= finest_step * (1 - 1e-9)) step /= 2;
-      if (!on_lattice(step))
-        throw std::runtime_error(spec.name + ": kept grid level " + std::to_string(absent[first]) +
-                                 " V is on no lattice of the sweeps");
-      add_table_range(sweeps, run, spec, absent[first] - step, absent[last] + step, step);
-      first = last + 1;
+      while ((a % nanovolts(step) != 0 || b % nanovolts(step) != 0 || b - a < 2 * nanovolts(step)) &&
+             step / 2 >= finest_step * (1 - 1e-9))
+        step /= 2;
+      if (a % nanovolts(step) != 0 || b % nanovolts(step) != 0 || b - a < 2 * nanovolts(step))
+        throw std::runtime_error(spec.name + ": the kept interval " + std::to_string(rows[k]) +
+                                 " to " + std::to_string(rows[k + 1]) +
+                                 " V has no lattice of the sweeps with a level inside it");
+      if (step < coarse_step * (1 - 1e-9)) add_table_range(sweeps, run, spec, rows[k], rows[k + 1], step);
     }
   }
   if (!sweeps.empty()) run_walks(run, sweeps);

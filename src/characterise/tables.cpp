@@ -94,19 +94,6 @@ IntervalCheck check_interval(const Samples& samples, size_t a, size_t b) {
   return check;
 }
 
-// index of the sample at exactly the mid-point of [a, b], or npos
-size_t midpoint_index(const Samples& samples, size_t a, size_t b) {
-  const auto& x = samples.voltage;
-  long long twice = nanovolts(x[a]) + nanovolts(x[b]);
-  if (twice % 2 != 0) return std::string::npos;
-  long long middle = twice / 2;
-  auto at = std::lower_bound(x.begin() + a, x.begin() + b, 0.0, [middle](double v, double) {
-    return nanovolts(v) < middle;
-  });
-  if (at == x.begin() + b || nanovolts(*at) != middle) return std::string::npos;
-  return static_cast<size_t>(at - x.begin());
-}
-
 Grid grid_of(const Samples& samples, const std::vector<size_t>& rows) {
   Grid grid;
   grid.values.assign(samples.values.size(), {});
@@ -188,9 +175,9 @@ Grid check_grid(const std::string& table, const std::vector<double>& points,
     rows.push_back(static_cast<size_t>(at - samples.voltage.begin()));
   }
   for (size_t k = 0; k + 1 < rows.size(); ++k)
-    if (midpoint_index(samples, rows[k], rows[k + 1]) == std::string::npos) {
+    if (rows[k + 1] < rows[k] + 2) {
       char text[160];
-      std::snprintf(text, sizeof text, "%s: no sample at the mid-point of %.9g to %.9g V",
+      std::snprintf(text, sizeof text, "%s: no sample inside the interval %.9g to %.9g V",
                     table.c_str(), points[k], points[k + 1]);
       throw std::runtime_error(text);
     }

@@ -66,8 +66,10 @@ struct Shortfall {
 Grid select_grid(const std::string& table, const Samples& samples, double longest,
                  std::vector<Shortfall>& shortfalls);
 
-// A kept grid checked against samples that hold its points and mid-points;
-// any miss of the bound, a missing point or more than max_rows rows fails.
+// A kept grid checked against samples that hold its points and one level
+// or more inside each interval, as select_grid checks; any miss of the
+// bound, a missing point, an interval with no sample inside or more than
+// max_rows rows fails.
 Grid check_grid(const std::string& table, const std::vector<double>& points,
                 const Samples& samples);
 

@@ -159,10 +159,17 @@ TEST(Tables, GarbledSamplesFail) {
 
 TEST(Tables, KeptGridWithoutItsSamplesFails) {
   Samples samples = sampled([](double v) { return v; }, 0.0, 1.0, 0.5);
-  // a grid point with no sample, and an interval with no mid-point sample
+  // a grid point with no sample, and an interval with no sample inside
   EXPECT_THROW(check_grid("point", {0.0, 0.75}, samples), std::runtime_error);
-  EXPECT_THROW(check_grid("mid", {0.0, 0.5}, sampled([](double v) { return v; }, 0.0, 0.5, 0.5)),
+  EXPECT_THROW(check_grid("inside", {0.0, 0.5}, sampled([](double v) { return v; }, 0.0, 0.5, 0.5)),
                std::runtime_error);
+  // a sample inside that is not the mid-point is checked in its place
+  Samples off_middle;
+  off_middle.voltage = {0.0, 0.25, 1.0};
+  off_middle.values  = {{0.0, 1e-6, 0.0}};
+  EXPECT_NO_THROW(check_grid("off middle", {0.0, 1.0}, off_middle));
+  off_middle.values = {{0.0, 2.1e-6, 0.0}};
+  EXPECT_THROW(check_grid("off middle", {0.0, 1.0}, off_middle), std::runtime_error);
 }
 
 // ---------------------------------------------------------------------------

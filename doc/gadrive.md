@@ -106,8 +106,9 @@ after four passes, or at the finest step, or that needs more than 100 rows, fail
 result file keeps the worst mid-point ratio, the worst ratio over every level checked and their
 count.
 
-`gadrive characterise --corner C` checks the kept grid at corner C: its rows and mid-points are
-simulated by the same sweeps and walks and every interval must pass. With `--only tables` it
+`gadrive characterise --corner C` checks the kept grid at corner C: its rows, and levels inside
+every interval on the coarsest lattice that holds both ends, are simulated by the same sweeps and
+walks, and every interval must pass at every simulated level inside it. With `--only tables` it
 writes only the tables into the corner's result and keeps its other figures; the planted finger
 fault rebuilds this way.
 

@@ -130,38 +130,20 @@ void add_range(std::vector<Lattice>& sweeps, size_t corner, State state, double 
   }
 }
 
-// Ranges of one state at one corner that overlap or touch become one, at the
-// finest of their steps, and are split at 0 V into the two sides.
+// The ranges of each state at each corner as stretches on the two sides of
+// 0 V. Overlapping stretches keep their own steps: the walk takes the finest
+// only where they overlap.
 std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> stretches_of(
     const std::vector<Lattice>& sweeps) {
-  struct Range {
-    double low, high, step;
-  };
-  std::map<std::pair<size_t, size_t>, std::vector<Range>> ranges;
-  for (const auto& sweep : sweeps)
-    ranges[{sweep.corner, sweep.state}].push_back(
-        {std::min(sweep.from, sweep.to), std::max(sweep.from, sweep.to), sweep.step});
   std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> result;
-  for (auto& [key, list] : ranges) {
-    std::sort(list.begin(), list.end(), [](const Range& a, const Range& b) { return a.low < b.low; });
-    std::vector<Range> joined;
-    for (const auto& range : list) {
-      if (!joined.empty() && range.low <= joined.back().high + 1e-12) {
-        joined.back().high = std::max(joined.back().high, range.high);
-        joined.back().step = std::min(joined.back().step, range.step);
-      } else {
-        joined.push_back(range);
-      }
-    }
-    for (const auto& range : joined) {
-      if (range.high > 0)
-        result[{key.first, key.second, 1}].push_back({std::max(range.low, 0.0), range.high, range.step});
-      if (range.low < 0)
-        result[{key.first, key.second, -1}].push_back({std::max(-range.high, 0.0), -range.low, range.step});
-    }
+  for (const auto& sweep : sweeps) {
+    const double low  = std::min(sweep.from, sweep.to);
+    const double high = std::max(sweep.from, sweep.to);
+    if (high > 0)
+      result[{sweep.corner, sweep.state, 1}].push_back({std::max(low, 0.0), high, sweep.step});
+    if (low < 0)
+      result[{sweep.corner, sweep.state, -1}].push_back({std::max(-high, 0.0), -low, sweep.step});
   }
-  for (auto& [key, list] : result)
-    std::sort(list.begin(), list.end(), [](const Stretch& a, const Stretch& b) { return a.near < b.near; });
   return result;
 }
 
@@ -341,16 +323,14 @@ Samples samples_of(const Run& run, const TableSpec& spec) {
 void add_table_range(std::vector<Lattice>& sweeps, const Run& run, const TableSpec& spec,
                      double low, double high, double step) {
   for (size_t c = 0; c < run.corners.size(); ++c) {
-    const Corner& corner = run.corners[c];
-    std::map<State, std::pair<double, double>> ranges;
-    for (double v : {low, high})
-      for (const auto& need : spec.needs(corner, v)) {
-        auto [it, fresh] = ranges.emplace(need.state, std::make_pair(need.pad, need.pad));
-        it->second.first  = std::min(it->second.first, need.pad);
-        it->second.second = std::max(it->second.second, need.pad);
-      }
-    for (const auto& [state, range] : ranges)
-      if (range.second > range.first) add_range(sweeps, c, state, range.first, range.second, step);
+    auto at_low  = spec.needs(run.corners[c], low);
+    auto at_high = spec.needs(run.corners[c], high);
+    for (size_t k = 0; k < at_low.size(); ++k) {
+      // a level that stays put, as [POWER Clamp]'s VDDIO, is the first pass's
+      if (nanovolts(at_low[k].pad) == nanovolts(at_high[k].pad)) continue;
+      add_range(sweeps, c, at_low[k].state, std::min(at_low[k].pad, at_high[k].pad),
+                std::max(at_low[k].pad, at_high[k].pad), step);
+    }
   }
 }
 

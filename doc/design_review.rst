@@ -157,7 +157,7 @@ answered them.
        inverter edge of ``tests/cases/session``. The pad's rising edge at tt was run once against a
        5 ps step (``doc/gadrive.md`` section 3): the crossings came within 0.10 of the bound; the
        other five edges were not run so. The finger fault rebuilds with ``--only tables``. The budget in
-       ``doc/gadrive.md`` section 6 counts 76 CPU minutes against 120 at the rates of the run of
+       ``doc/gadrive.md`` section 6 counts 73 CPU minutes against 120 at the rates of the run of
        section 5 there. The end levels still come from the tables' prediction, not from DC
        operating points of the reference.
 

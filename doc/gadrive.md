@@ -165,13 +165,13 @@ out.
 
 ## 5. Measured figures
 
-The figures below come from the characterisation of commit de96785 with GADRIVE_TRACE set
+The figures below come from the characterisation of commit d767afc with GADRIVE_TRACE set
 (`gadrive characterise --jobs 6` on six cores of this machine, 2026-12-20) and, for the spec rows,
 from the clean-clone CI run of README section 5.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| [Pulldown], [Pullup], [GND Clamp], [POWER Clamp] rows (shared grid) | 34, 36, 69, 60 | same grid | same grid |
+| [Pulldown], [Pullup], [GND Clamp], [POWER Clamp] rows (shared grid) | 34, 36, 71, 63 | same grid | same grid |
 | simulated passes | 2 | same | same |
 | C_comp at 10 MHz | 0.606 pF | 0.603 pF | 0.613 pF |
 | [Ramp] rising dV/dt into 50 ohm to GND | 0.557 V/ns | 0.193 V/ns | 0.226 V/ns |
@@ -217,13 +217,19 @@ The table below gives the cost of the last run before this method (commit 8efad9
 where only three workers existed) and of the run of section 5, both on this machine on
 2026-12-20.
 
-| item | commit 8efad9f | commit de96785 |
+| item | commit 8efad9f | commit d767afc |
 |---|---|---|
-| characterisation, CPU summed over workers | 47.9 min | 11.2 min |
-| wall time | 24.2 min (3 busy cores) | 3.1 min (6 jobs) |
-| DC sweeps and walks, the thresholds' walk among them | not reported | 8.2 min |
-| 50-ohm edges, six | not reported | 1.8 min |
-| C_comp, substitution effect, deck loads | not reported | 1.1 min |
+| characterisation, CPU summed over workers | 47.9 min | 10.6 min |
+| wall time | 24.2 min (3 busy cores) | 3.0 min (6 jobs) |
+| Newton iterations, all workers | not counted | 102,512 |
+| DC sweeps and walks, the thresholds' walk among them | not reported | 7.2 min |
+| 50-ohm edges, six | not reported | 2.1 min |
+| C_comp, substitution effect, deck loads | not reported | 1.2 min |
+
+The iteration counts repeat from run to run; the CPU seconds do not. The same 110,454 iterations
+of commit 06d8bf1 took 699 s in one clean-clone CI run and 770 s in the next, and an earlier run
+on this machine spent 40% more CPU time on identical counts while other work ran on it, so a
+CPU figure is good to about 10%.
 
 The ss worker's cost came from operating points. At ss a DC operating point from scratch fails
 its Newton attempt and falls back to a transient operating point, about 950 iterations and 7 to
@@ -238,23 +244,23 @@ thresholds' falling half no longer starts from its own operating point.
 
 The CI budget once the staged waveforms, the transient playback and the tracer land is counted
 below in CPU minutes at the rates of the run of section 5: a whole-pad transient of 64 to 256 ns
-costs 0.25 to 0.41 CPU minutes (average 0.31), a DC state with its walks 0.6 (tt) to 1.3 (ss) CPU
-minutes, about 3 for the three corners together, and an operating point 0.03 (tt) to 0.15 (ss).
+costs 0.27 to 0.51 CPU minutes (average 0.36), a DC state with its walks 0.5 (tt) to 1.2 (ss) CPU
+minutes, 2.4 for the three corners together, and an operating point 0.03 (tt) to 0.15 (ss).
 
 | item | CPU min |
 |---|---|
 | set-up, build, unit and peer tests (the CI run of README section 5 less its characterisation, spec rows and faults, on two cores) | 6 |
 | trace and confirm (a switch-level evaluation, 4 operating points a corner) | 2 |
 | characterise push-pull fast, three corners, as now | 11 |
-| segment tables: three segments, pull-up and pull-down each, six DC states more | 18 |
-| 22 whole-pad transients a corner, ten with the slow tails, three corners | 21 |
+| segment tables: three segments, pull-up and pull-down each, six DC states more | 15 |
+| 22 whole-pad transients a corner, ten with the slow tails, three corners | 24 |
 | characterise the input group, three corners | 1 |
-| sign-off spec rows (the run of README section 5 on two cores) | 9 |
+| sign-off spec rows (179 s on two cores in the CI run of commit 06d8bf1) | 6 |
 | transient playback, model side | 2 |
-| faults: the four of today (91 s on two cores) and the schedule and OE_N faults | 6 |
-| total | 76 |
+| faults: the four of today (108 s on two cores in that run) and the schedule and OE_N faults | 6 |
+| total | 73 |
 
-The total is 76 CPU minutes against the 120 of 60 minutes on two cores, so the budget closes if
-the two cores stay busy. The segment tables are the largest new item: each is a DC state of its
-own, with its own operating points, and at 3 CPU minutes a state they cost as much as the whole
-characterisation of today.
+The total is 73 CPU minutes against the 120 of 60 minutes on two cores, so the budget closes if
+the two cores stay busy, with room for the 10% that CPU figures vary by. The transients and the
+segment tables are the largest new items: each segment table is a DC state of its own, with its
+own operating points, and the six cost more than the whole characterisation of today.

@@ -87,12 +87,12 @@ of `signoff/pending` printed after it. The run before the cost repair, on commit
 
 ## 6. Benchmark
 
-`make bench` on commit fb0376f (2026-12-20, one core, `taskset -c 0`) characterised the DC tables
-of push-pull fast at tt both ways. gadrive's workers used 74.4 CPU seconds for tables of 30, 31,
-42 and 36 rows; the fixed-grid batch method (three `ngspice -b` decks, one a drive state, each a
-100-point sweep of PAD from -VDDIO to 2·VDDIO on the same fixture) used 22.7 s. The ratio of
-batch to gadrive CPU is 0.31, short of the goal of 2, and stands in `signoff/pending`. At the
-voltages that both grids hold the tables agree within 0.025 of the interpolation bound. Read
-between its rows at gadrive's rows, the batch [GND Clamp] misses the interpolation bound by up to
-181 times, [POWER Clamp] by 71, [Pulldown] by 3.8 and [Pullup] by 2.7, so the batch method's
-tables would not meet the bound that gadrive's are chosen to meet.
+`make bench` on commit 15440bd (2026-12-20, one core, `taskset -c 4`, while a CI run used two
+other cores) characterised the DC tables of push-pull fast at tt both ways. gadrive's workers used
+80.3 CPU seconds for tables of 30, 31, 43 and 36 rows; the fixed-grid batch method (three
+`ngspice -b` decks, one a drive state, each a 100-point sweep of PAD from -VDDIO to 2·VDDIO on the
+same fixture) used 23.4 s. The ratio of batch to gadrive CPU is 0.29, short of the goal of 2, and
+stands in `signoff/pending`. At the voltages that both grids hold the tables agree within 0.025 of
+the interpolation bound. Read between its rows at gadrive's rows, the batch [GND Clamp] misses the
+interpolation bound by up to 181 times, [POWER Clamp] by 71, [Pulldown] by 3.8 and [Pullup] by
+2.7, so the batch method's tables would not meet the bound that gadrive's are chosen to meet.

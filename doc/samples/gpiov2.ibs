@@ -1,5 +1,5 @@
 | Sample of build/ibis/gpiov2.ibs, written by gadrive write in the
-| clean-clone CI run of commit fdf59e0 (tt, ss and ff, 2026-12-20);
+| clean-clone CI run of commit d767afc (tt, ss and ff, 2026-12-20);
 | generated, not edited.
 [IBIS Ver]          7.1
 [File Name]         gpiov2.ibs
@@ -23,7 +23,7 @@ The input path's ESD nfet (w = 5.4 um, below its model's smallest bin) and the
   nfet_05v0_nvt devices the ss models reject at w = 1.0 um are simulated at the
   nearest accepted width with a fractional m that keeps W*m. With the ESD nfet
   removed and the others as written instead, the tt pull tables move by at most
-  3.35e-06 A (pulldown) and 4.81e-06 A (pullup).
+  3.35e-06 A (pulldown) and 6.31e-06 A (pullup).
 |
 |------------------------------------------------------------------------------
 [Component]         sky130_fd_io__top_gpiov2
@@ -108,12 +108,12 @@ Vinh                1.915         1.775         2.015
 -1.5                19.8397m      18.7179m      22.436m
 -1.35               19.3974m      19.9099m      21.5244m
 -1.275              19.2423m      21.3467m      21.0166m
--1.11563            19.2949m      26.4352m      19.9489m
+-1.11563            19.2995m      26.4352m      19.9501m
 -1.05               19.7075m      26.7681m      19.5389m
--965.625m           21.1305m      25.252m       19.0612m
--834.375m           26.0609m      21.5049m      18.9973m
+-965.625m           21.1294m      25.252m       19.064m
+-834.375m           26.0609m      21.5048m      18.9989m
 -787.5m             26.1742m      19.8647m      19.506m
--731.25m            24.568m       17.8892m      21.0249m
+-731.25m            24.568m       17.8893m      21.0233m
 -646.875m           21.4228m      15.3845m      25.0674m
 -609.375m           20.0265m      14.3661m      25.4278m
 -543.75m            17.6436m      12.6417m      23.3802m
@@ -145,69 +145,71 @@ Vinh                1.915         1.775         2.015
 -2.4                -2.11339      -1.76377      -2.34719
 -1.8                -1.33658      -1.00244      -1.56109
 -1.3125             -716.002m     -406.729m     -929.211m
--1.1625             -529.492m     -236.955m     -737.357m
--1.05937            -403.844m     -131.569m     -606.785m
--1.00313            -336.619m     -82.2007m     -536.145m
--966.797m           -293.882m     -55.5445m     -490.757m
--939.844m           -262.612m     -39.3783m     -457.226m
--917.578m           -237.121m     -28.7202m     -429.634m
--898.828m           -215.936m     -21.6906m     -406.488m
--881.25m            -196.346m     -16.6207m     -384.872m
--863.672m           -177.061m     -12.828m      -363.345m
--846.094m           -158.131m     -10.065m      -341.918m
--828.516m           -139.62m      -8.07752m     -320.604m
--808.594m           -119.252m     -6.48107m     -296.601m
--786.328m           -97.4429m     -5.22501m     -269.993m
--758.203m           -71.7861m     -4.0818m      -236.777m
--726.562m           -46.431m      -3.09777m     -200.055m
--704.297m           -31.6253m     -2.52202m     -174.727m
--686.719m           -22.1236m     -2.12125m     -155.101m
--672.656m           -16.0369m     -1.83162m     -139.681m
--659.766m           -11.6296m     -1.58924m     -125.802m
--649.219m           -8.79555m     -1.40693m     -114.656m
--638.672m           -6.57214m     -1.23878m     -103.727m
--629.297m           -5.03187m     -1.10099m     -94.2196m
--619.922m           -3.83052m     -974u         -84.9335m
--610.547m           -2.90354m     -857.598u     -75.9003m
--601.172m           -2.19407m     -751.587u     -67.1564m
--591.797m           -1.65429m     -655.485u     -58.7454m
--582.422m           -1.2454m      -568.98u      -50.7176m
--574.219m           -970.632u     -500.81u      -44.0542m
--566.016m           -756.088u     -439.305u     -37.7776m
--557.813m           -588.758u     -384.092u     -31.9273m
--549.609m           -458.334u     -334.778u     -26.5558m
--541.406m           -356.696u     -290.948u     -21.7095m
--533.203m           -277.489u     -252.174u     -17.4264m
--525m               -215.753u     -218.028u     -13.7299m
--515.625m           -161.687u     -184.129u     -10.2253m
--506.25m            -121.032u     -155.102u     -7.45121m
--498.047m           -93.8413u     -133.239u     -5.56291m
--491.016m           -75.3943u     -116.832u     -4.28996m
--483.984m           -60.5353u     -102.349u     -3.28552m
--476.953m           -48.5778u     -89.5852u     -2.50258m
--469.922m           -38.9667u     -78.3562u     -1.89813m
--462.891m           -31.2483u     -68.4914u     -1.43491m
--455.859m           -25.0572u     -59.8341u     -1.08189m
--448.828m           -20.0926u     -52.2455u     -813.958u
--442.969m           -16.7185u     -46.6471u     -641.201u
--437.109m           -13.9149u     -41.6369u     -504.485u
--431.25m            -11.5834u     -37.1562u     -396.423u
--425.391m           -9.64734u     -33.1487u     -311.09u
--419.531m           -8.03819u     -29.5682u     -243.76u
--413.672m           -6.70063u     -26.3694u     -190.681u
--406.641m           -5.38927u     -22.9779u     -141.655u
--398.438m           -4.18449u     -19.5618u     -99.7678u
--389.063m           -3.13751u     -16.2681u     -66.4829u
--376.172m           -2.11789u     -12.6171u     -37.7079u
--358.594m           -1.24413u     -8.91101u     -17.1592u
--330.469m           -537.781n     -5.09375u     -4.76756u
--241.406m           -40.4834n     -847.795n     -80.0064n
-356.25m             116.415p      6.75209n      58.2077p
-937.5m              698.492p      12.2236n      698.492p
-1.5375              1.39698n      17.6951n      1.39698n
-2.1375              1.86265n      15.8325n      1.86265n
-2.7375              2.79397n      19.5578n      2.79397n
-3.3375              3.25963n      30.268n       2.79397n
+-1.13438            -494.968m     -206.913m     -701.616m
+-1.04531            -386.935m     -118.501m     -589.087m
+-998.438m           -331.071m     -78.4919m     -530.278m
+-965.625m           -292.514m     -54.7753m     -489.297m
+-942.188m           -265.315m     -40.6496m     -460.136m
+-923.438m           -243.797m     -31.2808m     -436.885m
+-904.688m           -222.527m     -23.7m        -413.712m
+-885.938m           -201.543m     -17.8385m     -390.628m
+-871.875m           -186.021m     -14.454m      -373.379m
+-857.813m           -170.709m     -11.8055m     -356.191m
+-843.75m            -155.638m     -9.76055m     -339.07m
+-829.688m           -140.841m     -8.19063m     -322.021m
+-810.938m           -121.612m     -6.6411m      -299.416m
+-792.188m           -103.072m     -5.51609m     -276.971m
+-768.75m            -81.1213m     -4.47073m     -249.177m
+-735.938m           -53.478m      -3.36616m     -210.853m
+-712.5m             -36.743m      -2.72483m     -183.992m
+-693.75m            -25.6762m     -2.27634m     -162.905m
+-679.688m           -18.9102m     -1.97319m     -147.354m
+-666.797m           -13.8985m     -1.71875m     -133.34m
+-655.078m           -10.289m      -1.50645m     -120.823m
+-644.531m           -7.73742m     -1.33047m     -109.771m
+-633.984m           -5.75539m     -1.16852m     -98.9475m
+-624.609m           -4.39301m     -1.03616m     -89.547m
+-615.234m           -3.33649m     -914.492u     -80.3832m
+-605.859m           -2.52482m     -803.283u     -71.4897m
+-596.484m           -1.90559m     -702.31u      -62.9063m
+-587.109m           -1.43558m     -611.059u     -54.6801m
+-578.906m           -1.11931m     -538.926u     -47.818m
+-570.703m           -872.138u     -473.655u     -41.3169m
+-562.5m             -679.252u     -414.894u     -35.2136m
+-554.297m           -528.861u     -362.26u      -29.5638m
+-546.094m           -411.656u     -315.348u     -24.4121m
+-537.891m           -320.321u     -273.736u     -19.8031m
+-529.687m           -249.138u     -236.998u     -15.7697m
+-521.484m           -193.655u     -204.706u     -12.3268m
+-512.109m           -145.068u     -172.705u     -9.10278m
+-503.906m           -112.555u     -148.537u     -6.86347m
+-495.703m           -87.2454u     -127.544u     -5.10577m
+-488.672m           -70.0792u     -111.801u     -3.92769m
+-481.641m           -56.2575u     -97.9131u     -3.00216m
+-474.609m           -45.1387u     -85.6809u     -2.28323m
+-467.578m           -36.2031u     -74.9244u     -1.72969m
+-460.547m           -29.0316u     -65.4774u     -1.30635m
+-453.516m           -23.2789u     -57.1918u     -984.204u
+-446.484m           -18.668u      -49.9308u     -739.988u
+-440.625m           -15.5346u     -44.5764u     -582.639u
+-434.766m           -12.9302u     -39.7837u     -458.185u
+-428.906m           -10.7664u     -35.4983u     -359.852u
+-423.047m           -8.96706u     -31.668u      -282.228u
+-417.188m           -7.47229u     -28.2449u     -221u
+-411.328m           -6.23014u     -25.1867u     -172.751u
+-404.297m           -5.01215u     -21.9452u     -128.21u
+-396.094m           -3.89339u     -18.6804u     -90.1888u
+-385.547m           -2.81766u     -15.1799u     -57.0129u
+-372.656m           -1.90234u     -11.7707u     -32.2511u
+-353.906m           -1.08039u     -8.11939u     -13.8807u
+-321.094m           -407.977n     -4.22471u     -3.10101u
+-126.562m           -1.83354n     -80.021n      -916.771p
+468.75m             232.831p      7.91624n      174.623p
+1.05                931.323p      13.0385n      931.323p
+1.65                1.39698n      18.8593n      1.39698n
+2.25                2.32831n      16.7638n      2.32831n
+2.85                2.79397n      20.0234n      2.79397n
+3.45                3.25963n      30.268n       3.72529n
 3.6                 3.25963n      30.268n       3.72529n
 |
 [POWER Clamp]
@@ -217,60 +219,63 @@ Vinh                1.915         1.775         2.015
 -2.4                1.12635       869.341m      1.29839
 -1.8                662.831m      420.553m      828.138m
 -1.5                435.582m      208.962m      595.535m
--1.35               324.397m      113.287m      480.409m
--1.26914            265.631m      68.5511m      418.895m
--1.21875            229.611m      45.0864m      380.762m
--1.18242            204.016m      31.171m       353.402m
--1.15313            183.654m      22.1487m      331.429m
--1.12852            166.779m      16.1799m      313.042m
--1.10625            151.721m      11.9961m      296.469m
--1.08633            138.446m      9.13023m      281.694m
--1.06641            125.384m      6.96281m      266.976m
--1.04766            113.317m      5.43699m      253.181m
--1.02773            100.776m      4.23685m      238.59m
--1.00781            88.5723m      3.36027m      224.074m
--986.719m           76.0899m      2.68598m      208.796m
--963.281m           62.8631m      2.14972m      191.946m
+-1.34531            320.962m      110.517m      476.872m
+-1.27031            266.473m      69.1456m      419.783m
+-1.21875            229.609m      45.0878m      380.762m
+-1.18594            206.474m      32.3923m      356.044m
+-1.15781            186.889m      23.4545m      334.938m
+-1.13438            170.772m      17.4693m      317.413m
+-1.11563            158.03m       13.6235m      303.438m
+-1.09688            145.444m      10.5519m      289.508m
+-1.07812            133.034m      8.16102m      275.625m
+-1.05937            120.825m      6.33863m      261.795m
+-1.04063            108.848m      4.96987m      248.021m
+-1.02188            97.1494m      3.94989m      234.31m
+-1.00313            85.7573m      3.1909m       220.668m
+-984.375m           74.7354m      2.62361m      207.102m
+-960.938m           61.5844m      2.10544m      190.266m
 -937.5m             49.287m       1.73307m      173.585m
--908.203m           35.4411m      1.40186m      152.989m
--880.078m           24.1682m      1.1768m       133.539m
--857.813m           16.9295m      1.0445m       118.417m
--840.234m           12.3553m      963.476u      106.687m
--823.828m           8.98626m      904.565u      95.9345m
--809.766m           6.73734m      865.78u       86.8937m
--796.875m           5.12985m      838.36u       78.7707m
--783.984m           3.88824m      816.341u      70.8283m
--771.094m           2.94369m      795.9u        63.0941m
--758.203m           2.23187m      772.594u      55.601m
--745.313m           1.69739m      743.109u      48.3882m
--732.422m           1.29571m      706.237u      41.5026m
--719.531m           992.58u       662.576u      34.9996m
--706.641m           762.489u      613.756u      28.9425m
--693.75m            586.762u      561.698u      23.4036m
--680.859m           451.762u      508.278u      18.4495m
--667.969m           347.581u      455.069u      14.1458m
--655.078m           266.938u      403.367u      10.5342m
--642.188m           204.445u      354.163u      7.62026m
--630.469m           159.945u      312.189u      5.54461m
--619.922m           127.885u      276.973u      4.09391m
--610.547m           104.583u      247.851u      3.08967m
--601.172m           85.3119u      220.843u      2.30978m
--592.969m           71.2462u      198.953u      1.77892m
--584.766m           59.3979u      178.705u      1.36298m
--576.563m           49.4095u      160.031u      1.03974m
--568.359m           41.0257u      142.888u      790.263u
--560.156m           33.9942u      127.234u      598.836u
--551.953m           28.1208u      113.001u      452.638u
--543.75m            23.2034u      100.099u      341.437u
--535.547m           19.1117u      88.4556u      257.098u
--527.344m           15.7105u      77.9848u      193.326u
--519.141m           12.8862u      68.5956u      145.18u
--509.766m           10.2562u      59.0892u      104.518u
--498.047m           7.67224u      48.8544u      69.1712u
--482.813m           5.22286u      37.9318u      40.3239u
--461.719m           3.03099u      26.4472u      18.9953u
--427.734m           1.22562u      14.4495u      5.56931u
--346.875m           128.057n      3.07104u      286.847n
+-909.375m           35.9586m      1.41295m      153.802m
+-881.25m            24.5946m      1.18478m      134.341m
+-860.156m           17.6163m      1.05684m      119.994m
+-841.406m           12.6287m      968.331u      107.461m
+-825m               9.19932m      908.303u      96.6962m
+-810.938m           6.90398m      868.658u      87.6384m
+-799.219m           5.39288m      842.881u      80.2327m
+-787.5m             4.19453m      822.014u      72.9758m
+-775.781m           3.25702m      803.462u      65.8777m
+-764.063m           2.53035m      783.774u      58.9715m
+-752.344m           1.96987m      760.051u      52.2812m
+-740.625m           1.53797m      730.527u      45.8452m
+-728.906m           1.20448m      694.92u       39.6903m
+-717.188m           945.932u      654.009u      33.8651m
+-705.469m           744.503u      609.162u      28.4185m
+-693.75m            586.75u       561.712u      23.4036m
+-682.031m           462.633u      513.143u      18.8739m
+-670.313m           364.583u      464.643u      14.8776m
+-658.594m           286.933u      417.265u      11.4494m
+-646.875m           225.351u      371.73u       8.60062m
+-635.156m           176.512u      328.63u       6.31274m
+-624.609m           141.309u      292.309u      4.69347m
+-615.234m           115.679u      262.145u      3.56108m
+-605.859m           94.4817u      234.077u      2.67432m
+-596.484m           76.9813u      208.136u      1.99095m
+-588.281m           64.2296u      187.181u      1.52867m
+-580.078m           53.4756u      167.842u      1.1682m
+-571.875m           44.4357u      150.054u      889.227u
+-563.672m           36.8538u      133.771u      674.651u
+-555.469m           30.5106u      118.93u       510.462u
+-547.266m           25.2086u      105.469u      385.375u
+-539.062m           20.7769u      93.2962u      290.395u
+-530.859m           17.0986u      82.3312u      218.486u
+-522.656m           14.0411u      72.4979u      164.157u
+-513.281m           11.1712u      62.5141u      118.236u
+-502.734m           8.62358u      52.7492u      81.6076u
+-488.672m           6.06244u      41.8439u      49.6437u
+-471.094m           3.86313u      31.0889u      26.559u
+-445.312m           1.96602u      19.8293u      10.5212u
+-393.75m            471.715n      7.67736u      1.61445u
+-271.875m           7.91624n      644.941n      10.7102n
 0                   0             0             0
 |
 [Ramp]

@@ -227,9 +227,9 @@ where only three workers existed) and of the run of section 5, both on this mach
 | C_comp, substitution effect, deck loads | not reported | 1.2 min |
 
 The iteration counts repeat from run to run; the CPU seconds do not. The same 110,454 iterations
-of commit 06d8bf1 took 699 s in one clean-clone CI run and 770 s in the next, and an earlier run
-on this machine spent 40% more CPU time on identical counts while other work ran on it, so a
-CPU figure is good to about 10%.
+took 699 s in the clean-clone CI run of commit fdf59e0 and 770 s in that of commit 06d8bf1, whose
+characterisation is the same, and the run of commit d767afc on six cores and its clean-clone CI
+run gave the same 102,512 iterations in 637 s and 682 s. A CPU figure is good to about 10%.
 
 The ss worker's cost came from operating points. At ss a DC operating point from scratch fails
 its Newton attempt and falls back to a transient operating point, about 950 iterations and 7 to

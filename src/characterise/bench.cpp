@@ -104,24 +104,22 @@ json sweep(spice::Session& session, const Corner& corner, const json& request) {
       for (double v : knots) trace << number(v) << "\n";
     }
 
-    // A path longer than the knot table runs in pieces; each piece starts
-    // from an operating point at the last level of the one before.
-    for (size_t first = 0; first + 1 < knots.size() || first == 0;) {
-      size_t last = std::min(knots.size(), first + static_cast<size_t>(knot_count));
-      std::vector<double> piece(knots.begin() + first, knots.begin() + last);
-      std::vector<double> piece_current, piece_pad;
-      run_knots(session, piece, piece_current, piece_pad);
-      for (size_t j = 0; j < piece.size(); ++j) {
-        size_t k = owner[first + j];
-        if (k == points.size() || !std::isnan(current[k])) continue;
-        // the forced level must reach PAD through the sense path
-        if (std::fabs(piece_pad[j] - points[k]) > 1e-5)
-          session.fail("PAD at " + number(piece_pad[j]) + " V, forced " + number(points[k]));
-        current[k] = piece_current[j];
-        pad[k]     = piece_pad[j];
-      }
-      if (last == knots.size()) break;
-      first = last - 1;
+    // A path longer than the knot table fails rather than start a second run
+    // from an operating point away from 0 V, which can land in another state.
+    if (knots.size() > static_cast<size_t>(knot_count))
+      throw std::runtime_error("sweep path of " + std::to_string(knots.size()) +
+                               " points is longer than the fixture's " +
+                               std::to_string(knot_count) + " knots");
+    std::vector<double> path_current, path_pad;
+    run_knots(session, knots, path_current, path_pad);
+    for (size_t j = 0; j < knots.size(); ++j) {
+      size_t k = owner[j];
+      if (k == points.size()) continue;
+      // the forced level must reach PAD through the sense path
+      if (std::fabs(path_pad[j] - points[k]) > 1e-5)
+        session.fail("PAD at " + number(path_pad[j]) + " V, forced " + number(points[k]));
+      current[k] = path_current[j];
+      pad[k]     = path_pad[j];
     }
   }
   return json{{"current", current}, {"pad", pad}};

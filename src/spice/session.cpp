@@ -64,10 +64,8 @@ struct SessionCallbacks {
   // 1,000 (tt, run of 2026-12-20).
   static int sync(double time, double* delta, double, int, int, int, void*) {
     if (active == nullptr || !active->limit_active_) return 0;
-    Session& session = *active;
-    std::vector<char> name(session.limit_vector_.begin(), session.limit_vector_.end());
-    name.push_back('\0');
-    pvector_info info = ngGet_Vec_Info(name.data());
+    Session& session  = *active;
+    pvector_info info = ngGet_Vec_Info(session.limit_vector_.data());
     if (info == nullptr || info->v_realdata == nullptr || info->v_length == 0) return 0;
     if (session.lifted_at_ < 0 && time >= session.limit_after_) {
       double last = info->v_realdata[info->v_length - 1];
@@ -242,7 +240,8 @@ void Session::set_step_limit(double max_step, double not_before, const std::stri
   limit_active_ = true;
   limit_step_   = max_step;
   limit_after_  = not_before;
-  limit_vector_ = vector;
+  limit_vector_.assign(vector.begin(), vector.end());
+  limit_vector_.push_back('\0');
   limit_level_  = level;
   limit_rising_ = rising;
   lifted_at_    = -1;

@@ -98,7 +98,7 @@ class Session {
   bool        limit_active_ = false;
   double      limit_step_   = 0;
   double      limit_after_  = 0;
-  std::string limit_vector_;
+  std::vector<char> limit_vector_;   // name with its terminator, for ngGet_Vec_Info
   double      limit_level_  = 0;
   bool        limit_rising_ = true;
   double      lifted_at_    = -1;

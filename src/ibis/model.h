@@ -36,6 +36,25 @@ struct Ramp {
   double r_load  = 50.0;
 };
 
+// one [Rising Waveform] or [Falling Waveform] table; time from the input
+// edge, voltage at the die per column, fixture to V_fixture through R_fixture
+struct Waveform {
+  double              r_fixture = 50.0;
+  Triple              v_fixture = na_triple();   // V_fixture, V_fixture_min, V_fixture_max
+  double              c_fixture = 0.0;           // written only when non-zero
+  std::vector<double> time;
+  std::vector<Triple> voltage;
+};
+
+// one [Driver Schedule] row; NaN stands for NA
+struct ScheduleRow {
+  std::string model;
+  double      rise_on_dly  = NAN;
+  double      rise_off_dly = NAN;
+  double      fall_on_dly  = NAN;
+  double      fall_off_dly = NAN;
+};
+
 struct Model {
   std::string              name;
   std::string              model_type;          // I/O, Input, I/O_open_sink, ...
@@ -53,6 +72,9 @@ struct Model {
   IvTable                  power_clamp;
   Ramp                     ramp;
   bool                     has_ramp = false;
+  std::vector<Waveform>    rising;              // [Rising Waveform] tables in file order
+  std::vector<Waveform>    falling;             // [Falling Waveform] tables in file order
+  std::vector<ScheduleRow> driver_schedule;     // empty: no [Driver Schedule]
 };
 
 struct Pin {

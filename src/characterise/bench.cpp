@@ -11,6 +11,7 @@
 #include <stdexcept>
 
 #include "characterise/fixture.h"
+#include "characterise/tables.h"
 
 namespace gadrive::characterise {
 
@@ -37,9 +38,20 @@ void set_core_pin(spice::Session& session, const std::string& source, const Corn
   set_source(session, source, share * corner.vccd - corner.vccd);
 }
 
+// Gate cuts of the segment deck: each cut gate follows its driver through a
+// VCVS of gain 1 referred to its off rail, and gain 0 holds it off. Every
+// request names the gain of every cut it needs, since a worker keeps the
+// last request's values.
+void set_gains(spice::Session& session, const json& request) {
+  if (!request.contains("gains")) return;
+  for (const auto& [source, gain] : request.at("gains").items())
+    session.command("alter " + source + " gain = " + number(gain.get<double>()));
+}
+
 void set_state(spice::Session& session, const Corner& corner, const json& request) {
   set_core_pin(session, "vdata", corner, request.at("data").get<double>());
   set_core_pin(session, "venable", corner, request.at("enable").get<double>());
+  set_gains(session, request);
 }
 
 // ---------------------------------------------------------------------------
@@ -266,9 +278,15 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
     session.set_step_limit(step_max, 1e99, "pad_n", 0, true);
   }
 
+    // branch currents of the segments' drain sources, if asked
+  std::vector<std::string> saved;
+  if (request.contains("save")) saved = request.at("save").get<std::vector<std::string>>();
+  std::string save_line = "save v(pad_n) v(data_n)";
+  for (const auto& vector : saved) save_line += " " + vector;
+
   json reply;
   try {
-    session.command("save v(pad_n) v(data_n)");
+    session.command(save_line);
     size_t used = 0;
     for (; used < windows.size(); ++used) {
       session.command("stop when time > " + number(delay + windows[used]));
@@ -281,7 +299,7 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
       session.command("delete all");
       auto pad = session.real_vector("pad_n");
       if (pad.empty()) session.fail("transient gave no PAD sample");
-      if (std::fabs(pad.back() - level) <= bound) break;
+      if (is_settled(pad.back(), level, bound)) break;
     }
     bool settled = used < windows.size();
     if (!settled) used = windows.size() - 1;
@@ -292,6 +310,15 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
              {"window", windows[used]},
              {"settled", settled},
              {"step_limit_lifted", session.step_limit_lifted_at()}};
+    json vectors = json::object();
+    for (const auto& vector : saved) {
+      auto values = session.real_vector(vector);
+      if (values.size() != time.size())
+        session.fail("saved vector " + vector + " has " + std::to_string(values.size()) +
+                     " points for " + std::to_string(time.size()) + " time points");
+      vectors[vector] = values;
+    }
+    reply["vectors"] = vectors;
     session.count_points(static_cast<long>(time.size()));
   } catch (...) {
     session.clear_step_limit();
@@ -314,6 +341,28 @@ json loads(spice::Session& session, const Corner& corner, const json& request) {
   set_resistor(session, "rforce", 1e12);
   return load_sweep(session, request.at("r_load").get<double>(),
                     request.at("v_term").get<std::vector<double>>());
+}
+
+// ---------------------------------------------------------------------------
+// operating point levels of named nodes
+// ---------------------------------------------------------------------------
+json node_levels(spice::Session& session, const Corner& corner, const json& request) {
+  set_state(session, corner, request);
+  force_pad(session);
+  set_source(session, "vidx", 0.0);
+  for (int k = 0; k < knot_count; ++k) set_source(session, "vk" + std::to_string(k), 0.0);
+  set_source(session, "vpad", request.at("pad").get<double>());
+  session.command("op");
+  json levels = json::object();
+  for (const auto& node : request.at("nodes").get<std::vector<std::string>>()) {
+    auto value = session.real_vector(node);
+    if (value.size() != 1) session.fail("operating point gave no level for " + node);
+    levels[node] = value[0];
+  }
+  session.count_points(1);
+  session.destroy_plots();
+  set_source(session, "vpad", 0.0);
+  return json{{"levels", levels}};
 }
 
 }  // namespace
@@ -345,6 +394,7 @@ json fixture_request(spice::Session& session, const Corner& corner, const json& 
   if (op == "ac") return admittance(session, corner, request);
   if (op == "tran") return transient(session, corner, request);
   if (op == "loads") return loads(session, corner, request);
+  if (op == "levels") return node_levels(session, corner, request);
   throw std::runtime_error("unknown fixture request '" + op + "'");
 }
 

@@ -81,22 +81,56 @@ double volts_of(long long key) {
 // current into PAD by PAD level in whole nanovolts
 using Curve = std::map<long long, double>;
 
-enum State : size_t { driving_low = 0, driving_high = 1, driver_off = 2, state_count = 3 };
-const char* state_names[] = {"low", "high", "off"};
+// a drive state: the data and enable levels and, for a segment's tables,
+// the segment whose gates alone follow their drivers
+using State = size_t;
+constexpr State driving_low = 0, driving_high = 1, driver_off = 2;
+
+struct StateDef {
+  std::string name;
+  double      data;
+  bool        enabled;
+  int         segment;   // -1: every gate follows its driver
+};
 
 struct Run {
   spice::Pool         pool;
   std::vector<Corner> corners;
   double              enable_on  = 1;
   double              enable_off = 0;
+  std::vector<StateDef>    states;
+  std::vector<SegmentDeck> segments;    // the mode's segments
+  std::vector<std::string> cuts;        // every gate cut of the segment deck
   // curves[corner][state]
-  std::vector<std::array<Curve, state_count>> curves;
+  std::vector<std::vector<Curve>> curves;
+  // worker groups by corner: DC deck (gate cuts) and transient deck (drain sources)
+  std::vector<size_t> dc_group, tran_group;
   int                 passes = 0;
 
   explicit Run(int jobs) : pool(jobs) {}
 
-  double data_of(State state) const { return state == driving_high ? 1.0 : 0.0; }
-  double enable_of(State state) const { return state == driver_off ? enable_off : enable_on; }
+  double data_of(State state) const { return states[state].data; }
+  double enable_of(State state) const { return states[state].enabled ? enable_on : enable_off; }
+  const char* name_of(State state) const { return states[state].name.c_str(); }
+
+  // the gain of every cut: 1 follows the driver, 0 holds the gate off
+  json gains_of(State state) const {
+    json gains = json::object();
+    if (cuts.empty()) return gains;
+    const int segment = states[state].segment;
+    for (const auto& cut : cuts) gains[cut] = segment < 0 ? 1.0 : 0.0;
+    if (segment >= 0) {
+      const SegmentDeck& deck = segments[static_cast<size_t>(segment)];
+      for (const auto* list : {&deck.pulldown_cuts, &deck.pullup_cuts})
+        for (const auto& cut : *list) gains[cut] = 1.0;
+    }
+    return gains;
+  }
+
+  json state_request(State state, const std::string& op) const {
+    return json{{"op", op}, {"data", data_of(state)}, {"enable", enable_of(state)},
+                {"gains", gains_of(state)}};
+  }
 };
 
 // one evenly spaced sweep of a state at a corner
@@ -107,9 +141,9 @@ struct Lattice {
 };
 
 json lattice_request(const Run& run, const Lattice& sweep) {
-  return json{{"op", "lattice"},       {"data", run.data_of(sweep.state)},
-              {"enable", run.enable_of(sweep.state)}, {"from", sweep.from},
-              {"to", sweep.to},        {"step", sweep.step}};
+  json request = run.state_request(sweep.state, "lattice");
+  request.update({{"from", sweep.from}, {"to", sweep.to}, {"step", sweep.step}});
+  return request;
 }
 
 // A range on the step's lattice. One that holds 0 V, as every range of the
@@ -158,7 +192,7 @@ void file_currents(Run& run, size_t corner, State state, const std::vector<long 
       char text[320];
       std::snprintf(text, sizeof text,
                     "%s, state %s: PAD at %.6g V gave %.6g A on one sweep and %.6g A on %s",
-                    run.corners[corner].name.c_str(), state_names[state], volts_of(keys[k]),
+                    run.corners[corner].name.c_str(), run.name_of(state), volts_of(keys[k]),
                     known->second, current[k], how.c_str());
       throw std::runtime_error(text);
     }
@@ -169,7 +203,8 @@ void file_currents(Run& run, size_t corner, State state, const std::vector<long 
 // First pass: plain evenly spaced sweeps from 0 V.
 void run_lattices(Run& run, const std::vector<Lattice>& sweeps) {
   std::vector<std::pair<size_t, json>> requests;
-  for (const auto& sweep : sweeps) requests.emplace_back(sweep.corner, lattice_request(run, sweep));
+  for (const auto& sweep : sweeps)
+    requests.emplace_back(run.dc_group[sweep.corner], lattice_request(run, sweep));
   auto replies = run.pool.run(requests);
   for (size_t r = 0; r < sweeps.size(); ++r) {
     const Lattice& sweep = sweeps[r];
@@ -208,12 +243,12 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
       knots     = walk_knots(stretches, divisions, coarse_step, finest_step);
     }
     if (knots.size() > static_cast<size_t>(knot_count))
-      throw std::runtime_error(run.corners[corner].name + ", state " + state_names[state] +
+      throw std::runtime_error(run.corners[corner].name + ", state " + run.name_of(state) +
                                ": a walk needs " + std::to_string(knots.size()) +
                                " knots, over the fixture's " + std::to_string(knot_count));
     for (double& knot : knots) knot = volts_of(nanovolts(side * knot));
     if (std::getenv("GADRIVE_TRACE") != nullptr) {
-      std::fprintf(stderr, "gadrive: walk %s %s:", run.corners[corner].name.c_str(), state_names[state]);
+      std::fprintf(stderr, "gadrive: walk %s %s:", run.corners[corner].name.c_str(), run.name_of(state));
       for (const auto& stretch : stretches)
         std::fprintf(stderr, " [%.6g, %.6g] by %.6g", side * stretch.near, side * stretch.far, stretch.step);
       std::fprintf(stderr, "; %zu knots, %d divisions\n", knots.size(), divisions);
@@ -221,10 +256,11 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
     walks.push_back({corner, static_cast<State>(state), knots, divisions});
   }
   std::vector<std::pair<size_t, json>> requests;
-  for (const auto& walk : walks)
-    requests.emplace_back(walk.corner, json{{"op", "path"}, {"data", run.data_of(walk.state)},
-                                            {"enable", run.enable_of(walk.state)},
-                                            {"knots", walk.knots}, {"divisions", walk.divisions}});
+  for (const auto& walk : walks) {
+    json request = run.state_request(walk.state, "path");
+    request.update({{"knots", walk.knots}, {"divisions", walk.divisions}});
+    requests.emplace_back(run.dc_group[walk.corner], request);
+  }
   auto replies = run.pool.run(requests);
   for (size_t r = 0; r < walks.size(); ++r) {
     const Walk& walk = walks[r];
@@ -257,14 +293,21 @@ struct Need {
 };
 
 struct TableSpec {
-  std::string name;
+  std::string name;        // pulldown, s3_pullup, ...
+  std::string kind;        // pulldown, pullup, gnd_clamp or power_clamp
   double      low, high;   // table voltage range
+  State       on_state;    // the driven state of a pull table
 
   std::vector<Need> needs(const Corner& corner, double v) const {
-    if (name == "pulldown") return {{driving_low, v}, {driver_off, v}};
-    if (name == "pullup") return {{driving_high, corner.vddio - v}, {driver_off, corner.vddio - v}};
-    if (name == "gnd_clamp") return {{driver_off, std::min(v, corner.vddio)}};
+    if (kind == "pulldown") return {{on_state, v}, {driver_off, v}};
+    if (kind == "pullup") return {{on_state, corner.vddio - v}, {driver_off, corner.vddio - v}};
+    if (kind == "gnd_clamp") return {{driver_off, std::min(v, corner.vddio)}};
     return {{driver_off, corner.vddio - v}, {driver_off, corner.vddio}};
+  }
+
+  std::vector<State> states() const {
+    if (kind == "pulldown" || kind == "pullup") return {on_state, driver_off};
+    return {driver_off};
   }
 
   // the table's current from the curves, NaN where one is missing
@@ -277,14 +320,14 @@ struct TableSpec {
       if (found == curve.end()) return NAN;
       currents.push_back(found->second);
     }
-    if (name == "gnd_clamp") return currents[0];
+    if (kind == "gnd_clamp") return currents[0];
     return currents[0] - currents[1];
   }
 
   // the table voltage at which a PAD level falls at a corner
   double voltage_of(const Corner& corner, long long pad) const {
     double level = volts_of(pad);
-    if (name == "pullup" || name == "power_clamp") return corner.vddio - level;
+    if (kind == "pullup" || kind == "power_clamp") return corner.vddio - level;
     return level;
   }
 };
@@ -293,7 +336,7 @@ struct TableSpec {
 Samples samples_of(const Run& run, const TableSpec& spec) {
   std::set<long long> candidates;
   for (size_t c = 0; c < run.corners.size(); ++c)
-    for (size_t s = 0; s < state_count; ++s)
+    for (State s : spec.states())
       for (const auto& [pad, current] : run.curves[c][s]) {
         double v = spec.voltage_of(run.corners[c], pad);
         if (nanovolts(v) >= nanovolts(spec.low) && nanovolts(v) <= nanovolts(spec.high))
@@ -301,7 +344,7 @@ Samples samples_of(const Run& run, const TableSpec& spec) {
       }
   // the GND clamp is held at its VDDIO value above VDDIO: every lattice
   // level there is a candidate
-  if (spec.name == "gnd_clamp")
+  if (spec.kind == "gnd_clamp")
     for (long long key = nanovolts(spec.low); key <= nanovolts(spec.high);
          key += nanovolts(coarse_step))
       candidates.insert(key);
@@ -354,12 +397,21 @@ json table_json(const Grid& grid, size_t corner) {
               {"rounds", grid.rounds}};
 }
 
-std::vector<TableSpec> table_specs() {
+// the whole pad's four tables, then each segment's pull tables
+std::vector<TableSpec> table_specs(const Run& run) {
   const double top = highest_vddio();
-  return {{"pulldown", -top, 2 * top},
-          {"pullup", -top, 2 * top},
-          {"gnd_clamp", -top, top},
-          {"power_clamp", -top, 0.0}};
+  std::vector<TableSpec> specs = {{"pulldown", "pulldown", -top, 2 * top, driving_low},
+                                  {"pullup", "pullup", -top, 2 * top, driving_high},
+                                  {"gnd_clamp", "gnd_clamp", -top, top, driver_off},
+                                  {"power_clamp", "power_clamp", -top, 0.0, driver_off}};
+  for (State s = 0; s < run.states.size(); ++s) {
+    const StateDef& state = run.states[s];
+    if (state.segment < 0) continue;
+    const std::string& segment = run.segments[static_cast<size_t>(state.segment)].name;
+    if (state.data == 0.0) specs.push_back({segment + "_pulldown", "pulldown", -top, 2 * top, s});
+    else specs.push_back({segment + "_pullup", "pullup", -top, 2 * top, s});
+  }
+  return specs;
 }
 
 // First pass: every state from 0 V both ways over the whole range of the
@@ -367,16 +419,16 @@ std::vector<TableSpec> table_specs() {
 void first_pass(Run& run) {
   std::vector<Lattice> sweeps;
   for (size_t c = 0; c < run.corners.size(); ++c) {
-    std::array<std::pair<double, double>, state_count> ranges;
-    for (auto& range : ranges) range = {INFINITY, -INFINITY};
-    for (const auto& spec : table_specs())
+    std::vector<std::pair<double, double>> ranges(run.states.size(), {INFINITY, -INFINITY});
+    for (const auto& spec : table_specs(run))
       for (double v : {spec.low, spec.high})
         for (const auto& need : spec.needs(run.corners[c], v)) {
           ranges[need.state].first  = std::min(ranges[need.state].first, need.pad);
           ranges[need.state].second = std::max(ranges[need.state].second, need.pad);
         }
-    for (size_t s = 0; s < state_count; ++s)
-      add_range(sweeps, c, static_cast<State>(s), ranges[s].first, ranges[s].second, coarse_step);
+    for (State s = 0; s < run.states.size(); ++s)
+      if (ranges[s].first <= ranges[s].second)
+        add_range(sweeps, c, s, ranges[s].first, ranges[s].second, coarse_step);
   }
   run_lattices(run, sweeps);
 }
@@ -389,7 +441,7 @@ std::map<std::string, Grid> joint_grids(Run& run) {
     std::map<std::string, Grid> grids;
     std::vector<Lattice> sweeps;
     std::string missing;
-    for (const auto& spec : table_specs()) {
+    for (const auto& spec : table_specs(run)) {
       std::vector<Shortfall> shortfalls;
       Samples samples = samples_of(run, spec);
       Grid grid       = select_grid(spec.name, samples, longest_step, shortfalls);
@@ -434,7 +486,7 @@ std::map<std::string, Grid> kept_grids(Run& run, const json& kept) {
   first_pass(run);
   std::vector<Lattice> sweeps;
   std::map<std::string, std::vector<double>> points;
-  for (const auto& spec : table_specs()) {
+  for (const auto& spec : table_specs(run)) {
     points[spec.name] = kept.at(spec.name).get<std::vector<double>>();
     const auto& rows  = points[spec.name];
     for (size_t k = 0; k + 1 < rows.size(); ++k) {
@@ -453,7 +505,7 @@ std::map<std::string, Grid> kept_grids(Run& run, const json& kept) {
   if (!sweeps.empty()) run_walks(run, sweeps);
 
   std::map<std::string, Grid> grids;
-  for (const auto& spec : table_specs()) {
+  for (const auto& spec : table_specs(run)) {
     Grid grid   = check_grid(spec.name, points[spec.name], samples_of(run, spec));
     grid.rounds = run.passes;
     grids[spec.name] = std::move(grid);
@@ -479,6 +531,21 @@ double predicted_level(const CornerTables& tables, const Corner& corner, double 
     return tables.buffer_current(pad, corner.vddio, ku, kd) - (v_term - pad) / r_load;
   };
   return solve_level(balance, -corner.vddio, 2 * corner.vddio);
+}
+
+// the four 50-ohm fixture edges; [Ramp] reads the rising edge into 50 ohm
+// to GND and the falling edge into 50 ohm to VDDIO
+struct Edge {
+  std::string name;
+  double      data_from, data_to, v_term_share;
+  std::string ramp;
+};
+
+std::vector<Edge> fixture_edges() {
+  return {{"rise_gnd", 0.0, 1.0, 0.0, "rise"},
+          {"fall_vddio", 1.0, 0.0, 1.0, "fall"},
+          {"rise_vddio", 0.0, 1.0, 1.0, ""},
+          {"fall_gnd", 1.0, 0.0, 0.0, ""}};
 }
 
 spice::Handler fixture_handler(const Corner& corner) {
@@ -575,20 +642,96 @@ std::vector<json> measure_thresholds(const Runner& run,
 // ---------------------------------------------------------------------------
 namespace {
 
-// the run's corners and states, and a worker group a corner sharing the jobs
+// the run's corners and whole-pad states, and two worker groups a corner
+// sharing the jobs: the DC deck and the transient deck
 void open_run(Run& run, const CharacteriseOptions& options, const std::string& folder) {
   for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
-  run.curves.assign(run.corners.size(), {});
   run.enable_on  = options.mode.enable_active == "0" ? 0.0 : 1.0;
   run.enable_off = 1.0 - run.enable_on;
-  const int per_corner = spice::workers_per_group(options.jobs, run.corners.size());
+  run.states     = {{"low", 0.0, true, -1}, {"high", 1.0, true, -1}, {"off", 0.0, false, -1}};
+  const bool staged = !options.segments.empty() && !options.tables_only;
+  if (staged)
+    for (const auto& segment : options.segments)
+      for (const auto* list : {&segment.pulldown_cuts, &segment.pullup_cuts})
+        run.cuts.insert(run.cuts.end(), list->begin(), list->end());
+
+  const size_t decks   = staged ? 2 : 1;
+  const int per_group  = spice::workers_per_group(options.jobs, run.corners.size() * decks);
   for (const auto& corner : run.corners) {
-    FixtureInputs inputs{models_header(options.models_library, corner.name), options.netlist,
-                         true, options.ports};
-    run.pool.add(corner.name, folder + "/" + corner.name, spice::Settings{},
-                 fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
-                 fixture_handler(corner), per_corner);
+    for (size_t d = 0; d < decks; ++d) {
+      const std::string netlist = !staged ? options.netlist
+                                  : d == 0 ? options.cut_netlist
+                                           : options.drain_netlist;
+      const std::string name = corner.name + (d == 0 ? "" : "-tran");
+      FixtureInputs inputs{models_header(options.models_library, corner.name), netlist, true,
+                           options.ports};
+      size_t group = run.pool.add(name, folder + "/" + name, spice::Settings{},
+                                  fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
+                                  fixture_handler(corner), per_group);
+      (d == 0 ? run.dc_group : run.tran_group).push_back(group);
+      if (decks == 1) run.tran_group.push_back(group);
+    }
   }
+}
+
+// Segments of the mode: a segment whose gates are at their on level at
+// one data level, by an operating point at the first corner with every
+// gate following its driver. Each is then given its own driven states.
+void add_segment_states(Run& run, const CharacteriseOptions& options) {
+  if (run.cuts.empty()) return;
+  const Corner& corner = run.corners[0];
+  std::vector<std::pair<size_t, json>> requests;
+  for (State s : {driving_low, driving_high}) {
+    json request = run.state_request(s, "levels");
+    std::vector<std::string> nodes;
+    for (const auto& segment : options.segments) {
+      nodes.insert(nodes.end(), segment.pulldown_gates.begin(), segment.pulldown_gates.end());
+      nodes.insert(nodes.end(), segment.pullup_gates.begin(), segment.pullup_gates.end());
+    }
+    request.update({{"pad", 0.0}, {"nodes", nodes}});
+    requests.emplace_back(run.dc_group[0], request);
+  }
+  auto replies = run.pool.run(requests);
+  const json& low  = replies[0].at("levels");
+  const json& high = replies[1].at("levels");
+
+  // a gate is on past half of VDDIO from its off rail
+  const double half = corner.vddio / 2;
+  auto all_on = [&](const json& levels, const std::vector<std::string>& gates, bool pulldown) {
+    bool on = !gates.empty();
+    for (const auto& gate : gates) {
+      double level = levels.at(gate).get<double>();
+      on = on && (pulldown ? level > half : level < half);
+    }
+    return on;
+  };
+  auto any_on = [&](const json& levels, const std::vector<std::string>& gates, bool pulldown) {
+    bool on = false;
+    for (const auto& gate : gates) {
+      double level = levels.at(gate).get<double>();
+      on = on || (pulldown ? level > half : level < half);
+    }
+    return on;
+  };
+  for (const auto& segment : options.segments) {
+    bool pulls_down = any_on(low, segment.pulldown_gates, true);
+    bool pulls_up   = any_on(high, segment.pullup_gates, false);
+    std::cerr << "gadrive: segment " << segment.name << " at " << corner.name << ": pull-down "
+              << (pulls_down ? "on" : "off") << " with OUT low, pull-up "
+              << (pulls_up ? "on" : "off") << " with OUT high\n";
+    if (!pulls_down && !pulls_up) continue;
+    // a push-pull segment: both sides follow OUT, and neither is on at the
+    // other level
+    if (!all_on(low, segment.pulldown_gates, true) || !all_on(high, segment.pullup_gates, false) ||
+        any_on(high, segment.pulldown_gates, true) || any_on(low, segment.pullup_gates, false))
+      throw std::runtime_error("segment " + segment.name +
+                               " does not follow OUT as a push-pull pair at " + corner.name);
+    const int index = static_cast<int>(run.segments.size());
+    run.segments.push_back(segment);
+    run.states.push_back({segment.name + "_low", 0.0, true, index});
+    run.states.push_back({segment.name + "_high", 1.0, true, index});
+  }
+  if (run.segments.empty()) throw std::runtime_error("no segment of the driver follows OUT");
 }
 
 }  // namespace
@@ -596,6 +739,7 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
 TablesRun characterise_tables(const CharacteriseOptions& options) {
   Run run(options.jobs);
   open_run(run, options, options.build + "/run/tables");
+  run.curves.assign(run.corners.size(), std::vector<Curve>(run.states.size()));
   TablesRun result;
   result.corners = run.corners;
   result.grids   = joint_grids(run);
@@ -606,6 +750,8 @@ TablesRun characterise_tables(const CharacteriseOptions& options) {
 void characterise(const CharacteriseOptions& options) {
   Run run(options.jobs);
   open_run(run, options, options.build + "/run/char");
+  add_segment_states(run, options);
+  run.curves.assign(run.corners.size(), std::vector<Curve>(run.states.size()));
 
   const std::string model      = options.mode.model;
   const std::string grid_path  = options.build + "/char/" + model + ".grid.json";
@@ -645,6 +791,35 @@ void characterise(const CharacteriseOptions& options) {
     t.gc_v  = grids["gnd_clamp"].points;   t.gc_i = grids["gnd_clamp"].values[c];
     t.pc_v  = grids["power_clamp"].points; t.pc_i = grids["power_clamp"].values[c];
   }
+  // each segment's pull tables, and how far their sum lies from the whole
+  // pad's at the whole pad's rows, in interpolation bounds
+  auto segment_results = [&](size_t c) {
+    json segments = json::object();
+    for (const auto& segment : run.segments) {
+      const Grid& pulldown = grids.at(segment.name + "_pulldown");
+      const Grid& pullup   = grids.at(segment.name + "_pullup");
+      segments[segment.name] = {{"pulldown", table_json(pulldown, c)},
+                                {"pullup", table_json(pullup, c)}};
+    }
+    if (run.segments.empty()) return segments;
+    json sums = json::object();
+    for (const char* side : {"pulldown", "pullup"}) {
+      std::vector<PartTable> parts;
+      for (const auto& segment : run.segments) {
+        const Grid& grid = grids.at(segment.name + "_" + side);
+        parts.push_back({grid.points, grid.values[c]});
+      }
+      const Grid& whole = grids.at(side);
+      SumCheck check    = sum_check(whole.points, whole.values[c], parts);
+      sums[side] = {{"worst_ratio", check.worst_ratio}, {"at_voltage", check.at},
+                    {"points", check.points}};
+      std::cerr << "gadrive: " << run.corners[c].name << " segment " << side
+                << " tables against the whole pad's: " << check.worst_ratio
+                << " of the interpolation bound at " << check.at << " V\n";
+    }
+    segments["sum_against_whole"] = sums;
+    return segments;
+  };
   auto table_results = [&](size_t c) {
     return json{{"pulldown", table_json(grids["pulldown"], c)},
                 {"pullup", table_json(grids["pullup"], c)},
@@ -666,24 +841,29 @@ void characterise(const CharacteriseOptions& options) {
     return;
   }
 
-  // one batch: thresholds, C_comp, both 50-ohm edges and the removed-device tables
+  // one batch: thresholds, C_comp, the four 50-ohm edges and the removed-device tables
   std::vector<std::pair<size_t, json>> requests;
   std::vector<size_t> threshold_at(run.corners.size()), ac_at(run.corners.size());
   for (size_t c = 0; c < run.corners.size(); ++c) {
     threshold_at[c] = requests.size();
-    if (!options.mode.input_pin.empty())
-      requests.emplace_back(c, threshold_request(run.corners[c], run.enable_off, options.mode.input_pin));
+    if (!options.mode.input_pin.empty()) {
+      json request = threshold_request(run.corners[c], run.enable_off, options.mode.input_pin);
+      request["gains"] = run.gains_of(driver_off);
+      requests.emplace_back(run.dc_group[c], request);
+    }
     ac_at[c] = requests.size();
-    requests.emplace_back(c, json{{"op", "ac"}, {"enable", run.enable_off},
-                                  {"level", run.corners[c].vddio / 2},
-                                  {"frequency", ccomp_frequency}});
+    requests.emplace_back(run.tran_group[c], json{{"op", "ac"}, {"enable", run.enable_off},
+                                                  {"level", run.corners[c].vddio / 2},
+                                                  {"frequency", ccomp_frequency}});
   }
 
-  struct Edge {
-    std::string name;
-    double      data_from, data_to, v_term_share;
-  };
-  const std::vector<Edge> edges = {{"rise", 0.0, 1.0, 0.0}, {"fall", 1.0, 0.0, 1.0}};
+  // every segment's drain currents are saved on every edge
+  std::vector<std::string> drains;
+  for (const auto& segment : run.segments)
+    for (const auto* list : {&segment.pulldown_drains, &segment.pullup_drains})
+      drains.insert(drains.end(), list->begin(), list->end());
+
+  const std::vector<Edge> edges = fixture_edges();
   std::vector<double> windows;
   for (int k = 0; k <= window_doublings; ++k) windows.push_back(options.first_window * (1 << k));
   struct EdgeRun {
@@ -699,15 +879,16 @@ void characterise(const CharacteriseOptions& options) {
       double start  = predicted_level(tables[c], corner, edge.data_from, 1 - edge.data_from, 50.0, v_term);
       double level  = predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, 50.0, v_term);
       edge_runs.push_back({c, e, requests.size(), start, level, v_term});
-      requests.emplace_back(c, json{{"op", "tran"}, {"enable", run.enable_on},
-                                    {"data_from", edge.data_from}, {"data_to", edge.data_to},
-                                    {"delay", data_delay}, {"edge", data_edge},
-                                    {"windows", windows}, {"step_max", step_max},
-                                    {"step_tail", step_tail}, {"r_load", 50.0}, {"v_term", v_term},
-                                    {"settle_level", level},
-                                    {"settle_bound", settle_fraction * std::fabs(level)},
-                                    {"release_level", start + release_share * (level - start)},
-                                    {"release_rising", level > start}});
+      requests.emplace_back(run.tran_group[c],
+                            json{{"op", "tran"}, {"enable", run.enable_on},
+                                 {"data_from", edge.data_from}, {"data_to", edge.data_to},
+                                 {"delay", data_delay}, {"edge", data_edge},
+                                 {"windows", windows}, {"step_max", step_max},
+                                 {"step_tail", step_tail}, {"r_load", 50.0}, {"v_term", v_term},
+                                 {"settle_level", level},
+                                 {"settle_bound", settle_bound(start, level)},
+                                 {"release_level", start + release_share * (level - start)},
+                                 {"release_rising", level > start}, {"save", drains}});
     }
 
   size_t removed_at = requests.size();
@@ -738,21 +919,25 @@ void characterise(const CharacteriseOptions& options) {
     auto data   = reply.at("data").get<std::vector<double>>();
     double window = reply.at("window").get<double>();
     double miss   = std::fabs(pad.back() - edge_run.level);
+    double bound  = settle_bound(edge_run.start, edge_run.level);
     std::cerr << "gadrive: " << corner.name << " " << edge.name << " window " << window * 1e9
               << " ns: end " << pad.back() << " V, DC level " << edge_run.level << " V\n";
     if (!reply.at("settled").get<bool>()) {
       char text[240];
       std::snprintf(text, sizeof text,
-                    "%s %s edge: after %.4g ns the pad is at %.6g V, %.3g%% from the DC level "
-                    "%.6g V that the tables predict (limit %.3g%%)",
+                    "%s %s edge: after %.4g ns the pad is at %.6g V, %.4g mV from the DC level "
+                    "%.6g V that the tables predict (limit %.4g mV, 1%% of the swing from "
+                    "%.6g V or 1 mV)",
                     corner.name.c_str(), edge.name.c_str(), window * 1e9, pad.back(),
-                    100 * miss / std::fabs(edge_run.level), edge_run.level, 100 * settle_fraction);
+                    miss * 1e3, edge_run.level, bound * 1e3, edge_run.start);
       throw std::runtime_error(text);
     }
     double time_zero = crossing_time(time, data, 0.5 * corner.vccd, 0.0);
     RampMeasure ramp = ramp_of(time, pad, time_zero);
-    edge_results[edge_run.corner][edge.name] = {
+    json& edge_result = edge_results[edge_run.corner][edge.name];
+    edge_result = {
         {"window", window},          {"dc_level", edge_run.level}, {"end_level", pad.back()},
+        {"start_level", edge_run.start}, {"settle_bound", bound},
         {"settle_miss", miss},       {"time_zero", time_zero},
         {"dv", ramp.dv},             {"dt", ramp.dt},
         {"v20", ramp.v20},           {"v80", ramp.v80},
@@ -760,9 +945,27 @@ void characterise(const CharacteriseOptions& options) {
         {"r_load", 50.0},            {"v_term", edge_run.v_term},
         {"samples", time.size()},
         {"step_limit_lifted", reply.at("step_limit_lifted")}};
+    if (!edge.ramp.empty()) edge_results[edge_run.corner][edge.ramp] = edge_result;
+
+    // each segment's pull-down and pull-up drain currents, summed over its sources
+    json segment_currents = json::object();
+    const json& vectors   = reply.at("vectors");
+    for (const auto& segment : run.segments)
+      for (const auto& [side, list] : {std::pair<const char*, const std::vector<std::string>*>{
+                                           "pulldown", &segment.pulldown_drains},
+                                       {"pullup", &segment.pullup_drains}}) {
+        std::vector<double> sum(time.size(), 0.0);
+        for (const auto& name : *list) {
+          auto values = vectors.at(name).get<std::vector<double>>();
+          for (size_t k = 0; k < sum.size(); ++k) sum[k] += values[k];
+        }
+        segment_currents[segment.name][side] = sum;
+      }
     write_json_atomic(options.build + "/char/" + corner.name + "/" + model + "." + edge.name +
                           ".wave.json",
-                      json{{"time", time}, {"pad", pad}, {"data", data}});
+                      json{{"generator", "gadrive characterise"}, {"time", time}, {"pad", pad},
+                           {"data", data}, {"time_zero", time_zero}, {"r_load", 50.0},
+                           {"v_term", edge_run.v_term}, {"segments", segment_currents}});
   }
 
   // results
@@ -787,6 +990,7 @@ void characterise(const CharacteriseOptions& options) {
                     {"admittance_real", ac.at("admittance_real")},
                     {"admittance_imag", imag}, {"level", corner.vddio / 2}}},
         {"edges", edge_results[c]},
+        {"segments", segment_results(c)},
         {"thresholds", thresholds},
     };
     write_json_atomic(options.build + "/char/" + corner.name + "/" + model + ".json", result);

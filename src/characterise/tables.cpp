@@ -236,6 +236,45 @@ std::vector<double> walk_knots(const std::vector<Stretch>& stretches, int divisi
 // ---------------------------------------------------------------------------
 // edges
 // ---------------------------------------------------------------------------
+SumCheck sum_check(const std::vector<double>& voltage, const std::vector<double>& whole,
+                   const std::vector<PartTable>& parts) {
+  if (voltage.empty() || voltage.size() != whole.size())
+    throw std::runtime_error("sum check: the whole table is empty or its columns differ");
+  if (parts.empty()) throw std::runtime_error("sum check: no part tables");
+  for (const auto& part : parts)
+    if (part.voltage.size() < 2 || part.voltage.size() != part.current.size() ||
+        part.voltage.front() > voltage.front() + 1e-12 ||
+        part.voltage.back() < voltage.back() - 1e-12)
+      throw std::runtime_error("sum check: a part table does not span the whole table's range");
+
+  SumCheck check;
+  std::vector<double> ratios;
+  for (size_t k = 0; k < voltage.size(); ++k) {
+    double sum = 0;
+    for (const auto& part : parts) sum += interpolate(part.voltage, part.current, voltage[k]);
+    if (!std::isfinite(sum) || !std::isfinite(whole[k]))
+      throw std::runtime_error("sum check: a current that is not a number");
+    ratios.push_back(std::fabs(sum - whole[k]) / interpolation_bound(whole[k]));
+  }
+  Worst worst       = worst_of(ratios);
+  check.worst_ratio = worst.ratio;
+  check.at          = voltage[worst.index];
+  check.points      = voltage.size();
+  return check;
+}
+
+double settle_bound(double start, double level) {
+  if (!std::isfinite(start) || !std::isfinite(level))
+    throw std::runtime_error("settling bound of a level that is not a number");
+  return std::max(settle_fraction * std::fabs(level - start), settle_floor);
+}
+
+bool is_settled(double last, double level, double bound) {
+  if (!std::isfinite(last) || !std::isfinite(level) || !(bound > 0))
+    throw std::runtime_error("settling test on a value that is not a number");
+  return std::fabs(last - level) <= bound;
+}
+
 double crossing_time(const std::vector<double>& time, const std::vector<double>& value,
                      double level, double start) {
   if (time.size() != value.size() || time.size() < 2)

@@ -78,6 +78,23 @@ void check_samples(const std::string& table, const Samples& samples, size_t corn
 
 std::vector<double> uniform_points(double low, double high, double step);
 
+// The sum of part tables against a whole table at the whole's points, as a
+// ratio to the interpolation bound of the whole's current there: the worst
+// ratio, the voltage where it falls and the count. Parts are interpolated
+// linearly; a part that does not span the whole's range, or an empty or
+// mismatched table, fails.
+struct PartTable {
+  std::vector<double> voltage;
+  std::vector<double> current;
+};
+struct SumCheck {
+  double worst_ratio = -1.0;
+  double at          = 0.0;
+  size_t points      = 0;
+};
+SumCheck sum_check(const std::vector<double>& voltage, const std::vector<double>& whole,
+                   const std::vector<PartTable>& parts);
+
 // ---------------------------------------------------------------------------
 // sweep paths
 // ---------------------------------------------------------------------------
@@ -126,6 +143,15 @@ struct RampMeasure {
 // 20% and 80% of the swing from the first to the final level
 RampMeasure ramp_of(const std::vector<double>& time, const std::vector<double>& value,
                     double start);
+
+// Settling of a transient window: the last sample within 1% of the edge's
+// own swing (the predicted DC level less the starting level) or 1 mV,
+// whichever is larger. A bound on the level itself would be picovolts for
+// an edge that ends at 0 V and tens of millivolts near a rail.
+inline constexpr double settle_fraction = 0.01;
+inline constexpr double settle_floor    = 1e-3;
+double settle_bound(double start, double level);
+bool   is_settled(double last, double level, double bound);
 
 // root of f on [low, high] by bisection; f must change sign
 double solve_level(const std::function<double(double)>& f, double low, double high);

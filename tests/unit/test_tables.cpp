@@ -294,3 +294,82 @@ TEST(Tables, WalkWithBadStretchOrStepsFails) {
   EXPECT_THROW(walk_knots({{0.0, 0.2, 0.0001}}, 16, 0.0375, 0.001), std::runtime_error);
   EXPECT_THROW(walk_knots({{0.0, 0.2, 0.01}}, 0, 0.0375, 0.001), std::runtime_error);
 }
+
+// ---------------------------------------------------------------------------
+// settling of a transient window
+// ---------------------------------------------------------------------------
+TEST(Tables, SettlingJustPastTheBoundOnAnEdgeThatEndsAtZero) {
+  // falling edge from 1.5 V to 0 V: 1% of the 1.5 V swing is 15 mV
+  const double bound = settle_bound(1.5, 0.0);
+  EXPECT_DOUBLE_EQ(bound, 15e-3);
+  EXPECT_TRUE(is_settled(14.9e-3, 0.0, bound));
+  EXPECT_FALSE(is_settled(15.1e-3, 0.0, bound));
+  EXPECT_TRUE(is_settled(-14.9e-3, 0.0, bound));
+  EXPECT_FALSE(is_settled(-15.1e-3, 0.0, bound));
+}
+
+TEST(Tables, SettlingJustPastTheBoundOnAnEdgeThatEndsNearARail) {
+  // a weak segment into 50 ohm to VDDIO: 3.3 V to 2.97 V, 3.3 mV bound,
+  // where 1% of the level would have been 29.7 mV
+  const double bound = settle_bound(3.3, 2.97);
+  EXPECT_NEAR(bound, 3.3e-3, 1e-12);
+  EXPECT_TRUE(is_settled(2.97 + 3.2e-3, 2.97, bound));
+  EXPECT_FALSE(is_settled(2.97 + 3.4e-3, 2.97, bound));
+  EXPECT_TRUE(is_settled(2.97 - 3.2e-3, 2.97, bound));
+  EXPECT_FALSE(is_settled(2.97 - 3.4e-3, 2.97, bound));
+}
+
+TEST(Tables, SettlingFloorIsOneMillivoltForASmallSwing) {
+  // a 50 mV swing: 1% is 0.5 mV, so the 1 mV floor holds
+  const double bound = settle_bound(0.0, 0.05);
+  EXPECT_DOUBLE_EQ(bound, 1e-3);
+  EXPECT_TRUE(is_settled(0.05 - 0.99e-3, 0.05, bound));
+  EXPECT_FALSE(is_settled(0.05 - 1.01e-3, 0.05, bound));
+}
+
+TEST(Tables, SettlingOnANumberThatIsNotOneFails) {
+  EXPECT_THROW(settle_bound(NAN, 0.0), std::runtime_error);
+  EXPECT_THROW(is_settled(NAN, 0.0, 1e-3), std::runtime_error);
+  EXPECT_THROW(is_settled(0.0, 0.0, 0.0), std::runtime_error);
+}
+
+// ---------------------------------------------------------------------------
+// segment tables against the whole pad
+// ---------------------------------------------------------------------------
+TEST(Tables, SegmentSumJustPastTheBoundFailsItsPoint) {
+  // whole 10 mA at 1 V, bound 0.1 mA: parts 4 mA and 5.899 mA miss by
+  // 0.101 mA, 1.01 of the bound; at 2 V 8 mA + 6.9495 mA equal the whole
+  const std::vector<double> voltage = {0.0, 1.0, 2.0};
+  const std::vector<double> whole   = {0.0, 10e-3, 14.9495e-3};
+  PartTable a{{-1.0, 3.0}, {-4e-3, 12e-3}};
+  PartTable b{{0.0, 1.0, 3.0}, {0.0, 5.899e-3, 8e-3}};
+  SumCheck check = sum_check(voltage, whole, {a, b});
+  EXPECT_EQ(check.points, 3u);
+  EXPECT_NEAR(check.worst_ratio, 1.01, 1e-9);
+  EXPECT_GT(check.worst_ratio, 1.0);
+  EXPECT_DOUBLE_EQ(check.at, 1.0);
+}
+
+TEST(Tables, SegmentSumWithinTheBoundPasses) {
+  const std::vector<double> voltage = {0.0, 1.0, 2.0};
+  const std::vector<double> whole   = {1e-6, 10e-3, 16e-3};
+  PartTable a{{0.0, 2.0}, {0.0, 8e-3}};                     // 4 mA at 1 V
+  PartTable b{{0.0, 1.0, 2.0}, {0.5e-6, 5.95e-3, 8.05e-3}};
+  SumCheck check = sum_check(voltage, whole, {a, b});
+  // at 1 V: 9.95 mA against 10 mA, 0.5 of the 0.1 mA bound; at 2 V 16.05
+  // against 16 mA, 0.3125 of 0.16 mA; at 0 V 0.5 uA off, 0.25 of 2 uA
+  EXPECT_NEAR(check.worst_ratio, 0.5, 1e-9);
+  EXPECT_DOUBLE_EQ(check.at, 1.0);
+  // the same misses in the other order pick the same worst
+  SumCheck swapped = sum_check(voltage, whole, {b, a});
+  EXPECT_DOUBLE_EQ(swapped.worst_ratio, check.worst_ratio);
+}
+
+TEST(Tables, SegmentSumWithAShortOrMissingPartFails) {
+  const std::vector<double> voltage = {0.0, 1.0, 2.0};
+  const std::vector<double> whole   = {0.0, 1e-3, 2e-3};
+  EXPECT_THROW(sum_check(voltage, whole, {}), std::runtime_error);
+  EXPECT_THROW(sum_check(voltage, whole, {PartTable{{0.0, 1.5}, {0.0, 1e-3}}}), std::runtime_error);
+  EXPECT_THROW(sum_check(voltage, {0.0}, {PartTable{{0.0, 2.0}, {0.0, 2e-3}}}), std::runtime_error);
+  EXPECT_THROW(sum_check(voltage, whole, {PartTable{{0.0, 2.0}, {0.0, NAN}}}), std::runtime_error);
+}

@@ -612,9 +612,9 @@ class Analysis {
       if (flat_.find(device.drain) == gathered.gate || flat_.find(device.source) == gathered.gate)
         drivers.push_back(i);
     }
-    const auto& ports       = flat_.scopes.front().nets;
-    const bool  port_driven = std::any_of(ports.begin(), ports.end(), [&](const auto& entry) {
-      return flat_.find(entry.second.net) == gathered.gate;
+    const auto& ports       = cell_.ports;
+    const bool  port_driven = std::any_of(ports.begin(), ports.end(), [&](const auto& port) {
+      return flat_.find(flat_.local(0, port)) == gathered.gate;
     });
     if (drivers.empty() && !port_driven)
       fail("gate net " + group.name + " of the " + side_name(group.side) +

@@ -149,6 +149,19 @@ TEST(TraceInverter, DrainSourcesAtTheFingerLines) {
                        "no segment s3"));
 }
 
+TEST(TraceInverter, CutBelowTheCell) {
+  const auto  drivers = small_drivers("inverter.spice", "wrap_top");
+  const auto& down    = group_named(drivers, "pd<0>");
+  EXPECT_EQ(down.scope, "xcore");
+  EXPECT_EQ(paths_of(down), (std::vector<std::string>{"xcore.xout.xn1", "xcore.xout.xn2"}));
+  EXPECT_EQ(down.cut.subckt, "inv_top");
+  EXPECT_EQ(down.cut.path, "xcore");
+  EXPECT_EQ(down.cut.instances, (std::vector<std::string>{"Xout"}));
+  EXPECT_EQ(down.cut.off_net, "VSS");
+  EXPECT_EQ(trace::drain_branches(drivers, "s0", trace::Side::pull_down, "xdut"),
+            (std::vector<std::string>{"v.xdut.xcore.xout.vgd_s0_pd#branch"}));
+}
+
 // ---------------------------------------------------------------------------
 // Segmented stage
 // ---------------------------------------------------------------------------

@@ -21,3 +21,7 @@ Xpu IN pu<0> VSS VDD inv
 Xout PAD pd<0>
 + pu<0> VSS VDD stage
 .ENDS inv_top
+
+.SUBCKT wrap_top PAD IN VDD VSS
+Xcore PAD IN VDD VSS inv_top
+.ENDS wrap_top

@@ -9,6 +9,7 @@
 
 #include "characterise/characterise.h"
 #include "cli/commands.h"
+#include "trace/drivers.h"
 #include "characterise/validity.h"
 #include "netlist/netlist.h"
 
@@ -109,6 +110,46 @@ CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mod
   options.netlist        = absolute(sim_path);
   options.ports          = setup.copy.ports;
   options.models_library = paths.models_library;
+
+  // the staged driver's segments: the DC deck cuts every segment gate and
+  // lets it follow its driver through a VCVS, the transient deck has 0 V
+  // sources in series with every segment's drains
+  netlist::Library library = netlist::read_spice_text(setup.copy.text, sim_path);
+  trace::Drivers drivers   = trace::find_drivers(library, mode.cell, mode.pad, mode.rails);
+  trace::Edits cuts;
+  for (const auto& group : drivers.groups)
+    if (!group.segment.empty()) cuts.holds.push_back({group.name, trace::Level::follow});
+  trace::Edits drains;
+  drains.drain_sources = true;
+  std::string cut_path   = paths.build + "/netlist/" + mode.cell + ".cut.spice";
+  std::string drain_path = paths.build + "/netlist/" + mode.cell + ".drains.spice";
+  write_text(cut_path, trace::edit_hierarchy(setup.copy.text, drivers, cuts));
+  write_text(drain_path, trace::edit_hierarchy(setup.copy.text, drivers, drains));
+  options.cut_netlist   = absolute(cut_path);
+  options.drain_netlist = absolute(drain_path);
+
+  const std::string instance = "xdut";
+  auto lower = [](std::string text) {
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+  };
+  auto scoped = [&](const std::string& path, const std::string& name) {
+    return instance + (path.empty() ? "" : "." + path) + "." + lower(name);
+  };
+  for (const auto& segment : drivers.segments) {
+    characterise::SegmentDeck deck;
+    deck.name = segment.name;
+    for (const auto& group : drivers.groups) {
+      if (group.segment != segment.name) continue;
+      bool down  = group.side == trace::Side::pull_down;
+      (down ? deck.pulldown_cuts : deck.pullup_cuts)
+          .push_back("e." + scoped(group.cut.path, "E" + trace::cut_node(group.name)));
+      (down ? deck.pulldown_gates : deck.pullup_gates).push_back(scoped(group.cut.path, group.cut.node));
+    }
+    deck.pulldown_drains = trace::drain_branches(drivers, segment.name, trace::Side::pull_down, instance);
+    deck.pullup_drains   = trace::drain_branches(drivers, segment.name, trace::Side::pull_up, instance);
+    options.segments.push_back(deck);
+  }
   return setup;
 }
 

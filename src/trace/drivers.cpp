@@ -853,14 +853,15 @@ class Editor {
   }
 
   // an element line placed before the subckt's .ENDS
-  void add(const std::string& subckt, const std::string& name, const std::string& nodes) {
+  void add(const std::string& subckt, const std::string& name, const std::string& nodes,
+           const std::string& value = "0") {
     const std::size_t owner = subckt_index(subckt);
     check_free(owner, name);
     const netlist::Subckt& target = deck_.library.subckts[owner];
     const auto ends = static_cast<std::size_t>(target.first_line - 1) + target.lines.size() - 1;
     const std::string_view last = deck_.lines[ends];
     const bool crlf = !last.empty() && last.back() == '\r';
-    added_[ends].push_back(name + " " + nodes + " 0" + (crlf ? "\r" : ""));
+    added_[ends].push_back(name + " " + nodes + " " + value + (crlf ? "\r" : ""));
   }
 
   std::string text() {
@@ -971,8 +972,12 @@ std::string edit_hierarchy(const std::string& text, const Drivers& drivers, cons
     const CutPoint&   cut  = group->cut;
     const std::string node = cut_node(group->name);
     editor.rename(cut.subckt, cut.instances, cut.node, node);
-    editor.add(cut.subckt, "V" + node,
-               node + " " + (hold.level == Level::off ? cut.off_net : cut.on_net));
+    if (hold.level == Level::follow)
+      editor.add(cut.subckt, "E" + node,
+                 node + " " + cut.off_net + " " + cut.node + " " + cut.off_net, "1");
+    else
+      editor.add(cut.subckt, "V" + node,
+                 node + " " + (hold.level == Level::off ? cut.off_net : cut.on_net));
   }
 
   // drain sources

@@ -109,7 +109,10 @@ Drivers find_drivers(const netlist::Library& library, const std::string& cell,
 // Deck edits
 // ---------------------------------------------------------------------------
 
-enum class Level { off, on };
+// off and on hold the cut gate at a rail by a 0 V source; follow drives it
+// from its driver's net through a VCVS referred to the off rail, whose gain
+// an alter sets to 1 (follow) or 0 (held off) between analyses
+enum class Level { off, on, follow };
 
 struct Hold {
   std::string group;
@@ -123,7 +126,7 @@ struct Edits {
 
 // Node that replaces a held group's gate net on its cut lines, lower case
 // with brackets made plain (cut_pd_h_3 for pd_h<3>). The source that holds
-// it is V followed by that name.
+// it is V followed by that name, or E for a follow.
 std::string cut_node(const std::string& group);
 
 // Renames the nodes of the cut and drain lines and adds each 0 V source

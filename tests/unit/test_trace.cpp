@@ -375,6 +375,16 @@ TEST_F(TraceEdits, RenamedNodesAndAddedSources) {
   EXPECT_EQ(library.find("inv_top")->instances.size(), 5u);
 }
 
+TEST_F(TraceEdits, FollowDrivesTheCutFromItsDriverThroughAVcvs) {
+  trace::Edits edits;
+  edits.holds = {{"pd<0>", trace::Level::follow}, {"pu<0>", trace::Level::follow}};
+  const auto after = lines_of(trace::edit_hierarchy(text_, drivers_, edits));
+  const auto ends  = std::find(after.begin(), after.end(), ".ENDS inv_top") - after.begin();
+  // referred to each gate's off rail: ground for the pull-down, VDD for the pull-up
+  EXPECT_EQ(after[static_cast<std::size_t>(ends - 2)], "Ecut_pd_0 cut_pd_0 VSS pd<0> VSS 1");
+  EXPECT_EQ(after[static_cast<std::size_t>(ends - 1)], "Ecut_pu_0 cut_pu_0 VDD pu<0> VDD 1");
+}
+
 TEST_F(TraceEdits, UnknownGroupFails) {
   trace::Edits edits;
   edits.holds = {{"pd<7>", trace::Level::off}};

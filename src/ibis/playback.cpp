@@ -18,13 +18,7 @@ namespace {
 constexpr int    spice_digits   = 9;
 constexpr size_t pairs_per_line = 4;
 
-struct Source {
-  const char*    element;
-  const IvTable& table;
-  const char*    reference;
-  const char*    sensed;
-  const char*    scale;
-};
+}  // namespace
 
 std::string spice_number(double value) {
   char buffer[64];
@@ -33,18 +27,18 @@ std::string spice_number(double value) {
   return std::string(buffer, result.ptr);
 }
 
-void write_source(std::string& text, const Source& source, int column, const std::string& model) {
-  const IvTable& table = source.table;
-  if (table.voltage.empty() && table.current.empty()) return;
-  std::string label = std::string(source.element) + " of " + model;
+std::string pwl_source(const PwlSource& source, int column, const std::string& model) {
+  const IvTable& table = *source.table;
+  if (table.voltage.empty() && table.current.empty()) return {};
+  std::string label = source.element + " of " + model;
   check_table(table, label);
   for (const auto& row : table.current)
     if (std::isnan(row[column]))
       throw std::runtime_error(label + " has NA in its " + column_names[column] + " column");
 
-  text += std::string(source.element) + " pad " + source.reference + " I = ";
-  if (source.scale[0] != '\0') text += std::string(source.scale) + " * ";
-  text += "pwl(" + std::string(source.sensed) + ",";
+  std::string text = source.element + " pad " + source.reference + " I = ";
+  if (!source.scale.empty()) text += source.scale + " * ";
+  text += "pwl(" + source.sensed + ",";
 
   size_t rows = table.voltage.size();
   for (size_t row = 0; row < rows; ++row) {
@@ -52,10 +46,18 @@ void write_source(std::string& text, const Source& source, int column, const std
     text += spice_number(table.voltage[row]) + ", " + spice_number(table.current[row][column]);
     text += row + 1 < rows ? "," : ")";
   }
-  text += "\n";
+  return text + "\n";
 }
 
-}  // namespace
+std::string c_comp_capacitor(const Model& model, int column) {
+  const Triple& c_comp = model.c_comp;
+  auto          na     = [](double value) { return std::isnan(value); };
+  if (std::all_of(c_comp.begin(), c_comp.end(), na)) return {};
+  if (std::isnan(c_comp[column]))
+    throw std::runtime_error("C_comp of " + model.name + " is NA in its " + column_names[column] +
+                             " column");
+  return "Ccomp pad gc_ref " + spice_number(c_comp[column]) + "\n";
+}
 
 std::string playback_subckt(const Model& model, int column, const std::string& subckt_name) {
   if (column < typ || column > max)
@@ -71,24 +73,15 @@ std::string playback_subckt(const Model& model, int column, const std::string& s
   text += ".subckt " + subckt_name + " pad pu_ref pd_ref pc_ref gc_ref params: ku=0 kd=0\n";
 
   // IBIS current flows into pad, so every source runs from pad to its reference
-  const Source sources[] = {
-      {"Bpulldown",    model.pulldown,    "pd_ref", "v(pad,pd_ref)", "kd"},
-      {"Bpullup",      model.pullup,      "pu_ref", "v(pu_ref,pad)", "ku"},
-      {"Bgnd_clamp",   model.gnd_clamp,   "gc_ref", "v(pad,gc_ref)", ""},
-      {"Bpower_clamp", model.power_clamp, "pc_ref", "v(pc_ref,pad)", ""},
+  const PwlSource sources[] = {
+      {"Bpulldown",    &model.pulldown,    "pd_ref", "v(pad,pd_ref)", "kd"},
+      {"Bpullup",      &model.pullup,      "pu_ref", "v(pu_ref,pad)", "ku"},
+      {"Bgnd_clamp",   &model.gnd_clamp,   "gc_ref", "v(pad,gc_ref)", ""},
+      {"Bpower_clamp", &model.power_clamp, "pc_ref", "v(pc_ref,pad)", ""},
   };
-  for (const auto& source : sources) write_source(text, source, column, model.name);
+  for (const auto& source : sources) text += pwl_source(source, column, model.name);
 
-  // die capacitance
-  const Triple& c_comp = model.c_comp;
-  auto          na     = [](double value) { return std::isnan(value); };
-  if (!std::all_of(c_comp.begin(), c_comp.end(), na)) {
-    if (std::isnan(c_comp[column]))
-      throw std::runtime_error("C_comp of " + model.name + " is NA in its " +
-                               column_names[column] + " column");
-    text += "Ccomp pad gc_ref " + spice_number(c_comp[column]) + "\n";
-  }
-
+  text += c_comp_capacitor(model, column);
   text += ".ends " + subckt_name + "\n";
   return text;
 }

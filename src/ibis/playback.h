@@ -18,4 +18,24 @@ namespace gadrive::ibis {
 // std::invalid_argument on a bad column or subcircuit name.
 std::string playback_subckt(const Model& model, int column, const std::string& subckt_name);
 
+// one B source of playback_subckt: current into pad from the table's pwl()
+// of the sensed voltage, times scale when scale is not empty
+struct PwlSource {
+  std::string    element;     // Bpulldown
+  const IvTable* table;
+  std::string    reference;   // node the current returns through
+  std::string    sensed;      // v(pad,pd_ref)
+  std::string    scale;       // kd, v(kd_1) or empty
+};
+
+// The source's lines, nothing for an empty table. Throws as playback_subckt.
+std::string pwl_source(const PwlSource& source, int column, const std::string& model);
+
+// C_comp from pad to gc_ref, nothing for an all-NA C_comp; throws on an NA
+// in the column alone
+std::string c_comp_capacitor(const Model& model, int column);
+
+// nine significant digits, as every playback number is written
+std::string spice_number(double value);
+
 }  // namespace gadrive::ibis

@@ -1,0 +1,53 @@
+// ---------------------------------------------------------------------------
+// crossings.h  threshold crossing times, model against reference
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "ibis/extract.h"
+
+namespace gadrive::ibis {
+
+// thresholds as shares of the reference's swing, first value to last
+inline constexpr std::array<double, 3> crossing_fractions = {0.2, 0.5, 0.8};
+
+// a crossing's bound: 5% of the reference time from the top edge, or 2 ps
+inline constexpr double crossing_time_fraction = 0.05;
+inline constexpr double crossing_time_floor    = 2e-12;
+
+// The first time the trace reaches level, coming from below when rising and
+// from above when falling: the first sample on the far side of the level (or
+// on it) whose predecessor is on the near side, linear between the two.
+// Throws std::runtime_error naming label when no such sample exists.
+double first_crossing(const Trace& trace, double level, bool rising, const std::string& label);
+
+// |model - reference| / max(5% of |reference|, 2 ps), times from the top edge
+double crossing_ratio(double model, double reference);
+
+struct Crossing {
+  double fraction  = 0;
+  double level     = 0;   // V
+  double reference = 0;   // s from the top edge
+  double model     = 0;
+  double ratio     = 0;
+};
+
+// Every threshold of crossing_fractions, crossed first in the reference and
+// then in the model. Throws std::runtime_error naming label on a reference
+// whose first and last values are equal, or on a threshold either side never
+// crosses.
+std::vector<Crossing> compare_crossings(const Trace& reference, const Trace& model,
+                                        const std::string& label);
+
+// The greatest ratio and its index; of equal ratios the first in the list.
+// Throws on an empty list or a ratio that is not a number.
+struct WorstCrossing {
+  Crossing crossing;
+  size_t   index = 0;
+};
+WorstCrossing worst_crossing(const std::vector<Crossing>& crossings);
+
+}  // namespace gadrive::ibis

@@ -1,0 +1,165 @@
+// ---------------------------------------------------------------------------
+// extract.h  switching functions from fixture waveforms
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "ibis/model.h"
+
+namespace gadrive::ibis {
+
+// ---------------------------------------------------------------------------
+// Tables and traces
+// ---------------------------------------------------------------------------
+
+// One column of an I-V table, read as ngspice's pwl() reads it: linear
+// between rows and along the end intervals beyond them. The table must pass
+// check_table and hold no NA in the column.
+class Curve {
+ public:
+  Curve(const IvTable& table, int column, const std::string& label);
+  double at(double voltage) const;
+  const std::vector<double>& voltage() const { return voltage_; }
+
+ private:
+  std::vector<double> voltage_;
+  std::vector<double> current_;
+};
+
+// One voltage against time, times strictly increasing, two samples or more.
+struct Trace {
+  std::vector<double> time;
+  std::vector<double> voltage;
+
+  // linear between samples, the end values held beyond the ends
+  double voltage_at(double at) const;
+
+  // At a sample, the secant over its two neighbours (one-sided at the first
+  // and last sample); linear in time between samples; zero beyond the ends,
+  // where the voltage is held.
+  double slope_at(double at) const;
+};
+
+// Throws std::runtime_error naming label on fewer than two samples, times not
+// strictly increasing or not finite, or a voltage that is NA or not finite.
+void check_trace(const Trace& trace, const std::string& label);
+
+// one column of a waveform, checked; its fixture is checked too
+Trace trace_of(const Waveform& waveform, int column, const std::string& label);
+
+// "t = 0.25 ns", as failure messages name a time point
+std::string time_label(double seconds);
+
+// ---------------------------------------------------------------------------
+// Ku and Kd at one time point
+// ---------------------------------------------------------------------------
+
+// One fixture's row of the 2x2 system: the table currents at the pad voltage
+// and the current the buffer's pull-up and pull-down must carry into the pad.
+struct FixtureRow {
+  double pullup   = 0;   // [Pullup] at Vpu_ref - V
+  double pulldown = 0;   // [Pulldown] at V
+  double required = 0;   // fixture current less clamps and C_comp, into the pad
+};
+
+struct Drive {
+  double ku = 0;
+  double kd = 0;
+};
+
+// The rows (pullup, pulldown) of the two fixtures must satisfy
+// |det| > minimum_row_sine * |row 1| * |row 2|, the sine of the angle between
+// them; anything less, a zero row included, is singular or ill-conditioned.
+inline constexpr double minimum_row_sine = 1e-3;
+
+// Throws std::runtime_error naming label and the time when the rows fail the
+// criterion above or hold a value that is not finite.
+Drive solve(const FixtureRow& first, const FixtureRow& second, const std::string& label,
+            double time);
+
+// ---------------------------------------------------------------------------
+// Switching functions of an edge
+// ---------------------------------------------------------------------------
+
+struct Switching {
+  std::vector<double> time;
+  std::vector<double> ku;
+  std::vector<double> kd;
+
+  // linear between points, the end values held beyond the ends
+  Drive at(double time_point) const;
+};
+
+// Ku(t) and Kd(t) on the union of both waveforms' time points. Each waveform
+// is read through trace_of, so a waveform shorter than the other holds its
+// last value with zero slope. At every point the fixture current
+// (V_fixture - V)/R_fixture - C_fixture dV/dt, less the clamps (GND clamp at
+// V, POWER clamp at vpu_ref - V) and C_comp dV/dt when asked, is shared
+// between [Pullup] at vpu_ref - V and [Pulldown] at V by solve. An all-NA
+// C_comp counts as none. Messages name [Model] and label.
+Switching extract_switching(const Model& model, int column, double vpu_ref,
+                            const Waveform& first, const Waveform& second,
+                            bool with_clamps_and_c_comp, const std::string& label);
+
+// ---------------------------------------------------------------------------
+// Synthesis
+// ---------------------------------------------------------------------------
+
+// One term of the buffer's DC current into the pad: scale times the curve at
+// V, or at reference - V when mirrored.
+struct Term {
+  const Curve* curve     = nullptr;
+  double       scale     = 1;
+  bool         mirrored  = false;
+  double       reference = 0;
+};
+
+// The pad voltage at which the terms carry (v_fixture - V)/r_fixture into the
+// pad. Every term is linear between its breakpoints, so the balance is solved
+// exactly on the interval between the two breakpoints where it changes sign,
+// searched from the lowest breakpoint of any term to the highest. Throws
+// std::runtime_error naming label and the time when there is no root in that
+// span or more than one.
+double balance_voltage(const std::vector<Term>& terms, double r_fixture, double v_fixture,
+                       const std::string& label, double time);
+
+// V(t) that the two pull tables alone, scaled by Ku and Kd, give into
+// r_fixture to v_fixture with no capacitance, at the switching's time points
+std::vector<double> synthesise_voltage(const IvTable& pullup, const IvTable& pulldown, int column,
+                                       double vpu_ref, const Switching& switching,
+                                       double r_fixture, double v_fixture,
+                                       const std::string& label);
+
+// The same from the model's tables, as a waveform whose voltage and
+// V_fixture are set in the column alone (the others NA), with no C_fixture.
+Waveform synthesise_waveform(const Model& model, int column, double vpu_ref,
+                             const Switching& switching, double r_fixture, double v_fixture);
+
+// ---------------------------------------------------------------------------
+// Resampling
+// ---------------------------------------------------------------------------
+
+// IBIS waveform tables hold at most this many rows
+inline constexpr size_t max_waveform_points = 1000;
+
+// Indices of the samples kept from traces on one time grid. From the first
+// sample, each kept sample is followed by the farthest one before the first
+// whose chord leaves some trace by more than tolerance at a sample between
+// them; the last sample is always kept. Throws std::runtime_error when more
+// than max_points are needed, or on grids and traces out of shape.
+std::vector<size_t> resample(const std::vector<double>&              time,
+                             const std::vector<std::vector<double>>& traces, double tolerance,
+                             size_t max_points = max_waveform_points);
+
+// Both waveforms on the kept points of their time union, every column whose
+// V_fixture is set taken into the choice; the two must set the same columns.
+// Both waveforms are linear between their own samples, so checking at every
+// point of the union bounds the error everywhere.
+std::pair<Waveform, Waveform> resample_pair(const Waveform& first, const Waveform& second,
+                                            double tolerance,
+                                            size_t max_points = max_waveform_points);
+
+}  // namespace gadrive::ibis

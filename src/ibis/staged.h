@@ -30,7 +30,9 @@ struct TopEdge {
 
 // Ku(t) and Kd(t) of one edge of a model, extracted from the [Rising
 // Waveform] or [Falling Waveform] tables with the lowest and the highest
-// V_fixture in the column
+// V_fixture in the column; of tables with equal V_fixture the first in file
+// order is taken. Throws when all V_fixture are equal or fewer than two
+// tables exist.
 Switching edge_switching(const Model& model, int column, double vpu_ref, bool rising,
                          bool with_clamps_and_c_comp);
 

@@ -319,6 +319,18 @@ TEST(ExtractSynthesis, MatchesTheHandSolvedPad) {
   EXPECT_TRUE(std::isnan(to_vdd.v_fixture[max]));
 }
 
+TEST(ExtractSynthesis, RootInTheLastInterval) {
+  // Breakpoints in pad voltage end 4.1, 5.2, 6.6 V. With Ku = Kd = 0.05 into
+  // 50 ohm to 6.5 V: V = (6.5/50 + 0.05 * 3.3/60) / (0.05/60 + 0.05/40 + 1/50)
+  // = 0.13275 / 0.0220833 = 6.011321 V, inside 5.2 to 6.6 V.
+  Model model = resistor_driver("linear", r_pullup, r_pulldown);
+  Switching weak{{0.0}, {0.05}, {0.05}};
+  std::vector<double> voltage =
+      synthesise_voltage(model.pullup, model.pulldown, typ, vdd, weak, 50.0, 6.5, "weak");
+  ASSERT_EQ(voltage.size(), 1u);
+  EXPECT_NEAR(voltage[0], 6.0113207547, 1e-9);
+}
+
 TEST(ExtractSynthesis, NoBracketedRootFails) {
   // with both functions off the pad sits at V_fixture, 20 V, beyond every table
   Model model = resistor_driver("open", r_pullup, r_pulldown);

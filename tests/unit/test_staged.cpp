@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_staged.cpp  driver schedule switching, subcircuit and ngspice runs
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <stdexcept>
@@ -215,6 +216,35 @@ TEST(StagedDrive, StagesFollowTheirOwnWaveforms) {
   EXPECT_NEAR(stages[0].drive.at(0.8e-9).kd, 0.25, 1e-9);
 }
 
+TEST(StagedDrive, FixturesArePickedByVoltageInEitherOrder) {
+  File file = staged_file();
+  const Model& stage_a = file.models[1];
+  Switching forward = edge_switching(stage_a, typ, vdd, true, false);
+
+  // the two tables the other way round, then a third at 1.65 V in front
+  Model reversed = stage_a;
+  std::swap(reversed.rising[0], reversed.rising[1]);
+  Switching backward = edge_switching(reversed, typ, vdd, true, false);
+  Model middle = reversed;
+  middle.rising.insert(middle.rising.begin(),
+                       synthesise_waveform(middle, typ, vdd, edges_a().rising, 50.0, 1.65));
+  Switching with_middle = edge_switching(middle, typ, vdd, true, false);
+
+  ASSERT_EQ(forward.time, backward.time);
+  ASSERT_EQ(forward.time, with_middle.time);
+  for (size_t k = 0; k < forward.time.size(); ++k) {
+    EXPECT_NEAR(backward.ku[k], forward.ku[k], 1e-12);
+    EXPECT_NEAR(backward.kd[k], forward.kd[k], 1e-12);
+    EXPECT_EQ(with_middle.ku[k], backward.ku[k]);
+    EXPECT_EQ(with_middle.kd[k], backward.kd[k]);
+  }
+
+  Model level = stage_a;
+  level.rising[1] = level.rising[0];
+  EXPECT_TRUE(contains(error_of([&] { edge_switching(level, typ, vdd, true, false); }),
+                       "every [Rising Waveform] has V_fixture 0 V"));
+}
+
 // ---------------------------------------------------------------------------
 // Subcircuit and its DC equivalent
 // ---------------------------------------------------------------------------
@@ -325,6 +355,32 @@ TEST(StagedSubckt, RejectsWhatItCannotBuild) {
   }
   EXPECT_TRUE(contains(error_of([&] { stages_subckt(driver, typ, {stage}, "long"); }),
                        "more than " + std::to_string(max_pwl_points)));
+}
+
+TEST(StagedDeck, LoadTerminationCapacitanceAndRunEnd) {
+  EdgeBench bench;
+  bench.lead     = 0.5e-9;
+  bench.duration = 2e-9;
+  bench.r_load   = 75.0;
+  bench.v_term   = 1.65;
+  std::string deck = edge_deck(".subckt plain pad pu_ref pd_ref pc_ref gc_ref\n.ends plain\n",
+                               "plain", vdd, bench, "title line");
+  EXPECT_TRUE(starts_with(deck, "* title line\n")) << deck;
+  EXPECT_TRUE(contains(deck, "Vpu_ref pu_ref 0 dc 3.3\n"));
+  EXPECT_TRUE(contains(deck, "Xdriver pad pu_ref 0 pu_ref 0 plain\n"));
+  EXPECT_TRUE(contains(deck, "Rload pad term 75\n"));
+  EXPECT_TRUE(contains(deck, "Vterm term 0 dc 1.65\n"));
+  EXPECT_FALSE(contains(deck, "Cload"));
+  EXPECT_TRUE(contains(deck, "Vrun_end run_end 0 pwl(0 0 5e-09 0)\n"));
+  EXPECT_TRUE(contains(deck, "\n.end\n"));
+
+  bench.c_load = 2e-12;
+  deck = edge_deck("", "plain", vdd, bench, "with a capacitor");
+  EXPECT_TRUE(contains(deck, "Cload pad 0 2e-12\n"));
+
+  bench.r_load = 0.0;
+  EXPECT_THROW(edge_deck("", "plain", vdd, bench, "short"), std::runtime_error);
+  EXPECT_THROW(edge_deck("", "two words", vdd, EdgeBench{}, "name"), std::invalid_argument);
 }
 
 // ---------------------------------------------------------------------------

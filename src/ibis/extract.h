@@ -146,10 +146,11 @@ Waveform synthesise_waveform(const Model& model, int column, double vpu_ref,
 inline constexpr size_t max_waveform_points = 1000;
 
 // Indices of the samples kept from traces on one time grid. From the first
-// sample, each kept sample is followed by the farthest one before the first
-// whose chord leaves some trace by more than tolerance at a sample between
-// them; the last sample is always kept. Throws std::runtime_error when more
-// than max_points are needed, or on grids and traces out of shape.
+// sample, the next kept sample is the last one whose chord from the kept one
+// stays within tolerance of every trace at every sample between, the search
+// stopping at the first chord that does not; the last sample is always kept.
+// Throws std::runtime_error when this choice needs more than max_points, or
+// on grids and traces out of shape.
 std::vector<size_t> resample(const std::vector<double>&              time,
                              const std::vector<std::vector<double>>& traces, double tolerance,
                              size_t max_points = max_waveform_points);

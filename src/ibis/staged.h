@@ -12,7 +12,8 @@
 
 namespace gadrive::ibis {
 
-// a PWL voltage source holds at most this many points
+// A PWL voltage source holds at most this many points. ngspice 45 loads and
+// follows a source of exactly this many, 0.1 ps apart, in about 4 s.
 inline constexpr size_t max_pwl_points = 20000;
 
 // PWL points closer than this to the point before are dropped

@@ -74,8 +74,8 @@ TEST(CrossingFirst, ThresholdAtTheLastSamplePassesAndJustPastItFails) {
 }
 
 TEST(CrossingFirst, StartingPastTheLevelIsNoCrossing) {
-  // 0.4 V at 10 ps sits above 0.2 V, so the only crossing is the first interval;
-  // a trace starting above it never comes from below
+  // 0.2 V lies inside the first interval only; started at 0.3 V instead, the
+  // trace never comes from below it
   Trace trace = uneven_rise();
   trace.voltage[0] = 0.3;
   EXPECT_THROW(first_crossing(trace, 0.2, true, "high start"), std::runtime_error);

@@ -13,6 +13,7 @@ namespace gadrive::ibis {
 
 // file limits
 inline constexpr std::size_t max_table_rows     = 100;
+inline constexpr std::size_t max_waveform_rows  = 1000;
 inline constexpr std::size_t min_table_rows     = 2;
 inline constexpr std::size_t max_line_length    = 80;
 inline constexpr int         significant_digits = 6;

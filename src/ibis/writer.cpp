@@ -8,6 +8,7 @@
 #include <cmath>
 #include <set>
 #include <stdexcept>
+#include <utility>
 #include <vector>
 
 #include "ibis/syntax.h"
@@ -268,7 +269,116 @@ void write_ramp(Lines& lines, const Model& model) {
   lines.gap();
 }
 
-void write_model(Lines& lines, const Model& model) {
+// ---------------------------------------------------------------------------
+// driver schedule and V-t tables
+// ---------------------------------------------------------------------------
+std::string delay(double value, const std::string& label) {
+  if (std::isinf(value)) fail(label + " has an infinite delay");
+  return format_number(value);
+}
+
+void write_schedule(Lines& lines, const Model& model, const std::set<std::string>& models) {
+  if (model.driver_schedule.empty()) return;
+  std::string owner = "[Driver Schedule] of " + model.name;
+
+  size_t width = name_width;
+  for (const auto& row : model.driver_schedule) {
+    check_name(row.model, owner + " entry");
+    if (row.model == model.name) fail(owner + " lists its own model");
+    if (models.count(row.model) == 0)
+      fail(owner + " names an unknown model '" + row.model + "'");
+    width = std::max(width, row.model.size() + 2);
+  }
+
+  lines.add("[Driver Schedule]");
+  std::string heading = padded("| Model_name", width);
+  for (const char* column : {"Rise_on_dly", "Rise_off_dly", "Fall_on_dly", "Fall_off_dly"})
+    heading += padded(column, value_width);
+  lines.add(heading);
+  for (const auto& row : model.driver_schedule) {
+    std::string label = owner + " row " + row.model;
+    std::string line  = padded(row.model, width);
+    for (double value : {row.rise_on_dly, row.rise_off_dly, row.fall_on_dly, row.fall_off_dly})
+      line += padded(delay(value, label), value_width);
+    lines.add(line);
+  }
+  lines.gap();
+}
+
+// Times are compared as printed, because two times that round to the same
+// six digits would read back as a table that does not increase.
+void check_waveform(const Waveform& waveform, const std::string& label) {
+  size_t rows = waveform.time.size();
+  if (waveform.voltage.size() != rows)
+    fail(label + " has " + std::to_string(rows) + " times but " +
+         std::to_string(waveform.voltage.size()) + " voltage rows");
+  if (rows > max_waveform_rows)
+    fail(label + " has " + std::to_string(rows) + " rows, over the limit of " +
+         std::to_string(max_waveform_rows));
+  if (rows < min_table_rows)
+    fail(label + " has " + std::to_string(rows) + " row, fewer than " +
+         std::to_string(min_table_rows));
+
+  // fixture
+  if (!std::isfinite(waveform.r_fixture)) fail(label + " has no R_fixture");
+  if (!std::isfinite(waveform.v_fixture[typ])) fail(label + " has no V_fixture");
+  for (int column : {min, max})
+    if (std::isinf(waveform.v_fixture[column]))
+      fail(label + " has an infinite V_fixture_" + column_names[column]);
+  if (!std::isfinite(waveform.c_fixture)) fail(label + " has a C_fixture that is not a number");
+
+  // rows
+  double previous = NAN;
+  for (size_t row = 0; row < rows; ++row) {
+    double time = waveform.time[row];
+    if (!std::isfinite(time))
+      fail(label + " has a time that is not a number at row " + std::to_string(row + 1));
+    double printed = *parse_number(format_number(time));
+    if (row > 0 && !(printed > previous))
+      fail(label + " times do not increase at row " + std::to_string(row + 1) + " as printed (" +
+           format_number(time) + " after " + format_number(previous) + ")");
+    previous = printed;
+    for (double voltage : waveform.voltage[row])
+      if (std::isinf(voltage))
+        fail(label + " has an infinite voltage at row " + std::to_string(row + 1));
+  }
+}
+
+void write_waveform(Lines& lines, const char* keyword, const Waveform& waveform,
+                    const std::string& label) {
+  check_waveform(waveform, label);
+  lines.add(keyword);
+
+  // fixture
+  lines.add("R_fixture = " + format_number(waveform.r_fixture));
+  lines.add("V_fixture = " + format_number(waveform.v_fixture[typ]));
+  if (!std::isnan(waveform.v_fixture[min]))
+    lines.add("V_fixture_min = " + format_number(waveform.v_fixture[min]));
+  if (!std::isnan(waveform.v_fixture[max]))
+    lines.add("V_fixture_max = " + format_number(waveform.v_fixture[max]));
+  if (waveform.c_fixture != 0.0) lines.add("C_fixture = " + format_number(waveform.c_fixture));
+
+  lines.columns("| time", {"V(typ)", "V(min)", "V(max)"}, value_width);
+  for (size_t row = 0; row < waveform.time.size(); ++row)
+    lines.triple(format_number(waveform.time[row]), waveform.voltage[row]);
+  lines.gap();
+}
+
+void write_waveforms(Lines& lines, const Model& model) {
+  const std::pair<const char*, const std::vector<Waveform>*> groups[] = {
+      {"[Rising Waveform]", &model.rising},
+      {"[Falling Waveform]", &model.falling},
+  };
+  for (const auto& [keyword, waveforms] : groups)
+    for (size_t index = 0; index < waveforms->size(); ++index)
+      write_waveform(lines, keyword, (*waveforms)[index],
+                     std::string(keyword) + " " + std::to_string(index + 1) + " of " + model.name);
+}
+
+// ---------------------------------------------------------------------------
+// model
+// ---------------------------------------------------------------------------
+void write_model(Lines& lines, const Model& model, const std::set<std::string>& models) {
   check_name(model.name, "[Model] name");
   check_name(model.model_type, "Model_type of " + model.name);
 
@@ -314,6 +424,8 @@ void write_model(Lines& lines, const Model& model) {
     lines.gap();
   }
 
+  write_schedule(lines, model, models);
+
   // ranges
   bool ranges = false;
   if (!all_na(model.temperature_range)) {
@@ -336,6 +448,7 @@ void write_model(Lines& lines, const Model& model) {
   for (const auto& slot : slots) write_table(lines, slot.keyword, slot.table);
 
   write_ramp(lines, model);
+  write_waveforms(lines, model);
 }
 
 }  // namespace
@@ -376,7 +489,7 @@ std::string write_ibis(const File& file) {
   write_component(lines, file);
   write_pins(lines, file);
   write_selectors(lines, file);
-  for (const auto& model : file.models) write_model(lines, model);
+  for (const auto& model : file.models) write_model(lines, model, names);
   lines.rule();
   lines.add("[End]");
   return lines.text();

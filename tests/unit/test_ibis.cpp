@@ -113,6 +113,53 @@ File sample_file() {
   return file;
 }
 
+// V-t table from 0 in equal steps; voltages differ per column and row
+Waveform waveform_of(size_t rows, double step, double v_fixture, double swing) {
+  Waveform waveform;
+  waveform.v_fixture = {v_fixture, 0.9 * v_fixture, 1.1 * v_fixture};
+  double count       = static_cast<double>(rows);
+  for (size_t row = 0; row < rows; ++row) {
+    double index = static_cast<double>(row);
+    waveform.time.push_back(step * index);
+    waveform.voltage.push_back({v_fixture + swing * (index + 0.123457) / count,
+                                v_fixture + 0.9 * swing * (index + 0.234567) / count,
+                                v_fixture + 1.1 * swing * (index + 0.345678) / count});
+  }
+  return waveform;
+}
+
+// one segment of a staged driver: its own pull tables, C_comp of zero
+Model stage_model(const std::string& name, double scale) {
+  Model model;
+  model.name       = name;
+  model.model_type = "I/O";
+  model.c_comp     = {0.0, 0.0, 0.0};
+  model.pulldown   = table_of(11, -3.3, 0.99, 0.0123457 * scale);
+  model.pullup     = table_of(11, -3.3, 0.99, -0.0112345 * scale);
+  model.rising     = {waveform_of(20, 50e-12, 0.0, 0.4 * scale)};
+  model.falling    = {waveform_of(20, 50e-12, 3.3, -0.4 * scale)};
+  return model;
+}
+
+// the sample file with V-t tables on the output model and two scheduled stages
+File staged_file() {
+  File   file = sample_file();
+  Model& top  = file.models[0];
+  top.rising  = {waveform_of(40, 25e-12, 0.0, 1.65), waveform_of(30, 50e-12, 3.3, -1.2)};
+  top.falling = {waveform_of(35, 25e-12, 3.3, -1.6)};
+  top.rising[1].c_fixture         = 3e-12;
+  top.rising[1].voltage[5][max]   = NAN;
+  top.falling[0].v_fixture[min]   = NAN;
+  top.falling[0].voltage[0][min]  = NAN;
+  top.driver_schedule = {
+      {"gpiov2_dm6_fast_s1", 0.0, NAN, 0.0, NAN},
+      {"gpiov2_dm6_fast_s2", 1.25e-9, 3.5e-9, NAN, 2.75e-9},
+  };
+  file.models.push_back(stage_model("gpiov2_dm6_fast_s1", 1.0));
+  file.models.push_back(stage_model("gpiov2_dm6_fast_s2", 2.5));
+  return file;
+}
+
 std::vector<std::string> lines_of(const std::string& text) {
   std::vector<std::string> lines;
   std::istringstream       stream(text);
@@ -152,6 +199,39 @@ void expect_close(const IvTable& expected, const IvTable& actual, const std::str
   for (size_t row = 0; row < expected.voltage.size(); ++row) {
     expect_close(expected.voltage[row], actual.voltage[row], where + " voltage");
     expect_close(expected.current[row], actual.current[row], where + " row " + std::to_string(row));
+  }
+}
+
+void expect_close(const Waveform& expected, const Waveform& actual, const std::string& where) {
+  expect_close(expected.r_fixture, actual.r_fixture, where + " R_fixture");
+  expect_close(expected.v_fixture, actual.v_fixture, where + " V_fixture");
+  expect_close(expected.c_fixture, actual.c_fixture, where + " C_fixture");
+  ASSERT_EQ(expected.time.size(), actual.time.size()) << where;
+  ASSERT_EQ(expected.voltage.size(), actual.voltage.size()) << where;
+  for (size_t row = 0; row < expected.time.size(); ++row) {
+    expect_close(expected.time[row], actual.time[row], where + " time");
+    expect_close(expected.voltage[row], actual.voltage[row], where + " row " + std::to_string(row));
+  }
+}
+
+void expect_close(const std::vector<Waveform>& expected, const std::vector<Waveform>& actual,
+                  const std::string& where) {
+  ASSERT_EQ(expected.size(), actual.size()) << where;
+  for (size_t index = 0; index < expected.size(); ++index)
+    expect_close(expected[index], actual[index], where + " " + std::to_string(index + 1));
+}
+
+void expect_close(const std::vector<ScheduleRow>& expected, const std::vector<ScheduleRow>& actual,
+                  const std::string& where) {
+  ASSERT_EQ(expected.size(), actual.size()) << where;
+  for (size_t index = 0; index < expected.size(); ++index) {
+    const ScheduleRow& left  = expected[index];
+    const ScheduleRow& right = actual[index];
+    EXPECT_EQ(left.model, right.model) << where;
+    expect_close(left.rise_on_dly, right.rise_on_dly, where + " " + left.model + " Rise_on_dly");
+    expect_close(left.rise_off_dly, right.rise_off_dly, where + " " + left.model + " Rise_off_dly");
+    expect_close(left.fall_on_dly, right.fall_on_dly, where + " " + left.model + " Fall_on_dly");
+    expect_close(left.fall_off_dly, right.fall_off_dly, where + " " + left.model + " Fall_off_dly");
   }
 }
 
@@ -209,6 +289,9 @@ void expect_close(const File& expected, const File& actual) {
       expect_close(left.ramp.dt_fall, right.ramp.dt_fall, left.name + " dt fall");
       expect_close(left.ramp.r_load, right.ramp.r_load, left.name + " R_load");
     }
+    expect_close(left.rising, right.rising, left.name + " [Rising Waveform]");
+    expect_close(left.falling, right.falling, left.name + " [Falling Waveform]");
+    expect_close(left.driver_schedule, right.driver_schedule, left.name + " [Driver Schedule]");
   }
 }
 
@@ -487,6 +570,149 @@ TEST(IbisWriter, RejectsFieldsIbisCannotHold) {
   file           = sample_file();
   file.component = std::string(70, 'c');
   EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }), "over 80"));
+}
+
+TEST(IbisWriter, ScheduleFollowsModelSpecAndWaveformsFollowRamp) {
+  std::string text     = write_ibis(staged_file());
+  const char* keywords[] = {
+      "[Model]             gpiov2_dm6_fast",
+      "[Model Spec]",
+      "[Driver Schedule]",
+      "| Model_name        Rise_on_dly   Rise_off_dly  Fall_on_dly   Fall_off_dly",
+      "gpiov2_dm6_fast_s1  0             NA            0             NA",
+      "gpiov2_dm6_fast_s2  1.25n         3.5n          NA            2.75n",
+      "[Temperature Range]",
+      "[Pulldown]",
+      "[Ramp]",
+      "[Rising Waveform]",
+      "R_fixture = 50",
+      "V_fixture = 0",
+      "V_fixture_min = 0",
+      "V_fixture_max = 0",
+      "| time              V(typ)        V(min)        V(max)",
+      "[Rising Waveform]",
+      "V_fixture = 3.3",
+      "V_fixture_min = 2.97",
+      "V_fixture_max = 3.63",
+      "C_fixture = 3p",
+      "[Falling Waveform]",
+      "V_fixture = 3.3",
+      "V_fixture_max = 3.63",
+      "[Model]             gpiov2_input",
+      "[Model]             gpiov2_dm6_fast_s1",
+      "[Rising Waveform]",
+      "[Falling Waveform]",
+      "[End]",
+  };
+  size_t position = 0;
+  for (const char* keyword : keywords) {
+    size_t found = text.find(keyword, position);
+    ASSERT_NE(found, std::string::npos) << keyword;
+    position = found;
+  }
+
+  // C_fixture only when non-zero, V_fixture_min only when not NA
+  size_t first   = text.find("[Rising Waveform]");
+  size_t second  = text.find("[Rising Waveform]", first + 1);
+  size_t falling = text.find("[Falling Waveform]");
+  size_t input   = text.find("[Model]             gpiov2_input");
+  EXPECT_FALSE(contains(text.substr(first, second - first), "C_fixture"));
+  EXPECT_FALSE(contains(text.substr(falling, input - falling), "V_fixture_min"));
+  EXPECT_FALSE(contains(text.substr(0, text.find("[Model]             gpiov2_dm6_fast_s1")),
+                        "[Driver Schedule]\n[Driver Schedule]"));
+
+  for (const auto& line : lines_of(text)) EXPECT_LE(line.size(), max_line_length) << line;
+}
+
+TEST(IbisWriter, WaveformRowsAlignWithNA) {
+  File      file = sample_file();
+  Waveform  waveform;
+  waveform.v_fixture = {0.0, NAN, NAN};
+  waveform.time      = {0.0, 1.5e-9};
+  waveform.voltage   = {{0.0, NAN, 0.1}, {1.65, 1.5, 1.8}};
+  file.models[0].falling = {waveform};
+  auto lines = lines_of(write_ibis(file));
+  auto table = std::find(lines.begin(), lines.end(), "[Falling Waveform]");
+  ASSERT_NE(table, lines.end());
+  EXPECT_EQ(*(table + 1), "R_fixture = 50");
+  EXPECT_EQ(*(table + 2), "V_fixture = 0");
+  EXPECT_EQ(*(table + 3), "| time              V(typ)        V(min)        V(max)");
+  EXPECT_EQ(*(table + 4), "0                   0             NA            100m");
+  EXPECT_EQ(*(table + 5), "1.5n                1.65          1.5           1.8");
+}
+
+TEST(IbisWriter, ThousandWaveformRowsPassAndThousandOneFail) {
+  File file              = sample_file();
+  file.models[0].rising  = {waveform_of(1000, 12.3457e-12, 0.0, 1.65)};
+  std::string text       = write_ibis(file);
+  EXPECT_TRUE(contains(text, "12.3334n")) << "last time of the table";
+
+  file.models[0].rising = {waveform_of(1001, 12.3457e-12, 0.0, 1.65)};
+  std::string message   = message_of([&] { write_ibis(file); });
+  EXPECT_TRUE(contains(message, "[Rising Waveform] 1 of gpiov2_dm6_fast has 1001 rows, over the "
+                                "limit of 1000"))
+      << message;
+}
+
+TEST(IbisWriter, RejectsMalformedWaveforms) {
+  auto failure = [](const std::function<void(Waveform&)>& change) {
+    File     file     = sample_file();
+    Waveform waveform = waveform_of(10, 100e-12, 0.0, 1.65);
+    change(waveform);
+    file.models[0].falling = {waveform_of(10, 100e-12, 3.3, -1.65), waveform};
+    return message_of([&] { write_ibis(file); });
+  };
+  const std::string label = "[Falling Waveform] 2 of gpiov2_dm6_fast";
+
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) {
+                         waveform.time.resize(1);
+                         waveform.voltage.resize(1);
+                       }),
+                       label + " has 1 row, fewer than 2"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.voltage.pop_back(); }),
+                       label + " has 10 times but 9 voltage rows"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.time[4] = waveform.time[3]; }),
+                       label + " times do not increase at row 5"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.time[4] = 1e-9; }),
+                       label + " times do not increase at row 6"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.time[7] = NAN; }),
+                       label + " has a time that is not a number at row 8"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.r_fixture = NAN; }),
+                       label + " has no R_fixture"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.v_fixture[typ] = NAN; }),
+                       label + " has no V_fixture"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.c_fixture = NAN; }),
+                       label + " has a C_fixture that is not a number"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.voltage[2][min] = INFINITY; }),
+                       label + " has an infinite voltage at row 3"));
+
+  // two times that print as the same six digits
+  std::string rounded = failure([](Waveform& waveform) {
+    waveform.time[1] = 1.0e-9;
+    waveform.time[2] = 1.0000001e-9;
+  });
+  EXPECT_TRUE(contains(rounded, label + " times do not increase at row 3 as printed (1n after 1n)"))
+      << rounded;
+}
+
+TEST(IbisWriter, RejectsSchedulesItCannotWrite) {
+  File file = staged_file();
+  file.models[0].driver_schedule[1].model = "absent";
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }),
+                       "[Driver Schedule] of gpiov2_dm6_fast names an unknown model 'absent'"));
+
+  file = staged_file();
+  file.models[0].driver_schedule[0].model = "gpiov2_dm6_fast";
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }),
+                       "[Driver Schedule] of gpiov2_dm6_fast lists its own model"));
+
+  file = staged_file();
+  file.models[0].driver_schedule[1].fall_off_dly = INFINITY;
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }), "has an infinite delay"));
+
+  file = staged_file();
+  file.models[0].driver_schedule[0].model = "two words";
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }), "whitespace"));
 }
 
 // ---------------------------------------------------------------------------

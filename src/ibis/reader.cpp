@@ -31,6 +31,8 @@ enum class Section {
   model_spec,
   table,
   ramp,
+  waveform,
+  schedule,
 };
 
 struct Reference {
@@ -109,6 +111,13 @@ class Parser {
   IvTable Model::*table_      = nullptr;
   std::string     table_name_;
   int             table_line_ = 0;
+
+  // V-t table or schedule being read
+  std::vector<Waveform> Model::*waveforms_     = nullptr;
+  std::string                   waveform_name_;
+  int                           waveform_line_ = 0;
+  std::set<std::string>         fixture_keys_;
+  int                           schedule_line_ = 0;
 
   std::set<std::string>  model_keywords_;
   std::vector<Reference> references_;
@@ -273,6 +282,14 @@ class Parser {
       nothing_after(rest, "[Ramp]");
       model().has_ramp = true;
       section_         = Section::ramp;
+    } else if (key == "rising waveform" || key == "falling waveform") {
+      open_waveform(key, rest);
+    } else if (key == "driver schedule") {
+      in_model("[Driver Schedule]");
+      once(key, "[Driver Schedule]");
+      nothing_after(rest, "[Driver Schedule]");
+      schedule_line_ = line_number_;
+      section_       = Section::schedule;
     } else if (key == "end") {
       ended_ = true;
     } else {
@@ -336,6 +353,18 @@ class Parser {
     section_    = Section::table;
   }
 
+  void open_waveform(const std::string& key, const std::string& rest) {
+    bool rising    = key == "rising waveform";
+    waveform_name_ = rising ? "[Rising Waveform]" : "[Falling Waveform]";
+    in_model(waveform_name_);
+    nothing_after(rest, waveform_name_);
+    waveforms_ = rising ? &Model::rising : &Model::falling;
+    (model().*waveforms_).emplace_back();
+    waveform_line_ = line_number_;
+    fixture_keys_.clear();
+    section_ = Section::waveform;
+  }
+
   void finish_section() {
     if (section_ == Section::table) {
       size_t rows = (model().*table_).voltage.size();
@@ -343,6 +372,17 @@ class Parser {
         fail_at(table_line_, table_name_ + " has " + std::to_string(rows) + " rows, fewer than " +
                                  std::to_string(min_table_rows));
     }
+    if (section_ == Section::waveform) {
+      size_t rows = (model().*waveforms_).back().time.size();
+      if (rows < min_table_rows)
+        fail_at(waveform_line_, waveform_name_ + " has " + std::to_string(rows) +
+                                    " rows, fewer than " + std::to_string(min_table_rows));
+      for (const char* required : {"R_fixture", "V_fixture"})
+        if (fixture_keys_.count(keyword_key(required)) == 0)
+          fail_at(waveform_line_, waveform_name_ + " has no " + required);
+    }
+    if (section_ == Section::schedule && model().driver_schedule.empty())
+      fail_at(schedule_line_, "[Driver Schedule] has no rows");
     section_ = Section::none;
   }
 
@@ -386,6 +426,12 @@ class Parser {
         return;
       case Section::ramp:
         ramp_line(content);
+        return;
+      case Section::waveform:
+        waveform_line(content);
+        return;
+      case Section::schedule:
+        schedule_line(content);
         return;
     }
   }
@@ -493,6 +539,67 @@ class Parser {
     } else {
       fail("unknown [Ramp] parameter " + tokens[0]);
     }
+  }
+
+  // A line with '=' sets a fixture value; the rows follow them.
+  void waveform_line(const std::string& content) {
+    Waveform& waveform = (model().*waveforms_).back();
+    if (content.find('=') != std::string::npos) {
+      fixture_line(waveform, content);
+      return;
+    }
+
+    auto tokens = split(content);
+    expect_count(tokens, 4, waveform_name_ + " row");
+    if (waveform.time.size() >= max_waveform_rows)
+      fail(waveform_name_ + " has more than " + std::to_string(max_waveform_rows) + " rows");
+
+    double time = number(tokens[0]);
+    if (std::isnan(time)) fail(waveform_name_ + " time cannot be NA");
+    if (!waveform.time.empty() && !(time > waveform.time.back()))
+      fail(waveform_name_ + " times do not increase");
+    waveform.time.push_back(time);
+    waveform.voltage.push_back(triple(tokens, 1));
+  }
+
+  void fixture_line(Waveform& waveform, const std::string& content) {
+    auto        tokens = split_assignment(content);
+    std::string key    = keyword_key(tokens[0]);
+    if (!waveform.time.empty()) fail(tokens[0] + " after the rows of " + waveform_name_);
+    expect_count(tokens, 2, tokens[0]);
+    if (!fixture_keys_.insert(key).second)
+      fail(tokens[0] + " appears twice in " + waveform_name_);
+
+    double value = number(tokens[1]);
+    bool   na    = std::isnan(value);
+    if (key == "r fixture" && !na) {
+      waveform.r_fixture = value;
+    } else if (key == "v fixture" && !na) {
+      waveform.v_fixture[typ] = value;
+    } else if (key == "v fixture min") {
+      waveform.v_fixture[min] = value;
+    } else if (key == "v fixture max") {
+      waveform.v_fixture[max] = value;
+    } else if (key == "c fixture" && !na) {
+      waveform.c_fixture = value;
+    } else if (na && (key == "r fixture" || key == "v fixture" || key == "c fixture")) {
+      fail(tokens[0] + " cannot be NA");
+    } else {
+      fail("unsupported " + waveform_name_ + " parameter " + tokens[0]);
+    }
+  }
+
+  void schedule_line(const std::string& content) {
+    auto tokens = split(content);
+    expect_count(tokens, 5, "[Driver Schedule] row");
+    ScheduleRow row;
+    row.model        = tokens[0];
+    row.rise_on_dly  = number(tokens[1]);
+    row.rise_off_dly = number(tokens[2]);
+    row.fall_on_dly  = number(tokens[3]);
+    row.fall_off_dly = number(tokens[4]);
+    model().driver_schedule.push_back(row);
+    references_.push_back({row.model, line_number_, "[Driver Schedule] of " + model().name});
   }
 
   std::pair<double, double> ratio(const std::string& token) const {

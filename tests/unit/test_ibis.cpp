@@ -10,6 +10,7 @@
 #include <fstream>
 #include <functional>
 #include <sstream>
+#include <utility>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -310,11 +311,37 @@ std::string minimal_text(const std::string& table_rows) {
          table_rows + "[End]\n";
 }
 
+// rows of a V-t table at 0, 1n, 2n, ...
+std::string waveform_rows_text(size_t rows) {
+  std::string text = "[Rising Waveform]\nR_fixture = 50\nV_fixture = 0\n";
+  for (size_t row = 0; row < rows; ++row)
+    text += std::to_string(row) + "n " + std::to_string(row) + "m NA NA\n";
+  return text;
+}
+
 std::string rows_text(size_t rows) {
   std::string text;
   for (size_t row = 0; row < rows; ++row)
     text += std::to_string(static_cast<int>(row) - 50) + " " + std::to_string(row) + "m NA NA\n";
   return text;
+}
+
+// a case file's text with some of its lines, by number, replaced
+std::string case_with_lines(const std::string& name,
+                            const std::vector<std::pair<int, std::string>>& changes) {
+  std::ifstream stream(cases + name, std::ios::binary);
+  std::string   result;
+  std::string   line;
+  for (int index = 1; std::getline(stream, line); ++index) {
+    for (const auto& [number, text] : changes)
+      if (number == index) line = text;
+    result += line + "\n";
+  }
+  return result;
+}
+
+std::string case_with_line(const std::string& name, int number, const std::string& text) {
+  return case_with_lines(name, {{number, text}});
 }
 
 // ---------------------------------------------------------------------------
@@ -761,6 +788,13 @@ TEST(IbisReader, ReadsTheHandWrittenCase) {
   expect_close(Triple{800e-12, NAN, NAN}, fast.ramp.dt_fall, "dt fall");
   expect_close(75.0, fast.ramp.r_load, "R_load");
 
+  ASSERT_EQ(fast.rising.size(), 1u);
+  EXPECT_TRUE(fast.falling.empty());
+  EXPECT_TRUE(fast.driver_schedule.empty());
+  expect_close(50.0, fast.rising[0].r_fixture, "R_fixture");
+  expect_close(Triple{0.0, NAN, NAN}, fast.rising[0].v_fixture, "V_fixture");
+  expect_close(Triple{3.3, 3.3, 3.3}, fast.rising[0].voltage[1], "rising");
+
   const Model& input = file.models[1];
   EXPECT_EQ(input.polarity, "");
   EXPECT_EQ(input.enable, "");
@@ -838,11 +872,156 @@ TEST(IbisReader, RejectsFilesOutOfShape) {
 }
 
 TEST(IbisReader, SkipsUnknownKeywords) {
-  std::string waveform = "[Rising Waveform]\nR_fixture = 50\n0 0 0 0\n";
-  std::string text     = minimal_text("0 0 NA NA\n1 1m NA NA\n" + waveform);
+  std::string submodel = "[Add Submodel]\nbus_hold Non-Driving\n";
+  std::string text     = minimal_text("0 0 NA NA\n1 1m NA NA\n" + submodel);
   text.insert(text.find("[Component]"), "[Disclaimer] free text\nmore free text\n");
   File file = parse_ibis(text, "skip.ibs");
   EXPECT_EQ(file.models[0].pulldown.voltage.size(), 2u);
+}
+
+TEST(IbisReader, ReadsTheSpecificationScheduleExample) {
+  File         file = read_ibis(cases + "schedule_example.ibs");
+  const Model* top  = file.find_model("MODEL_OUT");
+  ASSERT_NE(top, nullptr);
+  const auto& rows = top->driver_schedule;
+  ASSERT_EQ(rows.size(), 6u);
+
+  // model, Rise_on_dly, Rise_off_dly, Fall_on_dly, Fall_off_dly as the example prints them
+  const ScheduleRow expected[] = {
+      {"MODEL_OUT", 0.0, NAN, 0.0, NAN},
+      {"M_O_SOURCE1", 0.5e-9, NAN, 0.5e-9, NAN},
+      {"M_O_SOURCE2", 0.5e-9, 1.5e-9, NAN, NAN},
+      {"M_O_DRAIN1", 1.0e-9, NAN, 1.5e-9, NAN},
+      {"M_O_DRAIN2", NAN, NAN, 1.5e-9, 2.0e-9},
+      {"M_O_DRAIN3", NAN, 1.0e-9, NAN, 0.5e-9},
+  };
+  for (size_t index = 0; index < rows.size(); ++index) {
+    const ScheduleRow& want = expected[index];
+    const ScheduleRow& row  = rows[index];
+    EXPECT_EQ(row.model, want.model);
+    expect_close(want.rise_on_dly, row.rise_on_dly, want.model + " Rise_on_dly");
+    expect_close(want.rise_off_dly, row.rise_off_dly, want.model + " Rise_off_dly");
+    expect_close(want.fall_on_dly, row.fall_on_dly, want.model + " Fall_on_dly");
+    expect_close(want.fall_off_dly, row.fall_off_dly, want.model + " Fall_off_dly");
+  }
+
+  // the scheduled models hold no schedule of their own
+  for (const char* name : {"M_O_SOURCE1", "M_O_SOURCE2", "M_O_DRAIN1", "M_O_DRAIN2", "M_O_DRAIN3"}) {
+    ASSERT_NE(file.find_model(name), nullptr) << name;
+    EXPECT_TRUE(file.find_model(name)->driver_schedule.empty()) << name;
+  }
+  EXPECT_EQ(top->pulldown.voltage.size(), 3u);
+
+  // gadrive never lists a model in its own schedule
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }),
+                       "[Driver Schedule] of MODEL_OUT lists its own model"));
+}
+
+TEST(IbisReader, ReadsWaveformsWithNA) {
+  File         file = read_ibis(cases + "waveforms.ibs");
+  const Model* top  = file.find_model("stage_top");
+  ASSERT_NE(top, nullptr);
+
+  ASSERT_EQ(top->rising.size(), 1u);
+  const Waveform& rising = top->rising[0];
+  expect_close(50.0, rising.r_fixture, "rising R_fixture");
+  expect_close(Triple{0.0, 0.0, 0.0}, rising.v_fixture, "rising V_fixture");
+  expect_close(0.0, rising.c_fixture, "rising C_fixture");
+  ASSERT_EQ(rising.time.size(), 3u);
+  expect_close(500e-12, rising.time[1], "rising time");
+  expect_close(Triple{0.4, NAN, 0.5}, rising.voltage[1], "rising row 2");
+  expect_close(Triple{1.65, 1.5, 1.8}, rising.voltage[2], "rising row 3");
+
+  ASSERT_EQ(top->falling.size(), 1u);
+  const Waveform& falling = top->falling[0];
+  expect_close(50.0, falling.r_fixture, "falling R_fixture");
+  expect_close(Triple{3.3, NAN, 3.6}, falling.v_fixture, "falling V_fixture");
+  expect_close(3e-12, falling.c_fixture, "falling C_fixture");
+  expect_close(2e-9, falling.time[2], "falling time");
+  expect_close(Triple{2.2, NAN, 2.5}, falling.voltage[1], "falling row 2");
+
+  ASSERT_EQ(top->driver_schedule.size(), 2u);
+  const ScheduleRow& second = top->driver_schedule[1];
+  EXPECT_EQ(second.model, "stage_two");
+  expect_close(250e-12, second.rise_on_dly, "Rise_on_dly");
+  expect_close(NAN, second.rise_off_dly, "Rise_off_dly");
+  expect_close(NAN, second.fall_on_dly, "Fall_on_dly");
+  expect_close(1.25e-9, second.fall_off_dly, "Fall_off_dly");
+  EXPECT_TRUE(file.find_model("stage_one")->rising.empty());
+}
+
+TEST(IbisReader, GarbledWaveformRowsFailWithTheirLines) {
+  auto failure = [](int line, const std::string& text) {
+    return message_of([&] { parse_ibis(case_with_line("waveforms.ibs", line, text), "vt.ibs"); });
+  };
+  const std::pair<std::string, std::string> cases_and_messages[] = {
+      {failure(37, "500p 400mV NA"), "vt.ibs:37: [Rising Waveform] row needs 4 columns, found 3"},
+      {failure(37, "500p 400mV NA 500mV 1"),
+       "vt.ibs:37: [Rising Waveform] row needs 4 columns, found 5"},
+      {failure(46, "750p 2.2.1 NA 2.5"), "vt.ibs:46: cannot read '2.2.1'"},
+      {failure(46, "0 2.2 NA 2.5"), "vt.ibs:46: [Falling Waveform] times do not increase"},
+      {failure(38, "400p 1.65 1.5 1.8"), "vt.ibs:38: [Rising Waveform] times do not increase"},
+      {failure(37, "NA 400mV NA 500mV"), "vt.ibs:37: [Rising Waveform] time cannot be NA"},
+      {failure(37, "R_fixture = 75"), "vt.ibs:37: R_fixture after the rows of [Rising Waveform]"},
+      {failure(43, "L_fixture = 2nH"), "vt.ibs:43: unsupported [Falling Waveform] parameter L_fixture"},
+      {failure(33, "V_fixture = 0"), "vt.ibs:33: V_fixture appears twice in [Rising Waveform]"},
+      {failure(32, "V_fixture = NA"), "vt.ibs:32: V_fixture cannot be NA"},
+      {failure(32, "| V_fixture left out"), "vt.ibs:30: [Rising Waveform] has no V_fixture"},
+      {failure(40, "|"), "vt.ibs:39: [Falling Waveform] has no R_fixture"},
+  };
+  for (const auto& [message, expected] : cases_and_messages)
+    EXPECT_TRUE(contains(message, expected)) << expected << "\n" << message;
+
+  std::string single = case_with_lines("waveforms.ibs", {{37, "|"}, {38, "|"}});
+  EXPECT_TRUE(contains(message_of([&] { parse_ibis(single, "vt.ibs"); }),
+                       "vt.ibs:30: [Rising Waveform] has 1 rows, fewer than 2"));
+}
+
+TEST(IbisReader, ThousandWaveformRowsPassAndThousandOneFail) {
+  std::string pulldown = "0 0 NA NA\n1 1m NA NA\n";
+  File file = parse_ibis(minimal_text(pulldown + waveform_rows_text(1000)), "thousand.ibs");
+  ASSERT_EQ(file.models[0].rising.size(), 1u);
+  EXPECT_EQ(file.models[0].rising[0].time.size(), 1000u);
+  expect_close(999e-9, file.models[0].rising[0].time.back(), "last time");
+  expect_close(999e-3, file.models[0].rising[0].voltage.back()[typ], "last voltage");
+
+  std::string message = message_of(
+      [&] { parse_ibis(minimal_text(pulldown + waveform_rows_text(1001)), "over.ibs"); });
+  EXPECT_TRUE(contains(message, "over.ibs:1016: [Rising Waveform] has more than 1000 rows"))
+      << message;
+}
+
+TEST(IbisReader, RejectsSchedulesOutOfShape) {
+  auto failure = [](int line, const std::string& text) {
+    return message_of(
+        [&] { parse_ibis(case_with_line("schedule_example.ibs", line, text), "plan.ibs"); });
+  };
+  const std::pair<std::string, std::string> cases_and_messages[] = {
+      {failure(33, "M_O_SOURCE2     0.5n            1.5n            NA"),
+       "plan.ibs:33: [Driver Schedule] row needs 5 columns, found 4"},
+      {failure(34, "M_O_DRAIN1      1.0n  NA  1.5n  NA  NA"),
+       "plan.ibs:34: [Driver Schedule] row needs 5 columns, found 6"},
+      {failure(35, "M_O_DRAIN2      NA              NA              1.5.0n          2.0n"),
+       "plan.ibs:35: cannot read '1.5.0n'"},
+      {failure(37, "M_O_DRAIN4      NA              1.0n            NA              0.5n"),
+       "plan.ibs:37: [Driver Schedule] of MODEL_OUT names an unknown model 'M_O_DRAIN4'"},
+      {failure(27, "[Driver Schedule] Rise_on_dly"),
+       "plan.ibs:27: unexpected text after [Driver Schedule]"},
+      {failure(23, "[Driver Schedule]"), "plan.ibs:23: [Driver Schedule] outside a [Model]"},
+  };
+  for (const auto& [message, expected] : cases_and_messages)
+    EXPECT_TRUE(contains(message, expected)) << expected << "\n" << message;
+
+  // a schedule without rows
+  std::string text = case_with_lines(
+      "schedule_example.ibs", {{29, "|"}, {32, "|"}, {33, "|"}, {34, "|"}, {35, "|"}, {37, "|"}});
+  EXPECT_TRUE(contains(message_of([&] { parse_ibis(text, "plan.ibs"); }),
+                       "plan.ibs:27: [Driver Schedule] has no rows"));
+
+  // a second schedule in the same model
+  std::string twice = case_with_line("schedule_example.ibs", 38, "[Driver Schedule]\n[Pulldown]");
+  EXPECT_TRUE(contains(message_of([&] { parse_ibis(twice, "plan.ibs"); }),
+                       "plan.ibs:38: [Driver Schedule] appears twice in [Model] MODEL_OUT"));
 }
 
 TEST(IbisReader, UnopenableFileFails) {
@@ -880,6 +1059,33 @@ TEST(IbisRoundTrip, HundredRowTableReadsBack) {
   file.models[0].pulldown = table_of(100, -5.0, 0.1, 0.01);
   File parsed             = parse_ibis(write_ibis(file), "hundred.ibs");
   expect_close(file.models[0].pulldown, parsed.models[0].pulldown, "pulldown");
+}
+
+TEST(IbisRoundTrip, WaveformsAndScheduleReadBack) {
+  File original = staged_file();
+  File parsed   = parse_ibis(write_ibis(original), "staged.ibs");
+  expect_close(original, parsed);
+
+  // NA stays NA and the fixture values left out read back as written
+  const Model& top = parsed.models[0];
+  EXPECT_TRUE(std::isnan(top.rising[1].voltage[5][max]));
+  EXPECT_TRUE(std::isnan(top.falling[0].v_fixture[min]));
+  EXPECT_TRUE(std::isnan(top.driver_schedule[1].fall_on_dly));
+  EXPECT_DOUBLE_EQ(top.rising[0].c_fixture, 0.0);
+}
+
+TEST(IbisRoundTrip, StagedSecondWriteIsIdentical) {
+  std::string first  = write_ibis(staged_file());
+  std::string second = write_ibis(parse_ibis(first, "staged.ibs"));
+  EXPECT_EQ(first, second);
+  EXPECT_EQ(first, write_ibis(staged_file()));
+}
+
+TEST(IbisRoundTrip, ThousandRowWaveformReadsBack) {
+  File file              = sample_file();
+  file.models[0].falling = {waveform_of(1000, 12.3457e-12, 3.3, -1.65)};
+  File parsed            = parse_ibis(write_ibis(file), "thousand.ibs");
+  expect_close(file.models[0].falling, parsed.models[0].falling, "falling");
 }
 
 // ---------------------------------------------------------------------------

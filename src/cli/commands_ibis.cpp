@@ -185,6 +185,11 @@ int run_release(const Arguments& arguments) {
         for (auto& row : table_of(model, name).current) row[c] = NAN;
       model.c_comp[c] = model.ramp.dv_rise[c] = model.ramp.dt_rise[c] = NAN;
       model.ramp.dv_fall[c] = model.ramp.dt_fall[c] = NAN;
+      for (auto* waveforms : {&model.rising, &model.falling})
+        for (auto& waveform : *waveforms) {
+          for (auto& row : waveform.voltage) row[c] = NAN;
+          waveform.v_fixture[c] = NAN;
+        }
     }
     if (typ_passed) kept.push_back(model);
   }

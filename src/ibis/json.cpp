@@ -47,6 +47,41 @@ json ramp_of(const Model& model) {
   };
 }
 
+json waveforms_of(const std::vector<Waveform>& waveforms) {
+  json result = json::array();
+  for (const auto& waveform : waveforms) {
+    json entry = {
+        {"r_fixture", value_of(waveform.r_fixture)},
+        {"v_fixture", triple_of(waveform.v_fixture)},
+        {"c_fixture", value_of(waveform.c_fixture)},
+        {"time",      json::array()},
+    };
+    for (int column : {typ, min, max}) entry[column_names[column]] = json::array();
+    for (size_t row = 0; row < waveform.time.size(); ++row) {
+      entry["time"].push_back(value_of(waveform.time[row]));
+      for (int column : {typ, min, max})
+        entry[column_names[column]].push_back(row < waveform.voltage.size()
+                                                  ? value_of(waveform.voltage[row][column])
+                                                  : json(nullptr));
+    }
+    result.push_back(entry);
+  }
+  return result;
+}
+
+json schedule_of(const std::vector<ScheduleRow>& rows) {
+  json result = json::array();
+  for (const auto& row : rows)
+    result.push_back({
+        {"model",        row.model},
+        {"rise_on_dly",  value_of(row.rise_on_dly)},
+        {"rise_off_dly", value_of(row.rise_off_dly)},
+        {"fall_on_dly",  value_of(row.fall_on_dly)},
+        {"fall_off_dly", value_of(row.fall_off_dly)},
+    });
+  return result;
+}
+
 json model_of(const Model& model) {
   return {
       {"name",              model.name},
@@ -64,6 +99,9 @@ json model_of(const Model& model) {
       {"gnd_clamp",         table_of(model.gnd_clamp)},
       {"power_clamp",       table_of(model.power_clamp)},
       {"ramp",              ramp_of(model)},
+      {"rising",            waveforms_of(model.rising)},
+      {"falling",           waveforms_of(model.falling)},
+      {"driver_schedule",   schedule_of(model.driver_schedule)},
   };
 }
 

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
-// test_cli.cpp  option parsing, kit paths and the simulation copy
+// test_cli.cpp  options, kit paths, the simulation copy and release
 // ---------------------------------------------------------------------------
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <stdexcept>
@@ -10,6 +11,8 @@
 #include <gtest/gtest.h>
 
 #include "cli/commands.h"
+#include "ibis/model.h"
+#include "ibis/reader.h"
 #include "support.h"
 
 namespace cli = gadrive::cli;
@@ -149,3 +152,39 @@ TEST(Cli, OnlyTablesNeedsACornerAndNoOtherWord) {
   }), "missing; run gadrive netlist first"));
 }
 
+
+// ---------------------------------------------------------------------------
+// Release
+// ---------------------------------------------------------------------------
+
+TEST(Cli, ReleaseWritesAFailedCornerOfTheVtTablesAsNA) {
+  EnvironmentGuard root("PDK_ROOT", "/pdk");
+  const std::string build = fresh_folder("cli", "release");
+  fs::create_directories(build + "/ibis");
+  fs::copy_file(source_path("tests/cases/ibis/waveforms.ibs"), build + "/ibis/gpiov2.ibs");
+
+  // playback passed at tt and ff and failed at ss for every model
+  for (const char* corner : {"tt", "ss", "ff"}) {
+    fs::create_directories(build + "/playback/" + corner);
+    for (const char* model : {"stage_top", "stage_one", "stage_two"})
+      std::ofstream(build + "/playback/" + corner + "/" + model + ".json")
+          << "{\"passed\": " << (std::string(corner) == "ss" ? "false" : "true") << "}\n";
+  }
+  ASSERT_EQ(cli::run_release(cli::Arguments({"--build", build})), 0);
+
+  const gadrive::ibis::File released = gadrive::ibis::read_ibis(build + "/release/gpiov2.ibs");
+  const gadrive::ibis::Model* top    = released.find_model("stage_top");
+  ASSERT_NE(top, nullptr);
+  ASSERT_EQ(top->rising.size(), 1u);
+  ASSERT_EQ(top->falling.size(), 1u);
+  for (const auto* waveform : {&top->rising[0], &top->falling[0]}) {
+    EXPECT_TRUE(std::isnan(waveform->v_fixture[gadrive::ibis::min]));
+    EXPECT_FALSE(std::isnan(waveform->v_fixture[gadrive::ibis::typ]));
+    for (const auto& row : waveform->voltage) {
+      EXPECT_TRUE(std::isnan(row[gadrive::ibis::min]));
+      EXPECT_FALSE(std::isnan(row[gadrive::ibis::typ]));
+    }
+  }
+  EXPECT_DOUBLE_EQ(top->rising[0].voltage[2][gadrive::ibis::max], 1.8);
+  EXPECT_EQ(top->driver_schedule.size(), 2u);
+}

@@ -1294,5 +1294,33 @@ TEST(IbisJson, NAInsideATableIsNull) {
   EXPECT_TRUE(contains(json.dump(), "null"));
 }
 
+TEST(IbisJson, WaveformsAndScheduleWithNullForNA) {
+  auto        json   = to_json(staged_file());
+  const auto& fast   = json["models"][0];
+  const auto& rising = fast["rising"];
+  ASSERT_EQ(rising.size(), 2u);
+  EXPECT_DOUBLE_EQ(rising[0]["r_fixture"].get<double>(), 50.0);
+  EXPECT_DOUBLE_EQ(rising[1]["v_fixture"]["typ"].get<double>(), 3.3);
+  EXPECT_DOUBLE_EQ(rising[1]["c_fixture"].get<double>(), 3e-12);
+  EXPECT_EQ(rising[0]["time"].size(), 40u);
+  EXPECT_EQ(rising[0]["max"].size(), 40u);
+  EXPECT_DOUBLE_EQ(rising[0]["time"][1].get<double>(), 25e-12);
+  EXPECT_TRUE(rising[1]["max"][5].is_null());
+  EXPECT_FALSE(rising[1]["max"][4].is_null());
+  EXPECT_TRUE(fast["falling"][0]["v_fixture"]["min"].is_null());
+
+  const auto& schedule = fast["driver_schedule"];
+  ASSERT_EQ(schedule.size(), 2u);
+  EXPECT_EQ(schedule[1]["model"], "gpiov2_dm6_fast_s2");
+  EXPECT_DOUBLE_EQ(schedule[1]["rise_on_dly"].get<double>(), 1.25e-9);
+  EXPECT_DOUBLE_EQ(schedule[1]["rise_off_dly"].get<double>(), 3.5e-9);
+  EXPECT_TRUE(schedule[1]["fall_on_dly"].is_null());
+  EXPECT_DOUBLE_EQ(schedule[1]["fall_off_dly"].get<double>(), 2.75e-9);
+
+  const auto& input = json["models"][1];
+  EXPECT_TRUE(input["rising"].is_array() && input["rising"].empty());
+  EXPECT_TRUE(input["driver_schedule"].is_array() && input["driver_schedule"].empty());
+}
+
 }  // namespace
 }  // namespace gadrive::ibis

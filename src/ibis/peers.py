@@ -19,7 +19,11 @@ ABSOLUTE_TOLERANCE = 0.0
 TABLES      = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
 COLUMNS     = ("typ", "min", "max")
 EDGES       = ("rise", "fall")
+DELAYS      = ("rise_on_dly", "rise_off_dly", "fall_on_dly", "fall_off_dly")
 OWN_TIMEOUT = 600
+
+# V-t table keywords and gadrive's dump entry for each
+WAVEFORMS = (("rising waveform", "rising"), ("falling waveform", "falling"))
 
 
 class Failures:
@@ -31,6 +35,64 @@ class Failures:
     def add(self, reason):
         self.reasons.append(reason)
         print(reason, file=sys.stderr)
+
+
+# -----------------------------------------------------------------------------
+# Keywords of the file
+# -----------------------------------------------------------------------------
+# An item is a keyword, as ("driver schedule",), or a fixture parameter under a
+# V-t table keyword, as ("rising waveform", "c fixture"). Every item of the
+# file that a peer does not expose is reported for that peer.
+
+def keyword_key(text):
+    return " ".join(text.replace("_", " ").lower().split())
+
+
+def item_name(item):
+    return "_".join(part.replace(" ", "_") for part in item)
+
+
+def file_items(ibis_path):
+    """{item: count} in file order, up to [End]."""
+    items = {}
+    keyword = None
+    with open(ibis_path, encoding="utf-8") as handle:
+        for line in handle:
+            if line.startswith("["):
+                close = line.find("]")
+                if close < 0:
+                    continue
+                keyword = keyword_key(line[1:close])
+                items[(keyword,)] = items.get((keyword,), 0) + 1
+                if keyword == "end":
+                    break
+                continue
+            content = line.split("|", 1)[0]
+            if keyword in dict(WAVEFORMS) and "=" in content:
+                parameter = keyword_key(content.split("=", 1)[0])
+                item = (keyword, parameter)
+                items[item] = items.get(item, 0) + 1
+    return items
+
+
+def skipped_items(items, exposed, parameters=None):
+    """Items whose keyword is not in exposed, and the fixture parameters
+    outside parameters under a keyword that is; None keeps every parameter."""
+    skipped = []
+    for item in items:
+        if item[0] not in exposed:
+            if len(item) == 1:
+                skipped.append(item)
+        elif len(item) > 1 and parameters is not None and item[1] not in parameters:
+            skipped.append(item)
+    return skipped
+
+
+def covers(item, label):
+    """Whether a flat label holds a value of the item."""
+    if f".{item_name(item[:1])}." not in label:
+        return False
+    return len(item) == 1 or label.endswith(f".{item_name(item[1:])}")
 
 
 # -----------------------------------------------------------------------------
@@ -56,16 +118,27 @@ def row_positions(count):
     return {"first": 0, "middle": count // 2, "last": count - 1}
 
 
-def flatten_table(flat, prefix, rows):
-    """rows: list of (voltage, [typ, min, max])."""
+def flatten_table(flat, prefix, rows, abscissa="voltage"):
+    """rows: list of (abscissa, [typ, min, max])."""
     flat[f"{prefix}.rows"] = len(rows)
     if not rows:
         return
     for position, index in row_positions(len(rows)).items():
-        voltage, currents = rows[index]
-        flat[f"{prefix}.{position}.voltage"] = as_number(voltage)
-        for column, current in zip(COLUMNS, triple(currents)):
-            flat[f"{prefix}.{position}.{column}"] = current
+        point, values = rows[index]
+        flat[f"{prefix}.{position}.{abscissa}"] = as_number(point)
+        for column, value in zip(COLUMNS, triple(values)):
+            flat[f"{prefix}.{position}.{column}"] = value
+
+
+def flatten_waveform(flat, prefix, fixture, rows):
+    """fixture: {parameter: value} with V_fixture as a triple; rows: list of
+    (time, [typ, min, max]). C_fixture is written only when non-zero."""
+    flat[f"{prefix}.r_fixture"] = as_number(fixture.get("r fixture"))
+    for column, value in zip(COLUMNS, triple(fixture.get("v fixture"))):
+        flat[f"{prefix}.v_fixture.{column}"] = value
+    if fixture.get("c fixture"):
+        flat[f"{prefix}.c_fixture"] = as_number(fixture["c fixture"])
+    flatten_table(flat, prefix, rows, abscissa="time")
 
 
 def flatten_ramp(flat, prefix, ramp):
@@ -143,6 +216,26 @@ def flatten_own(dump):
                                "slope": slopes(dv_values, dt_values)}
             edges["r_load"] = ramp.get("r_load")
             flatten_ramp(flat, f"{prefix}.ramp", edges)
+
+        # V-t tables, numbered from 1 in file order
+        for keyword, entry in WAVEFORMS:
+            for number, waveform in enumerate(model.get(entry) or [], start=1):
+                fixture = {"r fixture": waveform.get("r_fixture"),
+                           "v fixture": waveform.get("v_fixture"),
+                           "c fixture": waveform.get("c_fixture")}
+                voltages = [waveform.get(column) or [] for column in COLUMNS]
+                rows = [(time, [values[index] if index < len(values) else None
+                                for values in voltages])
+                        for index, time in enumerate(waveform.get("time") or [])]
+                flatten_waveform(flat, f"{prefix}.{item_name((keyword,))}.{number}",
+                                 fixture, rows)
+
+        # schedule rows, numbered from 1
+        for number, row in enumerate(model.get("driver_schedule") or [], start=1):
+            label = f"{prefix}.driver_schedule.{number}"
+            flat[f"{label}.model"] = row.get("model")
+            for delay in DELAYS:
+                flat[f"{label}.{delay}"] = as_number(row.get(delay))
     return flat
 
 
@@ -150,13 +243,36 @@ def flatten_own(dump):
 # Peer: pyibis-ami
 # -----------------------------------------------------------------------------
 
-def read_pyibisami(ibis_path):
+SKIPPED_BY_PYIBISAMI = "(Skipped.)"
+
+
+def pyibisami_exposed(contents):
+    """Keywords that pyibis-ami kept, as keyword_key gives them. Its parser
+    stores a keyword it passes over as the text "(Skipped.)"."""
+    exposed = {"end"}
+    groups = {"components": "component", "models": "model",
+              "model_selectors": "model_selector", "submodels": "submodel"}
+    for name, value in contents.items():
+        if name in groups:
+            if value:
+                exposed.add(groups[name])
+        elif name != "warnings" and value != SKIPPED_BY_PYIBISAMI:
+            exposed.add(name)
+    for owner in list(contents["components"].values()) + list(contents["models"].values()):
+        exposed |= {name for name, value in owner._subDict.items()
+                    if value != SKIPPED_BY_PYIBISAMI}
+    return {keyword_key(name) for name in exposed}
+
+
+def read_pyibisami(ibis_path, items):
     from pyibisami.ibis.parser import parse_ibis_file
 
     with open(ibis_path, encoding="utf-8") as handle:
         message, contents = parse_ibis_file(handle.read())
     if not contents:
         raise ValueError(message)
+
+    skipped = skipped_items(items, pyibisami_exposed(contents))
 
     flat = {}
     components = list(contents["components"])
@@ -184,17 +300,31 @@ def read_pyibisami(ibis_path):
                      "fall": {"slope": ramp.get("falling")},
                      "r_load": ramp.get("load")}
             flatten_ramp(flat, f"{prefix}.ramp", edges)
-    return flat
+    return flat, skipped
 
 
 # -----------------------------------------------------------------------------
 # Peer: ecdtools
 # -----------------------------------------------------------------------------
 
-def read_ecdtools(ibis_path):
-    from ecdtools.ibis import load_file
+# fixture parameters that an ecdtools waveform holds, with their readers
+ECDTOOLS_FIXTURES = {
+    "r fixture":     lambda waveform: waveform.r_fixture,
+    "v fixture":     lambda waveform: waveform.v_fixture.typical,
+    "v fixture min": lambda waveform: waveform.v_fixture.minimum,
+    "v fixture max": lambda waveform: waveform.v_fixture.maximum,
+}
+
+
+def read_ecdtools(ibis_path, items):
+    from ecdtools.ibis import KEYWORDS, load_file
 
     contents = load_file(ibis_path, transform=True)
+
+    # ecdtools passes over every keyword outside its KEYWORDS with its lines,
+    # and over V-t table parameters it holds no field for
+    exposed = {keyword_key(keyword.strip("[]")) for keyword in KEYWORDS}
+    skipped = skipped_items(items, exposed, ECDTOOLS_FIXTURES)
 
     flat = {}
     flat["component"] = (contents.components[0].name
@@ -222,7 +352,18 @@ def read_ecdtools(ibis_path):
                 edges[edge] = {"dv": [pair[0] if pair else None for pair in pairs],
                                "dt": [pair[1] if pair else None for pair in pairs]}
             flatten_ramp(flat, f"{prefix}.ramp", edges)
-    return flat
+
+        # V-t tables: samples of (time, typ, min, max)
+        for keyword, entry in WAVEFORMS:
+            for number, waveform in enumerate(getattr(model, f"{entry}_waveforms"), start=1):
+                fixture = {parameter: read(waveform)
+                           for parameter, read in ECDTOOLS_FIXTURES.items()}
+                fixture["v fixture"] = [fixture.pop(parameter) for parameter in
+                                        ("v fixture", "v fixture min", "v fixture max")]
+                rows = [(time, voltages) for time, *voltages in waveform.table.samples]
+                flatten_waveform(flat, f"{prefix}.{item_name((keyword,))}.{number}",
+                                 fixture, rows)
+    return flat, skipped
 
 
 # -----------------------------------------------------------------------------
@@ -244,7 +385,8 @@ def agree(own_value, peer_value):
                         abs_tol=ABSOLUTE_TOLERANCE)
 
 
-def compare(own_flat, peer_flats, failures):
+def compare(own_flat, peer_flats, peer_skipped, failures):
+    """A label of an item that a peer skipped is not compared for that peer."""
     labels = set(own_flat)
     for flat in peer_flats.values():
         labels |= set(flat)
@@ -254,6 +396,8 @@ def compare(own_flat, peer_flats, failures):
         checked = differs = absent = False
         for peer, flat in peer_flats.items():
             if any(part in label for part in PEER_UNREAD[peer]):
+                continue
+            if any(covers(item, label) for item in peer_skipped[peer]):
                 continue
             own_value  = own_flat.get(label)
             peer_value = flat.get(label)
@@ -292,9 +436,16 @@ def main(argv=None):
     logging.basicConfig(level=logging.WARNING, format="%(name)s: %(message)s")
     failures = Failures()
 
+    try:
+        items = file_items(arguments.ibis_file)
+    except OSError as error:
+        failures.add(f"cannot read {arguments.ibis_file}: {error}")
+        items = {}
+
     # peers
     parsed = {}
     peer_flats = {}
+    peer_skipped = {}
     for name, module, reader, _ in PEERS:
         parsed[name] = 0
         try:
@@ -303,7 +454,7 @@ def main(argv=None):
             failures.add(f"{name}: cannot import {module}: {error!r}")
             continue
         try:
-            peer_flats[name] = reader(arguments.ibis_file)
+            peer_flats[name], peer_skipped[name] = reader(arguments.ibis_file, items)
             parsed[name] = 1
         except Exception as error:
             detail = (str(error).strip().splitlines() or [""])[0]
@@ -319,7 +470,7 @@ def main(argv=None):
         except (AttributeError, KeyError, TypeError, IndexError, ValueError) as error:
             failures.add(f"own: malformed dump: {type(error).__name__}: {error}")
         else:
-            compared, mismatches, missing = compare(own_flat, peer_flats, failures)
+            compared, mismatches, missing = compare(own_flat, peer_flats, peer_skipped, failures)
             if compared == 0:
                 failures.add("no value was compared")
 
@@ -328,6 +479,12 @@ def main(argv=None):
     print(f"peers_values_compared = {compared}")
     print(f"peers_value_mismatches = {mismatches}")
     print(f"peers_values_missing = {missing}")
+
+    # what each peer that parsed the file passed over, with the count in the file
+    for name, skipped in peer_skipped.items():
+        print(f"peers_{name}_skipped = {len(skipped)}")
+        for item in skipped:
+            print(f"peers_{name}_skipped_{item_name(item)} = {items[item]}")
     return 1 if failures.reasons else 0
 
 

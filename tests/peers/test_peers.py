@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_peers.py  peer-parser check on the hand-written pad file
+# test_peers.py  peer-parser check on the hand-written pad files
 # -----------------------------------------------------------------------------
 import json
 import os
@@ -9,12 +9,17 @@ from pathlib import Path
 
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[2]
-SCRIPT  = ROOT / "src" / "ibis" / "peers.py"
-CASES   = ROOT / "tests" / "cases" / "peers"
-GOOD    = CASES / "peer_pad.ibs"
-GARBLED = CASES / "peer_pad_garbled.ibs"
-OWN     = CASES / "peer_pad.json"
+ROOT       = Path(__file__).resolve().parents[2]
+SCRIPT     = ROOT / "src" / "ibis" / "peers.py"
+CASES      = ROOT / "tests" / "cases" / "peers"
+GOOD       = CASES / "peer_pad.ibs"
+GARBLED    = CASES / "peer_pad_garbled.ibs"
+OWN        = CASES / "peer_pad.json"
+STAGED     = CASES / "peer_staged.ibs"
+STAGED_OWN = CASES / "peer_staged.json"
+
+# the middle row of the first [Rising Waveform] of peer_staged.ibs
+RISING_MIDDLE = "600p            987.654m        701.234m        1.23456"
 
 
 def run_peers(ibis_path, *options, environment=None):
@@ -27,12 +32,19 @@ def run_peers(ibis_path, *options, environment=None):
     return result, figures
 
 
-def write_own(tmp_path, change):
-    dump = json.loads(OWN.read_text())
+def write_own(tmp_path, change, source=OWN):
+    dump = json.loads(source.read_text())
     change(dump["models"][0])
     path = tmp_path / "own.json"
     path.write_text(json.dumps(dump))
     return path
+
+
+def skipped(figures, peer):
+    """{item: count in the file} of the skip figures of one peer."""
+    prefix = f"peers_{peer}_skipped_"
+    return {name[len(prefix):]: value for name, value in figures.items()
+            if name.startswith(prefix)}
 
 
 # -----------------------------------------------------------------------------
@@ -48,6 +60,15 @@ def test_good_file_agrees():
     assert figures["peers_value_mismatches"] == 0
     assert figures["peers_values_missing"]   == 0
     assert result.stderr == ""
+
+
+def test_good_file_skips_only_free_text():
+    result, figures = run_peers(GOOD, "--own-json", str(OWN))
+    assert result.returncode == 0, result.stderr
+    assert figures["peers_pyibisami_skipped"] == 2
+    assert skipped(figures, "pyibisami") == {"source": 1, "notes": 1}
+    assert figures["peers_ecdtools_skipped"] == 0
+    assert skipped(figures, "ecdtools") == {}
 
 
 def test_own_command_gets_file_path(tmp_path):
@@ -145,3 +166,105 @@ def test_na_on_one_side_is_missing(tmp_path):
     result, figures = run_peers(ibis, "--own-json", str(OWN))
     assert result.returncode != 0
     assert figures["peers_values_missing"] == 1
+
+
+# -----------------------------------------------------------------------------
+# V-t tables and the driver schedule
+# -----------------------------------------------------------------------------
+
+def test_staged_file_agrees_and_lists_what_each_peer_skipped():
+    result, figures = run_peers(STAGED, "--own-json", str(STAGED_OWN))
+    assert result.returncode == 0, result.stderr
+    assert figures["peers_pyibisami_parsed"] == 1
+    assert figures["peers_ecdtools_parsed"]  == 1
+    assert figures["peers_values_compared"]  == 310
+    assert figures["peers_value_mismatches"] == 0
+    assert figures["peers_values_missing"]   == 0
+    assert result.stderr == ""
+
+    # counts are occurrences in the file
+    assert figures["peers_pyibisami_skipped"] == 5
+    assert skipped(figures, "pyibisami") == {
+        "source": 1, "notes": 1, "driver_schedule": 1,
+        "rising_waveform": 4, "falling_waveform": 4,
+    }
+    assert figures["peers_ecdtools_skipped"] == 2
+    assert skipped(figures, "ecdtools") == {"driver_schedule": 1, "rising_waveform_c_fixture": 1}
+
+
+# one unit in the sixth significant digit of a value that ecdtools exposes
+WAVEFORM_CHANGES = {
+    "rising middle typ":     lambda model: model["rising"][0]["typ"].__setitem__(2, 0.987655),
+    "falling last time":     lambda model: model["falling"][1]["time"].__setitem__(3, 2.40001e-9),
+    "rising V_fixture_max":  lambda model: model["rising"][1]["v_fixture"].__setitem__(2, 3.60001),
+    "falling R_fixture":     lambda model: model["falling"][0].__setitem__("r_fixture", 50.0001),
+}
+
+
+@pytest.mark.parametrize("change", WAVEFORM_CHANGES.values(), ids=WAVEFORM_CHANGES.keys())
+def test_changed_waveform_value_is_one_mismatch(tmp_path, change):
+    own = write_own(tmp_path, change, STAGED_OWN)
+    result, figures = run_peers(STAGED, "--own-json", str(own))
+    assert result.returncode != 0
+    assert figures["peers_value_mismatches"] == 1
+    assert figures["peers_values_missing"]   == 0
+    assert "mismatch" in result.stderr and "waveform" in result.stderr
+
+
+def test_waveform_left_out_of_own_dump_is_missing(tmp_path):
+    own = write_own(tmp_path, lambda model: model["falling"].pop(), STAGED_OWN)
+    result, figures = run_peers(STAGED, "--own-json", str(own))
+    assert result.returncode != 0
+    assert figures["peers_values_missing"] > 0
+    assert "missing gpiov2_dm6_fast.falling_waveform.2." in result.stderr
+
+
+def test_values_no_peer_exposes_are_listed_not_compared(tmp_path):
+    # on and off delays swapped and C_fixture changed: no peer reads either
+    def change(model):
+        row = model["driver_schedule"][1]
+        row["rise_on_dly"], row["rise_off_dly"] = row["rise_off_dly"], row["rise_on_dly"]
+        model["rising"][1]["c_fixture"] = 3.5e-12
+
+    own = write_own(tmp_path, change, STAGED_OWN)
+    result, figures = run_peers(STAGED, "--own-json", str(own))
+    assert result.returncode == 0, result.stderr
+    assert figures["peers_value_mismatches"] == 0
+    assert figures["peers_values_missing"]   == 0
+    assert "driver_schedule" in skipped(figures, "pyibisami")
+    assert "driver_schedule" in skipped(figures, "ecdtools")
+    assert "rising_waveform_c_fixture" in skipped(figures, "ecdtools")
+
+
+def test_na_in_a_waveform_on_both_sides_agrees(tmp_path):
+    ibis = tmp_path / "peer_staged.ibs"
+    ibis.write_text(STAGED.read_text().replace(
+        RISING_MIDDLE, "600p            987.654m        NA              1.23456"))
+    own = write_own(tmp_path, lambda model: model["rising"][0]["min"].__setitem__(2, None),
+                    STAGED_OWN)
+    result, figures = run_peers(ibis, "--own-json", str(own))
+    assert result.returncode == 0, result.stderr
+    assert figures["peers_value_mismatches"] == 0
+    assert figures["peers_values_missing"]   == 0
+
+
+def test_na_in_a_waveform_on_one_side_is_missing(tmp_path):
+    ibis = tmp_path / "peer_staged.ibs"
+    ibis.write_text(STAGED.read_text().replace(
+        RISING_MIDDLE, "600p            987.654m        NA              1.23456"))
+    result, figures = run_peers(ibis, "--own-json", str(STAGED_OWN))
+    assert result.returncode != 0
+    assert figures["peers_values_missing"] == 1
+    assert "missing gpiov2_dm6_fast.rising_waveform.1.middle.min" in result.stderr
+
+
+def test_short_waveform_row_is_refused_by_ecdtools(tmp_path):
+    ibis = tmp_path / "peer_staged.ibs"
+    short = "600p            987.654m        701.234m"
+    ibis.write_text(STAGED.read_text().replace(RISING_MIDDLE, short))
+    result, figures = run_peers(ibis, "--own-json", str(STAGED_OWN))
+    assert result.returncode != 0
+    assert figures["peers_ecdtools_parsed"]  == 0
+    assert figures["peers_pyibisami_parsed"] == 1
+    assert "ecdtools: refused" in result.stderr
+    assert "peers_ecdtools_skipped" not in figures

@@ -39,7 +39,11 @@ venv, and stops with a message when a machine tool is missing.
 
 The IBIS parser pybis is not served by PyPI: the PyPI project of that name is an unrelated client
 for another system, so it is not installed. The peers used are pyibis-ami's IBIS parser and
-ecdtools.
+ecdtools. Neither reads [Driver Schedule], ecdtools holds no C_fixture and pyibis-ami skips the V-t
+tables, so the peers bench compares only the values that a peer exposes and prints, for each peer,
+the keywords and V-t fixture parameters of the file that it skipped, as
+`peers_<peer>_skipped_<keyword> = <count in the file>` after their number
+`peers_<peer>_skipped`.
 
 ## 3. Flow
 

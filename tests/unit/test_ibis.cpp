@@ -10,6 +10,7 @@
 #include <fstream>
 #include <functional>
 #include <sstream>
+#include <utility>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -113,6 +114,53 @@ File sample_file() {
   return file;
 }
 
+// V-t table from 0 in equal steps; voltages differ per column and row
+Waveform waveform_of(size_t rows, double step, double v_fixture, double swing) {
+  Waveform waveform;
+  waveform.v_fixture = {v_fixture, 0.9 * v_fixture, 1.1 * v_fixture};
+  double count       = static_cast<double>(rows);
+  for (size_t row = 0; row < rows; ++row) {
+    double index = static_cast<double>(row);
+    waveform.time.push_back(step * index);
+    waveform.voltage.push_back({v_fixture + swing * (index + 0.123457) / count,
+                                v_fixture + 0.9 * swing * (index + 0.234567) / count,
+                                v_fixture + 1.1 * swing * (index + 0.345678) / count});
+  }
+  return waveform;
+}
+
+// one segment of a staged driver: its own pull tables, C_comp of zero
+Model stage_model(const std::string& name, double scale) {
+  Model model;
+  model.name       = name;
+  model.model_type = "I/O";
+  model.c_comp     = {0.0, 0.0, 0.0};
+  model.pulldown   = table_of(11, -3.3, 0.99, 0.0123457 * scale);
+  model.pullup     = table_of(11, -3.3, 0.99, -0.0112345 * scale);
+  model.rising     = {waveform_of(20, 50e-12, 0.0, 0.4 * scale)};
+  model.falling    = {waveform_of(20, 50e-12, 3.3, -0.4 * scale)};
+  return model;
+}
+
+// the sample file with V-t tables on the output model and two scheduled stages
+File staged_file() {
+  File   file = sample_file();
+  Model& top  = file.models[0];
+  top.rising  = {waveform_of(40, 25e-12, 0.0, 1.65), waveform_of(30, 50e-12, 3.3, -1.2)};
+  top.falling = {waveform_of(35, 25e-12, 3.3, -1.6)};
+  top.rising[1].c_fixture        = 3e-12;
+  top.rising[1].voltage[5][max]  = NAN;
+  top.falling[0].v_fixture[min]  = NAN;
+  top.falling[0].voltage[0][min] = NAN;
+  top.driver_schedule = {
+      {"gpiov2_dm6_fast_s1", 0.0, NAN, 0.0, NAN},
+      {"gpiov2_dm6_fast_s2", 1.25e-9, 3.5e-9, NAN, 2.75e-9},
+  };
+  file.models.push_back(stage_model("gpiov2_dm6_fast_s1", 1.0));
+  file.models.push_back(stage_model("gpiov2_dm6_fast_s2", 2.5));
+  return file;
+}
+
 std::vector<std::string> lines_of(const std::string& text) {
   std::vector<std::string> lines;
   std::istringstream       stream(text);
@@ -152,6 +200,39 @@ void expect_close(const IvTable& expected, const IvTable& actual, const std::str
   for (size_t row = 0; row < expected.voltage.size(); ++row) {
     expect_close(expected.voltage[row], actual.voltage[row], where + " voltage");
     expect_close(expected.current[row], actual.current[row], where + " row " + std::to_string(row));
+  }
+}
+
+void expect_close(const Waveform& expected, const Waveform& actual, const std::string& where) {
+  expect_close(expected.r_fixture, actual.r_fixture, where + " R_fixture");
+  expect_close(expected.v_fixture, actual.v_fixture, where + " V_fixture");
+  expect_close(expected.c_fixture, actual.c_fixture, where + " C_fixture");
+  ASSERT_EQ(expected.time.size(), actual.time.size()) << where;
+  ASSERT_EQ(expected.voltage.size(), actual.voltage.size()) << where;
+  for (size_t row = 0; row < expected.time.size(); ++row) {
+    expect_close(expected.time[row], actual.time[row], where + " time");
+    expect_close(expected.voltage[row], actual.voltage[row], where + " row " + std::to_string(row));
+  }
+}
+
+void expect_close(const std::vector<Waveform>& expected, const std::vector<Waveform>& actual,
+                  const std::string& where) {
+  ASSERT_EQ(expected.size(), actual.size()) << where;
+  for (size_t index = 0; index < expected.size(); ++index)
+    expect_close(expected[index], actual[index], where + " " + std::to_string(index + 1));
+}
+
+void expect_close(const std::vector<ScheduleRow>& expected, const std::vector<ScheduleRow>& actual,
+                  const std::string& where) {
+  ASSERT_EQ(expected.size(), actual.size()) << where;
+  for (size_t index = 0; index < expected.size(); ++index) {
+    const ScheduleRow& left  = expected[index];
+    const ScheduleRow& right = actual[index];
+    EXPECT_EQ(left.model, right.model) << where;
+    expect_close(left.rise_on_dly, right.rise_on_dly, where + " " + left.model + " Rise_on_dly");
+    expect_close(left.rise_off_dly, right.rise_off_dly, where + " " + left.model + " Rise_off_dly");
+    expect_close(left.fall_on_dly, right.fall_on_dly, where + " " + left.model + " Fall_on_dly");
+    expect_close(left.fall_off_dly, right.fall_off_dly, where + " " + left.model + " Fall_off_dly");
   }
 }
 
@@ -209,6 +290,9 @@ void expect_close(const File& expected, const File& actual) {
       expect_close(left.ramp.dt_fall, right.ramp.dt_fall, left.name + " dt fall");
       expect_close(left.ramp.r_load, right.ramp.r_load, left.name + " R_load");
     }
+    expect_close(left.rising, right.rising, left.name + " [Rising Waveform]");
+    expect_close(left.falling, right.falling, left.name + " [Falling Waveform]");
+    expect_close(left.driver_schedule, right.driver_schedule, left.name + " [Driver Schedule]");
   }
 }
 
@@ -227,11 +311,37 @@ std::string minimal_text(const std::string& table_rows) {
          table_rows + "[End]\n";
 }
 
+// rows of a V-t table at 0, 1n, 2n, ...
+std::string waveform_rows_text(size_t rows) {
+  std::string text = "[Rising Waveform]\nR_fixture = 50\nV_fixture = 0\n";
+  for (size_t row = 0; row < rows; ++row)
+    text += std::to_string(row) + "n " + std::to_string(row) + "m NA NA\n";
+  return text;
+}
+
 std::string rows_text(size_t rows) {
   std::string text;
   for (size_t row = 0; row < rows; ++row)
     text += std::to_string(static_cast<int>(row) - 50) + " " + std::to_string(row) + "m NA NA\n";
   return text;
+}
+
+// a case file's text with some of its lines, by number, replaced
+std::string case_with_lines(const std::string& name,
+                            const std::vector<std::pair<int, std::string>>& changes) {
+  std::ifstream stream(cases + name, std::ios::binary);
+  std::string   result;
+  std::string   line;
+  for (int index = 1; std::getline(stream, line); ++index) {
+    for (const auto& [number, text] : changes)
+      if (number == index) line = text;
+    result += line + "\n";
+  }
+  return result;
+}
+
+std::string case_with_line(const std::string& name, int number, const std::string& text) {
+  return case_with_lines(name, {{number, text}});
 }
 
 // ---------------------------------------------------------------------------
@@ -489,6 +599,147 @@ TEST(IbisWriter, RejectsFieldsIbisCannotHold) {
   EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }), "over 80"));
 }
 
+TEST(IbisWriter, ScheduleFollowsModelSpecAndWaveformsFollowRamp) {
+  std::string text       = write_ibis(staged_file());
+  const char* keywords[] = {
+      "[Model]             gpiov2_dm6_fast",
+      "[Model Spec]",
+      "[Driver Schedule]",
+      "| Model_name        Rise_on_dly   Rise_off_dly  Fall_on_dly   Fall_off_dly",
+      "gpiov2_dm6_fast_s1  0             NA            0             NA",
+      "gpiov2_dm6_fast_s2  1.25n         3.5n          NA            2.75n",
+      "[Temperature Range]",
+      "[Pulldown]",
+      "[Ramp]",
+      "[Rising Waveform]",
+      "R_fixture = 50",
+      "V_fixture = 0",
+      "V_fixture_min = 0",
+      "V_fixture_max = 0",
+      "| time              V(typ)        V(min)        V(max)",
+      "[Rising Waveform]",
+      "V_fixture = 3.3",
+      "V_fixture_min = 2.97",
+      "V_fixture_max = 3.63",
+      "C_fixture = 3p",
+      "[Falling Waveform]",
+      "V_fixture = 3.3",
+      "V_fixture_max = 3.63",
+      "[Model]             gpiov2_input",
+      "[Model]             gpiov2_dm6_fast_s1",
+      "[Rising Waveform]",
+      "[Falling Waveform]",
+      "[End]",
+  };
+  size_t position = 0;
+  for (const char* keyword : keywords) {
+    size_t found = text.find(keyword, position);
+    ASSERT_NE(found, std::string::npos) << keyword;
+    position = found;
+  }
+
+  // C_fixture only when non-zero, V_fixture_min only when not NA
+  size_t first   = text.find("[Rising Waveform]");
+  size_t second  = text.find("[Rising Waveform]", first + 1);
+  size_t falling = text.find("[Falling Waveform]");
+  size_t input   = text.find("[Model]             gpiov2_input");
+  EXPECT_FALSE(contains(text.substr(first, second - first), "C_fixture"));
+  EXPECT_FALSE(contains(text.substr(falling, input - falling), "V_fixture_min"));
+
+  for (const auto& line : lines_of(text)) EXPECT_LE(line.size(), max_line_length) << line;
+}
+
+TEST(IbisWriter, WaveformRowsAlignWithNA) {
+  Waveform waveform;
+  waveform.v_fixture = {0.0, NAN, NAN};
+  waveform.time      = {0.0, 1.5e-9};
+  waveform.voltage   = {{0.0, NAN, 0.1}, {1.65, 1.5, 1.8}};
+  File file              = sample_file();
+  file.models[0].falling = {waveform};
+  auto lines = lines_of(write_ibis(file));
+  auto table = std::find(lines.begin(), lines.end(), "[Falling Waveform]");
+  ASSERT_NE(table, lines.end());
+  EXPECT_EQ(*(table + 1), "R_fixture = 50");
+  EXPECT_EQ(*(table + 2), "V_fixture = 0");
+  EXPECT_EQ(*(table + 3), "| time              V(typ)        V(min)        V(max)");
+  EXPECT_EQ(*(table + 4), "0                   0             NA            100m");
+  EXPECT_EQ(*(table + 5), "1.5n                1.65          1.5           1.8");
+}
+
+TEST(IbisWriter, ThousandWaveformRowsPassAndThousandOneFail) {
+  File file             = sample_file();
+  file.models[0].rising = {waveform_of(1000, 12.3457e-12, 0.0, 1.65)};
+  std::string text      = write_ibis(file);
+  EXPECT_TRUE(contains(text, "12.3334n")) << "last time of the table";
+
+  file.models[0].rising = {waveform_of(1001, 12.3457e-12, 0.0, 1.65)};
+  std::string message   = message_of([&] { write_ibis(file); });
+  EXPECT_TRUE(contains(message, "[Rising Waveform] 1 of gpiov2_dm6_fast has 1001 rows, over the "
+                                "limit of 1000"))
+      << message;
+}
+
+TEST(IbisWriter, RejectsMalformedWaveforms) {
+  auto failure = [](const std::function<void(Waveform&)>& change) {
+    File     file     = sample_file();
+    Waveform waveform = waveform_of(10, 100e-12, 0.0, 1.65);
+    change(waveform);
+    file.models[0].falling = {waveform_of(10, 100e-12, 3.3, -1.65), waveform};
+    return message_of([&] { write_ibis(file); });
+  };
+  const std::string label = "[Falling Waveform] 2 of gpiov2_dm6_fast";
+
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) {
+                         waveform.time.resize(1);
+                         waveform.voltage.resize(1);
+                       }),
+                       label + " has 1 row, fewer than 2"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.voltage.pop_back(); }),
+                       label + " has 10 times but 9 voltage rows"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.time[4] = waveform.time[3]; }),
+                       label + " times do not increase at row 5"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.time[4] = 1e-9; }),
+                       label + " times do not increase at row 6"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.time[7] = NAN; }),
+                       label + " has a time that is not a number at row 8"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.r_fixture = NAN; }),
+                       label + " has no R_fixture"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.v_fixture[typ] = NAN; }),
+                       label + " has no V_fixture"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.c_fixture = NAN; }),
+                       label + " has a C_fixture that is not a number"));
+  EXPECT_TRUE(contains(failure([](Waveform& waveform) { waveform.voltage[2][min] = INFINITY; }),
+                       label + " has an infinite voltage at row 3"));
+
+  // two times that print as the same six digits
+  std::string rounded = failure([](Waveform& waveform) {
+    waveform.time[1] = 1.0e-9;
+    waveform.time[2] = 1.0000001e-9;
+  });
+  EXPECT_TRUE(contains(rounded, label + " times do not increase at row 3 as printed (1n after 1n)"))
+      << rounded;
+}
+
+TEST(IbisWriter, RejectsSchedulesItCannotWrite) {
+  File file = staged_file();
+  file.models[0].driver_schedule[1].model = "absent";
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }),
+                       "[Driver Schedule] of gpiov2_dm6_fast names an unknown model 'absent'"));
+
+  file = staged_file();
+  file.models[0].driver_schedule[0].model = "gpiov2_dm6_fast";
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }),
+                       "[Driver Schedule] of gpiov2_dm6_fast lists its own model"));
+
+  file = staged_file();
+  file.models[0].driver_schedule[1].fall_off_dly = INFINITY;
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }), "has an infinite delay"));
+
+  file = staged_file();
+  file.models[0].driver_schedule[0].model = "two words";
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }), "whitespace"));
+}
+
 // ---------------------------------------------------------------------------
 // reader
 // ---------------------------------------------------------------------------
@@ -534,6 +785,13 @@ TEST(IbisReader, ReadsTheHandWrittenCase) {
   expect_close(Triple{1e-9, 1.5e-9, NAN}, fast.ramp.dt_rise, "dt rise");
   expect_close(Triple{800e-12, NAN, NAN}, fast.ramp.dt_fall, "dt fall");
   expect_close(75.0, fast.ramp.r_load, "R_load");
+
+  ASSERT_EQ(fast.rising.size(), 1u);
+  EXPECT_TRUE(fast.falling.empty());
+  EXPECT_TRUE(fast.driver_schedule.empty());
+  expect_close(50.0, fast.rising[0].r_fixture, "R_fixture");
+  expect_close(Triple{0.0, NAN, NAN}, fast.rising[0].v_fixture, "V_fixture");
+  expect_close(Triple{3.3, 3.3, 3.3}, fast.rising[0].voltage[1], "rising");
 
   const Model& input = file.models[1];
   EXPECT_EQ(input.polarity, "");
@@ -612,11 +870,156 @@ TEST(IbisReader, RejectsFilesOutOfShape) {
 }
 
 TEST(IbisReader, SkipsUnknownKeywords) {
-  std::string waveform = "[Rising Waveform]\nR_fixture = 50\n0 0 0 0\n";
-  std::string text     = minimal_text("0 0 NA NA\n1 1m NA NA\n" + waveform);
+  std::string submodel = "[Add Submodel]\nbus_hold Non-Driving\n";
+  std::string text     = minimal_text("0 0 NA NA\n1 1m NA NA\n" + submodel);
   text.insert(text.find("[Component]"), "[Disclaimer] free text\nmore free text\n");
   File file = parse_ibis(text, "skip.ibs");
   EXPECT_EQ(file.models[0].pulldown.voltage.size(), 2u);
+}
+
+TEST(IbisReader, ReadsTheSpecificationScheduleExample) {
+  File         file = read_ibis(cases + "schedule_example.ibs");
+  const Model* top  = file.find_model("MODEL_OUT");
+  ASSERT_NE(top, nullptr);
+  const auto& rows = top->driver_schedule;
+  ASSERT_EQ(rows.size(), 6u);
+
+  // model, Rise_on_dly, Rise_off_dly, Fall_on_dly, Fall_off_dly as the example prints them
+  const ScheduleRow expected[] = {
+      {"MODEL_OUT", 0.0, NAN, 0.0, NAN},
+      {"M_O_SOURCE1", 0.5e-9, NAN, 0.5e-9, NAN},
+      {"M_O_SOURCE2", 0.5e-9, 1.5e-9, NAN, NAN},
+      {"M_O_DRAIN1", 1.0e-9, NAN, 1.5e-9, NAN},
+      {"M_O_DRAIN2", NAN, NAN, 1.5e-9, 2.0e-9},
+      {"M_O_DRAIN3", NAN, 1.0e-9, NAN, 0.5e-9},
+  };
+  for (size_t index = 0; index < rows.size(); ++index) {
+    const ScheduleRow& want = expected[index];
+    const ScheduleRow& row  = rows[index];
+    EXPECT_EQ(row.model, want.model);
+    expect_close(want.rise_on_dly, row.rise_on_dly, want.model + " Rise_on_dly");
+    expect_close(want.rise_off_dly, row.rise_off_dly, want.model + " Rise_off_dly");
+    expect_close(want.fall_on_dly, row.fall_on_dly, want.model + " Fall_on_dly");
+    expect_close(want.fall_off_dly, row.fall_off_dly, want.model + " Fall_off_dly");
+  }
+
+  // the scheduled models hold no schedule of their own
+  for (const char* name : {"M_O_SOURCE1", "M_O_SOURCE2", "M_O_DRAIN1", "M_O_DRAIN2", "M_O_DRAIN3"}) {
+    ASSERT_NE(file.find_model(name), nullptr) << name;
+    EXPECT_TRUE(file.find_model(name)->driver_schedule.empty()) << name;
+  }
+  EXPECT_EQ(top->pulldown.voltage.size(), 3u);
+
+  // gadrive never lists a model in its own schedule
+  EXPECT_TRUE(contains(message_of([&] { write_ibis(file); }),
+                       "[Driver Schedule] of MODEL_OUT lists its own model"));
+}
+
+TEST(IbisReader, ReadsWaveformsWithNA) {
+  File         file = read_ibis(cases + "waveforms.ibs");
+  const Model* top  = file.find_model("stage_top");
+  ASSERT_NE(top, nullptr);
+
+  ASSERT_EQ(top->rising.size(), 1u);
+  const Waveform& rising = top->rising[0];
+  expect_close(50.0, rising.r_fixture, "rising R_fixture");
+  expect_close(Triple{0.0, 0.0, 0.0}, rising.v_fixture, "rising V_fixture");
+  expect_close(0.0, rising.c_fixture, "rising C_fixture");
+  ASSERT_EQ(rising.time.size(), 3u);
+  expect_close(500e-12, rising.time[1], "rising time");
+  expect_close(Triple{0.4, NAN, 0.5}, rising.voltage[1], "rising row 2");
+  expect_close(Triple{1.65, 1.5, 1.8}, rising.voltage[2], "rising row 3");
+
+  ASSERT_EQ(top->falling.size(), 1u);
+  const Waveform& falling = top->falling[0];
+  expect_close(50.0, falling.r_fixture, "falling R_fixture");
+  expect_close(Triple{3.3, NAN, 3.6}, falling.v_fixture, "falling V_fixture");
+  expect_close(3e-12, falling.c_fixture, "falling C_fixture");
+  expect_close(2e-9, falling.time[2], "falling time");
+  expect_close(Triple{2.2, NAN, 2.5}, falling.voltage[1], "falling row 2");
+
+  ASSERT_EQ(top->driver_schedule.size(), 2u);
+  const ScheduleRow& second = top->driver_schedule[1];
+  EXPECT_EQ(second.model, "stage_two");
+  expect_close(250e-12, second.rise_on_dly, "Rise_on_dly");
+  expect_close(NAN, second.rise_off_dly, "Rise_off_dly");
+  expect_close(NAN, second.fall_on_dly, "Fall_on_dly");
+  expect_close(1.25e-9, second.fall_off_dly, "Fall_off_dly");
+  EXPECT_TRUE(file.find_model("stage_one")->rising.empty());
+}
+
+TEST(IbisReader, GarbledWaveformRowsFailWithTheirLines) {
+  auto failure = [](int line, const std::string& text) {
+    return message_of([&] { parse_ibis(case_with_line("waveforms.ibs", line, text), "vt.ibs"); });
+  };
+  const std::pair<std::string, std::string> cases_and_messages[] = {
+      {failure(37, "500p 400mV NA"), "vt.ibs:37: [Rising Waveform] row needs 4 columns, found 3"},
+      {failure(37, "500p 400mV NA 500mV 1"),
+       "vt.ibs:37: [Rising Waveform] row needs 4 columns, found 5"},
+      {failure(46, "750p 2.2.1 NA 2.5"), "vt.ibs:46: cannot read '2.2.1'"},
+      {failure(46, "0 2.2 NA 2.5"), "vt.ibs:46: [Falling Waveform] times do not increase"},
+      {failure(38, "400p 1.65 1.5 1.8"), "vt.ibs:38: [Rising Waveform] times do not increase"},
+      {failure(37, "NA 400mV NA 500mV"), "vt.ibs:37: [Rising Waveform] time cannot be NA"},
+      {failure(37, "R_fixture = 75"), "vt.ibs:37: R_fixture after the rows of [Rising Waveform]"},
+      {failure(43, "L_fixture = 2nH"), "vt.ibs:43: unsupported [Falling Waveform] parameter L_fixture"},
+      {failure(33, "V_fixture = 0"), "vt.ibs:33: V_fixture appears twice in [Rising Waveform]"},
+      {failure(32, "V_fixture = NA"), "vt.ibs:32: V_fixture cannot be NA"},
+      {failure(32, "| V_fixture left out"), "vt.ibs:30: [Rising Waveform] has no V_fixture"},
+      {failure(40, "|"), "vt.ibs:39: [Falling Waveform] has no R_fixture"},
+  };
+  for (const auto& [message, expected] : cases_and_messages)
+    EXPECT_TRUE(contains(message, expected)) << expected << "\n" << message;
+
+  std::string single = case_with_lines("waveforms.ibs", {{37, "|"}, {38, "|"}});
+  EXPECT_TRUE(contains(message_of([&] { parse_ibis(single, "vt.ibs"); }),
+                       "vt.ibs:30: [Rising Waveform] has 1 rows, fewer than 2"));
+}
+
+TEST(IbisReader, ThousandWaveformRowsPassAndThousandOneFail) {
+  std::string pulldown = "0 0 NA NA\n1 1m NA NA\n";
+  File file = parse_ibis(minimal_text(pulldown + waveform_rows_text(1000)), "thousand.ibs");
+  ASSERT_EQ(file.models[0].rising.size(), 1u);
+  EXPECT_EQ(file.models[0].rising[0].time.size(), 1000u);
+  expect_close(999e-9, file.models[0].rising[0].time.back(), "last time");
+  expect_close(999e-3, file.models[0].rising[0].voltage.back()[typ], "last voltage");
+
+  std::string message = message_of(
+      [&] { parse_ibis(minimal_text(pulldown + waveform_rows_text(1001)), "over.ibs"); });
+  EXPECT_TRUE(contains(message, "over.ibs:1016: [Rising Waveform] has more than 1000 rows"))
+      << message;
+}
+
+TEST(IbisReader, RejectsSchedulesOutOfShape) {
+  auto failure = [](int line, const std::string& text) {
+    return message_of(
+        [&] { parse_ibis(case_with_line("schedule_example.ibs", line, text), "plan.ibs"); });
+  };
+  const std::pair<std::string, std::string> cases_and_messages[] = {
+      {failure(33, "M_O_SOURCE2     0.5n            1.5n            NA"),
+       "plan.ibs:33: [Driver Schedule] row needs 5 columns, found 4"},
+      {failure(34, "M_O_DRAIN1      1.0n  NA  1.5n  NA  NA"),
+       "plan.ibs:34: [Driver Schedule] row needs 5 columns, found 6"},
+      {failure(35, "M_O_DRAIN2      NA              NA              1.5.0n          2.0n"),
+       "plan.ibs:35: cannot read '1.5.0n'"},
+      {failure(37, "M_O_DRAIN4      NA              1.0n            NA              0.5n"),
+       "plan.ibs:37: [Driver Schedule] of MODEL_OUT names an unknown model 'M_O_DRAIN4'"},
+      {failure(27, "[Driver Schedule] Rise_on_dly"),
+       "plan.ibs:27: unexpected text after [Driver Schedule]"},
+      {failure(23, "[Driver Schedule]"), "plan.ibs:23: [Driver Schedule] outside a [Model]"},
+  };
+  for (const auto& [message, expected] : cases_and_messages)
+    EXPECT_TRUE(contains(message, expected)) << expected << "\n" << message;
+
+  // a schedule without rows
+  std::string text = case_with_lines(
+      "schedule_example.ibs", {{29, "|"}, {32, "|"}, {33, "|"}, {34, "|"}, {35, "|"}, {37, "|"}});
+  EXPECT_TRUE(contains(message_of([&] { parse_ibis(text, "plan.ibs"); }),
+                       "plan.ibs:27: [Driver Schedule] has no rows"));
+
+  // a second schedule in the same model
+  std::string twice = case_with_line("schedule_example.ibs", 38, "[Driver Schedule]\n[Pulldown]");
+  EXPECT_TRUE(contains(message_of([&] { parse_ibis(twice, "plan.ibs"); }),
+                       "plan.ibs:38: [Driver Schedule] appears twice in [Model] MODEL_OUT"));
 }
 
 TEST(IbisReader, UnopenableFileFails) {
@@ -654,6 +1057,33 @@ TEST(IbisRoundTrip, HundredRowTableReadsBack) {
   file.models[0].pulldown = table_of(100, -5.0, 0.1, 0.01);
   File parsed             = parse_ibis(write_ibis(file), "hundred.ibs");
   expect_close(file.models[0].pulldown, parsed.models[0].pulldown, "pulldown");
+}
+
+TEST(IbisRoundTrip, WaveformsAndScheduleReadBack) {
+  File original = staged_file();
+  File parsed   = parse_ibis(write_ibis(original), "staged.ibs");
+  expect_close(original, parsed);
+
+  // NA stays NA and the fixture values left out read back as written
+  const Model& top = parsed.models[0];
+  EXPECT_TRUE(std::isnan(top.rising[1].voltage[5][max]));
+  EXPECT_TRUE(std::isnan(top.falling[0].v_fixture[min]));
+  EXPECT_TRUE(std::isnan(top.driver_schedule[1].fall_on_dly));
+  EXPECT_DOUBLE_EQ(top.rising[0].c_fixture, 0.0);
+}
+
+TEST(IbisRoundTrip, StagedSecondWriteIsIdentical) {
+  std::string first  = write_ibis(staged_file());
+  std::string second = write_ibis(parse_ibis(first, "staged.ibs"));
+  EXPECT_EQ(first, second);
+  EXPECT_EQ(first, write_ibis(staged_file()));
+}
+
+TEST(IbisRoundTrip, ThousandRowWaveformReadsBack) {
+  File file              = sample_file();
+  file.models[0].falling = {waveform_of(1000, 12.3457e-12, 3.3, -1.65)};
+  File parsed            = parse_ibis(write_ibis(file), "thousand.ibs");
+  expect_close(file.models[0].falling, parsed.models[0].falling, "falling");
 }
 
 // ---------------------------------------------------------------------------
@@ -860,6 +1290,34 @@ TEST(IbisJson, NAInsideATableIsNull) {
   EXPECT_TRUE(json["models"][0]["pullup"]["max"][3].is_null());
   EXPECT_FALSE(json["models"][0]["pullup"]["max"][2].is_null());
   EXPECT_TRUE(contains(json.dump(), "null"));
+}
+
+TEST(IbisJson, WaveformsAndScheduleWithNullForNA) {
+  auto        json   = to_json(staged_file());
+  const auto& fast   = json["models"][0];
+  const auto& rising = fast["rising"];
+  ASSERT_EQ(rising.size(), 2u);
+  EXPECT_DOUBLE_EQ(rising[0]["r_fixture"].get<double>(), 50.0);
+  EXPECT_DOUBLE_EQ(rising[1]["v_fixture"]["typ"].get<double>(), 3.3);
+  EXPECT_DOUBLE_EQ(rising[1]["c_fixture"].get<double>(), 3e-12);
+  EXPECT_EQ(rising[0]["time"].size(), 40u);
+  EXPECT_EQ(rising[0]["max"].size(), 40u);
+  EXPECT_DOUBLE_EQ(rising[0]["time"][1].get<double>(), 25e-12);
+  EXPECT_TRUE(rising[1]["max"][5].is_null());
+  EXPECT_FALSE(rising[1]["max"][4].is_null());
+  EXPECT_TRUE(fast["falling"][0]["v_fixture"]["min"].is_null());
+
+  const auto& schedule = fast["driver_schedule"];
+  ASSERT_EQ(schedule.size(), 2u);
+  EXPECT_EQ(schedule[1]["model"], "gpiov2_dm6_fast_s2");
+  EXPECT_DOUBLE_EQ(schedule[1]["rise_on_dly"].get<double>(), 1.25e-9);
+  EXPECT_DOUBLE_EQ(schedule[1]["rise_off_dly"].get<double>(), 3.5e-9);
+  EXPECT_TRUE(schedule[1]["fall_on_dly"].is_null());
+  EXPECT_DOUBLE_EQ(schedule[1]["fall_off_dly"].get<double>(), 2.75e-9);
+
+  const auto& input = json["models"][1];
+  EXPECT_TRUE(input["rising"].is_array() && input["rising"].empty());
+  EXPECT_TRUE(input["driver_schedule"].is_array() && input["driver_schedule"].empty());
 }
 
 }  // namespace

@@ -54,6 +54,22 @@ void set_state(spice::Session& session, const Corner& corner, const json& reques
   set_gains(session, request);
 }
 
+// the branch currents a request names under "save", each of count points
+// after dropping the first `skip`
+json saved_vectors(spice::Session& session, const json& request, size_t count, size_t skip) {
+  json vectors = json::object();
+  if (!request.contains("save")) return vectors;
+  for (const auto& name : request.at("save").get<std::vector<std::string>>()) {
+    auto values = session.real_vector(name);
+    if (values.size() != count + skip)
+      session.fail("saved vector " + name + " has " + std::to_string(values.size()) +
+                   " points for " + std::to_string(count + skip));
+    values.erase(values.begin(), values.begin() + static_cast<long>(skip));
+    vectors[name] = values;
+  }
+  return vectors;
+}
+
 // ---------------------------------------------------------------------------
 // DC sweep of PAD over any list of voltages
 // ---------------------------------------------------------------------------
@@ -168,7 +184,7 @@ json knot_path(spice::Session& session, const Corner& corner, const json& reques
     if (std::fabs(pad[j] - forced) > 1e-5)
       session.fail("PAD at " + number(pad[j]) + " V, forced " + number(forced));
   }
-  json reply = {{"pad", pad}, {"current", current}};
+  json reply = {{"pad", pad}, {"current", current}, {"vectors", saved_vectors(session, request, count, 0)}};
   if (request.contains("probe"))
     reply["probe"] = session.real_vector(request.at("probe").get<std::string>());
   session.count_points(static_cast<long>(count));
@@ -191,25 +207,35 @@ json lattice(spice::Session& session, const Corner& corner, const json& request)
     throw std::runtime_error("lattice sweep from " + number(from) + " to " + number(to) +
                              " is not a whole number of " + number(step) + " V steps");
 
-  // the knot table gives 0 V at index 0, so Vpad alone forces PAD
+  // The sweep starts one step before its first level and that point is
+  // dropped: the first point is the operating point, and at ss an operating
+  // point that falls back to a transient one can end off the solution that
+  // Newton's method then finds at the same level (0.57 uA against 0.42 nA at
+  // 0 V with OUT low, runs of 2026-12-20).
   set_source(session, "vidx", 0.0);
   set_source(session, "vk0", 0.0);
   const double signed_step = to > from ? step : -step;
-  session.command("dc vpad " + number(from) + " " + number(to + signed_step / 2) + " " +
-                  number(signed_step));
+  session.command("dc vpad " + number(from - signed_step) + " " + number(to + signed_step / 2) +
+                  " " + number(signed_step));
   auto current = session.real_vector("vsense#branch");
   auto pad     = session.real_vector("pad_n");
-  if (current.size() != static_cast<size_t>(count + 1) || pad.size() != current.size())
+  if (current.size() != static_cast<size_t>(count + 2) || pad.size() != current.size())
     session.fail("lattice sweep returned " + std::to_string(current.size()) + " points for " +
-                 std::to_string(count + 1));
+                 std::to_string(count + 2));
+  current.erase(current.begin());
+  pad.erase(pad.begin());
   for (long k = 0; k <= count; ++k) {
     double forced = from + signed_step * k;
     if (std::fabs(pad[k] - forced) > 1e-5)
       session.fail("PAD at " + number(pad[k]) + " V, forced " + number(forced));
   }
-  json reply = {{"pad", pad}, {"current", current}};
-  if (request.contains("probe"))
-    reply["probe"] = session.real_vector(request.at("probe").get<std::string>());
+  json reply = {{"pad", pad}, {"current", current},
+               {"vectors", saved_vectors(session, request, static_cast<size_t>(count + 1), 1)}};
+  if (request.contains("probe")) {
+    auto probe = session.real_vector(request.at("probe").get<std::string>());
+    probe.erase(probe.begin());
+    reply["probe"] = probe;
+  }
   session.count_points(count + 1);
   session.destroy_plots();
   set_source(session, "vpad", 0.0);

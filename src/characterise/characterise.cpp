@@ -19,6 +19,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/bench.h"
+#include "characterise/switching.h"
 #include "characterise/tables.h"
 #include "spice/pool.h"
 
@@ -90,7 +91,8 @@ struct StateDef {
   std::string name;
   double      data;
   bool        enabled;
-  int         segment;   // -1: every gate follows its driver
+  int         segment;                    // -1: every gate follows its driver
+  bool        on_segment_deck = false;    // with gate cuts and drain sources
 };
 
 struct Run {
@@ -101,10 +103,22 @@ struct Run {
   std::vector<StateDef>    states;
   std::vector<SegmentDeck> segments;    // the mode's segments
   std::vector<std::string> cuts;        // every gate cut of the segment deck
-  // curves[corner][state]
-  std::vector<std::vector<Curve>> curves;
-  // worker groups by corner: DC deck (gate cuts) and transient deck (drain sources)
-  std::vector<size_t> dc_group, tran_group;
+  State                    segments_off = driver_off;   // the driver off on the segment deck
+  // curves[corner][state][channel]: PAD's current under "", and on the
+  // segment deck each segment's current into its drains under its name
+  std::vector<std::vector<std::map<std::string, Curve>>> curves;
+  // Worker groups by corner: the whole pad's DC states on the netlist as
+  // simulated, the segments' DC states on the deck with gate cuts, and the
+  // transients on the deck with drain sources. At ss the pad has two DC
+  // solutions near 0 V with the driver off (4 nA and 3.8 uA at 0.136 V), and
+  // a sweep's Newton start is the worker's last solution: a driver-off sweep
+  // after segment states landed on the second one. Each group therefore
+  // keeps its own history.
+  std::vector<size_t> dc_group, segment_group, tran_group;
+
+  size_t group_of(size_t corner, State state) const {
+    return states[state].on_segment_deck ? segment_group[corner] : dc_group[corner];
+  }
   int                 passes = 0;
 
   explicit Run(int jobs) : pool(jobs) {}
@@ -127,9 +141,40 @@ struct Run {
     return gains;
   }
 
+  // a request on the segment deck names every cut's gain and every
+  // segment's drain sources; the whole pad's states run on the netlist
+  // without cuts
   json state_request(State state, const std::string& op) const {
-    return json{{"op", op}, {"data", data_of(state)}, {"enable", enable_of(state)},
-                {"gains", gains_of(state)}};
+    json request = {{"op", op}, {"data", data_of(state)}, {"enable", enable_of(state)}};
+    if (states[state].on_segment_deck) {
+      request["gains"] = gains_of(state);
+      std::vector<std::string> drains;
+      for (const auto& deck : segments)
+        for (const auto* list : {&deck.pulldown_drains, &deck.pullup_drains})
+          drains.insert(drains.end(), list->begin(), list->end());
+      request["save"] = drains;
+    }
+    return request;
+  }
+
+  // a reply's currents by channel: PAD's, and on the segment deck each
+  // segment's pull-down and pull-up drains together
+  std::map<std::string, std::vector<double>> channels_of(State state, const json& reply) const {
+    std::map<std::string, std::vector<double>> channels;
+    channels[""] = reply.at("current").get<std::vector<double>>();
+    if (!states[state].on_segment_deck) return channels;
+    for (const auto& deck : segments) {
+      std::vector<double> sum(channels[""].size(), 0.0);
+      for (const auto* list : {&deck.pulldown_drains, &deck.pullup_drains})
+        for (const auto& name : *list) {
+          auto values = reply.at("vectors").at(name).get<std::vector<double>>();
+          if (values.size() != sum.size())
+            throw std::runtime_error("drain vector " + name + " differs in length from PAD's");
+          for (size_t k = 0; k < sum.size(); ++k) sum[k] += values[k];
+        }
+      channels[deck.name] = sum;
+    }
+    return channels;
   }
 };
 
@@ -184,8 +229,9 @@ std::map<std::tuple<size_t, size_t, int>, std::vector<Stretch>> stretches_of(
 // files one reply's currents; a level already known must come out the
 // same, or the pad has two solutions there and the job fails
 void file_currents(Run& run, size_t corner, State state, const std::vector<long long>& keys,
-                   const std::vector<double>& current, const std::string& how) {
-  Curve& curve = run.curves[corner][state];
+                   const std::vector<double>& current, const std::string& how,
+                   const std::string& channel) {
+  Curve& curve = run.curves[corner][state][channel];
   for (size_t k = 0; k < current.size(); ++k) {
     auto known = curve.find(keys[k]);
     if (known != curve.end() && !same_current(known->second, current[k])) {
@@ -204,19 +250,20 @@ void file_currents(Run& run, size_t corner, State state, const std::vector<long 
 void run_lattices(Run& run, const std::vector<Lattice>& sweeps) {
   std::vector<std::pair<size_t, json>> requests;
   for (const auto& sweep : sweeps)
-    requests.emplace_back(run.dc_group[sweep.corner], lattice_request(run, sweep));
+    requests.emplace_back(run.group_of(sweep.corner, sweep.state), lattice_request(run, sweep));
   auto replies = run.pool.run(requests);
   for (size_t r = 0; r < sweeps.size(); ++r) {
     const Lattice& sweep = sweeps[r];
-    auto current = replies[r].at("current").get<std::vector<double>>();
+    auto channels = run.channels_of(sweep.state, replies[r]);
     double direction = sweep.to > sweep.from ? 1.0 : -1.0;
     std::vector<long long> keys;
-    for (size_t k = 0; k < current.size(); ++k)
+    for (size_t k = 0; k < channels.at("").size(); ++k)
       keys.push_back(nanovolts(sweep.from + direction * sweep.step * static_cast<double>(k)));
     char how[120];
     std::snprintf(how, sizeof how, "the sweep from %.6g to %.6g V in %.6g V steps", sweep.from,
                   sweep.to, sweep.step);
-    file_currents(run, sweep.corner, sweep.state, keys, current, how);
+    for (const auto& [channel, current] : channels)
+      file_currents(run, sweep.corner, sweep.state, keys, current, how, channel);
   }
   ++run.passes;
 }
@@ -259,14 +306,17 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
   for (const auto& walk : walks) {
     json request = run.state_request(walk.state, "path");
     request.update({{"knots", walk.knots}, {"divisions", walk.divisions}});
-    requests.emplace_back(run.dc_group[walk.corner], request);
+    requests.emplace_back(run.group_of(walk.corner, walk.state), request);
   }
   auto replies = run.pool.run(requests);
   for (size_t r = 0; r < walks.size(); ++r) {
     const Walk& walk = walks[r];
-    auto current = replies[r].at("current").get<std::vector<double>>();
+    auto channels = run.channels_of(walk.state, replies[r]);
     std::vector<long long> keys;
-    for (size_t j = 0; j < current.size(); ++j) {
+    // the walk's first level is its operating point, which the lattice's
+    // Newton solution at 0 V stands for (see the lattice sweep)
+    for (auto& [channel, current] : channels) current.erase(current.begin());
+    for (size_t j = 1; j <= channels.at("").size(); ++j) {
       size_t k     = std::min(j / walk.divisions, walk.knots.size() - 2);
       long long a  = nanovolts(walk.knots[k]);
       long long b  = nanovolts(walk.knots[k + 1]);
@@ -278,7 +328,8 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
     char how[120];
     std::snprintf(how, sizeof how, "a walk from 0 V to %.6g V through %zu knots",
                   walk.knots.back(), walk.knots.size());
-    file_currents(run, walk.corner, walk.state, keys, current, how);
+    for (const auto& [channel, current] : channels)
+      file_currents(run, walk.corner, walk.state, keys, current, how, channel);
   }
   ++run.passes;
 }
@@ -288,8 +339,9 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
 // ---------------------------------------------------------------------------
 // a table point needs these (state, PAD level) pairs at a corner
 struct Need {
-  State  state;
-  double pad;
+  State       state;
+  double      pad;
+  std::string channel;
 };
 
 struct TableSpec {
@@ -297,16 +349,26 @@ struct TableSpec {
   std::string kind;        // pulldown, pullup, gnd_clamp or power_clamp
   double      low, high;   // table voltage range
   State       on_state;    // the driven state of a pull table
+  State       off_state;   // the state it is taken less
+  std::string channel;     // PAD's current, or a segment's drains
 
+  // A segment's table is the current into its drains, pull-down and
+  // pull-up together, with the segment alone driven, less the same with the
+  // driver off. Taken at its own drains, it is not the small difference of
+  // two clamp currents of hundreds of mA beyond the rails. Both sides count
+  // because s1's pull-down and pull-up share a series resistor: with OUT low,
+  // the pull-up's drain current at 6.9 V was 0.50 mA against 6.17 mA with
+  // the driver off (tt).
   std::vector<Need> needs(const Corner& corner, double v) const {
-    if (kind == "pulldown") return {{on_state, v}, {driver_off, v}};
-    if (kind == "pullup") return {{on_state, corner.vddio - v}, {driver_off, corner.vddio - v}};
-    if (kind == "gnd_clamp") return {{driver_off, std::min(v, corner.vddio)}};
-    return {{driver_off, corner.vddio - v}, {driver_off, corner.vddio}};
+    if (kind == "pulldown") return {{on_state, v, channel}, {off_state, v, channel}};
+    if (kind == "pullup")
+      return {{on_state, corner.vddio - v, channel}, {off_state, corner.vddio - v, channel}};
+    if (kind == "gnd_clamp") return {{driver_off, std::min(v, corner.vddio), ""}};
+    return {{driver_off, corner.vddio - v, ""}, {driver_off, corner.vddio, ""}};
   }
 
   std::vector<State> states() const {
-    if (kind == "pulldown" || kind == "pullup") return {on_state, driver_off};
+    if (kind == "pulldown" || kind == "pullup") return {on_state, off_state};
     return {driver_off};
   }
 
@@ -315,7 +377,9 @@ struct TableSpec {
     auto needs_here = needs(run.corners[c], v);
     std::vector<double> currents;
     for (const auto& need : needs_here) {
-      const Curve& curve = run.curves[c][need.state];
+      auto channel = run.curves[c][need.state].find(need.channel);
+      if (channel == run.curves[c][need.state].end()) return NAN;
+      const Curve& curve = channel->second;
       auto found         = curve.find(nanovolts(need.pad));
       if (found == curve.end()) return NAN;
       currents.push_back(found->second);
@@ -337,7 +401,7 @@ Samples samples_of(const Run& run, const TableSpec& spec) {
   std::set<long long> candidates;
   for (size_t c = 0; c < run.corners.size(); ++c)
     for (State s : spec.states())
-      for (const auto& [pad, current] : run.curves[c][s]) {
+      for (const auto& [pad, current] : run.curves[c][s].at("")) {
         double v = spec.voltage_of(run.corners[c], pad);
         if (nanovolts(v) >= nanovolts(spec.low) && nanovolts(v) <= nanovolts(spec.high))
           candidates.insert(nanovolts(v));
@@ -400,16 +464,17 @@ json table_json(const Grid& grid, size_t corner) {
 // the whole pad's four tables, then each segment's pull tables
 std::vector<TableSpec> table_specs(const Run& run) {
   const double top = highest_vddio();
-  std::vector<TableSpec> specs = {{"pulldown", "pulldown", -top, 2 * top, driving_low},
-                                  {"pullup", "pullup", -top, 2 * top, driving_high},
-                                  {"gnd_clamp", "gnd_clamp", -top, top, driver_off},
-                                  {"power_clamp", "power_clamp", -top, 0.0, driver_off}};
+  std::vector<TableSpec> specs = {
+      {"pulldown", "pulldown", -top, 2 * top, driving_low, driver_off, ""},
+      {"pullup", "pullup", -top, 2 * top, driving_high, driver_off, ""},
+      {"gnd_clamp", "gnd_clamp", -top, top, driver_off, driver_off, ""},
+      {"power_clamp", "power_clamp", -top, 0.0, driver_off, driver_off, ""}};
   for (State s = 0; s < run.states.size(); ++s) {
     const StateDef& state = run.states[s];
-    if (state.segment < 0) continue;
+    if (state.segment < 0 || state.data != 0.0) continue;
     const std::string& segment = run.segments[static_cast<size_t>(state.segment)].name;
-    if (state.data == 0.0) specs.push_back({segment + "_pulldown", "pulldown", -top, 2 * top, s});
-    else specs.push_back({segment + "_pullup", "pullup", -top, 2 * top, s});
+    specs.push_back({segment + "_pulldown", "pulldown", -top, 2 * top, s, run.segments_off, segment});
+    specs.push_back({segment + "_pullup", "pullup", -top, 2 * top, s + 1, run.segments_off, segment});
   }
   return specs;
 }
@@ -624,6 +689,20 @@ json thresholds_of(const Corner& corner, const std::string& input_pin, const jso
               {"probe", input_pin}};
 }
 
+json edge_request(double enable_on, double data_from, double data_to,
+                  double r_load, double v_term, double start, double level, double first_window) {
+  std::vector<double> windows;
+  for (int k = 0; k <= window_doublings; ++k) windows.push_back(first_window * (1 << k));
+  return json{{"op", "tran"},         {"enable", enable_on},
+              {"data_from", data_from}, {"data_to", data_to},
+              {"delay", data_delay},  {"edge", data_edge},
+              {"windows", windows},   {"step_max", step_max},
+              {"step_tail", step_tail}, {"r_load", r_load}, {"v_term", v_term},
+              {"settle_level", level},  {"settle_bound", settle_bound(start, level)},
+              {"release_level", start + release_share * (level - start)},
+              {"release_rising", level > start}};
+}
+
 std::vector<json> measure_thresholds(const Runner& run,
                                      const std::vector<std::pair<size_t, Corner>>& workers,
                                      double enable_off, const std::string& input_pin) {
@@ -655,22 +734,21 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
       for (const auto* list : {&segment.pulldown_cuts, &segment.pullup_cuts})
         run.cuts.insert(run.cuts.end(), list->begin(), list->end());
 
-  const size_t decks   = staged ? 2 : 1;
-  const int per_group  = spice::workers_per_group(options.jobs, run.corners.size() * decks);
+  // the decks of a corner are busy one after the other, so each may use the
+  // corner's share; workers start only when a request needs them
+  const int per_group = spice::workers_per_group(options.jobs, run.corners.size());
   for (const auto& corner : run.corners) {
-    for (size_t d = 0; d < decks; ++d) {
-      const std::string netlist = !staged ? options.netlist
-                                  : d == 0 ? options.cut_netlist
-                                           : options.drain_netlist;
-      const std::string name = corner.name + (d == 0 ? "" : "-tran");
+    auto add = [&](const std::string& netlist, const std::string& suffix) {
+      const std::string name = corner.name + suffix;
       FixtureInputs inputs{models_header(options.models_library, corner.name), netlist, true,
                            options.ports};
-      size_t group = run.pool.add(name, folder + "/" + name, spice::Settings{},
-                                  fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
-                                  fixture_handler(corner), per_group);
-      (d == 0 ? run.dc_group : run.tran_group).push_back(group);
-      if (decks == 1) run.tran_group.push_back(group);
-    }
+      return run.pool.add(name, folder + "/" + name, spice::Settings{},
+                          fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
+                          fixture_handler(corner), per_group);
+    };
+    run.dc_group.push_back(add(options.netlist, ""));
+    run.segment_group.push_back(staged ? add(options.cut_netlist, "-segments") : run.dc_group.back());
+    run.tran_group.push_back(staged ? add(options.drain_netlist, "-tran") : run.dc_group.back());
   }
 }
 
@@ -683,13 +761,14 @@ void add_segment_states(Run& run, const CharacteriseOptions& options) {
   std::vector<std::pair<size_t, json>> requests;
   for (State s : {driving_low, driving_high}) {
     json request = run.state_request(s, "levels");
+    request["gains"] = run.gains_of(s);
     std::vector<std::string> nodes;
     for (const auto& segment : options.segments) {
       nodes.insert(nodes.end(), segment.pulldown_gates.begin(), segment.pulldown_gates.end());
       nodes.insert(nodes.end(), segment.pullup_gates.begin(), segment.pullup_gates.end());
     }
     request.update({{"pad", 0.0}, {"nodes", nodes}});
-    requests.emplace_back(run.dc_group[0], request);
+    requests.emplace_back(run.segment_group[0], request);
   }
   auto replies = run.pool.run(requests);
   const json& low  = replies[0].at("levels");
@@ -728,10 +807,12 @@ void add_segment_states(Run& run, const CharacteriseOptions& options) {
                                " does not follow OUT as a push-pull pair at " + corner.name);
     const int index = static_cast<int>(run.segments.size());
     run.segments.push_back(segment);
-    run.states.push_back({segment.name + "_low", 0.0, true, index});
-    run.states.push_back({segment.name + "_high", 1.0, true, index});
+    run.states.push_back({segment.name + "_low", 0.0, true, index, true});
+    run.states.push_back({segment.name + "_high", 1.0, true, index, true});
   }
   if (run.segments.empty()) throw std::runtime_error("no segment of the driver follows OUT");
+  run.segments_off = run.states.size();
+  run.states.push_back({"segments_off", 0.0, false, -1, true});
 }
 
 }  // namespace
@@ -739,7 +820,7 @@ void add_segment_states(Run& run, const CharacteriseOptions& options) {
 TablesRun characterise_tables(const CharacteriseOptions& options) {
   Run run(options.jobs);
   open_run(run, options, options.build + "/run/tables");
-  run.curves.assign(run.corners.size(), std::vector<Curve>(run.states.size()));
+  run.curves.assign(run.corners.size(), std::vector<std::map<std::string, Curve>>(run.states.size()));
   TablesRun result;
   result.corners = run.corners;
   result.grids   = joint_grids(run);
@@ -751,7 +832,7 @@ void characterise(const CharacteriseOptions& options) {
   Run run(options.jobs);
   open_run(run, options, options.build + "/run/char");
   add_segment_states(run, options);
-  run.curves.assign(run.corners.size(), std::vector<Curve>(run.states.size()));
+  run.curves.assign(run.corners.size(), std::vector<std::map<std::string, Curve>>(run.states.size()));
 
   const std::string model      = options.mode.model;
   const std::string grid_path  = options.build + "/char/" + model + ".grid.json";
@@ -847,9 +928,8 @@ void characterise(const CharacteriseOptions& options) {
   for (size_t c = 0; c < run.corners.size(); ++c) {
     threshold_at[c] = requests.size();
     if (!options.mode.input_pin.empty()) {
-      json request = threshold_request(run.corners[c], run.enable_off, options.mode.input_pin);
-      request["gains"] = run.gains_of(driver_off);
-      requests.emplace_back(run.dc_group[c], request);
+      requests.emplace_back(run.dc_group[c],
+                            threshold_request(run.corners[c], run.enable_off, options.mode.input_pin));
     }
     ac_at[c] = requests.size();
     requests.emplace_back(run.tran_group[c], json{{"op", "ac"}, {"enable", run.enable_off},
@@ -864,8 +944,6 @@ void characterise(const CharacteriseOptions& options) {
       drains.insert(drains.end(), list->begin(), list->end());
 
   const std::vector<Edge> edges = fixture_edges();
-  std::vector<double> windows;
-  for (int k = 0; k <= window_doublings; ++k) windows.push_back(options.first_window * (1 << k));
   struct EdgeRun {
     size_t corner, edge, request;
     double start, level, v_term;
@@ -879,17 +957,10 @@ void characterise(const CharacteriseOptions& options) {
       double start  = predicted_level(tables[c], corner, edge.data_from, 1 - edge.data_from, 50.0, v_term);
       double level  = predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, 50.0, v_term);
       edge_runs.push_back({c, e, requests.size(), start, level, v_term});
-      requests.emplace_back(run.tran_group[c],
-                            json{{"op", "tran"}, {"enable", run.enable_on},
-                                 {"data_from", edge.data_from}, {"data_to", edge.data_to},
-                                 {"delay", data_delay}, {"edge", data_edge},
-                                 {"windows", windows}, {"step_max", step_max},
-                                 {"step_tail", step_tail}, {"r_load", 50.0}, {"v_term", v_term},
-                                 {"settle_level", level},
-                                 {"settle_bound", settle_bound(start, level)},
-                                 {"release_level", start + release_share * (level - start)},
-                                 {"release_rising", level > start}, {"save", drains}});
-    }
+      json request = edge_request(run.enable_on, edge.data_from, edge.data_to, 50.0,
+                                  v_term, start, level, options.first_window);
+      request["save"] = drains;
+      requests.emplace_back(run.tran_group[c], request);    }
 
   size_t removed_at = requests.size();
   const Grid& pulldown = grids["pulldown"];
@@ -910,6 +981,7 @@ void characterise(const CharacteriseOptions& options) {
 
   // edges
   std::vector<json> edge_results(run.corners.size());
+  std::vector<std::map<std::string, json>> waves(run.corners.size());
   for (const auto& edge_run : edge_runs) {
     const Corner& corner = run.corners[edge_run.corner];
     const Edge&   edge   = edges[edge_run.edge];
@@ -961,11 +1033,12 @@ void characterise(const CharacteriseOptions& options) {
         }
         segment_currents[segment.name][side] = sum;
       }
+    json wave = {{"generator", "gadrive characterise"}, {"time", time}, {"pad", pad},
+                 {"data", data}, {"time_zero", time_zero}, {"r_load", 50.0},
+                 {"v_term", edge_run.v_term}, {"segments", segment_currents}};
     write_json_atomic(options.build + "/char/" + corner.name + "/" + model + "." + edge.name +
-                          ".wave.json",
-                      json{{"generator", "gadrive characterise"}, {"time", time}, {"pad", pad},
-                           {"data", data}, {"time_zero", time_zero}, {"r_load", 50.0},
-                           {"v_term", edge_run.v_term}, {"segments", segment_currents}});
+                          ".wave.json", wave);
+    waves[edge_run.corner][edge.name] = std::move(wave);
   }
 
   // results
@@ -974,6 +1047,40 @@ void characterise(const CharacteriseOptions& options) {
     const json&   ac     = replies[ac_at[c]];
     double imag          = ac.at("admittance_imag").get<double>();
     double c_comp        = std::fabs(imag) / (2 * M_PI * ccomp_frequency);
+
+    // each segment's switching functions on both edges
+    if (!run.segments.empty()) {
+      std::vector<SegmentTables> segment_tables;
+      for (const auto& segment : run.segments) {
+        const Grid& down = grids.at(segment.name + "_pulldown");
+        const Grid& up   = grids.at(segment.name + "_pullup");
+        segment_tables.push_back({segment.name, typ_table(down.points, down.values[c]),
+                                  typ_table(up.points, up.values[c])});
+      }
+      PadTables pad_tables{typ_table(grids["gnd_clamp"].points, grids["gnd_clamp"].values[c]),
+                           typ_table(grids["power_clamp"].points, grids["power_clamp"].values[c]),
+                           c_comp};
+      json switching_file = {{"generator", "gadrive characterise"}, {"corner", corner.name}};
+      for (const auto& [edge, first, second] :
+           std::vector<std::tuple<std::string, std::string, std::string>>{
+               {"rise", "rise_gnd", "rise_vddio"}, {"fall", "fall_gnd", "fall_vddio"}}) {
+        std::string label = corner.name + " " + edge + " edge";
+        SegmentSwitching switching = segment_switching(
+            segment_tables, pad_tables, corner.vddio,
+            fixture_run_of(waves[c].at(first), label + " " + first),
+            fixture_run_of(waves[c].at(second), label + " " + second), label);
+        json segments = json::object();
+        for (const auto& [name, functions] : switching.segments)
+          segments[name] = {{"ku", functions.ku}, {"kd", functions.kd}};
+        switching_file[edge] = {{"residual", switching.residual},
+                                {"time", switching.segments.begin()->second.time},
+                                {"segments", segments}};
+        std::cerr << "gadrive: " << label << ": segment " << switching.residual
+                  << " solved from the whole pad\n";
+      }
+      write_json_atomic(options.build + "/char/" + corner.name + "/" + model + ".switching.json",
+                        switching_file);
+    }
     json thresholds      = options.mode.input_pin.empty()
                                ? json()
                                : thresholds_of(corner, options.mode.input_pin, replies[threshold_at[c]]);

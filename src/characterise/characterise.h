@@ -88,6 +88,14 @@ nlohmann::json threshold_request(const Corner& corner, double enable_off,
 nlohmann::json thresholds_of(const Corner& corner, const std::string& input_pin,
                              const nlohmann::json& reply);
 
+// A transient of an OUT edge into r_load to v_term: the data pin from one
+// share of VCCD to another, windows from first_window doubled up to four
+// times until PAD lies within the settling bound of level (from start), a
+// 50 ps step until 80% of the swing and a growing one after it.
+nlohmann::json edge_request(double enable_on, double data_from,
+                            double data_to, double r_load, double v_term, double start,
+                            double level, double first_window);
+
 // table ranges shared by every corner: -VDDIO to 2 VDDIO of the highest VDDIO
 double highest_vddio();
 

@@ -10,6 +10,7 @@
 #include "characterise/characterise.h"
 #include "characterise/fixture.h"
 #include "characterise/validity.h"
+#include "ibis/model.h"
 #include "netlist/netlist.h"
 
 namespace gadrive::cli {
@@ -76,7 +77,14 @@ std::string ibis_path(const Paths& paths);
 int run_netlist(const Arguments& arguments);
 int run_characterise(const Arguments& arguments);
 int run_write(const Arguments& arguments);
+
+// The scheduled segment models of the mode, from the characterisation's
+// results. The top model gains its fixture waveforms and [Driver Schedule];
+// what was chosen goes into report.
+std::vector<ibis::Model> staged_models(const Paths& paths, const characterise::Mode& mode,
+                                       ibis::Model& top, nlohmann::json& report);
 int run_playback(const Arguments& arguments);
+int run_edges(const Arguments& arguments);
 int run_agreement(const Arguments& arguments);
 int run_thresholds(const Arguments& arguments);
 int run_release(const Arguments& arguments);

@@ -6,12 +6,15 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <stdexcept>
+#include <tuple>
 
 #include <nlohmann/json.hpp>
 
 #include "characterise/characterise.h"
 #include "characterise/corners.h"
+#include "characterise/tables.h"
 #include "cli/commands.h"
 #include "ibis/json.h"
 #include "ibis/reader.h"
@@ -141,6 +144,33 @@ int run_write(const Arguments& arguments) {
                 "current at each interval's mid-point. [Ramp] is the 20 to 80% edge into 50 ohm "
                 "to GND (rising) and to VDDIO (falling)."});
 
+  // the staged driver: scheduled segment models and every fixture waveform
+  json staged_report = {{"generator", "gadrive write"}};
+  std::vector<ibis::Model> scheduled = staged_models(paths, mode, model, staged_report);
+  // [Ramp] beside the written 50-ohm waveforms' own 20 to 80% times
+  for (const auto& corner : characterise::characterised_corners()) {
+    const int c = corner.column;
+    for (const auto& [edge, waves, dt] :
+         {std::tuple<const char*, const std::vector<ibis::Waveform>*, double>{
+              "rise", &model.rising, model.ramp.dt_rise[c]},
+          {"fall", &model.falling, model.ramp.dt_fall[c]}}) {
+      const ibis::Waveform& wave = (*waves)[std::string(edge) == "rise" ? 0 : 1];
+      std::vector<double> level;
+      for (const auto& row : wave.voltage) level.push_back(row[c]);
+      characterise::RampMeasure measure = characterise::ramp_of(wave.time, level, 0.0);
+      staged_report["ramp_against_waveform"][corner.name][edge] = {
+          {"ramp_dt", dt}, {"waveform_dt", measure.dt}, {"waveform_t20", measure.t20},
+          {"waveform_t80", measure.t80}};
+    }
+  }
+  characterise::write_json_atomic(paths.build + "/ibis/staged.json", staged_report);
+  notes.push_back(
+      "The driver turns on in segments. " + model.name + " carries [Driver Schedule], and each "
+      "scheduled model is one segment with its own pull tables, C_comp of zero, no clamp tables "
+      "and V-t tables of the segment alone into its fixtures. The staged model needs a simulator "
+      "that reads [Driver Schedule]; a simulator that does not uses " + model.name +
+      "'s own whole-pad tables and waveforms, a single-stage model.");
+
   ibis::File file;
   file.file_name    = "gpiov2.ibs";
   file.file_rev     = "0.1";
@@ -151,6 +181,7 @@ int run_write(const Arguments& arguments) {
   file.pins         = {{"PAD", "PAD", "gpiov2_pad"}};
   file.selectors    = {{"gpiov2_pad", {{model.name, short_vector(mode)}}}};
   file.models       = {model};
+  file.models.insert(file.models.end(), scheduled.begin(), scheduled.end());
 
   std::string path = ibis_path(paths);
   write_text(path, ibis::write_ibis(file));
@@ -166,15 +197,29 @@ int run_release(const Arguments& arguments) {
   Paths paths    = paths_of(arguments);
   ibis::File file = ibis::read_ibis(ibis_path(paths));
 
+  // a scheduled model goes with the model whose [Driver Schedule] names it
+  std::map<std::string, std::string> owner_of;
+  for (const auto& model : file.models)
+    for (const auto& row : model.driver_schedule) owner_of[row.model] = model.name;
+
+  // a corner passes when both its DC playback and its edges passed
+  auto passed_at = [&](const std::string& model, const std::string& corner) {
+    bool passed = true;
+    for (const char* bench : {"playback", "edges"}) {
+      std::string path = paths.build + "/" + bench + "/" + corner + "/" + model + ".json";
+      passed = passed && std::filesystem::exists(path) &&
+               json::parse(characterise::read_text(path)).value("passed", false);
+    }
+    return passed;
+  };
+
   std::vector<ibis::Model> kept;
   std::vector<std::string> left_out;
   for (auto model : file.models) {
     bool typ_passed = false;
+    const std::string judged = owner_of.count(model.name) ? owner_of[model.name] : model.name;
     for (const auto& corner : characterise::corners()) {
-      std::string path = paths.build + "/playback/" + corner.name + "/" + model.name + ".json";
-      bool passed      = false;
-      if (std::filesystem::exists(path))
-        passed = json::parse(characterise::read_text(path)).value("passed", false);
+      bool passed = passed_at(judged, corner.name);
       if (passed) {
         typ_passed = typ_passed || corner.column == ibis::typ;
         continue;

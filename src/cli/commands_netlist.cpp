@@ -111,12 +111,13 @@ CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mod
   options.ports          = setup.copy.ports;
   options.models_library = paths.models_library;
 
-  // the staged driver's segments: the DC deck cuts every segment gate and
-  // lets it follow its driver through a VCVS, the transient deck has 0 V
-  // sources in series with every segment's drains
+  // the staged driver's segments: the segments' DC deck cuts every segment
+  // gate and lets it follow its driver through a VCVS, and both it and the
+  // transient deck have 0 V sources in series with every segment's drains
   netlist::Library library = netlist::read_spice_text(setup.copy.text, sim_path);
   trace::Drivers drivers   = trace::find_drivers(library, mode.cell, mode.pad, mode.rails);
   trace::Edits cuts;
+  cuts.drain_sources = true;
   for (const auto& group : drivers.groups)
     if (!group.segment.empty()) cuts.holds.push_back({group.name, trace::Level::follow});
   trace::Edits drains;

@@ -17,6 +17,7 @@
 #include "characterise/corners.h"
 #include "characterise/tables.h"
 #include "cli/commands.h"
+#include "cli/commands_bench.h"
 #include "ibis/playback.h"
 #include "ibis/reader.h"
 #include "netlist/netlist.h"
@@ -51,13 +52,7 @@ std::string number(double value) {
   return text;
 }
 
-// the corner and reference netlist a bench runs on
-struct Reference {
-  characterise::Corner corner;
-  std::string          header;
-  std::string          netlist;
-  std::string          folder;
-};
+}  // namespace
 
 Reference reference_of(const Arguments& arguments, const Paths& paths, const std::string& step) {
   Reference reference;
@@ -95,7 +90,7 @@ Reference reference_of(const Arguments& arguments, const Paths& paths, const std
 }
 
 // the reference netlist with the same substitutions as the characterised copy
-std::string reference_netlist(const Reference& reference, const characterise::Mode& mode,
+static std::string reference_netlist(const Reference& reference, const characterise::Mode& mode,
                               const Paths& paths, std::vector<std::string>& ports) {
   SimulationCopy copy = simulation_copy(paths, reference.netlist, mode.cell);
   ports               = copy.ports;
@@ -139,18 +134,6 @@ const ibis::Model& model_of(const ibis::File& file, const characterise::Mode& mo
   return *model;
 }
 
-// what every playback-side bench reads: the mode, signoff's reference and
-// the written file, whose model for the mode must exist
-struct BenchInputs {
-  Paths              paths;
-  characterise::Mode mode;
-  Reference          reference;
-  std::string        ibis_file;
-  ibis::File         file;
-
-  const ibis::Model& model() const { return model_of(file, mode, ibis_file); }
-};
-
 BenchInputs bench_inputs(const Arguments& arguments, const std::string& step) {
   arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
   BenchInputs inputs;
@@ -162,6 +145,8 @@ BenchInputs bench_inputs(const Arguments& arguments, const std::string& step) {
   inputs.model();
   return inputs;
 }
+
+namespace {
 
 // the worst ratio of a bench, kept in build/<bench>/<corner>/<model>.json
 // and printed as <bench>_worst_ratio and <bench>_points for signoff

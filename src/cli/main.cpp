@@ -22,6 +22,7 @@ const char* usage =
     "  playback      the IBIS models against the transistor pad (DC loads)\n"
     "  agreement     written typical pull tables against a direct DC run\n"
     "  thresholds    written Vinh and Vinl against the transistor pad's input pin\n"
+    "  edges         staged and single-stage edges against their own and a held-out fixture\n"
     "  release       the IBIS file with only what playback passed\n"
     "  ibis-json     gadrive's reading of an IBIS file, as JSON\n"
     "  benchmark     DC tables against fixed-grid batch decks (tt, 1 job by default)\n"
@@ -45,6 +46,7 @@ int main(int argc, char** argv) {
       {"playback", gadrive::cli::run_playback},
       {"agreement", gadrive::cli::run_agreement},
       {"thresholds", gadrive::cli::run_thresholds},
+      {"edges", gadrive::cli::run_edges},
       {"release", gadrive::cli::run_release},
       {"ibis-json", gadrive::cli::run_ibis_json},
       {"benchmark", gadrive::cli::run_benchmark},

@@ -163,12 +163,14 @@ TEST(Cli, ReleaseWritesAFailedCornerOfTheVtTablesAsNA) {
   fs::create_directories(build + "/ibis");
   fs::copy_file(source_path("tests/cases/ibis/waveforms.ibs"), build + "/ibis/gpiov2.ibs");
 
-  // playback passed at tt and ff and failed at ss for every model
+  // DC playback passed at tt and ff and failed at ss; the edges of the top
+  // model, which its scheduled models follow, passed at every corner
   for (const char* corner : {"tt", "ss", "ff"}) {
     fs::create_directories(build + "/playback/" + corner);
-    for (const char* model : {"stage_top", "stage_one", "stage_two"})
-      std::ofstream(build + "/playback/" + corner + "/" + model + ".json")
-          << "{\"passed\": " << (std::string(corner) == "ss" ? "false" : "true") << "}\n";
+    fs::create_directories(build + "/edges/" + corner);
+    std::ofstream(build + "/playback/" + corner + "/stage_top.json")
+        << "{\"passed\": " << (std::string(corner) == "ss" ? "false" : "true") << "}\n";
+    std::ofstream(build + "/edges/" + corner + "/stage_top.json") << "{\"passed\": true}\n";
   }
   ASSERT_EQ(cli::run_release(cli::Arguments({"--build", build})), 0);
 
@@ -187,4 +189,33 @@ TEST(Cli, ReleaseWritesAFailedCornerOfTheVtTablesAsNA) {
   }
   EXPECT_DOUBLE_EQ(top->rising[0].voltage[2][gadrive::ibis::max], 1.8);
   EXPECT_EQ(top->driver_schedule.size(), 2u);
+
+  // the scheduled models go with their top model: written, ss as NA
+  const gadrive::ibis::Model* stage = released.find_model("stage_one");
+  ASSERT_NE(stage, nullptr);
+  for (const auto& row : stage->pulldown.current) {
+    EXPECT_TRUE(std::isnan(row[gadrive::ibis::min]));
+    EXPECT_FALSE(std::isnan(row[gadrive::ibis::typ]));
+  }
+}
+
+TEST(Cli, ReleaseLeavesOutAModelWhoseTypicalEdgesFailed) {
+  EnvironmentGuard root("PDK_ROOT", "/pdk");
+  const std::string build = fresh_folder("cli", "release_edges");
+  fs::create_directories(build + "/ibis");
+  fs::copy_file(source_path("tests/cases/ibis/waveforms.ibs"), build + "/ibis/gpiov2.ibs");
+  for (const char* corner : {"tt", "ss", "ff"}) {
+    fs::create_directories(build + "/playback/" + corner);
+    fs::create_directories(build + "/edges/" + corner);
+    std::ofstream(build + "/playback/" + corner + "/stage_top.json") << "{\"passed\": true}\n";
+    std::ofstream(build + "/edges/" + corner + "/stage_top.json")
+        << "{\"passed\": " << (std::string(corner) == "tt" ? "false" : "true") << "}\n";
+  }
+  EXPECT_TRUE(contains(error_of([&] { cli::run_release(cli::Arguments({"--build", build})); }),
+                       "no model passed playback at the typical corner"));
+
+  // a missing edges result is a failed corner, not a pass
+  fs::remove(build + "/edges/tt/stage_top.json");
+  EXPECT_TRUE(contains(error_of([&] { cli::run_release(cli::Arguments({"--build", build})); }),
+                       "no model passed playback at the typical corner"));
 }

@@ -1,0 +1,54 @@
+// ---------------------------------------------------------------------------
+// commands_bench.h  inputs shared by the playback-side benches
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+#include "characterise/characterise.h"
+#include "characterise/corners.h"
+#include "cli/commands.h"
+#include "ibis/model.h"
+#include "spice/cache.h"
+#include "spice/pool.h"
+
+namespace gadrive::cli {
+
+// the corner and reference netlist a bench runs on
+struct Reference {
+  characterise::Corner corner;
+  std::string          header;
+  std::string          netlist;
+  std::string          folder;
+};
+
+// signoff's corner and netlist, or --corner, --header and --netlist; a
+// corner that differs from gadrive's fails
+Reference reference_of(const Arguments& arguments, const Paths& paths, const std::string& step);
+
+// the reference group, behind its cache in <build>/cache
+spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
+                                           const characterise::Mode& mode, const Paths& paths);
+
+characterise::Runner runner_of(spice::Pool& pool);
+
+void report_cache(const std::string& bench, const spice::ReferenceCache& cache);
+
+const ibis::Model& model_of(const ibis::File& file, const characterise::Mode& mode,
+                            const std::string& path);
+
+// what every playback-side bench reads: the mode, signoff's reference and
+// the written file, whose model for the mode must exist
+struct BenchInputs {
+  Paths              paths;
+  characterise::Mode mode;
+  Reference          reference;
+  std::string        ibis_file;
+  ibis::File         file;
+
+  const ibis::Model& model() const { return model_of(file, mode, ibis_file); }
+};
+
+BenchInputs bench_inputs(const Arguments& arguments, const std::string& step);
+
+}  // namespace gadrive::cli

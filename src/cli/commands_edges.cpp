@@ -184,7 +184,7 @@ int run_edges(const Arguments& arguments) {
       rows.push_back({{"form", play.form}, {"load", play.load->name}, {"figure", figure},
                       {"fraction", crossing.fraction}, {"level", crossing.level},
                       {"reference", crossing.reference}, {"model", crossing.model},
-                      {"ratio", crossing.ratio}});
+                      {"missing", crossing.missing}, {"ratio", crossing.ratio}});
     }
   }
 
@@ -192,14 +192,18 @@ int run_edges(const Arguments& arguments) {
                  {"ibis", ibis_file}, {"reference_netlist", reference.netlist}, {"rows", rows}};
   bool passed = true;
   for (const char* figure : {"self", "held_out", "single_stage"}) {
+    // a missing crossing counts at its lower bound in the worst ratio and
+    // not at all in the count
     const auto& crossings = figures[figure];
     ibis::WorstCrossing worst = ibis::worst_crossing(crossings);
-    result[std::string(figure)] = {{"worst_ratio", worst.crossing.ratio},
-                                   {"crossings", crossings.size()},
-                                   {"worst", rows[0]}};
+    size_t found = 0;
+    for (const auto& crossing : crossings) found += crossing.missing ? 0 : 1;
+    result[std::string(figure)] = {{"worst_ratio", worst.crossing.ratio}, {"crossings", found},
+                                   {"missing", crossings.size() - found}};
     std::cout << "edges_" << figure << "_worst_ratio = " << worst.crossing.ratio << "\n"
-              << "edges_" << figure << "_crossings = " << crossings.size() << "\n";
-    if (std::string(figure) != "single_stage") passed = passed && worst.crossing.ratio <= 1.0;
+              << "edges_" << figure << "_crossings = " << found << "\n";
+    if (std::string(figure) != "single_stage")
+      passed = passed && worst.crossing.ratio <= 1.0 && found == crossings.size();
   }
   result["passed"] = passed;
   characterise::write_json_atomic(paths.build + "/edges/" + corner.name + "/" + top.name + ".json",

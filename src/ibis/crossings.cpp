@@ -59,8 +59,15 @@ std::vector<Crossing> compare_crossings(const Trace& reference, const Trace& mod
     crossing.level     = start + fraction * swing;
     std::string name   = label + ", " + number(100 * fraction) + "% threshold";
     crossing.reference = first_crossing(reference, crossing.level, rising, name + ", reference");
-    crossing.model     = first_crossing(model, crossing.level, rising, name + ", model");
-    crossing.ratio     = crossing_ratio(crossing.model, crossing.reference);
+    // A model that never crosses is at least as late as its run's end: that
+    // lower bound is its ratio, and the crossing is marked missing.
+    try {
+      crossing.model = first_crossing(model, crossing.level, rising, name + ", model");
+    } catch (const std::runtime_error&) {
+      crossing.missing = true;
+      crossing.model   = model.time.back();
+    }
+    crossing.ratio = crossing_ratio(crossing.model, crossing.reference);
     crossings.push_back(crossing);
   }
   return crossings;

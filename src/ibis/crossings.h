@@ -33,12 +33,14 @@ struct Crossing {
   double reference = 0;   // s from the top edge
   double model     = 0;
   double ratio     = 0;
+  bool   missing   = false;   // the model never crossed; model is its run's end
 };
 
 // Every threshold of crossing_fractions, crossed first in the reference and
-// then in the model. Throws std::runtime_error naming label on a reference
-// whose first and last values are equal, or on a threshold either side never
-// crosses.
+// then in the model. A threshold the model never crosses is marked missing,
+// with the end of the model's run as its time, a lower bound of its error.
+// Throws std::runtime_error naming label on a reference whose first and last
+// values are equal, or on a threshold the reference never crosses.
 std::vector<Crossing> compare_crossings(const Trace& reference, const Trace& model,
                                         const std::string& label);
 

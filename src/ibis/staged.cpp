@@ -177,10 +177,12 @@ Switching scheduled_drive(const Switching& rising, const Switching& falling,
                           const std::string& label) {
   check_switching(rising, label + ", rising switching");
   check_switching(falling, label + ", falling switching");
-  double rise_on  = delay_of(row.rise_on_dly, "Rise_on_dly", false, label);
+  double rise_on  = delay_of(row.rise_on_dly, "Rise_on_dly", true, label);
   double rise_off = delay_of(row.rise_off_dly, "Rise_off_dly", true, label);
-  double fall_on  = delay_of(row.fall_on_dly, "Fall_on_dly", false, label);
+  double fall_on  = delay_of(row.fall_on_dly, "Fall_on_dly", true, label);
   double fall_off = delay_of(row.fall_off_dly, "Fall_off_dly", true, label);
+  if (std::isnan(rise_on) && std::isnan(rise_off) && std::isnan(fall_on) && std::isnan(fall_off))
+    throw std::runtime_error(label + ": every delay is NA, so the model never switches");
 
   // edges
   if (edges.empty()) throw std::runtime_error(label + ": no top-level edges");
@@ -203,12 +205,13 @@ Switching scheduled_drive(const Switching& rising, const Switching& falling,
     bool   rising;
   };
   std::vector<Transition> transitions;
+  // an NA delay is a transition the model does not make on that edge
   for (const auto& edge : edges) {
     if (edge.rising) {
-      transitions.push_back({edge.time + rise_on, true});
+      if (!std::isnan(rise_on)) transitions.push_back({edge.time + rise_on, true});
       if (!std::isnan(rise_off)) transitions.push_back({edge.time + rise_off, false});
     } else {
-      transitions.push_back({edge.time + fall_on, false});
+      if (!std::isnan(fall_on)) transitions.push_back({edge.time + fall_on, false});
       if (!std::isnan(fall_off)) transitions.push_back({edge.time + fall_off, true});
     }
   }
@@ -219,13 +222,21 @@ Switching scheduled_drive(const Switching& rising, const Switching& falling,
       throw std::runtime_error(label + ": two transitions at " +
                                time_label(transitions[k].time));
 
-  // state left by the opposite edge before the first
-  bool opposite_rising = !edges.front().rising;
-  double on  = opposite_rising ? rise_on : fall_on;
-  double off = opposite_rising ? rise_off : fall_off;
-  if (!std::isnan(off) && off == on)
-    throw std::runtime_error(label + ": on and off delays of one edge are equal");
-  bool settled_high = std::isnan(off) || off < on ? opposite_rising : !opposite_rising;
+  // State before the first edge: what the opposite edge's later transition
+  // leaves, or, when that edge makes none, the first edge's own
+  auto left_high = [&](bool edge_rising, bool& known) {
+    double on  = edge_rising ? rise_on : fall_on;
+    double off = edge_rising ? rise_off : fall_off;
+    if (!std::isnan(on) && !std::isnan(off) && off == on)
+      throw std::runtime_error(label + ": on and off delays of one edge are equal");
+    known = !std::isnan(on) || !std::isnan(off);
+    if (std::isnan(off)) return edge_rising;
+    if (std::isnan(on)) return !edge_rising;
+    return off < on ? edge_rising : !edge_rising;
+  };
+  bool known = false;
+  bool settled_high = left_high(!edges.front().rising, known);
+  if (!known) settled_high = left_high(edges.front().rising, known);
   const Switching& settled = settled_high ? rising : falling;
 
   Switching drive;
@@ -235,6 +246,14 @@ Switching scheduled_drive(const Switching& rising, const Switching& falling,
     drive.ku.push_back(ku);
     drive.kd.push_back(kd);
   };
+
+  // a model that makes no transition in the run holds its state
+  if (transitions.empty()) {
+    add(0.0, settled.ku.back(), settled.kd.back());
+    add(edges.back().time + std::max(rising.time.back(), falling.time.back()),
+        settled.ku.back(), settled.kd.back());
+    return drive;
+  }
 
   // initial state from time zero when the first transition starts later
   double first_start = transitions.front().time +

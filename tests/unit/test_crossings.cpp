@@ -123,12 +123,26 @@ TEST(CrossingCompare, FallingReference) {
   EXPECT_NEAR(crossings[2].model - crossings[2].reference, 10e-12, 1e-18);
 }
 
-TEST(CrossingCompare, ModelThatNeverReachesAThresholdFails) {
+TEST(CrossingCompare, ModelThatNeverReachesAThresholdIsMissingAndFails) {
   Trace reference = ramp_trace(0.0, 100e-12, 0.0, 3.3, 200e-12);
   // stalls at 70% of the swing, short of the 80% threshold
   Trace model = ramp_trace(0.0, 100e-12, 0.0, 0.7 * 3.3, 200e-12);
-  std::string message = error_of([&] { compare_crossings(reference, model, "stalled"); });
-  EXPECT_TRUE(contains(message, "stalled, 80% threshold, model")) << message;
+  auto crossings = compare_crossings(reference, model, "stalled");
+  EXPECT_FALSE(crossings[1].missing);
+  ASSERT_TRUE(crossings[2].missing);
+  // the run's end at 200 ps against 80 ps: at least 120 ps late, 30 bounds
+  EXPECT_DOUBLE_EQ(crossings[2].model, 200e-12);
+  EXPECT_NEAR(crossings[2].ratio, 120e-12 / 4e-12, 1e-9);
+  EXPECT_GT(worst_crossing(crossings).crossing.ratio, 1.0);
+  EXPECT_EQ(worst_crossing(crossings).index, 2u);
+}
+
+TEST(CrossingCompare, ReferenceThatNeverReachesAThresholdFails) {
+  Trace reference = ramp_trace(0.0, 100e-12, 0.0, 3.3, 200e-12);
+  // the reference's own last sample is its end level, so a reference that
+  // ends where it started is the only way it has no thresholds
+  reference.voltage.back() = 0.0;
+  EXPECT_THROW(compare_crossings(reference, uneven_rise(), "returned"), std::runtime_error);
 }
 
 TEST(CrossingCompare, FlatReferenceFails) {

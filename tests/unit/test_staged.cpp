@@ -185,12 +185,29 @@ TEST(StagedDrive, StateBeforeTheFirstEdgeIsTheLaterTransitionOfTheOpposite) {
   EXPECT_DOUBLE_EQ(falling_first.at(0.5e-9).kd, 0.0);
 }
 
+TEST(StagedDrive, NaOnDelayMakesNoTransitionOnThatEdge) {
+  // the specification's open-drain example NA NA 1.5n 2.0n: no change on a
+  // rising edge, so the model stays where the falling edge's rising
+  // transition at 2.0 ns left it, high
+  Switching held = scheduled_drive(small_rising(), small_falling(), {"m", NAN, NAN, 1.5e-9, 2.0e-9},
+                                   {{1e-9, true}}, "m");
+  EXPECT_DOUBLE_EQ(held.at(0.0).ku, small_rising().ku.back());
+  EXPECT_DOUBLE_EQ(held.at(5e-9).ku, small_rising().ku.back());
+  EXPECT_DOUBLE_EQ(held.at(5e-9).kd, small_rising().kd.back());
+
+  // on and off swapped: a rising top edge gives a falling transition
+  Switching swapped = scheduled_drive(small_rising(), small_falling(), {"m", NAN, 0.0, NAN, 0.0},
+                                      {{1e-9, true}}, "m");
+  EXPECT_DOUBLE_EQ(swapped.at(0.5e-9).ku, small_rising().ku.back());
+  EXPECT_DOUBLE_EQ(swapped.at(1e-9 + small_falling().time.back()).ku, small_falling().ku.back());
+}
+
 TEST(StagedDrive, RejectsWhatItCannotPlay) {
   auto drive = [](const ScheduleRow& row, const std::vector<TopEdge>& edges) {
     return error_of([&] { scheduled_drive(small_rising(), small_falling(), row, edges, "[Model] m"); });
   };
   std::vector<TopEdge> one = {{1e-9, true}};
-  EXPECT_TRUE(contains(drive({"m", NAN, NAN, 0.0, NAN}, one), "Rise_on_dly is NA"));
+  EXPECT_TRUE(contains(drive({"m", NAN, NAN, NAN, NAN}, one), "never switches"));
   EXPECT_TRUE(contains(drive({"m", 0.0, NAN, -1e-12, NAN}, one), "Fall_on_dly"));
   EXPECT_TRUE(contains(drive({"m", 0.0, NAN, 0.0, NAN}, {{1e-9, true}, {2e-9, true}}),
                        "both rising"));

@@ -7,9 +7,16 @@ transistor netlist and writes IBIS models of its drive modes. It reads one SPICE
 back in ngspice against the transistor pad on loads that its tables never saw.
 
 This release characterises one drive mode, push-pull fast (DM[2:0] = 110, SLOW = 0, OE_N = 0,
-ENABLE_H = 1, HLD_H_N = 1), at the typ, min and max corners, with the DC half of the model: [Pulldown], [Pullup],
-[GND Clamp], [POWER Clamp], C_comp and [Ramp]. Everything else the design plans is listed, with its
-reason, in `signoff/pending`.
+ENABLE_H = 1, HLD_H_N = 1), at the typ, min and max corners: [Pulldown], [Pullup], [GND Clamp],
+[POWER Clamp], C_comp, [Ramp], the 50-ohm [Rising Waveform] and [Falling Waveform] tables, and a
+staged driver of three segments under [Driver Schedule]. Everything else the design plans is
+listed, with its reason, in `signoff/pending`.
+
+The staged models need a simulator that reads [Driver Schedule]. A simulator that does not uses
+the top model's own whole-pad tables and waveforms, a single-stage model, which misses the falling
+edge into 50 ohm to VDDIO/2 by 3.4 (tt) and 4.8 (ff) times the crossing bound (`doc/gadrive.md`
+section 7.3). The staged model misses that edge at ss by 1.08 times the bound, so the released file
+leaves the ss column out.
 
 ## 1. Commands
 
@@ -18,7 +25,7 @@ then run.
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: netlist, characterisation at tt, ss and ff, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose playback passed |
+| `make all` | the main job: netlist, characterisation at tt, ss and ff, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
 | `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff) and `signoff run signoff/gpiov2.toml` |
 | `make bench` | not part of the others: gadrive's DC tables at tt against the fixed-grid batch method, with both CPU times (section 6) |
 
@@ -31,7 +38,7 @@ venv, and stops with a message when a machine tool is missing.
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off. It runs the playback, table agreement, thresholds and peer benches at each corner and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
+| `signoff` | the project's sign-off. It runs the playback, edges, table agreement, thresholds and peer benches at each corner and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
 | ngspice 45 and libngspice | every simulation, through `sharedspice.h` (found by pkg-config) |
 | the sky130A kit in `$PDK_ROOT` | the pad netlist and the device models |
 | cmake, g++, ccache, GoogleTest, nlohmann-json | the build and the unit tests (Debian packages); every compile goes through ccache, kept in `build/ccache`, so that a planted fault's copy rebuilds only the file its patch changes |
@@ -53,8 +60,9 @@ Each step writes under `build/` and the next reads only that.
 |---|---|---|
 | netlist | `gadrive netlist` | `build/netlist/<cell>.spice` (the cell's hierarchy, verbatim), `widths.json`, `report.md` |
 | characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json`, the shared grid `build/char/<model>.grid.json` |
-| write | `gadrive write` | `build/ibis/gpiov2.ibs` |
+| write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures on stdout, `build/playback/<C>/<model>.json` |
+| edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and on 50 ohm to VDDIO/2, `build/edges/<C>/<model>.json` |
 | agreement | `gadrive agreement` (a signoff bench) | the table agreement figure, `build/agreement/<C>/<model>.json` |
 | thresholds | `gadrive thresholds` (a signoff bench) | written Vinh and Vinl against the reference's IN, `build/thresholds/<C>/<model>.json` |
 | release | `gadrive release` | `build/release/gpiov2.ibs` |
@@ -63,8 +71,8 @@ Each step writes under `build/` and the next reads only that.
 because an IBIS table has one voltage column. With `--corner`, it checks the kept grid at that
 corner and fails if an interval misses the interpolation bound; `--only tables` then writes only
 the DC tables into that corner's result. Every characterisation writes the cost of each worker and
-kind of request to `build/char/cost.json` and prints it as a table. The playback, agreement and
-thresholds benches keep their transistor results in `build/cache/`, keyed by file contents.
+kind of request to `build/char/cost.json` and prints it as a table. The playback, edges, agreement
+and thresholds benches keep their transistor results in `build/cache/`, keyed by file contents.
 
 The method, the fixture and the figures are described in `doc/gadrive.md`; the findings of the
 design review and what covers each are in `doc/design_review.rst`.

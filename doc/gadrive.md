@@ -23,7 +23,11 @@ iterations a point and, at 1.2 V and 2.4 V with OUT low, settled on a second sol
 current at 0.6 V moves by 1 ppm.
 
 Every DC level is reached from an operating point at 0 V along a continuous path, never from an
-operating point of its own. An operating point away from 0 V can land in another state of the pad:
+operating point of its own. The operating point itself is not kept: a sweep starts one step before
+its first level, and a walk's first level is dropped. At ss an operating point that falls back to a
+transient operating point can end off the solution that Newton's method finds at the same level:
+[Pulldown] at 0 V came out 0.57 uA from the operating point and 0.42 nA when reached by a step
+(runs of 2026-12-20). An operating point away from 0 V can land in another state of the pad:
 at ss with the driver off, PAD at -0.2625 V gave -1.51 uA from its own operating point and
 -1.30 uA when reached from 0 V, in steps of 37.5 mV and of 2.3 mV alike (runs of 2026-12-20). A
 level that two sweeps both reach must give the same current within a tenth of the interpolation
@@ -120,10 +124,13 @@ starts where the rising half ends, at VDDIO. From an operating point of its own 
 falling path at ff took 19,356 iterations and 113 s; as one walk up and down it took 3,640
 iterations and 22 s, with the same Vinh and Vinl, 2.015 V and 1.385 V (runs of 2026-12-20).
 
-A 50-ohm edge is simulated once, in windows of 32, 64, 128, 256 and 512 ns after the OUT edge.
-The run is paused at the end of each window and resumed into the next while the last PAD sample
-lies more than 1% of the DC level away from the level that the tables predict for the fixture;
-after the last window the job fails. The step is at most 50 ps until PAD has passed 80% of its
+Four 50-ohm edges are simulated at every corner: rising and falling, each into 50 ohm to GND and
+into 50 ohm to VDDIO. An edge is simulated once, in windows of 32, 64, 128, 256 and 512 ns after
+the OUT edge. The run is paused at the end of each window and resumed into the next while the last
+PAD sample lies further from the DC level that the tables predict for the fixture than 1% of the
+edge's own swing (that level less the level the tables predict before the edge) or 1 mV, whichever
+is larger; after the last window the job fails. A bound on 1% of the level itself would be
+picovolts for an edge that ends at 0 V and tens of millivolts for one that ends near a rail. The step is at most 50 ps until PAD has passed 80% of its
 predicted swing and may then grow to 200 ps. The limit is set through libngspice's step callback,
 and it is left off while ngspice finds the transient's operating point by stepping through time:
 held to 50 ps there, the operating point of a 50-ohm edge took 40,000 iterations instead of about
@@ -160,8 +167,9 @@ writer faults of `signoff/gpiov2.toml` therefore rerun only the model side, and 
 which changes the characterised netlist and not the reference, reuses the reference's results.
 
 `gadrive release` writes `build/release/gpiov2.ibs` with only the models and columns whose DC
-playback passed; a failed column is written as NA, and a model whose typical column failed is left
-out.
+playback and edges (section 7.3) both passed; a failed column is written as NA, and a model whose
+typical column failed is left out. A scheduled model goes with the model whose [Driver Schedule]
+names it.
 
 ## 5. Measured figures
 
@@ -188,13 +196,19 @@ again after the operating point, and ngspice's convergence tolerances allow both
 Vinh and Vinl came out equal, and [Ramp] within 0.14% at every corner and edge but the rising edge
 at tt. That edge settled at 64 ns instead of 128 ns, because the new grid predicts a DC level of
 1.5110 V instead of 1.5182 V and the end level at 64 ns, 1.5016 V, is then within 1% of it. The
-80% point moves with the end level, and the rising [Ramp] at tt is 12.8% steeper. Both misses
-stand in `signoff/pending`.
+80% point moves with the end level, and the rising [Ramp] at tt is 12.8% steeper.
+
+The sweeps now drop their operating point (section 1). In the characterisation of commit 6a2d09c
+(section 7.3) [Pulldown] at 0 V at ss came out 0.42 nA, as in the sample of commit 8efad9f, and
+every table at every corner agreed with that sample within 0.074 of the interpolation bound. The
+rising [Ramp] at tt is still 12.8% steeper, which stands in `signoff/pending`. With the settling
+bound now 1% of the swing, the falling edge at ff settled at 64 ns instead of 128 ns, and its
+[Ramp] moved by 0.46%.
 
 The rising edge into 50 ohm to ground has a fast part and a slow tail: at tt PAD reaches 1.23 V
 6 ns after OUT and 1.46 V at 40 ns. [Ramp] takes 20% and 80% of the swing to the window's end,
 so at ff, where the 80% level falls in the tail, the rising dV/dt is lower than at tt. The
-waveform tables of the plan carry the whole edge; they are not built yet (`gadrive:plan:waveforms`).
+waveform tables carry the whole edge (section 7).
 
 The thresholds bench re-measures on the netlist that signoff hands it, which is the same kit
 netlist with the same substitutions, so its distance is near zero by construction; it guards the
@@ -264,3 +278,134 @@ The total is 73 CPU minutes against the 120 of 60 minutes on two cores, so the b
 the two cores stay busy, with room for the 10% that CPU figures vary by. The transients and the
 segment tables are the largest new items: each segment table is a DC state of its own, with its
 own operating points, and the six cost more than the whole characterisation of today.
+
+## 7. Staged driver
+
+The pad's driver turns on in segments, and each segment is modelled as its own stage under
+[Driver Schedule]. The segments are found from the netlist. The final-stage fingers are the MOS
+devices with one channel terminal on PAD's net through resistors and metal options and the other
+on a rail, and they are grouped by the net of their gates. A group named with a bus index pairs
+with the other side's group of the same index (pd_h<k> with pu_h_n<k>), and a group without a
+partner joins the pair of the nearest lower index. The groups of the pad are listed below; the
+metal options `tk_em*s` and `tk_em*o` are read as the resistors they are.
+
+| segment | pull-down gate nets and units | pull-up gate nets and units | in DM 110 |
+|---|---|---|---|
+| s0 | pd_h<0>, weak (m = 6) | pu_h_n<0>, weak (two devices) | off |
+| s1 | pd_h<1>, strong-slow (m = 4) | pu_h_n<1>, strong-slow (m = 8) | on |
+| s2 | pd_h<2>, 4 units | pu_h_n<2>, 10 units | on |
+| s3 | pd_h<3>, 19 units, and pd_h<4>, 1 unit | pu_h_n<3>, 13 units | on |
+| tied off | 4 units on TIE_LO_ESD | 5 units on TIE_HI_ESD | never |
+
+A segment belongs to the mode when its gates are at their on level in an operating point at the
+first corner, for OUT low (pull-down) and OUT high (pull-up). The pull-down and pull-up of the
+analog mux, which also reach PAD, have no bus index and form no segment.
+
+Every corner has three decks, each with its own worker group:
+
+| deck | netlist | serves |
+|---|---|---|
+| whole pad | as simulated (section 2) | the whole pad's DC states and the thresholds |
+| segments | every segment gate cut in `sky130_fd_io__gpiov2_opath` and driven from its own net through a VCVS referred to its off rail; 0 V sources in series with every segment's drains | the segments' DC states |
+| transient | 0 V sources in series with every segment's drains | the four 50-ohm edges and C_comp |
+
+A cut gate follows its driver at a gain of 1 and is held off at 0, set by `alter` before each
+request. A segment's DC states are OUT low and OUT high with its own gates following and every
+other segment's held off. The groups keep their own histories because at ss the pad has two DC
+solutions near 0 V with the driver off. A driver-off sweep that followed segment states on the same
+worker gave 3.8 uA at 0.136 V where a sweep from its own operating point gave 4 nA (runs of
+2026-12-20).
+
+A segment's [Pulldown] is the current into its drains, pull-down and pull-up together, with OUT low
+and the segment alone driven, less the same current with the driver off; its [Pullup] is the same
+with OUT high. Taken at the segment's own drains, the table is not the small difference of two clamp
+currents. At PAD 6.9 V at tt the pull-up drains of s2 and s3 carried 0.69 A and 0.90 A through
+their drain diodes with their gates off. Both sides count because s1's pull-down and pull-up share
+a series resistor: with OUT low its pull-up drains carried 0.50 mA at 6.9 V against 6.17 mA with the
+driver off. Each segment table has its own grid, chosen as in section 3.
+
+The segment tables were compared with the whole pad's at the whole pad's rows, as the ratio of
+their sum's error to the whole table's interpolation bound. Away from the two rows where the whole
+table's current is near zero, the sum agreed within 0.99 of the bound at every corner. The worst points are the rows where the whole table's current is near zero and
+its bound is the 2 uA floor: there the three interpolated segment tables each carry an
+interpolation error of up to their own floor. This is a miss, listed in `signoff/pending`.
+
+| table | tt | ss | ff |
+|---|---|---|---|
+| [Pulldown], worst at 0 V | 0.95 | 2.10 | 0.87 |
+| [Pullup], worst at -4.7 mV | 1.38 | 1.46 | 1.26 |
+
+### 7.1 Switching functions
+
+The four 50-ohm edges are run on the transient deck, and each segment's drain currents are saved.
+Each edge uses both of its runs, into 50 ohm to GND and to VDDIO, on the union of their time points
+from the OUT edge. Every segment but one shares its own measured drain current between its
+[Pullup] and [Pulldown] in the two runs, which gives its Ku(t) and Kd(t) by a 2x2 solve. The
+remaining segment takes what the fixture current leaves after the other segments, the clamps and
+C_comp dV/dt. It is the segment whose drain current reaches half of its change last: s2 on the
+rising edge and s3 on the falling edge, at every corner of the run below. A solve whose two rows
+lie closer than a sine of 0.001 fails with the segment, the edge and the time. Each segment's
+delay stays inside its functions, and every schedule delay is zero.
+
+The plan's drain-split waveforms, in which the other segments' drains sit on a copy of PAD, were
+not built, so the comparison of the two routes asked for in the waveform issue was not made
+(`signoff/pending`). On the held-out fixture at ss, three choices of the remaining segment were
+compared once in a Python integration of the model (backward Euler, 1.25 ps steps, not committed),
+and they gave 1.08 (s3), 1.09 (s1) and 1.10 (no remaining segment, every segment from its own
+drains) of the bound on the falling 80% crossing.
+
+### 7.2 Written form
+
+The top model carries C_comp, the clamps, the whole pad's pull tables, its four 50-ohm waveforms
+and [Driver Schedule]. Each scheduled model carries its segment's pull tables, C_comp of zero, no
+clamp tables, [Ramp] and four waveforms of the segment alone, driven by its own Ku(t) and Kd(t),
+into 50 ohm to GND and to VDDIO with no fixture capacitance. A fixture of 100 ohm to 1 kohm is used
+instead where the two fixture rows of a segment's extraction would lie closer than a sine of 0.01.
+In the run below every segment kept 50 ohm, with least sines of 0.99 (s1), 0.80 (s2) and 0.30
+(s3). Every schedule row is `0 NA 0 NA`: on a rising edge the segment makes its rising transition
+at once and no other, and on a falling edge its falling one.
+
+The extraction reads these keywords and nothing else. From each scheduled model it reads [Pullup],
+[Pulldown], [Voltage Range] (the pull-up reference) and, of its [Rising Waveform] and [Falling
+Waveform] tables, the two with the lowest and highest V_fixture, each with R_fixture, V_fixture and
+C_fixture. From the top model it reads [GND Clamp], [POWER Clamp], C_comp, [Voltage Range] and the
+rows of [Driver Schedule]. A scheduled model's C_comp, clamps and [Ramp] are not read, so a tool
+that reads them and one that ignores them extract the same functions. The top model's own reading,
+which a tool without [Driver Schedule] uses, takes its [Pullup], [Pulldown] and waveforms with its
+clamps and C_comp. No note or comment is read. The search tool holds no text of the IBIS
+specification's [Driver Schedule] section, so its section number is not cited here; the reading
+above follows the keyword's definition as the plan states it.
+
+The waveform tables of an edge share one time column over the three corners. From the union of
+every corner's time points, the kept points are chosen so that every waveform of every corner,
+whole pad and segments, stays within 1 mV of its own samples between them. A corner whose run
+ended earlier holds its last level, which lay within its settling bound. In the run below the
+rising tables kept 199 of 2,112 points and the falling ones 195 of 3,148.
+
+### 7.3 Figures
+
+`gadrive edges` plays the staged model back in ngspice (5 ps steps) on the top model's own four
+fixture waveforms as written, and on 50 ohm to VDDIO/2, a fixture that no table used, against the
+transistor pad from the netlist that signoff hands it. The crossings are at 20, 50 and 80% of the
+swing that the reference reaches, and each passes within 5% of its time from the OUT edge or 2 ps,
+whichever is larger. The top model's single-stage reading is played back on the same six loads.
+The figures of the characterisation of commit 6a2d09c (`gadrive characterise --jobs 8`,
+2026-12-20), played back by `signoff sim signoff/gpiov2.toml edges` at each corner, were as follows.
+
+| figure, worst ratio (crossings) | tt | ss | ff |
+|---|---|---|---|
+| staged, own fixtures | 0.018 (12) | 0.020 (12) | 0.015 (12) |
+| staged, 50 ohm to VDDIO/2 | 0.84 (6) | 1.08 (6) | 0.94 (6) |
+| single stage, six loads | 3.40 (18) | 0.70 (18) | 4.77 (18) |
+
+The staged model misses the falling 80% crossing into 50 ohm to VDDIO/2 at ss (9.14 ns against
+8.67 ns). `gadrive release` therefore leaves the ss column out, the held-out rows of
+`signoff/gpiov2.toml` judge tt and ff, and the miss stands in `signoff/pending`. The single-stage
+reading misses the falling 50% crossing on the same load at tt and ff (1.93 ns against 2.33 ns at
+tt), as the plan's probe found; those misses stand in `signoff/pending`, and the file's notes and
+the README say that the staged models need a simulator with [Driver Schedule].
+
+[Ramp] is taken from the whole edge to the end of its window, and at ff the rising edge's 80% point
+falls in the pull-up's slow tail. In that run [Ramp] gave 20 to 80% times of 1.62, 3.35 and 5.32 ns
+rising and 5.55, 19.55 and 3.39 ns falling (tt, ss, ff), and the written waveform tables gave
+1.63, 3.36 and 5.33 ns and 5.55, 19.56 and 3.39 ns.

@@ -115,7 +115,9 @@ std::vector<ibis::Model> staged_models(const Paths& paths, const characterise::M
   for (const auto& segment : segments) {
     ibis::Model model;
     model.name              = top.name + "_" + segment;
-    model.model_type        = top.model_type;
+    // a segment has a driver and an enable and no receiver, so it carries
+    // no Vinl or Vinh
+    model.model_type        = "3-state";
     model.enable            = top.enable;
     model.c_comp            = {0.0, 0.0, 0.0};
     model.temperature_range = top.temperature_range;

@@ -363,9 +363,11 @@ TEST(StagedFile, CCompAndClampsOfAScheduledModelChangeNothing) {
 // ---------------------------------------------------------------------------
 // On and off delays swapped
 // ---------------------------------------------------------------------------
-TEST(StagedFile, SwappedOnAndOffColumnsFailToPlay) {
+TEST(StagedFile, SwappedOnAndOffColumnsDriveTheOtherWay) {
   // Every row of the schedule has NA off delays, so the swap leaves NA on
-  // delays: the file still reads, and playback stops at the first row.
+  // delays: a rising top edge then gives each stage a falling transition,
+  // and the stages pull the other way from the file as written.
+  const File written = parse_ibis(write_ibis(staged_file()), "written");
   std::string swapped_text = with_on_and_off_swapped(write_ibis(staged_file()));
   File swapped = parse_ibis(swapped_text, "swapped");
 
@@ -376,8 +378,13 @@ TEST(StagedFile, SwappedOnAndOffColumnsFailToPlay) {
   EXPECT_TRUE(std::isnan(rows[1].fall_on_dly));
   EXPECT_NEAR(rows[1].fall_off_dly, 0.2e-9, 1e-21);
 
-  std::string message =
-      error_of([&] { scheduled_stages(swapped, top_of(swapped), typ, run_edges); });
-  EXPECT_TRUE(contains(message, "[Model] stage_a scheduled by top")) << message;
-  EXPECT_TRUE(contains(message, "Rise_on_dly is NA")) << message;
+  auto stages = scheduled_stages(written, top_of(written), typ, run_edges);
+  auto turned = scheduled_stages(swapped, top_of(swapped), typ, run_edges);
+  // after the rising edge and before the falling one, at mid-supply: the
+  // written stages pull up, the swapped ones down
+  const double late = 3.5e-9;
+  double as_written = stages_current(top_of(written), typ, stages, late, 1.65);
+  double as_swapped = stages_current(top_of(swapped), typ, turned, late, 1.65);
+  EXPECT_LT(as_written, 0.0);
+  EXPECT_GT(as_swapped, 0.0);
 }

@@ -43,8 +43,12 @@ in ``signoff/pending``.
      - blocker
      - Loads by model type, thresholds from the swing the reference reaches, a missing crossing
        fails, and a minimum point count per group.
-     - Not built yet: ``gadrive:plan:crossings``. The DC part is built: the I/O strong DC loads,
-       with a stated minimum of 24 points (spec row ``playback_dc_points``).
+     - Built for the four 50-ohm fixtures and 50 ohm to VDDIO/2: thresholds at 20, 50 and 80% of
+       the swing the reference reaches, a missing crossing counted at its lower bound and left out
+       of the count, and minimum counts (spec rows ``edges_*``; unit test
+       ``CrossingCompare.ModelThatNeverReachesAThresholdIsMissingAndFails``). The I/O strong edge
+       loads of the plan are not built yet (``gadrive:plan:crossings``). The DC part: the I/O
+       strong DC loads, with a stated minimum of 24 points (spec row ``playback_dc_points``).
    * - 4
      - A hold vector with HLD_H_N applied last joins a live group; its OUT edge does nothing.
      - major
@@ -55,11 +59,12 @@ in ``signoff/pending``.
    * - 5
      - A 12 ns window cuts off the pull-up tail; the last row is 14% short.
      - major
-     - Each window passes a settling test (within 1% of the DC level that the tables and the
-       fixture predict), doubled up to four times, then the job fails.
-     - Built in ``gadrive characterise`` for the 50-ohm edges behind [Ramp]. In the run of
-       2026-12-20 tt settled at 128 ns on both edges, ss at 128 ns rising and 256 ns falling, and
-       ff at 64 ns rising and 128 ns falling.
+     - Each window passes a settling test, doubled up to four times, then the job fails. The
+       test is now 1% of the edge's own swing or 1 mV (row 1 of section 3).
+     - Built in ``gadrive characterise`` for the four 50-ohm edges. In the run of
+       ``doc/gadrive.md`` section 7.3 the edges into 50 ohm to GND rising and to VDDIO falling
+       settled at 64 and 128 ns (tt), 128 and 256 ns (ss) and 64 and 64 ns (ff), and the other two
+       at 32 ns at every corner.
    * - 6
      - The input group cannot be written as an output model, and its currents sit under the
        0.2 mA floor.
@@ -112,10 +117,16 @@ rule now in the design.
        model comes with the other modes (``gadrive:plan:full_signoff_run``).
    * - 2
      - Scheduled models rely on a clamp and capacitance convention written only in the notes.
-     - not built yet
-     - Rule for the waveform issue: every scheduled V-t table is made for the extraction a
-       conforming tool performs from the file's keywords alone, and playback uses exactly that
-       extraction. Listed under ``gadrive:plan:waveforms``.
+     - fixed
+     - Every scheduled model carries its segment's own pull tables, C_comp of zero, no clamp
+       tables and V-t tables of the segment alone, driven by its switching functions, into
+       50-ohm fixtures with no capacitance; playback extracts each from those keywords alone
+       (``doc/gadrive.md`` section 7.2). Unit tests
+       ``StagedFile.NotesAndCommentsDoNotReachThePlayback`` (notes and comments removed give
+       identical subcircuits and currents), ``StagedFile.CCompAndClampsOfAScheduledModelChangeNothing``
+       and ``StagedFile.RoundTripKeepsEveryCrossingWithinATenthOfAPicosecond``; spec row
+       ``edges_self_ratio`` (0.015 to 0.020 of the bound in the run of ``doc/gadrive.md`` section
+       7.3) and the planted fault ``schedule_swapped``.
    * - 3
      - The 0.2 mA floor leaves weak drivers' currents unchecked.
      - not built yet
@@ -133,8 +144,7 @@ rule now in the design.
 3. Findings of the review of the changed plan
 =============================================
 
-The findings of the review of the changed plan are entered below as far as the work so far has
-answered them.
+The findings of the review of the changed plan are entered below.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +155,17 @@ answered them.
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - The settling bound was 1% of the end level: picovolts for an edge that ends at 0 V, and a
+       pass after a few percent of a weak segment's swing near a rail.
+     - blocker
+     - 1% of the edge's own swing or 1 mV, whichever is larger, tested at a zero and a near-rail
+       level.
+     - Built in ``gadrive characterise`` for the four 50-ohm edges (``doc/gadrive.md`` section 3).
+       Unit tests ``Tables.SettlingJustPastTheBoundOnAnEdgeThatEndsAtZero``,
+       ``Tables.SettlingJustPastTheBoundOnAnEdgeThatEndsNearARail`` and
+       ``Tables.SettlingFloorIsOneMillivoltForASmallSwing``. In the run of section 7.3 there, the
+       edges into 50 ohm to 0 V that end near 0 V settled in the first window at every corner.
    * - 2
      - About 22 whole-pad transients a corner, ten with 64 to 256 ns tails, at a 50 ps step
        throughout, and windows simulated again when they double, do not fit the CI budget.
@@ -160,4 +181,26 @@ answered them.
        ``doc/gadrive.md`` section 6 counts 73 CPU minutes against 120 at the rates of the run of
        section 5 there. The end levels still come from the tables' prediction, not from DC
        operating points of the reference.
-
+   * - 3
+     - The top model's single-stage reading, which tools without [Driver Schedule] use, missed
+       by 2.73 times the bound and was shipped ungated.
+     - major
+     - That reading is played back as its own figure at every corner, its misses stand in
+       ``signoff/pending``, and the file and README say that the staged models need
+       [Driver Schedule].
+     - Spec rows ``single_stage_ratio`` and ``single_stage_crossings``. In the run of
+       ``doc/gadrive.md`` section 7.3 it missed by 3.40 (tt) and 4.77 (ff) times the bound and
+       met it at ss (0.70); the row ``gpiov2:spec:single_stage_ratio`` of ``signoff/pending``
+       holds the misses. The file's notes and the README carry the statement.
+   * - 4
+     - No independent parser read the staged structure, so a writer that swapped the on and off
+       delay columns would pass both peers and a reader that shared its column map.
+     - major
+     - A planted fault swaps the columns in the writer, the reader is tested against the
+       specification's own example, and the peers figure lists what each peer skipped.
+     - Planted fault ``schedule_swapped`` (``fails = "spec:edges_self_ratio"``), caught in the
+       sign-off run of 2026-12-20 of README section 5; unit test
+       ``IbisReader.ReadsTheSpecificationScheduleExample`` on a file written from the specification's
+       example as quoted on the IBIS users' mailing list; the peers bench prints
+       ``peers_<peer>_skipped_<keyword>`` (pyibis-ami skips [Driver Schedule] and the V-t tables,
+       ecdtools [Driver Schedule]).

@@ -347,12 +347,23 @@ rising edge and s3 on the falling edge, at every corner of the run below. A solv
 lie closer than a sine of 0.001 fails with the segment, the edge and the time. Each segment's
 delay stays inside its functions, and every schedule delay is zero.
 
-The plan's drain-split waveforms, in which the other segments' drains sit on a copy of PAD, were
-not built, so the comparison of the two routes asked for in the waveform issue was not made
-(`signoff/pending`). On the held-out fixture at ss, three choices of the remaining segment were
-compared once in a Python integration of the model (backward Euler, 1.25 ps steps, not committed),
-and they gave 1.08 (s3), 1.09 (s1) and 1.10 (no remaining segment, every segment from its own
-drains) of the bound on the falling 80% crossing.
+The plan takes the earlier segments' functions from drain-split runs instead, in which the tested
+segment's drains sit on PAD and the other segments' drains on a VCVS copy of their PAD-side node.
+Both routes were run once at tt and ss on 2026-12-20, each with s3 solved from the whole pad after
+s1 and s2. The drain-split runs were batch ngspice decks made from the transient deck of commit
+6a2d09c (50 ps step, the characterisation's windows), 16 runs in all, and the held-out fixture was
+played back by a Python integration of the model (backward Euler, 1.25 ps steps). Neither script is
+committed. The ratios of the 20, 50 and 80% crossings on 50 ohm to VDDIO/2 are listed below.
+
+| route | tt rising | tt falling | ss rising | ss falling |
+|---|---|---|---|---|
+| the segments' own drain currents in the whole-pad runs | 0.23, 0.58, 0.25 | 0.32, 0.07, 0.85 | 0.38, 0.13, 0.34 | 0.25, 0.08, 1.08 |
+| drain split for s1 and s2 | 0.22, 0.62, 0.25 | 0.31, 0.07, 0.85 | 0.38, 0.14, 0.33 | 0.22, 0.08, 1.09 |
+
+The two routes agree within 0.04 of the bound, so the drain currents, which need no runs beyond
+the four whole-pad edges, replace the drain split. On the same fixture at ss, the choice of the
+remaining segment was also varied with the same integration: 1.08 (s3), 1.09 (s1) and 1.10 (none,
+every segment from its own drains) of the bound on the falling 80% crossing.
 
 ### 7.2 Written form
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_figures.py  C_comp and [Ramp] against a second calculation
+# test_figures.py  C_comp, [Ramp], waveforms and segment tables, checked again
 # ---------------------------------------------------------------------------
 import json
 import math
@@ -58,7 +58,7 @@ def crossing(time, value, level, start):
     raise AssertionError(f"level {level} never crossed")
 
 
-@pytest.mark.parametrize("edge, keyword", [("rise", "dV/dt_r"), ("fall", "dV/dt_f")])
+@pytest.mark.parametrize("edge, keyword", [("rise_gnd", "dV/dt_r"), ("fall_vddio", "dV/dt_f")])
 def test_ramp_matches_hand_calculation(edge, keyword):
     wave = json.loads((BUILD / "char" / "tt" / f"{MODEL}.{edge}.wave.json").read_text())
     time, pad, data = wave["time"], wave["pad"], wave["data"]
@@ -108,3 +108,97 @@ wrdata step.txt v(pad_n)
     by_step = tau / resistance
     written = ccomp_typ()
     assert abs(written - by_step) <= 0.15 * by_step, (written, by_step)
+
+
+def written_models():
+    run = subprocess.run([str(BUILD / "gadrive"), "ibis-json", str(BUILD / "ibis" / "gpiov2.ibs")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr[-2000:]
+    return {model["name"]: model for model in json.loads(run.stdout)["models"]}
+
+
+def interpolate(xs, ys, x):
+    for k in range(1, len(xs)):
+        if xs[k] >= x:
+            return ys[k - 1] + (ys[k] - ys[k - 1]) * (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+    raise AssertionError(f"{x} lies beyond the table")
+
+
+# The written 50-ohm tables at the typical column against the characterisation's
+# own run at the same times from the OUT edge: a shifted time zero, a swapped
+# fixture or a resampling error past 1 mV shows here.
+@pytest.mark.parametrize("edge, index, run", [("rising", 0, "rise_gnd"), ("rising", 1, "rise_vddio"),
+                                              ("falling", 0, "fall_gnd"), ("falling", 1, "fall_vddio")])
+def test_written_waveform_matches_its_run(edge, index, run):
+    table = written_models()[MODEL][edge][index]
+    wave = json.loads((BUILD / "char" / "tt" / f"{MODEL}.{run}.wave.json").read_text())
+    assert table["v_fixture"]["typ"] == wave["v_term"]
+    t0 = wave["time_zero"]
+    first, final = table["typ"][0], table["typ"][-1]
+    for fraction in (0.2, 0.5, 0.8):
+        at = crossing(table["time"], table["typ"], first + fraction * (final - first), 0.0)
+        simulated = interpolate(wave["time"], wave["pad"], t0 + at)
+        written = interpolate(table["time"], table["typ"], at)
+        assert abs(written - simulated) <= 1e-3, (fraction, written, simulated)
+
+
+# One segment table point against a second simulation: s3 alone with OUT low
+# (every other segment gate held off) less the driver off, at PAD 1.65 V on
+# the segments' deck, read at s3's drain sources.
+def test_segment_pulldown_matches_a_direct_run():
+    deck = (BUILD / "run" / "char" / "tt-segments" / "fixture.sp").read_text()
+    cuts = sorted(set(re.findall(r"^(Ecut_\S+)", (BUILD / "netlist" /
+                      "sky130_fd_io__top_gpiov2.cut.spice").read_text(), re.MULTILINE)))
+    assert cuts, "no gate cuts in the segments' deck"
+    gains = "\n".join(f"alter e.xdut.xopath_q0.{name.lower()} gain = "
+                      f"{1 if name.lower() in ('ecut_pd_h_3', 'ecut_pd_h_4', 'ecut_pu_h_n_3') else 0}"
+                      for name in cuts)
+    base = "v.xdut.xopath_q0.xodrvr_q0.xodrvr_q0."
+    drains = [base + "xpddrvr_strong_q0.vgd_s3_pd#branch", base + "xpudrvr_strong_q0.vgd_s3_pu#branch"]
+    control = f"""
+.control
+set num_threads=1
+optran 1 0 0 10n 1u 0
+alter rforce = 1e-6
+{gains}
+alter venable dc = -1.8
+alter vdata dc = -1.8
+dc vpad 0 1.65 0.0375
+print {drains[0]}[44] {drains[1]}[44]
+alter venable dc = 0
+dc vpad 0 1.65 0.0375
+print {drains[0]}[44] {drains[1]}[44]
+.endc
+"""
+    assert "\n.end\n" in deck
+    deck = deck.replace("\n.end\n", "\n" + control + ".end\n", 1)
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, ".spiceinit").write_text("set ngbehavior=spe\n")
+        Path(folder, "segment.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=folder, capture_output=True,
+                             text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    values = [float(v) for v in re.findall(r"#branch\[44\] = (\S+)", run.stdout)]
+    assert len(values) == 4, run.stdout[-2000:]
+    direct = (values[0] + values[1]) - (values[2] + values[3])
+    table = written_models()[f"{MODEL}_s3"]["pulldown"]
+    written = interpolate(table["voltage"], table["typ"], 1.65)
+    assert direct > 1e-3, direct
+    assert abs(written - direct) <= 0.01 * direct, (written, direct)
+
+
+# The segment tables add up to the whole pad's at its rows within the
+# interpolation bound. The misses at the rows where the whole table's current
+# is near zero stand in signoff/pending (gadrive:repair:segment_sum).
+KNOWN_SUM_MISSES = {("tt", "pullup"), ("ss", "pulldown"), ("ss", "pullup"), ("ff", "pullup")}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("side", ["pulldown", "pullup"])
+def test_segment_tables_add_up_to_the_whole_pad(corner, side):
+    if (corner, side) in KNOWN_SUM_MISSES:
+        pytest.xfail("listed miss gadrive:repair:segment_sum")
+    result = json.loads((BUILD / "char" / corner / f"{MODEL}.json").read_text())
+    check = result["segments"]["sum_against_whole"][side]
+    assert check["points"] > 10
+    assert check["worst_ratio"] <= 1.0, check

@@ -304,7 +304,7 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
     session.set_step_limit(step_max, 1e99, "pad_n", 0, true);
   }
 
-    // branch currents of the segments' drain sources, if asked
+  // branch currents of the segments' drain sources, if asked
   std::vector<std::string> saved;
   if (request.contains("save")) saved = request.at("save").get<std::vector<std::string>>();
   std::string save_line = "save v(pad_n) v(data_n)";
@@ -336,15 +336,7 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
              {"window", windows[used]},
              {"settled", settled},
              {"step_limit_lifted", session.step_limit_lifted_at()}};
-    json vectors = json::object();
-    for (const auto& vector : saved) {
-      auto values = session.real_vector(vector);
-      if (values.size() != time.size())
-        session.fail("saved vector " + vector + " has " + std::to_string(values.size()) +
-                     " points for " + std::to_string(time.size()) + " time points");
-      vectors[vector] = values;
-    }
-    reply["vectors"] = vectors;
+    reply["vectors"] = saved_vectors(session, request, time.size(), 0);
     session.count_points(static_cast<long>(time.size()));
   } catch (...) {
     session.clear_step_limit();

@@ -279,6 +279,21 @@ the two cores stay busy, with room for the 10% that CPU figures vary by. The tra
 segment tables are the largest new items: each segment table is a DC state of its own, with its
 own operating points, and the six cost more than the whole characterisation of today.
 
+The characterisation with the staged driver, commit 6a2d09c (`gadrive characterise --jobs 8` on
+this machine, 2026-12-20), used 36.8 CPU minutes and 230,862 Newton iterations, as follows.
+
+| item | CPU min |
+|---|---|
+| the whole pad's DC states and walks, the thresholds' walk among them | 12.3 |
+| the segments' DC states and walks: six driven states and the driver off, three corners | 19.1 |
+| twelve 50-ohm edges, four a corner | 3.3 |
+| C_comp, the substitution effect and deck loads | 2.1 |
+| total | 36.8 |
+
+The segment tables came to 19.1 CPU minutes against the 15 counted above, and the twelve edges to
+3.3 against 24: the twenty-two transients a corner of that count were for drain-split waveforms,
+which the segments' own drain currents in the four whole-pad edges replace (section 7.1).
+
 ## 7. Staged driver
 
 The pad's driver turns on in segments, and each segment is modelled as its own stage under

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -81,6 +82,18 @@ int run_write(const Arguments& arguments);
 // The scheduled segment models of the mode, from the characterisation's
 // results. The top model gains its fixture waveforms and [Driver Schedule];
 // what was chosen goes into report.
+// The smallest sine between the two fixture rows of a segment's own
+// extraction at the pad levels it reaches into its low and high fixtures at
+// the same times; a zero row counts as 0.
+double least_row_sine(const ibis::Model& segment, int column, double vddio,
+                      const std::vector<double>& low, const std::vector<double>& high);
+
+// The first resistance of the list at which least_sine exceeds limit;
+// none fails naming label.
+double first_conditioned_fixture(const std::vector<double>& resistances,
+                                 const std::function<double(double)>& least_sine, double limit,
+                                 const std::string& label);
+
 std::vector<ibis::Model> staged_models(const Paths& paths, const characterise::Mode& mode,
                                        ibis::Model& top, nlohmann::json& report);
 int run_playback(const Arguments& arguments);

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <stdexcept>
@@ -67,10 +68,15 @@ ibis::Switching switching_on(const json& functions, const std::vector<double>& g
   return out;
 }
 
-// the smallest sine between the two fixture rows of a segment's own
-// extraction at the given levels
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// fixture of a segment's own waveforms
+// ---------------------------------------------------------------------------
 double least_row_sine(const ibis::Model& segment, int column, double vddio,
                       const std::vector<double>& low, const std::vector<double>& high) {
+  if (low.size() != high.size() || low.empty())
+    throw std::runtime_error(segment.name + ": fixture levels are empty or differ in count");
   ibis::Curve pullup(segment.pullup, column, segment.name + " pullup");
   ibis::Curve pulldown(segment.pulldown, column, segment.name + " pulldown");
   double least = INFINITY;
@@ -83,7 +89,16 @@ double least_row_sine(const ibis::Model& segment, int column, double vddio,
   return least;
 }
 
-}  // namespace
+double first_conditioned_fixture(const std::vector<double>& resistances,
+                                 const std::function<double(double)>& least_sine, double limit,
+                                 const std::string& label) {
+  for (double resistance : resistances) {
+    double least = least_sine(resistance);
+    if (std::isnan(least)) throw std::runtime_error(label + ": a row sine is not a number");
+    if (least > limit) return resistance;
+  }
+  throw std::runtime_error(label + ": no fixture of the list keeps its extraction conditioned");
+}
 
 // ---------------------------------------------------------------------------
 // staged models
@@ -188,7 +203,7 @@ std::vector<ibis::Model> staged_models(const Paths& paths, const characterise::M
   // keeps them apart on both edges is taken.
   std::vector<double> fixture_of(segments.size(), NAN);
   for (size_t s = 0; s < segments.size(); ++s) {
-    for (double r_fixture : segment_fixtures) {
+    auto least_at = [&](double r_fixture) {
       double least = INFINITY;
       for (auto& edge : edges) {
         edge.segment_levels[s].clear();
@@ -205,14 +220,11 @@ std::vector<ibis::Model> staged_models(const Paths& paths, const characterise::M
         }
       }
       report["segments"][segments[s]]["least_row_sine_" + std::to_string(static_cast<int>(r_fixture))] = least;
-      if (least > segment_row_sine) {
-        fixture_of[s] = r_fixture;
-        break;
-      }
-    }
-    if (std::isnan(fixture_of[s]))
-      throw std::runtime_error(top.name + " " + segments[s] +
-                               ": no fixture up to 1 kohm keeps its extraction conditioned");
+      return least;
+    };
+    // the last call leaves the chosen fixture's levels in segment_levels
+    fixture_of[s] = first_conditioned_fixture(segment_fixtures, least_at, segment_row_sine,
+                                              top.name + " " + segments[s]);
     scheduled[s].ramp.r_load = fixture_of[s];
     report["segments"][segments[s]]["r_fixture"] = fixture_of[s];
   }

@@ -219,3 +219,58 @@ TEST(Cli, ReleaseLeavesOutAModelWhoseTypicalEdgesFailed) {
   EXPECT_TRUE(contains(error_of([&] { cli::run_release(cli::Arguments({"--build", build})); }),
                        "no model passed playback at the typical corner"));
 }
+
+// ---------------------------------------------------------------------------
+// Fixture of a segment's own waveforms
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// a 3 V segment of linear tables: 100 ohm down, 200 ohm up, typ column
+gadrive::ibis::Model linear_segment() {
+  gadrive::ibis::Model model;
+  model.name     = "segment";
+  model.pulldown = {{-3.0, 0.0, 6.0}, {{-0.03, NAN, NAN}, {0.0, NAN, NAN}, {0.06, NAN, NAN}}};
+  model.pullup   = {{-3.0, 0.0, 6.0}, {{0.015, NAN, NAN}, {0.0, NAN, NAN}, {-0.03, NAN, NAN}}};
+  return model;
+}
+
+// rows (pullup at 3 - low, pulldown at low) and (pullup at 3 - high,
+// pulldown at high), their sine |ad - bc| / (|row 1| |row 2|)
+double sine_by_hand(double low, double high) {
+  double a = -(3.0 - low) / 200, b = low / 100, c = -(3.0 - high) / 200, d = high / 100;
+  return std::fabs(a * d - b * c) / (std::hypot(a, b) * std::hypot(c, d));
+}
+
+}  // namespace
+
+TEST(Cli, LeastRowSineIsTheSmallestOverTheTimesInEitherOrder) {
+  // 0.5 V and 2.5 V: sine 0.8869 by hand; 1.4 V and 1.6 V: nearly parallel rows
+  const double apart = sine_by_hand(0.5, 2.5), close = sine_by_hand(1.4, 1.6);
+  EXPECT_NEAR(apart, 0.8869, 1e-4);
+  EXPECT_LT(close, apart);
+  auto model = linear_segment();
+  EXPECT_NEAR(cli::least_row_sine(model, 0, 3.0, {0.5, 1.4}, {2.5, 1.6}), close, 1e-12);
+  EXPECT_NEAR(cli::least_row_sine(model, 0, 3.0, {1.4, 0.5}, {1.6, 2.5}), close, 1e-12);
+  EXPECT_NEAR(cli::least_row_sine(model, 0, 3.0, {0.5}, {2.5}), apart, 1e-12);
+  // a zero row (both tables at zero current) counts as singular
+  auto dead = model;
+  for (auto* table : {&dead.pulldown, &dead.pullup})
+    for (auto& row : table->current) row[0] = 0.0;
+  EXPECT_EQ(cli::least_row_sine(dead, 0, 3.0, {0.5}, {2.5}), 0.0);
+  EXPECT_THROW(cli::least_row_sine(model, 0, 3.0, {0.5}, {}), std::runtime_error);
+}
+
+TEST(Cli, FixtureIsTheFirstJustPastTheSineLimit) {
+  const std::vector<double> fixtures = {50.0, 100.0, 200.0};
+  auto sines = [](std::vector<double> values) {
+    return [values](double r) { return values[r == 50.0 ? 0 : r == 100.0 ? 1 : 2]; };
+  };
+  EXPECT_EQ(cli::first_conditioned_fixture(fixtures, sines({0.0099, 0.0101, 0.5}), 0.01, "s"), 100.0);
+  EXPECT_EQ(cli::first_conditioned_fixture(fixtures, sines({0.0101, 0.0099, 0.5}), 0.01, "s"), 50.0);
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::first_conditioned_fixture(fixtures, sines({0.0099, 0.005, 0.01}), 0.01, "weak s1");
+  }), "weak s1"));
+  EXPECT_THROW(cli::first_conditioned_fixture(fixtures, sines({NAN, 0.5, 0.5}), 0.01, "s"),
+               std::runtime_error);
+}

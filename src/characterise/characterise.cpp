@@ -943,7 +943,25 @@ void characterise(const CharacteriseOptions& options) {
     for (const auto* list : {&segment.pulldown_drains, &segment.pullup_drains})
       drains.insert(drains.end(), list->begin(), list->end());
 
+  // The settling test's levels: the transistor pad's own DC levels in each
+  // 50-ohm fixture at each data level, by operating points. The tables'
+  // prediction lay 7 mV off at tt on the rising edge into 50 ohm to GND, so
+  // the edge stopped at 64 ns, 9 mV short of its level.
+  std::vector<std::pair<size_t, json>> level_requests;
+  for (size_t c = 0; c < run.corners.size(); ++c)
+    for (double data : {0.0, 1.0})
+      level_requests.emplace_back(
+          run.tran_group[c], json{{"op", "loads"}, {"data", data}, {"enable", run.enable_on},
+                                  {"r_load", 50.0}, {"v_term", {0.0, run.corners[c].vddio}}});
+  auto level_replies = run.pool.run(level_requests);
+  // fixture_level(c, data, to_vddio)
+  auto fixture_level = [&](size_t c, double data, double v_term_share) {
+    const json& reply = level_replies[2 * c + (data > 0.5 ? 1 : 0)];
+    return reply.at("pad").at(v_term_share > 0.5 ? 1 : 0).get<double>();
+  };
+
   const std::vector<Edge> edges = fixture_edges();
+  std::vector<std::map<std::string, double>> table_levels(run.corners.size());
   struct EdgeRun {
     size_t corner, edge, request;
     double start, level, v_term;
@@ -954,8 +972,11 @@ void characterise(const CharacteriseOptions& options) {
       const Corner& corner = run.corners[c];
       const Edge&   edge   = edges[e];
       double v_term = edge.v_term_share * corner.vddio;
-      double start  = predicted_level(tables[c], corner, edge.data_from, 1 - edge.data_from, 50.0, v_term);
-      double level  = predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, 50.0, v_term);
+      double start  = fixture_level(c, edge.data_from, edge.v_term_share);
+      double level  = fixture_level(c, edge.data_to, edge.v_term_share);
+      double table_level =
+          predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, 50.0, v_term);
+      table_levels[c][edge.name] = table_level;
       edge_runs.push_back({c, e, requests.size(), start, level, v_term});
       json request = edge_request(run.enable_on, edge.data_from, edge.data_to, 50.0,
                                   v_term, start, level, options.first_window);
@@ -993,13 +1014,13 @@ void characterise(const CharacteriseOptions& options) {
     double miss   = std::fabs(pad.back() - edge_run.level);
     double bound  = settle_bound(edge_run.start, edge_run.level);
     std::cerr << "gadrive: " << corner.name << " " << edge.name << " window " << window * 1e9
-              << " ns: end " << pad.back() << " V, DC level " << edge_run.level << " V\n";
+              << " ns: end " << pad.back() << " V, DC level " << edge_run.level
+              << " V (tables " << table_levels[edge_run.corner][edge.name] << " V)\n";
     if (!reply.at("settled").get<bool>()) {
       char text[240];
       std::snprintf(text, sizeof text,
-                    "%s %s edge: after %.4g ns the pad is at %.6g V, %.4g mV from the DC level "
-                    "%.6g V that the tables predict (limit %.4g mV, 1%% of the swing from "
-                    "%.6g V or 1 mV)",
+                    "%s %s edge: after %.4g ns the pad is at %.6g V, %.4g mV from its DC level "
+                    "%.6g V (limit %.4g mV, 1%% of the swing from %.6g V or 1 mV)",
                     corner.name.c_str(), edge.name.c_str(), window * 1e9, pad.back(),
                     miss * 1e3, edge_run.level, bound * 1e3, edge_run.start);
       throw std::runtime_error(text);
@@ -1010,6 +1031,7 @@ void characterise(const CharacteriseOptions& options) {
     edge_result = {
         {"window", window},          {"dc_level", edge_run.level}, {"end_level", pad.back()},
         {"start_level", edge_run.start}, {"settle_bound", bound},
+        {"table_level", table_levels[edge_run.corner][edge.name]},
         {"settle_miss", miss},       {"time_zero", time_zero},
         {"dv", ramp.dv},             {"dt", ramp.dt},
         {"v20", ramp.v20},           {"v80", ramp.v80},

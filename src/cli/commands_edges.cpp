@@ -33,22 +33,6 @@ constexpr double model_lead = 1e-9;
 // the first held-out load, which no table used: 50 ohm to VDDIO/2
 constexpr double held_out_r = 50.0;
 
-// DC level of the top model's tables and clamps at a steady data level into
-// a resistor, as the written file predicts it
-double written_level(const ibis::Model& top, int column, double vddio, bool high, double r_load,
-                     double v_term) {
-  ibis::Curve pullup(top.pullup, column, top.name + " pullup");
-  ibis::Curve pulldown(top.pulldown, column, top.name + " pulldown");
-  ibis::Curve gnd_clamp(top.gnd_clamp, column, top.name + " GND clamp");
-  ibis::Curve power_clamp(top.power_clamp, column, top.name + " POWER clamp");
-  auto balance = [&](double pad) {
-    double buffer = (high ? pullup.at(vddio - pad) : pulldown.at(pad)) + gnd_clamp.at(pad) +
-                    power_clamp.at(vddio - pad);
-    return buffer - (v_term - pad) / r_load;
-  };
-  return characterise::solve_level(balance, -vddio, 2 * vddio);
-}
-
 struct Load {
   std::string name;
   bool        rising;
@@ -106,15 +90,21 @@ int run_edges(const Arguments& arguments) {
   // the held-out fixture on the transistor pad, behind the reference cache
   const double enable_on = mode.enable_active == "0" ? 0.0 : 1.0;
   const double v_half    = corner.vddio / 2;
+  // the pad's own DC levels at both data levels, for the settling test
+  std::vector<std::pair<size_t, json>> level_requests;
+  for (double data : {0.0, 1.0})
+    level_requests.emplace_back(cache.group(),
+                                json{{"op", "loads"}, {"data", data}, {"enable", enable_on},
+                                     {"r_load", held_out_r}, {"v_term", {v_half, corner.vddio}}});
+  auto levels = cache.run(runner_of(pool), level_requests);
+  auto level_at = [&](bool high) { return levels[high ? 1 : 0].at("pad").at(0).get<double>(); };
+
   std::vector<std::pair<size_t, json>> requests;
-  for (bool rising : {true, false}) {
-    double start = written_level(top, column, corner.vddio, !rising, held_out_r, v_half);
-    double level = written_level(top, column, corner.vddio, rising, held_out_r, v_half);
+  for (bool rising : {true, false})
     requests.emplace_back(cache.group(),
                           characterise::edge_request(enable_on, rising ? 0.0 : 1.0,
                                                      rising ? 1.0 : 0.0, held_out_r, v_half,
-                                                     start, level, 32e-9));
-  }
+                                                     level_at(!rising), level_at(rising), 32e-9));
   auto replies = cache.run(runner_of(pool), requests);
   report_cache("edges", cache);
   std::vector<Load> held_out;

@@ -63,8 +63,9 @@ in ``signoff/pending``.
        test is now 1% of the edge's own swing or 1 mV (row 1 of section 3).
      - Built in ``gadrive characterise`` for the four 50-ohm edges. In the run of
        ``doc/gadrive.md`` section 7.3 the edges into 50 ohm to GND rising and to VDDIO falling
-       settled at 64 and 128 ns (tt), 128 and 256 ns (ss) and 64 and 64 ns (ff), and the other two
-       at 32 ns at every corner.
+       settled at 128 and 128 ns (tt), 128 and 256 ns (ss) and 64 and 64 ns (ff), and the other two
+       at 32 ns at every corner. The levels are the pad's own, from operating points in each
+       fixture.
    * - 6
      - The input group cannot be written as an output model, and its currents sit under the
        0.2 mA floor.
@@ -125,7 +126,7 @@ rule now in the design.
        ``StagedFile.NotesAndCommentsDoNotReachThePlayback`` (notes and comments removed give
        identical subcircuits and currents), ``StagedFile.CCompAndClampsOfAScheduledModelChangeNothing``
        and ``StagedFile.RoundTripKeepsEveryCrossingWithinATenthOfAPicosecond``; spec row
-       ``edges_self_ratio`` (0.015 to 0.020 of the bound in the run of ``doc/gadrive.md`` section
+       ``edges_self_ratio`` (0.015 to 0.021 of the bound in the run of ``doc/gadrive.md`` section
        7.3) and the planted fault ``schedule_swapped``.
    * - 3
      - The 0.2 mA floor leaves weak drivers' currents unchecked.

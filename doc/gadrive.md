@@ -127,9 +127,12 @@ iterations and 22 s, with the same Vinh and Vinl, 2.015 V and 1.385 V (runs of 2
 Four 50-ohm edges are simulated at every corner: rising and falling, each into 50 ohm to GND and
 into 50 ohm to VDDIO. An edge is simulated once, in windows of 32, 64, 128, 256 and 512 ns after
 the OUT edge. The run is paused at the end of each window and resumed into the next while the last
-PAD sample lies further from the DC level that the tables predict for the fixture than 1% of the
-edge's own swing (that level less the level the tables predict before the edge) or 1 mV, whichever
-is larger; after the last window the job fails. A bound on 1% of the level itself would be
+PAD sample lies further from the pad's DC level in that fixture than 1% of the edge's own swing
+(that level less the DC level before the edge) or 1 mV, whichever is larger; after the last window
+the job fails. Both DC levels are the transistor pad's own, from operating points of each data
+level in the fixture. The tables' prediction, used before, lay 8 mV low at tt on the rising edge
+into 50 ohm to GND (1.5110 V against 1.5189 V), and that edge stopped at 64 ns, 17 mV short of its
+level. A bound on 1% of the level itself would be
 picovolts for an edge that ends at 0 V and tens of millivolts for one that ends near a rail. The step is at most 50 ps until PAD has passed 80% of its
 predicted swing and may then grow to 200 ps. The limit is set through libngspice's step callback,
 and it is left off while ngspice finds the transient's operating point by stepping through time:
@@ -198,12 +201,13 @@ at tt. That edge settled at 64 ns instead of 128 ns, because the new grid predic
 1.5110 V instead of 1.5182 V and the end level at 64 ns, 1.5016 V, is then within 1% of it. The
 80% point moves with the end level, and the rising [Ramp] at tt is 12.8% steeper.
 
-The sweeps now drop their operating point (section 1). In the characterisation of commit 6a2d09c
-(section 7.3) [Pulldown] at 0 V at ss came out 0.42 nA, as in the sample of commit 8efad9f, and
-every table at every corner agreed with that sample within 0.074 of the interpolation bound. The
-rising [Ramp] at tt is still 12.8% steeper, which stands in `signoff/pending`. With the settling
-bound now 1% of the swing, the falling edge at ff settled at 64 ns instead of 128 ns, and its
-[Ramp] moved by 0.46%.
+The sweeps now drop their operating point (section 1), and the settling test now reads the pad's
+own DC levels (section 3). In the characterisation of commit 861ff9e (section 7.3) [Pulldown] at
+0 V at ss came out 0.42 nA, as in the sample of commit 8efad9f, and every table at every corner
+agreed with that sample within 0.074 of the interpolation bound. The rising edge at tt settled at
+128 ns again, and every [Ramp] came within 0.47% of that sample's; the largest difference is the
+falling edge at ff, which now settles at 64 ns instead of 128 ns because the bound is 1% of the
+swing.
 
 The rising edge into 50 ohm to ground has a fast part and a slow tail: at tt PAD reaches 1.23 V
 6 ns after OUT and 1.46 V at 40 ns. [Ramp] takes 20% and 80% of the swing to the window's end,
@@ -279,19 +283,21 @@ the two cores stay busy, with room for the 10% that CPU figures vary by. The tra
 segment tables are the largest new items: each segment table is a DC state of its own, with its
 own operating points, and the six cost more than the whole characterisation of today.
 
-The characterisation with the staged driver, commit 6a2d09c (`gadrive characterise --jobs 8` on
-this machine, 2026-12-20), used 36.8 CPU minutes and 230,862 Newton iterations, as follows.
+The characterisation with the staged driver, commit 861ff9e (`gadrive characterise --jobs 6` on
+six cores of this machine while a CI run used two others, 2026-12-20), used 24.8 CPU minutes and
+237,485 Newton iterations, as follows. An earlier run of the same work on all eight cores, while
+other builds ran, took 36.8 CPU minutes.
 
 | item | CPU min |
 |---|---|
-| the whole pad's DC states and walks, the thresholds' walk among them | 12.3 |
-| the segments' DC states and walks: six driven states and the driver off, three corners | 19.1 |
-| twelve 50-ohm edges, four a corner | 3.3 |
-| C_comp, the substitution effect and deck loads | 2.1 |
-| total | 36.8 |
+| the whole pad's DC states and walks, the thresholds' walk among them | 7.7 |
+| the segments' DC states and walks: six driven states and the driver off, three corners | 11.3 |
+| twelve 50-ohm edges, four a corner, and the operating points of their DC levels | 3.9 |
+| C_comp, the substitution effect and deck loads | 1.9 |
+| total | 24.8 |
 
-The segment tables came to 19.1 CPU minutes against the 15 counted above, and the twelve edges to
-3.3 against 24: the twenty-two transients a corner of that count were for drain-split waveforms,
+The segment tables came to 11.3 CPU minutes against the 15 counted above, and the twelve edges to
+3.9 against 24: the twenty-two transients a corner of that count were for drain-split waveforms,
 which the segments' own drain currents in the four whole-pad edges replace (section 7.1).
 
 ## 7. Staged driver
@@ -358,7 +364,7 @@ from the OUT edge. Every segment but one shares its own measured drain current b
 [Pullup] and [Pulldown] in the two runs, which gives its Ku(t) and Kd(t) by a 2x2 solve. The
 remaining segment takes what the fixture current leaves after the other segments, the clamps and
 C_comp dV/dt. It is the segment whose drain current reaches half of its change last: s2 on the
-rising edge and s3 on the falling edge, at every corner of the run below. A solve whose two rows
+rising edge and s3 on the falling edge, at every corner of the run of section 7.3. A solve whose two rows
 lie closer than a sine of 0.001 fails with the segment, the edge and the time. Each segment's
 delay stays inside its functions, and every schedule delay is zero.
 
@@ -406,7 +412,7 @@ The waveform tables of an edge share one time column over the three corners. Fro
 every corner's time points, the kept points are chosen so that every waveform of every corner,
 whole pad and segments, stays within 1 mV of its own samples between them. A corner whose run
 ended earlier holds its last level, which lay within its settling bound. In the run below the
-rising tables kept 199 of 2,112 points and the falling ones 195 of 3,148.
+rising tables kept 198 of 2,122 points and the falling ones 195 of 3,152.
 
 ### 7.3 Figures
 
@@ -415,12 +421,12 @@ fixture waveforms as written, and on 50 ohm to VDDIO/2, a fixture that no table 
 transistor pad from the netlist that signoff hands it. The crossings are at 20, 50 and 80% of the
 swing that the reference reaches, and each passes within 5% of its time from the OUT edge or 2 ps,
 whichever is larger. The top model's single-stage reading is played back on the same six loads.
-The figures of the characterisation of commit 6a2d09c (`gadrive characterise --jobs 8`,
+The figures of the characterisation of commit 861ff9e (`gadrive characterise --jobs 6`,
 2026-12-20), played back by `signoff sim signoff/gpiov2.toml edges` at each corner, were as follows.
 
 | figure, worst ratio (crossings) | tt | ss | ff |
 |---|---|---|---|
-| staged, own fixtures | 0.018 (12) | 0.020 (12) | 0.015 (12) |
+| staged, own fixtures | 0.018 (12) | 0.021 (12) | 0.015 (12) |
 | staged, 50 ohm to VDDIO/2 | 0.84 (6) | 1.08 (6) | 0.94 (6) |
 | single stage, six loads | 3.40 (18) | 0.70 (18) | 4.77 (18) |
 
@@ -432,6 +438,6 @@ tt), as the plan's probe found; those misses stand in `signoff/pending`, and the
 the README say that the staged models need a simulator with [Driver Schedule].
 
 [Ramp] is taken from the whole edge to the end of its window, and at ff the rising edge's 80% point
-falls in the pull-up's slow tail. In that run [Ramp] gave 20 to 80% times of 1.62, 3.35 and 5.32 ns
+falls in the pull-up's slow tail. In that run [Ramp] gave 20 to 80% times of 1.85, 3.35 and 5.32 ns
 rising and 5.55, 19.55 and 3.39 ns falling (tt, ss, ff), and the written waveform tables gave
-1.63, 3.36 and 5.33 ns and 5.55, 19.56 and 3.39 ns.
+1.85, 3.36 and 5.33 ns and 5.55, 19.56 and 3.39 ns.

@@ -177,11 +177,11 @@ The findings of the review of the changed plan are entered below.
      - The step limit and the resumed windows are built in ``gadrive characterise`` and checked
        by the unit test ``Settings.GrowingStepAfterTheEdgeMatchesFiveOnCrossingsAndLevel`` on the
        inverter edge of ``tests/cases/session``. The pad's rising edge at tt was run once against a
-       5 ps step (``doc/gadrive.md`` section 3): the crossings came within 0.10 of the bound; the
-       other five edges were not run so. The finger fault rebuilds with ``--only tables``. The budget in
+       5 ps step (``doc/gadrive.md`` section 3): the crossings came within 0.10 of the bound. The finger fault rebuilds with ``--only tables``. The budget in
        ``doc/gadrive.md`` section 6 counts 73 CPU minutes against 120 at the rates of the run of
-       section 5 there. The end levels still come from the tables' prediction, not from DC
-       operating points of the reference.
+       section 5 there; the characterisation with the staged driver used 24.8 (section 6 there).
+       The end levels come from operating points of the pad in each fixture. The other eleven
+       edges of the pad were not run against a 5 ps step.
    * - 3
      - The top model's single-stage reading, which tools without [Driver Schedule] use, missed
        by 2.73 times the bound and was shipped ungated.

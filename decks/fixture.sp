@@ -29,9 +29,10 @@ Vpad      force      table  dc 0
 Vsense    force      sense  dc 0 ac 0
 Rforce    sense      pad_n  {r_short}
 
-* load
+* load: a resistor to a termination, and a playback load's own elements
 Rload     pad_n      term   {r_open}
 Vterm     term       0  dc 0
+{load}
 
 Xdut {ports} {cell}
 .end

@@ -364,12 +364,19 @@ json loads(spice::Session& session, const Corner& corner, const json& request) {
 // ---------------------------------------------------------------------------
 // operating point levels of named nodes
 // ---------------------------------------------------------------------------
+// With "pad" the pad is forced to that level; without, it is left to its
+// load, and the levels are the pad's own.
 json node_levels(spice::Session& session, const Corner& corner, const json& request) {
   set_state(session, corner, request);
-  force_pad(session);
-  set_source(session, "vidx", 0.0);
-  for (int k = 0; k < knot_count; ++k) set_source(session, "vk" + std::to_string(k), 0.0);
-  set_source(session, "vpad", request.at("pad").get<double>());
+  const bool forced = request.contains("pad");
+  if (forced) {
+    force_pad(session);
+    set_source(session, "vidx", 0.0);
+    for (int k = 0; k < knot_count; ++k) set_source(session, "vk" + std::to_string(k), 0.0);
+    set_source(session, "vpad", request.at("pad").get<double>());
+  } else {
+    set_resistor(session, "rforce", 1e12);
+  }
   session.command("op");
   json levels = json::object();
   for (const auto& node : request.at("nodes").get<std::vector<std::string>>()) {
@@ -379,7 +386,7 @@ json node_levels(spice::Session& session, const Corner& corner, const json& requ
   }
   session.count_points(1);
   session.destroy_plots();
-  set_source(session, "vpad", 0.0);
+  if (forced) set_source(session, "vpad", 0.0);
   return json{{"levels", levels}};
 }
 

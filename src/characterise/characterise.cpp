@@ -741,7 +741,7 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
     auto add = [&](const std::string& netlist, const std::string& suffix) {
       const std::string name = corner.name + suffix;
       FixtureInputs inputs{models_header(options.models_library, corner.name), netlist, true,
-                           options.ports};
+                           options.ports, ""};
       return run.pool.add(name, folder + "/" + name, spice::Settings{},
                           fixture_setup(fixture_deck(options.mode, corner, inputs), "fixture"),
                           fixture_handler(corner), per_group);
@@ -844,7 +844,7 @@ void characterise(const CharacteriseOptions& options) {
   if (removed) {
     const Corner& tt = corner_named("tt");
     FixtureInputs inputs{models_header(options.models_library, tt.name), options.removed_netlist,
-                         true, options.ports};
+                         true, options.ports, ""};
     removed_group = run.pool.add("tt-removed", options.build + "/run/char/tt-removed",
                                  spice::Settings{}, fixture_setup(fixture_deck(options.mode, tt, inputs), "fixture"),
                                  fixture_handler(tt));

@@ -244,6 +244,7 @@ std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureIn
                  {"r_short", "1e-6"},
                  {"r_open", "1e12"},
                  {"ports", ports},
+                 {"load", inputs.load},
                  {"cell", mode.cell}});
 }
 

@@ -42,6 +42,7 @@ struct FixtureInputs {
   std::string              netlist;       // absolute path of the cell's hierarchy
   bool                     set_temperature = true;
   std::vector<std::string> ports;         // the cell's ports in order
+  std::string              load;          // extra load lines on pad_n, empty for none
 };
 
 std::string fixture_deck(const Mode& mode, const Corner& corner, const FixtureInputs& inputs);

@@ -26,9 +26,12 @@ struct Reference {
 // corner that differs from gadrive's fails
 Reference reference_of(const Arguments& arguments, const Paths& paths, const std::string& step);
 
-// the reference group, behind its cache in <build>/cache
+// the reference group, behind its cache in <build>/cache; load holds a
+// playback load's lines on the fixture's pad_n, empty for none
 spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
-                                           const characterise::Mode& mode, const Paths& paths);
+                                           const characterise::Mode& mode, const Paths& paths,
+                                           const std::string& load = "",
+                                           const std::string& name = "reference");
 
 characterise::Runner runner_of(spice::Pool& pool);
 

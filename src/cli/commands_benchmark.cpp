@@ -204,7 +204,7 @@ std::vector<BatchRun> run_batch(const characterise::CharacteriseOptions& options
                                 const characterise::Corner& corner, double& wall_seconds) {
   const spice::Settings settings;
   characterise::FixtureInputs inputs{characterise::models_header(options.models_library, corner.name),
-                                     options.netlist, true, options.ports};
+                                     options.netlist, true, options.ports, ""};
   const std::string fixture = characterise::fixture_deck(options.mode, corner, inputs);
   const std::string output  = "sweep.txt";
 

@@ -101,14 +101,15 @@ static std::string reference_netlist(const Reference& reference, const character
 
 // the reference group, behind its cache in <build>/cache
 spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
-                                           const characterise::Mode& mode, const Paths& paths) {
+                                           const characterise::Mode& mode, const Paths& paths,
+                                           const std::string& load, const std::string& name) {
   std::vector<std::string> ports;
   std::string netlist_path = reference_netlist(reference, mode, paths, ports);
-  characterise::FixtureInputs inputs{".include " + reference.header, netlist_path, false, ports};
+  characterise::FixtureInputs inputs{".include " + reference.header, netlist_path, false, ports, load};
   std::string deck = characterise::fixture_deck(mode, reference.corner, inputs);
   characterise::Corner corner = reference.corner;
   size_t group = pool.add(
-      "reference", reference.folder + "/run-reference", spice::Settings{},
+      name, reference.folder + "/run-" + name, spice::Settings{},
       [deck](spice::Session& session) { session.load(deck, "reference"); },
       [corner](spice::Session& session, const json& request) {
         return characterise::fixture_request(session, corner, request);

@@ -392,9 +392,14 @@ std::string edge_deck(const std::string& subckt, const std::string& subckt_name,
   text += subckt;
   text += "Vpu_ref pu_ref 0 dc " + spice_number(vpu_ref) + "\n";
   text += "Xdriver pad pu_ref 0 pu_ref 0 " + subckt_name + "\n";
-  text += "Rload pad term " + spice_number(bench.r_load) + "\n";
-  text += "Vterm term 0 dc " + spice_number(bench.v_term) + "\n";
-  if (bench.c_load > 0) text += "Cload pad 0 " + spice_number(bench.c_load) + "\n";
+  if (bench.load.empty()) {
+    text += "Rload pad term " + spice_number(bench.r_load) + "\n";
+    text += "Vterm term 0 dc " + spice_number(bench.v_term) + "\n";
+    if (bench.c_load > 0) text += "Cload pad 0 " + spice_number(bench.c_load) + "\n";
+  } else {
+    text += "Vhalf half 0 dc " + spice_number(vpu_ref / 2) + "\n";
+    text += bench.load;
+  }
   text += run_end_source(bench.lead + bench.duration);
   text += ".end\n";
   return text;
@@ -419,7 +424,7 @@ Trace run_edge(spice::Session& session, const std::string& deck, const EdgeBench
   // Near the stop ngspice writes the same time point several times with the
   // same voltage; only the first of them is kept.
   std::vector<double> time = session.real_vector("time");
-  std::vector<double> pad  = session.real_vector("pad");
+  std::vector<double> pad  = session.real_vector(bench.probe);
   if (time.size() != pad.size())
     session.fail("edge bench " + name + ": time and pad vectors differ in length");
   Trace trace;

@@ -106,6 +106,11 @@ struct EdgeBench {
   double r_load   = 50;      // pad to the termination, ohm
   double v_term   = 0;       // V
   double c_load   = 0;       // pad to ground, F; left out when zero
+  // A load of its own in place of r_load, v_term and c_load: SPICE lines on
+  // the nodes pad, 0, pu_ref (VDDIO) and half (a source at VDDIO/2), and the
+  // node whose voltage the run returns.
+  std::string load;
+  std::string probe = "pad";
 };
 
 // the one top edge of a bench, at its lead

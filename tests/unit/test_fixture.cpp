@@ -168,7 +168,7 @@ TEST(Fixture, MissingModeFileFailsNamingIt) {
 
 TEST(Fixture, DeckMapsPortsAsFixtureDoes) {
   const auto& corner = characterise::corner_named("tt");
-  characterise::FixtureInputs inputs{"* models\n", "/netlists/demo.spice", true, small_ports};
+  characterise::FixtureInputs inputs{"* models\n", "/netlists/demo.spice", true, small_ports, ""};
   const std::string deck = characterise::fixture_deck(small_mode(), corner, inputs);
 
   // title first, every key filled
@@ -205,7 +205,7 @@ TEST(Fixture, DeckMapsPortsAsFixtureDoes) {
 
 TEST(Fixture, DeckWithoutTemperatureLine) {
   const auto& corner = characterise::corner_named("ss");
-  characterise::FixtureInputs inputs{"* models\n", "/netlists/demo.spice", false, small_ports};
+  characterise::FixtureInputs inputs{"* models\n", "/netlists/demo.spice", false, small_ports, ""};
   const std::string deck = characterise::fixture_deck(small_mode(), corner, inputs);
   EXPECT_FALSE(contains(deck, "\n.temp")) << deck;
   EXPECT_EQ(words_of(line_starting(deck, "Venable ")),
@@ -215,7 +215,7 @@ TEST(Fixture, DeckWithoutTemperatureLine) {
 TEST(Fixture, DeckFailsForModePinThatIsNoPort) {
   auto mode           = small_mode();
   mode.vector["SLOW"] = "0";
-  characterise::FixtureInputs inputs{"* models\n", "/netlists/demo.spice", true, small_ports};
+  characterise::FixtureInputs inputs{"* models\n", "/netlists/demo.spice", true, small_ports, ""};
   const std::string message = error_of([&] {
     characterise::fixture_deck(mode, characterise::corner_named("tt"), inputs);
   });

@@ -441,3 +441,72 @@ the README say that the staged models need a simulator with [Driver Schedule].
 falls in the pull-up's slow tail. In that run [Ramp] gave 20 to 80% times of 1.85, 3.35 and 5.32 ns
 rising and 5.55, 19.55 and 3.39 ns falling (tt, ss, ff), and the written waveform tables gave
 1.85, 3.36 and 5.33 ns and 5.55, 19.56 and 3.39 ns.
+
+## 8. Playback loads
+
+A playback load is the network that a driver's PAD sees in a transient playback. It is built of
+resistors and capacitors to a rail or a source and of lossless transmission lines, and its
+crossings are measured at its probe node. Loads are written in a text list, one element a line, in
+the manner of a SPICE deck. The built-in list of the I/O strong modes is `decks/loads_io_strong.txt`.
+Its first entry is the held-out fixture of section 7.3, so that one list holds every held-out load.
+
+The built-in loads are listed below.
+
+| load | elements | probe |
+|---|---|---|
+| 50ohm_to_half_vddio | 50 ohm from PAD to VDDIO/2 | PAD |
+| 10pf_to_gnd | 10 pF from PAD to GND | PAD |
+| 33ohm_into_5pf | 33 ohm from PAD to a series node, 5 pF from that node to GND | PAD |
+| 75ohm_to_half_vddio_3pf | 75 ohm from PAD to VDDIO/2, 3 pF from PAD to GND | PAD |
+| line_50ohm_1ns_into_5pf | 50-ohm lossless line of 1 ns from PAD to a far node, 5 pF from the far node to GND | far node |
+
+### 8.1 List format
+
+A `load` line starts a load, and every element line below it belongs to that load until the next
+`load` line. The line forms are listed below.
+
+| line | meaning |
+|---|---|
+| `load NAME` | starts a load probed at PAD |
+| `load NAME probe NODE` | starts a load probed at NODE |
+| `R N1 N2 VALUE` | resistor of VALUE ohm between N1 and N2 |
+| `C N1 N2 VALUE` | capacitor of VALUE farad between N1 and N2 |
+| `T N1 N2 Z0 DELAY` | lossless line of impedance Z0 and delay DELAY from N1 to N2, with ground as the return of both ports |
+
+A value is a SPICE number with an optional scale suffix (f, p, n, u, m, k, meg) and unit letters
+after it, as in `2.2pF` or `1kohm`. Every value must be positive. Keywords, element letters and node
+names can be written in either case. `#` starts a comment that runs to the end of the line, and
+blank lines are skipped.
+
+The node names are listed below.
+
+| node | meaning |
+|---|---|
+| `pad` | the driver's PAD |
+| `gnd` or `0` | ground |
+| `vddio` | the corner's VDDIO rail |
+| `half` | a source at half of the corner's VDDIO |
+| local name | a node of the load's own, of letters, digits and underscores, beginning with a letter or an underscore so that it never reads as a number |
+
+A load name is made of letters, digits and underscores, and no two loads of a list may share a
+name in any case. Every load must have at least one element and an element at PAD. Its probe must
+be PAD or a local node that one of its elements touches. The two nodes of an element must differ.
+A list without a load is refused. An error names the file and line as `<file>:<line>: <message>`,
+and an error of a whole load (no element, none at PAD, an untouched probe) names its `load` line.
+
+### 8.2 SPICE lines
+
+A load is written into a deck with the deck's own nodes for PAD, VDDIO and VDDIO/2, and ground as
+node 0. Its local nodes and element names carry a prefix given for the load, so that two loads in
+one deck share no node. An element is named by its letter, the prefix and its count among the
+load's elements of that letter. With the prefix `line_`, the line load is written as follows.
+
+```
+Tline_1  pad_n     0  line_far  0  z0=50 td=1e-09
+Cline_1  line_far  0  5e-12
+```
+
+The unit suite `Loads` runs this load in ngspice behind a 1 V step through 50 ohm. PAD holds 0.5 V
+while the wave travels, and the far node reaches 5% of the step 1.013 ns after the source's half
+level (1 ns of delay and 13 ps for the 5 pF to charge through 50 ohm). The test accepts 1 ns within
+50 ps.

@@ -90,13 +90,12 @@ The temperatures stay at these values until the temperature search of the plan i
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit 21943ef, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 759 s (13 minutes):
-the characterisation's workers used 642 CPU seconds (10.7 minutes), `signoff run` reported 172 s
-for its spec rows and 75 s for the four planted faults, and its sign-off line was SIGNOFF PASS,
-with the rows of `signoff/pending` printed after it. The same kind of run on commit d767afc took
-780 s. The run before the cost repair, on commit ba34ecf, took 2399 s, 758 s of them for the
-faults; the CI limit is 60 minutes.
+`.ci/run` on a clean clone of commit 83d5904, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 1340 s (22 minutes):
+the characterisation's workers used 1591 CPU seconds (26.5 minutes), `signoff run` reported 154 s
+for its spec rows and 71 s for the five planted faults, and its sign-off line was SIGNOFF OPEN, with
+the rows of `signoff/pending` printed after it. `doc/samples/gpiov2.ibs` is the file that run wrote.
+The run of commit 21943ef, before the staged driver, took 759 s; the CI limit is 60 minutes.
 
 ## 6. Benchmark
 

@@ -6,13 +6,13 @@ JOBS  ?= $(shell nproc)
 
 GADRIVE = $(BUILD)/gadrive
 
-.PHONY: all check setup compile unit sample flow flow-test signoff signoff-any release peers-test bench clean
+.PHONY: all check setup compile unit sample flow flow-test signoff signoff-any release report peers-test bench clean
 
-# main job: the flow at every corner, sign-off, then the released file
-all: setup compile flow signoff-any release
+# main job: the flow at every corner, sign-off, the released file and the report
+all: setup compile flow signoff-any release report
 
-# tests: build, unit tests, the CI sample and sign-off
-check: setup compile unit peers-test sample flow-test signoff
+# tests: build, unit tests, the CI sample, sign-off and the report
+check: setup compile unit peers-test sample flow-test signoff report
 
 setup:
 	sh tools/setup.sh
@@ -47,6 +47,10 @@ signoff-any:
 
 release:
 	$(GADRIVE) release
+
+# plots of every edge playback and a table of the worst errors, in build/report
+report:
+	.venv/bin/python tools/report.py --build $(BUILD)
 
 # gadrive's DC tables against fixed-grid batch decks at tt, one job at a time
 bench:

@@ -21,9 +21,10 @@ done
 pkg-config --exists ngspice || { echo "setup: libngspice is not found by pkg-config" >&2; exit 1; }
 [ -n "$PDK_ROOT" ] || { echo "setup: PDK_ROOT is not set" >&2; exit 1; }
 
-# the IBIS peer parsers
-if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c "import pyibisami, ecdtools, pytest" 2> /dev/null; then
+# the IBIS peer parsers, the tests and the report's plots
+if [ ! -x .venv/bin/python ] ||
+   ! .venv/bin/python -c "import pyibisami, ecdtools, pytest, matplotlib" 2> /dev/null; then
   python3 -m venv .venv
   .venv/bin/pip install --quiet --disable-pip-version-check \
-    pyibis-ami==10.1.0 ecdtools==0.7.0 pytest==9.2.0
+    pyibis-ami==10.1.0 ecdtools==0.7.0 pytest==9.2.0 matplotlib==3.11.2
 fi

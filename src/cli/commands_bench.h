@@ -54,4 +54,10 @@ struct BenchInputs {
 
 BenchInputs bench_inputs(const Arguments& arguments, const std::string& step);
 
+// The transient playback of a user's list of loads (the format of
+// decks/loads_io_strong.txt): the staged and the single-stage model against
+// the transistor pad, printed as user_loads_* figures and kept in
+// <build>/user_loads/<corner>/<model>.json.
+int run_user_loads(const BenchInputs& inputs, const std::string& path, int jobs);
+
 }  // namespace gadrive::cli

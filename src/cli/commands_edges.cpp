@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/bench.h"
+#include "characterise/source_directory.h"
 #include "characterise/characterise.h"
 #include "characterise/switching.h"
 #include "characterise/tables.h"
@@ -18,6 +19,7 @@
 #include "cli/commands_bench.h"
 #include "ibis/crossings.h"
 #include "ibis/extract.h"
+#include "ibis/loads.h"
 #include "ibis/staged.h"
 
 namespace gadrive::cli {
@@ -30,20 +32,194 @@ namespace {
 constexpr double model_step = 5e-12;
 constexpr double model_lead = 1e-9;
 
-// the first held-out load, which no table used: 50 ohm to VDDIO/2
-constexpr double held_out_r = 50.0;
-
+// A load as both sides see it: the top model's own fixture, whose
+// reference is its written waveform, or a playback load, whose reference
+// is the transistor pad's run.
 struct Load {
   std::string name;
   bool        rising;
-  double      r_load, v_term;
+  double      r_load = 0, v_term = 0;     // own fixture
+  std::string model_load, model_probe;    // playback load, on the model deck's nodes
   ibis::Trace reference;
 };
+
+// The transistor pad on each playback load, rising and falling: the pad's
+// own DC levels at both data levels by operating points, then both edges
+// with the load's probe saved, each load on a reference deck of its own.
+std::vector<Load> reference_edges(spice::Pool& pool, const BenchInputs& inputs,
+                                  const std::vector<ibis::Load>& loads) {
+  const auto& corner     = inputs.reference.corner;
+  const double enable_on = inputs.mode.enable_active == "0" ? 0.0 : 1.0;
+  std::vector<Load> edges;
+  for (size_t k = 0; k < loads.size(); ++k) {
+    const ibis::Load& load   = loads[k];
+    const std::string prefix = "ld" + std::to_string(k) + "_";
+    std::string lines = ibis::load_lines(load, "pad_n", "vddio_n", "half_n", prefix);
+    if (ibis::uses_half(load))
+      lines += "Vhalf_" + prefix + " half_n 0 dc " + std::to_string(corner.vddio / 2) + "\n";
+    const std::string probe = ibis::probe_node(load, "pad_n", "vddio_n", "half_n", prefix);
+    spice::ReferenceCache cache = add_reference_worker(pool, inputs.reference, inputs.mode,
+                                                       inputs.paths, lines, "reference-" + load.name);
+
+    std::vector<std::pair<size_t, json>> level_requests;
+    for (double data : {0.0, 1.0})
+      level_requests.emplace_back(cache.group(), json{{"op", "levels"}, {"data", data},
+                                                      {"enable", enable_on},
+                                                      {"nodes", {"pad_n"}}});
+    auto levels = cache.run(runner_of(pool), level_requests);
+    auto level_at = [&](bool high) {
+      return levels[high ? 1 : 0].at("levels").at("pad_n").get<double>();
+    };
+
+    std::vector<std::pair<size_t, json>> requests;
+    for (bool rising : {true, false}) {
+      json request = characterise::edge_request(enable_on, rising ? 0.0 : 1.0, rising ? 1.0 : 0.0,
+                                                1e12, 0.0, level_at(!rising), level_at(rising), 32e-9);
+      request["save"] = {probe};
+      requests.emplace_back(cache.group(), request);
+    }
+    auto replies = cache.run(runner_of(pool), requests);
+    report_cache("edges " + load.name, cache);
+
+    for (size_t e = 0; e < replies.size(); ++e) {
+      const json& reply = replies[e];
+      bool rising       = e == 0;
+      std::string name  = std::string(rising ? "rise_" : "fall_") + load.name;
+      if (!reply.at("settled").get<bool>())
+        throw std::runtime_error(name + ": the transistor pad did not settle within its windows");
+      auto time = reply.at("time").get<std::vector<double>>();
+      auto data = reply.at("data").get<std::vector<double>>();
+      json wave = {{"time", time},
+                   {"pad", reply.at("vectors").at(probe)},
+                   {"time_zero", characterise::crossing_time(time, data, 0.5 * corner.vccd, 0.0)},
+                   {"r_load", 1e12},
+                   {"v_term", 0.0},
+                   {"segments", json::object()}};
+      characterise::FixtureRun run = characterise::fixture_run_of(wave, name);
+      Load edge;
+      edge.name        = name;
+      edge.rising      = rising;
+      edge.model_load  = ibis::load_lines(load, "pad", "pu_ref", "half", prefix);
+      edge.model_probe = ibis::probe_node(load, "pad", "pu_ref", "half", prefix);
+      edge.reference   = ibis::Trace{run.time, run.pad};
+      edges.push_back(edge);
+    }
+  }
+  return edges;
+}
+
+// the worker group that runs the model decks
+size_t add_model_worker(spice::Pool& pool, const std::string& folder) {
+  return pool.add(
+      "model", folder, spice::Settings{}, [](spice::Session&) {},
+      [](spice::Session& session, const json& request) {
+        ibis::EdgeBench bench;
+        bench.rising   = request.at("rising").get<bool>();
+        bench.lead     = request.at("lead").get<double>();
+        bench.duration = request.at("duration").get<double>();
+        bench.step     = request.at("step").get<double>();
+        bench.r_load   = request.at("r_load").get<double>();
+        bench.v_term   = request.at("v_term").get<double>();
+        bench.load     = request.at("load").get<std::string>();
+        bench.probe    = request.at("probe").get<std::string>();
+        ibis::Trace trace = ibis::run_edge(session, request.at("deck").get<std::string>(), bench,
+                                           request.at("name").get<std::string>());
+        session.destroy_plots();
+        return json{{"time", trace.time}, {"pad", trace.voltage}};
+      });
+}
+
+// crossings of every load of every group, played back with the staged model
+// and with the single stage, by "form group"; rows and traces for the report
+struct Played {
+  json                                               rows   = json::array();
+  json                                               traces = json::object();
+  std::map<std::string, std::vector<ibis::Crossing>> figures;
+};
+
+Played play_loads(spice::Pool& pool, size_t model_group, const BenchInputs& inputs,
+                  const std::vector<std::pair<std::string, const std::vector<Load>*>>& groups) {
+  const ibis::Model& top = inputs.model();
+  const auto& corner     = inputs.reference.corner;
+  const int column       = corner.column;
+  struct Play {
+    std::string form, group;
+    const Load* load;
+  };
+  std::vector<Play> plays;
+  std::vector<std::pair<size_t, json>> requests;
+  for (const char* form : {"staged", "single_stage"})
+    for (const auto& [group, loads] : groups)
+      for (const auto& load : *loads) {
+        ibis::EdgeBench bench;
+        bench.rising   = load.rising;
+        bench.lead     = model_lead;
+        bench.duration = load.reference.time.back();
+        bench.step     = model_step;
+        bench.r_load   = load.model_load.empty() ? load.r_load : 1e12;
+        bench.v_term   = load.v_term;
+        bench.load     = load.model_load;
+        bench.probe    = load.model_probe.empty() ? "pad" : load.model_probe;
+        auto edges     = ibis::edges_of(bench);
+        std::vector<ibis::Stage> stages =
+            std::string(form) == "staged"
+                ? ibis::scheduled_stages(inputs.file, top, column, edges)
+                : std::vector<ibis::Stage>{ibis::single_stage(top, column, edges)};
+        std::string subckt = ibis::stages_subckt(top, column, stages, "ibis_edge");
+        std::string deck   = ibis::edge_deck(subckt, "ibis_edge", corner.vddio, bench,
+                                             "* gadrive edge playback: " + std::string(form) + " " +
+                                                 top.name + " " + load.name);
+        plays.push_back({form, group, &load});
+        requests.emplace_back(
+            model_group, json{{"deck", deck},        {"name", std::string(form) + "_" + load.name},
+                              {"rising", load.rising}, {"lead", bench.lead},
+                              {"duration", bench.duration}, {"step", bench.step},
+                              {"r_load", bench.r_load}, {"v_term", bench.v_term},
+                              {"load", bench.load}, {"probe", bench.probe}});
+      }
+  auto replies = pool.run(requests);
+
+  // crossings at 20, 50 and 80% of the swing each reference reaches
+  Played played;
+  for (size_t k = 0; k < plays.size(); ++k) {
+    const Play& play = plays[k];
+    ibis::Trace model{replies[k].at("time").get<std::vector<double>>(),
+                      replies[k].at("pad").get<std::vector<double>>()};
+    auto crossings = ibis::compare_crossings(play.load->reference, model,
+                                             play.form + " " + play.load->name);
+    const std::string figure = play.form + " " + play.group;
+    for (const auto& crossing : crossings) {
+      played.figures[figure].push_back(crossing);
+      played.rows.push_back({{"form", play.form}, {"group", play.group},
+                             {"load", play.load->name}, {"fraction", crossing.fraction},
+                             {"level", crossing.level}, {"reference", crossing.reference},
+                             {"model", crossing.model}, {"missing", crossing.missing},
+                             {"ratio", crossing.ratio}});
+    }
+    json& trace = played.traces[play.load->name];
+    trace["reference"] = {{"time", play.load->reference.time}, {"v", play.load->reference.voltage}};
+    trace[play.form]   = {{"time", model.time}, {"v", model.voltage}};
+  }
+  return played;
+}
+
+// the worst ratio and the count of a set of crossings, printed as
+// <name>_worst_ratio and <name>_crossings; a missing crossing counts at its
+// lower bound in the ratio and not at all in the count
+json report_crossings(const std::string& name, const std::vector<ibis::Crossing>& crossings) {
+  ibis::WorstCrossing worst = ibis::worst_crossing(crossings);
+  size_t found = 0;
+  for (const auto& crossing : crossings) found += crossing.missing ? 0 : 1;
+  std::cout << name << "_worst_ratio = " << worst.crossing.ratio << "\n"
+            << name << "_crossings = " << found << "\n";
+  return json{{"worst_ratio", worst.crossing.ratio}, {"crossings", found},
+              {"missing", crossings.size() - found}};
+}
 
 }  // namespace
 
 // ---------------------------------------------------------------------------
-// edges: the staged model on its own fixtures and on a held-out one
+// edges: the staged model on its own fixtures and on the held-out loads
 // ---------------------------------------------------------------------------
 int run_edges(const Arguments& arguments) {
   BenchInputs inputs = bench_inputs(arguments, "edges");
@@ -55,22 +231,7 @@ int run_edges(const Arguments& arguments) {
     throw std::runtime_error(ibis_file + ": " + top.name + " has no [Driver Schedule]");
 
   spice::Pool pool(jobs_of(arguments));
-  spice::ReferenceCache cache = add_reference_worker(pool, reference, mode, paths);
-  const size_t model_group = pool.add(
-      "model", reference.folder + "/run-model-edges", spice::Settings{}, [](spice::Session&) {},
-      [](spice::Session& session, const json& request) {
-        ibis::EdgeBench bench;
-        bench.rising   = request.at("rising").get<bool>();
-        bench.lead     = request.at("lead").get<double>();
-        bench.duration = request.at("duration").get<double>();
-        bench.step     = request.at("step").get<double>();
-        bench.r_load   = request.at("r_load").get<double>();
-        bench.v_term   = request.at("v_term").get<double>();
-        ibis::Trace trace = ibis::run_edge(session, request.at("deck").get<std::string>(), bench,
-                                           request.at("name").get<std::string>());
-        session.destroy_plots();
-        return json{{"time", trace.time}, {"pad", trace.voltage}};
-      });
+  const size_t model_group = add_model_worker(pool, reference.folder + "/run-model-edges");
 
   // the top model's own four fixture waveforms, as written
   std::vector<Load> own;
@@ -80,124 +241,68 @@ int run_edges(const Arguments& arguments) {
       char name[64];
       std::snprintf(name, sizeof name, "%s_%gohm_to_%gV", rising ? "rise" : "fall",
                     wave.r_fixture, wave.v_fixture[column]);
-      own.push_back({name, rising, wave.r_fixture, wave.v_fixture[column],
-                     ibis::trace_of(wave, column, top.name + " " + name)});
+      Load fixture;
+      fixture.name      = name;
+      fixture.rising    = rising;
+      fixture.r_load    = wave.r_fixture;
+      fixture.v_term    = wave.v_fixture[column];
+      fixture.reference = ibis::trace_of(wave, column, top.name + " " + name);
+      own.push_back(fixture);
     }
   if (own.size() != 4)
     throw std::runtime_error(top.name + " has " + std::to_string(own.size()) +
                              " fixture waveforms, not two an edge");
 
-  // the held-out fixture on the transistor pad, behind the reference cache
-  const double enable_on = mode.enable_active == "0" ? 0.0 : 1.0;
-  const double v_half    = corner.vddio / 2;
-  // the pad's own DC levels at both data levels, for the settling test
-  std::vector<std::pair<size_t, json>> level_requests;
-  for (double data : {0.0, 1.0})
-    level_requests.emplace_back(cache.group(),
-                                json{{"op", "loads"}, {"data", data}, {"enable", enable_on},
-                                     {"r_load", held_out_r}, {"v_term", {v_half, corner.vddio}}});
-  auto levels = cache.run(runner_of(pool), level_requests);
-  auto level_at = [&](bool high) { return levels[high ? 1 : 0].at("pad").at(0).get<double>(); };
+  // the held-out loads on the transistor pad, 50 ohm to VDDIO/2 first
+  std::vector<ibis::Load> loads =
+      ibis::read_loads(characterise::source_directory() + "/decks/loads_io_strong.txt");
+  std::vector<Load> held_out = reference_edges(pool, inputs, loads);
 
-  std::vector<std::pair<size_t, json>> requests;
-  for (bool rising : {true, false})
-    requests.emplace_back(cache.group(),
-                          characterise::edge_request(enable_on, rising ? 0.0 : 1.0,
-                                                     rising ? 1.0 : 0.0, held_out_r, v_half,
-                                                     level_at(!rising), level_at(rising), 32e-9));
-  auto replies = cache.run(runner_of(pool), requests);
-  report_cache("edges", cache);
-  std::vector<Load> held_out;
-  for (size_t k = 0; k < replies.size(); ++k) {
-    const json& reply = replies[k];
-    bool rising = k == 0;
-    std::string name = std::string(rising ? "rise" : "fall") + "_50ohm_to_half_vddio";
-    if (!reply.at("settled").get<bool>())
-      throw std::runtime_error(name + ": the transistor pad did not settle within its windows");
-    auto time = reply.at("time").get<std::vector<double>>();
-    auto data = reply.at("data").get<std::vector<double>>();
-    json wave = {{"time", time},       {"pad", reply.at("pad")},
-                 {"time_zero", characterise::crossing_time(time, data, 0.5 * corner.vccd, 0.0)},
-                 {"r_load", held_out_r}, {"v_term", v_half}, {"segments", json::object()}};
-    characterise::FixtureRun run = characterise::fixture_run_of(wave, name);
-    held_out.push_back({name, rising, held_out_r, v_half, ibis::Trace{run.time, run.pad}});
-  }
-
-  // every load played back with the staged model and with the single stage
-  struct Play {
-    std::string form;
-    const Load* load;
-  };
-  std::vector<Play> plays;
-  std::vector<std::pair<size_t, json>> model_requests;
-  for (const char* form : {"staged", "single_stage"})
-    for (const auto* loads : {&own, &held_out})
-      for (const auto& load : *loads) {
-        ibis::EdgeBench bench;
-        bench.rising   = load.rising;
-        bench.lead     = model_lead;
-        bench.duration = load.reference.time.back();
-        bench.step     = model_step;
-        bench.r_load   = load.r_load;
-        bench.v_term   = load.v_term;
-        auto edges     = ibis::edges_of(bench);
-        std::vector<ibis::Stage> stages =
-            std::string(form) == "staged"
-                ? ibis::scheduled_stages(file, top, column, edges)
-                : std::vector<ibis::Stage>{ibis::single_stage(top, column, edges)};
-        std::string subckt = ibis::stages_subckt(top, column, stages, "ibis_edge");
-        std::string deck   = ibis::edge_deck(subckt, "ibis_edge", corner.vddio, bench,
-                                             "* gadrive edge playback: " + std::string(form) + " " +
-                                                 top.name + " " + load.name);
-        plays.push_back({form, &load});
-        model_requests.emplace_back(
-            model_group, json{{"deck", deck},        {"name", std::string(form) + "_" + load.name},
-                              {"rising", load.rising}, {"lead", bench.lead},
-                              {"duration", bench.duration}, {"step", bench.step},
-                              {"r_load", bench.r_load}, {"v_term", bench.v_term}});
-      }
-  auto model_replies = pool.run(model_requests);
-
-  // crossings at 20, 50 and 80% of the swing each reference reaches
-  json rows = json::array();
-  std::map<std::string, std::vector<ibis::Crossing>> figures;   // self, held_out, single_stage
-  for (size_t k = 0; k < plays.size(); ++k) {
-    const Play& play = plays[k];
-    ibis::Trace model{model_replies[k].at("time").get<std::vector<double>>(),
-                      model_replies[k].at("pad").get<std::vector<double>>()};
-    bool own_load = play.load >= &own.front() && play.load <= &own.back();
-    std::string figure = play.form == "single_stage" ? "single_stage" : own_load ? "self" : "held_out";
-    auto crossings = ibis::compare_crossings(play.load->reference, model,
-                                             play.form + " " + play.load->name);
-    for (const auto& crossing : crossings) {
-      figures[figure].push_back(crossing);
-      rows.push_back({{"form", play.form}, {"load", play.load->name}, {"figure", figure},
-                      {"fraction", crossing.fraction}, {"level", crossing.level},
-                      {"reference", crossing.reference}, {"model", crossing.model},
-                      {"missing", crossing.missing}, {"ratio", crossing.ratio}});
-    }
-  }
+  Played played = play_loads(pool, model_group, inputs, {{"own", &own}, {"held_out", &held_out}});
+  std::vector<ibis::Crossing> single = played.figures["single_stage own"];
+  const auto& single_held_out = played.figures["single_stage held_out"];
+  single.insert(single.end(), single_held_out.begin(), single_held_out.end());
 
   json result = {{"generator", "gadrive edges"}, {"model", top.name}, {"corner", corner.name},
-                 {"ibis", ibis_file}, {"reference_netlist", reference.netlist}, {"rows", rows}};
+                 {"ibis", ibis_file}, {"reference_netlist", reference.netlist},
+                 {"rows", played.rows}};
+  result["self"]         = report_crossings("edges_self", played.figures["staged own"]);
+  result["held_out"]     = report_crossings("edges_held_out", played.figures["staged held_out"]);
+  result["single_stage"] = report_crossings("edges_single_stage", single);
   bool passed = true;
-  for (const char* figure : {"self", "held_out", "single_stage"}) {
-    // a missing crossing counts at its lower bound in the worst ratio and
-    // not at all in the count
-    const auto& crossings = figures[figure];
-    ibis::WorstCrossing worst = ibis::worst_crossing(crossings);
-    size_t found = 0;
-    for (const auto& crossing : crossings) found += crossing.missing ? 0 : 1;
-    result[std::string(figure)] = {{"worst_ratio", worst.crossing.ratio}, {"crossings", found},
-                                   {"missing", crossings.size() - found}};
-    std::cout << "edges_" << figure << "_worst_ratio = " << worst.crossing.ratio << "\n"
-              << "edges_" << figure << "_crossings = " << found << "\n";
-    if (std::string(figure) != "single_stage")
-      passed = passed && worst.crossing.ratio <= 1.0 && found == crossings.size();
-  }
+  for (const char* figure : {"self", "held_out"})
+    passed = passed && result[figure]["worst_ratio"].get<double>() <= 1.0 &&
+             result[figure]["missing"].get<size_t>() == 0;
   result["passed"] = passed;
-  characterise::write_json_atomic(paths.build + "/edges/" + corner.name + "/" + top.name + ".json",
-                                  result);
+  const std::string stem = paths.build + "/edges/" + corner.name + "/" + top.name;
+  characterise::write_json_atomic(stem + ".json", result);
+  characterise::write_json_atomic(stem + ".traces.json", played.traces);
+  return 0;
+}
+
+// ---------------------------------------------------------------------------
+// user loads: the same playback on a list of the user's own
+// ---------------------------------------------------------------------------
+int run_user_loads(const BenchInputs& inputs, const std::string& path, int jobs) {
+  const ibis::Model& top = inputs.model();
+  const auto& corner     = inputs.reference.corner;
+  if (top.driver_schedule.empty())
+    throw std::runtime_error(inputs.ibis_file + ": " + top.name + " has no [Driver Schedule]");
+  std::vector<ibis::Load> loads = ibis::read_loads(path);
+
+  spice::Pool pool(jobs);
+  const size_t model_group = add_model_worker(pool, inputs.reference.folder + "/run-model-user");
+  std::vector<Load> user   = reference_edges(pool, inputs, loads);
+  Played played            = play_loads(pool, model_group, inputs, {{"user", &user}});
+
+  json result = {{"generator", "gadrive playback --loads"}, {"model", top.name},
+                 {"corner", corner.name}, {"loads", path}, {"rows", played.rows}};
+  result["staged"]       = report_crossings("user_loads", played.figures["staged user"]);
+  result["single_stage"] = report_crossings("user_loads_single_stage",
+                                            played.figures["single_stage user"]);
+  const std::string stem = inputs.paths.build + "/user_loads/" + corner.name + "/" + top.name;
+  characterise::write_json_atomic(stem + ".json", result);
+  characterise::write_json_atomic(stem + ".traces.json", played.traces);
   return 0;
 }
 

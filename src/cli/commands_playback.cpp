@@ -136,7 +136,10 @@ const ibis::Model& model_of(const ibis::File& file, const characterise::Mode& mo
 }
 
 BenchInputs bench_inputs(const Arguments& arguments, const std::string& step) {
-  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs"});
+  arguments.allow({"build", "kit", "mode", "spice", "corner", "header", "netlist", "ibis", "jobs",
+                   "loads"});
+  if (arguments.has("loads") && step != "playback")
+    throw std::runtime_error("--loads belongs to gadrive playback, not " + step);
   BenchInputs inputs;
   inputs.paths     = paths_of(arguments);
   inputs.mode      = mode_of(inputs.paths);
@@ -250,6 +253,10 @@ int run_playback(const Arguments& arguments) {
 
   std::cout << "dc_worst_ratio = " << number(worst.ratio) << "\n"
             << "dc_points = " << ratios.size() << "\n";
+
+  // a user's own loads, played back as edges
+  if (arguments.has("loads"))
+    return run_user_loads(inputs, arguments.option("loads", ""), jobs_of(arguments));
   return 0;
 }
 

@@ -256,10 +256,14 @@ std::string load_lines(const Load& load, const std::string& pad, const std::stri
   for (const LoadElement& element : load.elements) {
     const std::string count_text = std::to_string(++count[element.kind]);
     const std::string name       = std::string(1, element.kind) + prefix + count_text;
+    // With the default breakpoint control (rel=1 abs=1) a transient of the
+    // pad into the line load stopped with "Timestep too small" at 28.6 ns
+    // at tt, once the line's ringing had died away; with rel=10 abs=10 it
+    // runs, and its far-end crossings came within 3 ps of an LTRA line's.
     if (element.kind == 'T')
       rows.push_back({name, map(element.a), "0", map(element.b), "0",
                       "z0=" + detail::format_number(element.value) +
-                          " td=" + detail::format_number(element.delay)});
+                          " td=" + detail::format_number(element.delay) + " rel=10 abs=10"});
     else
       rows.push_back({name, map(element.a), map(element.b), detail::format_number(element.value)});
   }

@@ -10,9 +10,11 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <deque>
+#include <iostream>
 #include <stdexcept>
 #include <thread>
 
@@ -176,6 +178,11 @@ void Worker::start() {
   int pair[2];
   if (::socketpair(AF_UNIX, SOCK_STREAM, 0, pair) != 0)
     throw std::runtime_error("socketpair: " + std::string(std::strerror(errno)));
+  // A child inherits what the parent has not yet written out: flush first,
+  // or a figure printed before a worker starts is printed twice.
+  std::cout.flush();
+  std::cerr.flush();
+  std::fflush(nullptr);
   pid_ = ::fork();
   if (pid_ < 0) throw std::runtime_error("fork: " + std::string(std::strerror(errno)));
   if (pid_ == 0) {

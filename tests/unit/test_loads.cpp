@@ -211,7 +211,7 @@ TEST(Loads, MissingFileFails) {
 TEST(Loads, LineLoadLines) {
   const Load line = load_named(read_loads(built_in_path()), "line_50ohm_1ns_into_5pf");
   EXPECT_EQ(load_lines(line, "pad_n", "vddio_n", "half_n", "line_"),
-            "Tline_1  pad_n     0  line_far  0  z0=50 td=1e-09\n"
+            "Tline_1  pad_n     0  line_far  0  z0=50 td=1e-09 rel=10 abs=10\n"
             "Cline_1  line_far  0  5e-12\n");
   EXPECT_EQ(probe_node(line, "pad_n", "vddio_n", "half_n", "line_"), "line_far");
 }

@@ -14,9 +14,10 @@ listed, with its reason, in `signoff/pending`.
 
 The staged models need a simulator that reads [Driver Schedule]. A simulator that does not uses
 the top model's own whole-pad tables and waveforms, a single-stage model, which misses the falling
-edge into 50 ohm to VDDIO/2 by 3.4 (tt) and 4.8 (ff) times the crossing bound (`doc/gadrive.md`
-section 7.3). The staged model misses that edge at ss by 1.08 times the bound, so the released file
-leaves the ss column out.
+edge into 50 ohm to VDDIO/2 by 3.4 (tt) and 4.8 (ff) times the crossing bound and into 75 ohm to
+VDDIO/2 with 3 pF by 2.8 to 4.0 times (`doc/gadrive.md` section 7.3). The staged model meets every
+held-out load at tt and ff, and misses 50 ohm to VDDIO/2 at ss by 1.08 times the bound, so the
+released file leaves the ss column out.
 
 ## 1. Commands
 
@@ -43,6 +44,7 @@ venv, and stops with a message when a machine tool is missing.
 | the sky130A kit in `$PDK_ROOT` | the pad netlist and the device models |
 | cmake, g++, ccache, GoogleTest, nlohmann-json | the build and the unit tests (Debian packages); every compile goes through ccache, kept in `build/ccache`, so that a planted fault's copy rebuilds only the file its patch changes |
 | pyibis-ami 10.1.0, ecdtools 0.7.0 | two independent IBIS parsers that must read every written file (venv `.venv`) |
+| matplotlib 3.11.2 | the report's plots (venv `.venv`) |
 
 The IBIS parser pybis is not served by PyPI: the PyPI project of that name is an unrelated client
 for another system, so it is not installed. The peers used are pyibis-ami's IBIS parser and
@@ -62,7 +64,9 @@ Each step writes under `build/` and the next reads only that.
 | characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json`, the shared grid `build/char/<model>.grid.json` |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures on stdout, `build/playback/<C>/<model>.json` |
-| edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and on 50 ohm to VDDIO/2, `build/edges/<C>/<model>.json` |
+| edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the five held-out loads of `decks/loads_io_strong.txt`, `build/edges/<C>/<model>.json` and its traces |
+| user loads | `gadrive playback --loads FILE` | the same playback on a user's own list of loads (`doc/gadrive.md` section 8), `build/user_loads/<C>/<model>.json` |
+| report | `make report` | plots of every edge playback and `build/report/edges.md`, the worst ratios |
 | agreement | `gadrive agreement` (a signoff bench) | the table agreement figure, `build/agreement/<C>/<model>.json` |
 | thresholds | `gadrive thresholds` (a signoff bench) | written Vinh and Vinl against the reference's IN, `build/thresholds/<C>/<model>.json` |
 | release | `gadrive release` | `build/release/gpiov2.ibs` |

@@ -417,25 +417,46 @@ rising tables kept 198 of 2,122 points and the falling ones 195 of 3,152.
 ### 7.3 Figures
 
 `gadrive edges` plays the staged model back in ngspice (5 ps steps) on the top model's own four
-fixture waveforms as written, and on 50 ohm to VDDIO/2, a fixture that no table used, against the
-transistor pad from the netlist that signoff hands it. The crossings are at 20, 50 and 80% of the
-swing that the reference reaches, and each passes within 5% of its time from the OUT edge or 2 ps,
-whichever is larger. The top model's single-stage reading is played back on the same six loads.
+fixture waveforms as written, and on the five held-out loads of `decks/loads_io_strong.txt`
+(section 8), which no table used, against the transistor pad from the netlist that signoff hands
+it. Each held-out load runs on a reference deck of its own, and its settling levels are the pad's
+own DC levels in that load by operating points. The crossings are at 20, 50 and 80% of the swing
+that the reference reaches at the load's probe (the far end of the line, PAD otherwise), and each
+passes within 5% of its time from the OUT edge or 2 ps, whichever is larger. A crossing that the
+model never makes counts at the end of its run, a lower bound of its error, and is left out of the
+count. The top model's single-stage reading is played back on the same nine loads.
+
 The figures of the characterisation of commit 861ff9e (`gadrive characterise --jobs 6`,
-2026-12-20), played back by `signoff sim signoff/gpiov2.toml edges` at each corner, were as follows.
+2026-12-20), played back by `signoff sim signoff/gpiov2.toml edges` at each corner with the
+held-out loads of section 8, were as follows.
 
 | figure, worst ratio (crossings) | tt | ss | ff |
 |---|---|---|---|
 | staged, own fixtures | 0.018 (12) | 0.021 (12) | 0.015 (12) |
-| staged, 50 ohm to VDDIO/2 | 0.84 (6) | 1.08 (6) | 0.94 (6) |
-| single stage, six loads | 3.40 (18) | 0.70 (18) | 4.77 (18) |
+| staged, five held-out loads | 0.84 (30) | 1.08 (30) | 0.94 (30) |
+| single stage, nine loads | 3.40 (42) | 3.28 (42) | 4.77 (42) |
+
+The worst ratio on each held-out load, staged and single stage, is listed below.
+
+| load | tt | ss | ff |
+|---|---|---|---|
+| 50 ohm to VDDIO/2 | 0.84 / 3.40 | 1.08 / 0.70 | 0.94 / 4.77 |
+| 10 pF to GND | 0.24 / 0.66 | 0.22 / 0.72 | 0.41 / 0.68 |
+| 33 ohm into 5 pF | 0.12 / 0.69 | 0.17 / 0.68 | 0.13 / 0.68 |
+| 75 ohm to VDDIO/2 with 3 pF | 0.34 / 2.84 | 0.49 / 3.28 | 0.54 / 3.99 |
+| 50-ohm 1 ns line into 5 pF, far end | 0.40 / 0.51 | 0.89 / 1.15 | 0.14 / 0.16 |
 
 The staged model misses the falling 80% crossing into 50 ohm to VDDIO/2 at ss (9.14 ns against
 8.67 ns). `gadrive release` therefore leaves the ss column out, the held-out rows of
 `signoff/gpiov2.toml` judge tt and ff, and the miss stands in `signoff/pending`. The single-stage
-reading misses the falling 50% crossing on the same load at tt and ff (1.93 ns against 2.33 ns at
-tt), as the plan's probe found; those misses stand in `signoff/pending`, and the file's notes and
-the README say that the staged models need a simulator with [Driver Schedule].
+reading misses into 50 ohm to VDDIO/2 at tt and ff (the falling 50% crossing, 1.93 ns against
+2.33 ns at tt), into 75 ohm to VDDIO/2 with 3 pF at every corner, as the plan's probe found, and on
+the line at ss. Those misses stand in `signoff/pending`, and the file's notes and the README say
+that the staged models need a simulator with [Driver Schedule].
+
+`make report` (after the benches) plots every load at every corner, the transistor pad against
+both readings, under `build/report/<corner>/<model>/`, and writes the table of worst ratios with
+the reference netlist of each run to `build/report/edges.md`. Neither is committed.
 
 [Ramp] is taken from the whole edge to the end of its window, and at ff the rising edge's 80% point
 falls in the pull-up's slow tail. In that run [Ramp] gave 20 to 80% times of 1.85, 3.35 and 5.32 ns
@@ -449,6 +470,13 @@ resistors and capacitors to a rail or a source and of lossless transmission line
 crossings are measured at its probe node. Loads are written in a text list, one element a line, in
 the manner of a SPICE deck. The built-in list of the I/O strong modes is `decks/loads_io_strong.txt`.
 Its first entry is the held-out fixture of section 7.3, so that one list holds every held-out load.
+
+`gadrive edges` plays every built-in load back at every corner (section 7.3). A user's own list
+is played back the same way by `gadrive playback --loads FILE`, after the DC playback: each load
+against the transistor pad that signoff (or `--header` and `--netlist`) names, with the staged and
+the single-stage reading. It prints `user_loads_worst_ratio`, `user_loads_crossings` and the same
+two figures of the single stage, and keeps every crossing in
+`build/user_loads/<corner>/<model>.json`. A list that does not read fails with the file and line.
 
 The built-in loads are listed below.
 
@@ -502,9 +530,14 @@ one deck share no node. An element is named by its letter, the prefix and its co
 load's elements of that letter. With the prefix `line_`, the line load is written as follows.
 
 ```
-Tline_1  pad_n     0  line_far  0  z0=50 td=1e-09
+Tline_1  pad_n     0  line_far  0  z0=50 td=1e-09 rel=10 abs=10
 Cline_1  line_far  0  5e-12
 ```
+
+The line's breakpoint control is set to `rel=10 abs=10`. With ngspice's default of 1, the pad's
+rising edge at tt into this load stopped with "Timestep too small" at 28.6 ns, once the line's
+ringing had died away; with 10 it ran, and its far-end crossings at 20, 50 and 80% came within 3 ps
+of the same line written as an LTRA line with no loss (batch runs of 2026-12-20).
 
 The unit suite `Loads` runs this load in ngspice behind a 1 V step through 50 ohm. PAD holds 0.5 V
 while the wave travels, and the far node reaches 5% of the step 1.013 ns after the source's half

@@ -454,6 +454,12 @@ reading misses into 50 ohm to VDDIO/2 at tt and ff (the falling 50% crossing, 1.
 the line at ss. Those misses stand in `signoff/pending`, and the file's notes and the README say
 that the staged models need a simulator with [Driver Schedule].
 
+The planted writer faults of `signoff/gpiov2.toml` were also run against the held-out crossing
+row. The swapped [Pulldown] and [Pullup] fail it. The currents written in mA do not: the extraction
+scales every Ku and Kd by 1/1000 to meet the written waveforms, so the edges play back unchanged but
+for the clamps, which hardly conduct on these loads. That fault is caught by the DC current ratio,
+and its crossing case stands in `signoff/pending` as a listed miss.
+
 `make report` (after the benches) plots every load at every corner, the transistor pad against
 both readings, under `build/report/<corner>/<model>/`, and writes the table of worst ratios with
 the reference netlist of each run to `build/report/edges.md`. Neither is committed.

@@ -43,12 +43,15 @@ in ``signoff/pending``.
      - blocker
      - Loads by model type, thresholds from the swing the reference reaches, a missing crossing
        fails, and a minimum point count per group.
-     - Built for the four 50-ohm fixtures and 50 ohm to VDDIO/2: thresholds at 20, 50 and 80% of
-       the swing the reference reaches, a missing crossing counted at its lower bound and left out
-       of the count, and minimum counts (spec rows ``edges_*``; unit test
-       ``CrossingCompare.ModelThatNeverReachesAThresholdIsMissingAndFails``). The I/O strong edge
-       loads of the plan are not built yet (``gadrive:plan:crossings``). The DC part: the I/O
-       strong DC loads, with a stated minimum of 24 points (spec row ``playback_dc_points``).
+     - Built for the I/O strong group: the four 50-ohm fixtures and the five held-out loads of
+       ``decks/loads_io_strong.txt`` (50 ohm to VDDIO/2; 10 pF; 33 ohm into 5 pF; 75 ohm to
+       VDDIO/2 with 3 pF; a 1 ns line into 5 pF, at its far end), thresholds at 20, 50 and 80% of
+       the swing the reference reaches on each, a missing crossing counted at its lower bound and
+       left out of the count, and minimum counts of 12 and 30 (spec rows ``edges_*``; unit test
+       ``CrossingCompare.ModelThatNeverReachesAThresholdIsMissingAndFails``). The loads of the
+       weak, open-drain and input groups come with those groups (``gadrive:plan:other_modes``,
+       ``gadrive:plan:input_modes``). The DC part: the I/O strong DC loads, with a stated minimum
+       of 24 points (spec row ``playback_dc_points``).
    * - 4
      - A hold vector with HLD_H_N applied last joins a live group; its OUT edge does nothing.
      - major

@@ -193,9 +193,10 @@ The findings of the review of the changed plan are entered below.
        ``signoff/pending``, and the file and README say that the staged models need
        [Driver Schedule].
      - Spec rows ``single_stage_ratio`` and ``single_stage_crossings``. In the run of
-       ``doc/gadrive.md`` section 7.3 it missed by 3.40 (tt) and 4.77 (ff) times the bound and
-       met it at ss (0.70); the row ``gpiov2:spec:single_stage_ratio`` of ``signoff/pending``
-       holds the misses. The file's notes and the README carry the statement.
+       ``doc/gadrive.md`` section 7.3 it missed by 3.40 (tt), 3.28 (ss) and 4.77 (ff) times the
+       bound, on 50 ohm and 75 ohm to VDDIO/2 and on the line at ss; the row
+       ``gpiov2:spec:single_stage_ratio`` of ``signoff/pending`` holds the misses. The file's
+       notes and the README carry the statement.
    * - 4
      - No independent parser read the staged structure, so a writer that swapped the on and off
        delay columns would pass both peers and a reader that shared its column map.

@@ -94,12 +94,14 @@ The temperatures stay at these values until the temperature search of the plan i
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit 83d5904, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 1340 s (22 minutes):
-the characterisation's workers used 1591 CPU seconds (26.5 minutes), `signoff run` reported 154 s
-for its spec rows and 71 s for the five planted faults, and its sign-off line was SIGNOFF OPEN, with
-the rows of `signoff/pending` printed after it. `doc/samples/gpiov2.ibs` is the file that run wrote.
-The run of commit 21943ef, before the staged driver, took 759 s; the CI limit is 60 minutes.
+`.ci/run` on a clean clone of commit e0c195f, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 1604 s (27 minutes):
+the characterisation's workers used 1405 CPU seconds (23.4 minutes), `signoff run` reported 466 s
+for its spec rows (the edges bench plays back nine loads at three corners) and 109 s for the seven
+planted faults, and its sign-off line was SIGNOFF OPEN, with the rows of `signoff/pending` printed
+after it. `doc/samples/gpiov2.ibs` is the file that run wrote. The run of commit 83d5904, with the
+staged driver and one held-out load, took 1340 s, and that of commit 21943ef, before the staged
+driver, 759 s; the CI limit is 60 minutes.
 
 ## 6. Benchmark
 

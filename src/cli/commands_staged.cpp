@@ -80,12 +80,9 @@ double least_row_sine(const ibis::Model& segment, int column, double vddio,
   ibis::Curve pullup(segment.pullup, column, segment.name + " pullup");
   ibis::Curve pulldown(segment.pulldown, column, segment.name + " pulldown");
   double least = INFINITY;
-  for (size_t k = 0; k < low.size(); ++k) {
-    double a = pullup.at(vddio - low[k]), b = pulldown.at(low[k]);
-    double c = pullup.at(vddio - high[k]), d = pulldown.at(high[k]);
-    double norms = std::hypot(a, b) * std::hypot(c, d);
-    least = std::min(least, norms > 0 ? std::fabs(a * d - b * c) / norms : 0.0);
-  }
+  for (size_t k = 0; k < low.size(); ++k)
+    least = std::min(least, ibis::row_sine({pullup.at(vddio - low[k]), pulldown.at(low[k]), 0.0},
+                                           {pullup.at(vddio - high[k]), pulldown.at(high[k]), 0.0}));
   return least;
 }
 

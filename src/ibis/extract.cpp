@@ -133,6 +133,13 @@ std::string time_label(double seconds) {
 // ---------------------------------------------------------------------------
 // Ku and Kd at one time point
 // ---------------------------------------------------------------------------
+double row_sine(const FixtureRow& first, const FixtureRow& second) {
+  double determinant = first.pullup * second.pulldown - first.pulldown * second.pullup;
+  double norms       = std::hypot(first.pullup, first.pulldown) *
+                       std::hypot(second.pullup, second.pulldown);
+  return norms > 0 ? std::fabs(determinant) / norms : 0.0;
+}
+
 Drive solve(const FixtureRow& first, const FixtureRow& second, const std::string& label,
             double time) {
   const double values[] = {first.pullup, first.pulldown, first.required,
@@ -142,17 +149,15 @@ Drive solve(const FixtureRow& first, const FixtureRow& second, const std::string
       throw std::runtime_error(label + ": Ku and Kd at " + time_label(time) +
                                " meet a table current or fixture current that is not finite");
 
-  double determinant = first.pullup * second.pulldown - first.pulldown * second.pullup;
-  double norms       = std::hypot(first.pullup, first.pulldown) *
-                       std::hypot(second.pullup, second.pulldown);
-  if (!(std::fabs(determinant) > minimum_row_sine * norms))
+  const double sine = row_sine(first, second);
+  if (!(sine > minimum_row_sine))
     throw std::runtime_error(
         label + ": Ku and Kd are not determined at " + time_label(time) +
         ": the fixtures' rows (pull-up, pull-down) are (" + number(first.pullup) + ", " +
         number(first.pulldown) + ") A and (" + number(second.pullup) + ", " +
-        number(second.pulldown) + ") A, whose sine " +
-        number(norms > 0 ? std::fabs(determinant) / norms : 0.0) + " is not above " +
+        number(second.pulldown) + ") A, whose sine " + number(sine) + " is not above " +
         number(minimum_row_sine));
+  double determinant = first.pullup * second.pulldown - first.pulldown * second.pullup;
 
   // Cramer's rule
   Drive drive;

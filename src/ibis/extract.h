@@ -75,6 +75,9 @@ struct Drive {
 // them; anything less, a zero row included, is singular or ill-conditioned.
 inline constexpr double minimum_row_sine = 1e-3;
 
+// |det| / (|row 1| |row 2|) of the two rows, 0 when either is zero
+double row_sine(const FixtureRow& first, const FixtureRow& second);
+
 // Throws std::runtime_error naming label and the time when the rows fail the
 // criterion above or hold a value that is not finite.
 Drive solve(const FixtureRow& first, const FixtureRow& second, const std::string& label,

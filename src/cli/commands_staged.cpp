@@ -47,12 +47,6 @@ std::string char_path(const Paths& paths, const std::string& corner, const std::
   return paths.build + "/char/" + corner + "/" + model + suffix;
 }
 
-// both fixture runs' pad levels, each held at its end past it
-double level_at(const characterise::FixtureRun& run, double time) {
-  ibis::Trace trace{run.time, run.pad};
-  return trace.voltage_at(time);
-}
-
 ibis::Switching switching_on(const json& functions, const std::vector<double>& grid) {
   ibis::Switching source;
   source.time = functions.at("time_grid").get<std::vector<double>>();
@@ -178,9 +172,11 @@ std::vector<ibis::Model> staged_models(const Paths& paths, const characterise::M
 
     for (const auto& data : corners)
       for (int f = 0; f < 2; ++f) {
+        // the run's pad level, held at its end past it
         const auto& run = data.runs.at(f == 0 ? edge.low_run : edge.high_run);
+        const ibis::Trace trace{run.time, run.pad};
         std::vector<double> levels;
-        for (double t : edge.grid) levels.push_back(level_at(run, t));
+        for (double t : edge.grid) levels.push_back(trace.voltage_at(t));
         edge.top_levels[f].push_back(levels);
       }
     edge.functions.resize(segments.size());

@@ -5,17 +5,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
+
+#include "netlist/deck.h"
 
 namespace gadrive::ibis {
 
 namespace {
 
 std::string number(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
+  return netlist::detail::format_number(value, 6);
 }
 
 }  // namespace

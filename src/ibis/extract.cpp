@@ -5,10 +5,10 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
 
 #include "ibis/writer.h"
+#include "netlist/deck.h"
 
 namespace gadrive::ibis {
 
@@ -18,9 +18,7 @@ namespace {
 constexpr double root_merge = 1e-12;
 
 std::string number(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
+  return netlist::detail::format_number(value, 6);
 }
 
 void check_column(int column) {

@@ -6,10 +6,10 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
 
 #include "ibis/playback.h"
+#include "netlist/deck.h"
 
 namespace gadrive::ibis {
 
@@ -18,16 +18,12 @@ namespace {
 constexpr size_t pwl_pairs_per_line = 4;
 
 std::string number(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
+  return netlist::detail::format_number(value, 6);
 }
 
 // PWL times keep fifteen digits, so that points a femtosecond apart stay apart
 std::string time_number(double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.15g", value);
-  return text;
+  return netlist::detail::format_number(value, 15);
 }
 
 void check_column(int column) {

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "characterise/characterise.h"
 #include "characterise/corners.h"
@@ -26,12 +27,26 @@ struct Reference {
 // corner that differs from gadrive's fails
 Reference reference_of(const Arguments& arguments, const Paths& paths, const std::string& step);
 
+// the reference netlist with the same substitutions as the characterised
+// copy, written into the reference's folder, and the cell's ports
+struct ReferenceCopy {
+  std::string              path;
+  std::vector<std::string> ports;
+};
+ReferenceCopy reference_copy(const Reference& reference, const characterise::Mode& mode,
+                             const Paths& paths);
+
 // the reference group, behind its cache in <build>/cache; load holds a
-// playback load's lines on the fixture's pad_n, empty for none
+// playback load's lines on the fixture's pad_n, empty for none. Benches
+// with many reference groups make the copy once and pass it.
 spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
                                            const characterise::Mode& mode, const Paths& paths,
                                            const std::string& load = "",
                                            const std::string& name = "reference");
+spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
+                                           const characterise::Mode& mode, const Paths& paths,
+                                           const ReferenceCopy& copy, const std::string& load,
+                                           const std::string& name);
 
 characterise::Runner runner_of(spice::Pool& pool);
 

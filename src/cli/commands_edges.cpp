@@ -50,6 +50,7 @@ std::vector<Load> reference_edges(spice::Pool& pool, const BenchInputs& inputs,
                                   const std::vector<ibis::Load>& loads) {
   const auto& corner     = inputs.reference.corner;
   const double enable_on = inputs.mode.enable_active == "0" ? 0.0 : 1.0;
+  const ReferenceCopy copy = reference_copy(inputs.reference, inputs.mode, inputs.paths);
   std::vector<Load> edges;
   for (size_t k = 0; k < loads.size(); ++k) {
     const ibis::Load& load   = loads[k];
@@ -59,7 +60,8 @@ std::vector<Load> reference_edges(spice::Pool& pool, const BenchInputs& inputs,
       lines += "Vhalf_" + prefix + " half_n 0 dc " + std::to_string(corner.vddio / 2) + "\n";
     const std::string probe = ibis::probe_node(load, "pad_n", "vddio_n", "half_n", prefix);
     spice::ReferenceCache cache = add_reference_worker(pool, inputs.reference, inputs.mode,
-                                                       inputs.paths, lines, "reference-" + load.name);
+                                                       inputs.paths, copy, lines,
+                                                       "reference-" + load.name);
 
     std::vector<std::pair<size_t, json>> level_requests;
     for (double data : {0.0, 1.0})

@@ -89,23 +89,27 @@ Reference reference_of(const Arguments& arguments, const Paths& paths, const std
   return reference;
 }
 
-// the reference netlist with the same substitutions as the characterised copy
-static std::string reference_netlist(const Reference& reference, const characterise::Mode& mode,
-                              const Paths& paths, std::vector<std::string>& ports) {
+ReferenceCopy reference_copy(const Reference& reference, const characterise::Mode& mode,
+                             const Paths& paths) {
   SimulationCopy copy = simulation_copy(paths, reference.netlist, mode.cell);
-  ports               = copy.ports;
-  std::string path    = reference.folder + "/reference.spice";
-  write_text(path, copy.text);
-  return path;
+  ReferenceCopy result{reference.folder + "/reference.spice", copy.ports};
+  write_text(result.path, copy.text);
+  return result;
 }
 
-// the reference group, behind its cache in <build>/cache
 spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
                                            const characterise::Mode& mode, const Paths& paths,
                                            const std::string& load, const std::string& name) {
-  std::vector<std::string> ports;
-  std::string netlist_path = reference_netlist(reference, mode, paths, ports);
-  characterise::FixtureInputs inputs{".include " + reference.header, netlist_path, false, ports, load};
+  return add_reference_worker(pool, reference, mode, paths, reference_copy(reference, mode, paths),
+                              load, name);
+}
+
+spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& reference,
+                                           const characterise::Mode& mode, const Paths& paths,
+                                           const ReferenceCopy& copy, const std::string& load,
+                                           const std::string& name) {
+  characterise::FixtureInputs inputs{".include " + reference.header, copy.path, false, copy.ports,
+                                     load};
   std::string deck = characterise::fixture_deck(mode, reference.corner, inputs);
   characterise::Corner corner = reference.corner;
   size_t group = pool.add(
@@ -114,7 +118,7 @@ spice::ReferenceCache add_reference_worker(spice::Pool& pool, const Reference& r
       [corner](spice::Session& session, const json& request) {
         return characterise::fixture_request(session, corner, request);
       });
-  return spice::ReferenceCache(paths.build + "/cache", {deck, reference.header, netlist_path},
+  return spice::ReferenceCache(paths.build + "/cache", {deck, reference.header, copy.path},
                                group, spice::ngspice_version());
 }
 

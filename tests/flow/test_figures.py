@@ -47,6 +47,18 @@ def ccomp_typ():
     return number(line.group(1))
 
 
+# a deck run by batch ngspice in a folder of its own: its output, and the
+# text of the file its wrdata wrote when one is named
+def batch_ngspice(deck, written=None):
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, ".spiceinit").write_text("set ngbehavior=spe\n")
+        Path(folder, "deck.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                             text=True)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+        return run.stdout, Path(folder, written).read_text() if written else None
+
+
 # first crossing of level after start, by straight lines between samples
 def crossing(time, value, level, start):
     for k in range(1, len(time)):
@@ -92,13 +104,8 @@ wrdata step.txt v(pad_n)
     deck = deck.replace("\n.end\n", "\n" + control + ".end\n", 1)
     deck = deck.replace("Vterm     term       0  dc 0\n",
                         f"Vterm     term       0  dc {low} pulse({low} {low} 1 1p 1p 1 2)\n")
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set ngbehavior=spe\n")
-        Path(folder, "step.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=folder, capture_output=True,
-                             text=True)
-        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-        rows = [list(map(float, line.split())) for line in Path(folder, "step.txt").read_text().split("\n") if line.strip()]
+    _, written = batch_ngspice(deck, "step.txt")
+    rows = [list(map(float, line.split())) for line in written.split("\n") if line.strip()]
     time = [row[0] for row in rows]
     pad = [row[1] for row in rows]
     start = pad[0]
@@ -172,14 +179,9 @@ print {drains[0]}[44] {drains[1]}[44]
 """
     assert "\n.end\n" in deck
     deck = deck.replace("\n.end\n", "\n" + control + ".end\n", 1)
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set ngbehavior=spe\n")
-        Path(folder, "segment.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=folder, capture_output=True,
-                             text=True)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    values = [float(v) for v in re.findall(r"#branch\[44\] = (\S+)", run.stdout)]
-    assert len(values) == 4, run.stdout[-2000:]
+    stdout, _ = batch_ngspice(deck)
+    values = [float(v) for v in re.findall(r"#branch\[44\] = (\S+)", stdout)]
+    assert len(values) == 4, stdout[-2000:]
     direct = (values[0] + values[1]) - (values[2] + values[3])
     table = written_models()[f"{MODEL}_s3"]["pulldown"]
     written = interpolate(table["voltage"], table["typ"], 1.65)

@@ -94,14 +94,14 @@ The temperatures stay at these values until the temperature search of the plan i
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit e0c195f, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 1604 s (27 minutes):
-the characterisation's workers used 1405 CPU seconds (23.4 minutes), `signoff run` reported 466 s
-for its spec rows (the edges bench plays back nine loads at three corners) and 109 s for the seven
+`.ci/run` on a clean clone of commit 38baa3b, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20), passed in 1522 s (25 minutes):
+the characterisation's workers used 1447 CPU seconds (24.1 minutes), `signoff run` reported 381 s
+for its spec rows (the edges bench plays back nine loads at three corners) and 110 s for the seven
 planted faults, and its sign-off line was SIGNOFF OPEN, with the rows of `signoff/pending` printed
-after it. `doc/samples/gpiov2.ibs` is the file that run wrote. The run of commit 83d5904, with the
-staged driver and one held-out load, took 1340 s, and that of commit 21943ef, before the staged
-driver, 759 s; the CI limit is 60 minutes.
+after it. `doc/samples/gpiov2.ibs` is the file that run wrote. The run of commit e0c195f took
+1604 s, that of commit 83d5904, with the staged driver and one held-out load, 1340 s, and that of
+commit 21943ef, before the staged driver, 759 s; the CI limit is 60 minutes.
 
 ## 6. Benchmark
 

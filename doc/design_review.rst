@@ -305,3 +305,40 @@ sections 5 and 6 name.
        ``StagedSpice.ScheduledDcSumOfTwoSegmentsMatchesTheHandCalculation``,
        ``StagedEnd.TableAtTwiceItsValueFailsByTen`` and the ``ExtractEnd`` tests just inside and
        just past the bound, at the 0.2 mA floor, and with no point after the edge.
+
+5. Findings of the fourth review
+================================
+
+Finding 5 of the fourth review, on the full run's budget, is entered below. Its figures come from
+the runs that ``doc/gadrive.md`` section 6.2 and README section 5 name. Findings 1 to 4 belong to
+the merge check of drive groups, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5
+     - At least 35 drive groups remain, and one staged push-pull group cost about 25 CPU minutes
+       at three corners, three quarters of it DC: about 15 CPU hours for the full run. The DC
+       tables of push-pull fast took 184,464 Newton iterations in 102 ``dc`` commands, about half
+       of them spent on first points that Newton's method cannot solve at ss and ff before the
+       operating point's fallback.
+     - medium
+     - Every table of a group reads the whole pad's three DC states, each segment at its own drain
+       sources, so a corner sweeps 3 states instead of 10 (36 ``dc`` commands instead of 102), and
+       a sweep's first Newton attempt is held to 200 iterations (``itl2``). The DC tables took
+       66,086 iterations in the run of the new method, and the group's characterisation 23.4 CPU
+       minutes against 58.8. The full run at that cost is about 35 times 23 CPU minutes, about
+       1.7 hours on eight cores; the plan's goal of under 20 minutes is not met and stands in
+       ``signoff/pending`` (``gadrive:plan:full_run_time``), and the merge check's reuse of the
+       first member's runs comes with that check.
+     - The cost report ``build/char/cost.json`` of the clean-clone CI run (README section 5); the
+       measured candidates in ``doc/gadrive.md`` section 6.2; the flow tests
+       ``test_refined_pulldown_row_matches_operating_points`` (a refined [Pulldown] row against
+       operating points at its PAD level) and ``test_segment_pulldown_matches_a_direct_run`` (s3's
+       table against s3 alone on the cut netlist).

@@ -38,20 +38,10 @@ void set_core_pin(spice::Session& session, const std::string& source, const Corn
   set_source(session, source, share * corner.vccd - corner.vccd);
 }
 
-// Gate cuts of the segment deck: each cut gate follows its driver through a
-// VCVS of gain 1 referred to its off rail, and gain 0 holds it off. Every
-// request names the gain of every cut it needs, since a worker keeps the
-// last request's values.
-void set_gains(spice::Session& session, const json& request) {
-  if (!request.contains("gains")) return;
-  for (const auto& [source, gain] : request.at("gains").items())
-    session.command("alter " + source + " gain = " + number(gain.get<double>()));
-}
-
+// the data and enable levels of a request's drive state
 void set_state(spice::Session& session, const Corner& corner, const json& request) {
   set_core_pin(session, "vdata", corner, request.at("data").get<double>());
   set_core_pin(session, "venable", corner, request.at("enable").get<double>());
-  set_gains(session, request);
 }
 
 // the branch currents a request names under "save", each of count points

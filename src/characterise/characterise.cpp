@@ -81,8 +81,8 @@ double volts_of(long long key) {
 // current into PAD by PAD level in whole nanovolts
 using Curve = std::map<long long, double>;
 
-// a drive state: the data and enable levels and, for a segment's tables,
-// the segment whose gates alone follow their drivers
+// a drive state: the data and enable levels. Every table reads one of the
+// three; a segment's tables read the same states at its own drains.
 using State = size_t;
 constexpr State driving_low = 0, driving_high = 1, driver_off = 2;
 
@@ -90,8 +90,6 @@ struct StateDef {
   std::string name;
   double      data;
   bool        enabled;
-  int         segment;                    // -1: every gate follows its driver
-  bool        on_segment_deck = false;    // with gate cuts and drain sources
 };
 
 // The pad's decks by deck_starts. With one deck nodeset at OUT low for
@@ -134,23 +132,15 @@ struct Run {
   double              enable_off = 0;
   std::vector<StateDef>    states;
   std::vector<SegmentDeck> segments;    // the mode's segments
-  std::vector<std::string> cuts;        // every gate cut of the segment deck
-  State                    segments_off = driver_off;   // the driver off on the segment deck
-  // curves[corner][state][channel]: PAD's current under "", and on the
-  // segment deck each segment's current into its drains under its name
+  // curves[corner][state][channel]: PAD's current under "", and each
+  // segment's current into its drains under its name
   std::vector<std::vector<std::map<std::string, Curve>>> curves;
-  // Worker groups by corner: the whole pad's DC states and transients on
-  // the deck with drain sources, and the segments' DC states on the deck
-  // with gate cuts. At ss the pad has two DC
-  // solutions near 0 V with the driver off (4 nA and 3.8 uA at 0.136 V), and
-  // a sweep's Newton start is the worker's last solution: a driver-off sweep
-  // after segment states landed on the second one. Each group therefore
-  // keeps its own history.
-  std::vector<Decks> dc_group, segment_group;
+  // Worker groups by corner: every DC state and transient on the deck with
+  // drain sources, the driver off on a deck of its own (deck_starts).
+  std::vector<Decks> dc_group;
 
   size_t group_of(size_t corner, State state) const {
-    const auto& decks = states[state].on_segment_deck ? segment_group : dc_group;
-    return decks[corner].at(states[state].data, states[state].enabled);
+    return dc_group[corner].at(states[state].data, states[state].enabled);
   }
   int                 passes = 0;
 
@@ -160,27 +150,11 @@ struct Run {
   double enable_of(State state) const { return states[state].enabled ? enable_on : enable_off; }
   const char* name_of(State state) const { return states[state].name.c_str(); }
 
-  // the gain of every cut: 1 follows the driver, 0 holds the gate off
-  json gains_of(State state) const {
-    json gains = json::object();
-    if (cuts.empty()) return gains;
-    const int segment = states[state].segment;
-    for (const auto& cut : cuts) gains[cut] = segment < 0 ? 1.0 : 0.0;
-    if (segment >= 0) {
-      const SegmentDeck& deck = segments[static_cast<size_t>(segment)];
-      for (const auto* list : {&deck.pulldown_cuts, &deck.pullup_cuts})
-        for (const auto& cut : *list) gains[cut] = 1.0;
-    }
-    return gains;
-  }
-
-  // a request on the segment deck names every cut's gain and every
-  // segment's drain sources; the whole pad's states run on the netlist
-  // without cuts
+  // a request names every segment's drain sources, whose currents the
+  // segments' tables read
   json state_request(State state, const std::string& op) const {
     json request = {{"op", op}, {"data", data_of(state)}, {"enable", enable_of(state)}};
-    if (states[state].on_segment_deck) {
-      request["gains"] = gains_of(state);
+    if (!segments.empty()) {
       std::vector<std::string> drains;
       for (const auto& deck : segments)
         for (const auto* list : {&deck.pulldown_drains, &deck.pullup_drains})
@@ -190,12 +164,11 @@ struct Run {
     return request;
   }
 
-  // a reply's currents by channel: PAD's, and on the segment deck each
-  // segment's pull-down and pull-up drains together
-  std::map<std::string, std::vector<double>> channels_of(State state, const json& reply) const {
+  // a reply's currents by channel: PAD's, and each segment's pull-down and
+  // pull-up drains together
+  std::map<std::string, std::vector<double>> channels_of(const json& reply) const {
     std::map<std::string, std::vector<double>> channels;
     channels[""] = reply.at("current").get<std::vector<double>>();
-    if (!states[state].on_segment_deck) return channels;
     for (const auto& deck : segments) {
       std::vector<double> sum(channels[""].size(), 0.0);
       for (const auto* list : {&deck.pulldown_drains, &deck.pullup_drains})
@@ -287,7 +260,7 @@ void run_lattices(Run& run, const std::vector<Lattice>& sweeps) {
   auto replies = run.pool.run(requests);
   for (size_t r = 0; r < sweeps.size(); ++r) {
     const Lattice& sweep = sweeps[r];
-    auto channels = run.channels_of(sweep.state, replies[r]);
+    auto channels = run.channels_of(replies[r]);
     double direction = sweep.to > sweep.from ? 1.0 : -1.0;
     std::vector<long long> keys;
     for (size_t k = 0; k < channels.at("").size(); ++k)
@@ -344,7 +317,7 @@ void run_walks(Run& run, const std::vector<Lattice>& wanted) {
   auto replies = run.pool.run(requests);
   for (size_t r = 0; r < walks.size(); ++r) {
     const Walk& walk = walks[r];
-    auto channels = run.channels_of(walk.state, replies[r]);
+    auto channels = run.channels_of(replies[r]);
     std::vector<long long> keys;
     // the walk's first level is its operating point, which the lattice's
     // Newton solution at 0 V stands for (see the lattice sweep)
@@ -502,12 +475,11 @@ std::vector<TableSpec> table_specs(const Run& run) {
       {"pullup", "pullup", -top, 2 * top, driving_high, driver_off, ""},
       {"gnd_clamp", "gnd_clamp", -top, top, driver_off, driver_off, ""},
       {"power_clamp", "power_clamp", -top, 0.0, driver_off, driver_off, ""}};
-  for (State s = 0; s < run.states.size(); ++s) {
-    const StateDef& state = run.states[s];
-    if (state.segment < 0 || state.data != 0.0) continue;
-    const std::string& segment = run.segments[static_cast<size_t>(state.segment)].name;
-    specs.push_back({segment + "_pulldown", "pulldown", -top, 2 * top, s, run.segments_off, segment});
-    specs.push_back({segment + "_pullup", "pullup", -top, 2 * top, s + 1, run.segments_off, segment});
+  for (const auto& segment : run.segments) {
+    specs.push_back({segment.name + "_pulldown", "pulldown", -top, 2 * top, driving_low, driver_off,
+                     segment.name});
+    specs.push_back({segment.name + "_pullup", "pullup", -top, 2 * top, driving_high, driver_off,
+                     segment.name});
   }
   return specs;
 }
@@ -779,12 +751,8 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
   for (const auto& name : options.corners) run.corners.push_back(corner_named(name));
   run.enable_on  = options.mode.enable_active == "0" ? 0.0 : 1.0;
   run.enable_off = 1.0 - run.enable_on;
-  run.states     = {{"low", 0.0, true, -1}, {"high", 1.0, true, -1}, {"off", 0.0, false, -1}};
+  run.states     = {{"low", 0.0, true}, {"high", 1.0, true}, {"off", 0.0, false}};
   const bool staged = !options.segments.empty() && !options.tables_only;
-  if (staged)
-    for (const auto& segment : options.segments)
-      for (const auto* list : {&segment.pulldown_cuts, &segment.pullup_cuts})
-        run.cuts.insert(run.cuts.end(), list->begin(), list->end());
 
   // the decks of a corner are busy one after the other, so each may use the
   // corner's share; workers start only when a request needs them
@@ -796,31 +764,28 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
       return add_decks(run.pool, options.mode, corner, inputs, folder, corner.name + suffix,
                        per_group);
     };
-    // The whole pad's DC states and its transients share the netlist with
-    // drain sources, whose 0 V sources leave the circuit as it was; only
-    // the segments' cut gates need a netlist of their own.
+    // Every DC state and transient runs on the netlist with drain sources,
+    // whose 0 V sources leave the circuit as it was.
     run.dc_group.push_back(add(staged ? options.drain_netlist : options.netlist, ""));
-    run.segment_group.push_back(staged ? add(options.cut_netlist, "-segments") : run.dc_group.back());
   }
 }
 
 // Segments of the mode: a segment whose gates are at their on level at
-// one data level, by an operating point at the first corner with every
-// gate following its driver. Each is then given its own driven states.
-void add_segment_states(Run& run, const CharacteriseOptions& options) {
-  if (run.cuts.empty()) return;
+// one data level, by an operating point at the first corner. Its tables
+// then read its own drains in the whole pad's states.
+void add_segments(Run& run, const CharacteriseOptions& options) {
+  if (options.segments.empty() || options.tables_only) return;
   const Corner& corner = run.corners[0];
   std::vector<std::pair<size_t, json>> requests;
   for (State s : {driving_low, driving_high}) {
     json request = run.state_request(s, "levels");
-    request["gains"] = run.gains_of(s);
     std::vector<std::string> nodes;
     for (const auto& segment : options.segments) {
       nodes.insert(nodes.end(), segment.pulldown_gates.begin(), segment.pulldown_gates.end());
       nodes.insert(nodes.end(), segment.pullup_gates.begin(), segment.pullup_gates.end());
     }
     request.update({{"pad", 0.0}, {"nodes", nodes}});
-    requests.emplace_back(run.segment_group[0].at(run.data_of(s), true), request);
+    requests.emplace_back(run.dc_group[0].at(run.data_of(s), true), request);
   }
   auto replies = run.pool.run(requests);
   const json& low  = replies[0].at("levels");
@@ -857,14 +822,9 @@ void add_segment_states(Run& run, const CharacteriseOptions& options) {
         any_on(high, segment.pulldown_gates, true) || any_on(low, segment.pullup_gates, false))
       throw std::runtime_error("segment " + segment.name +
                                " does not follow OUT as a push-pull pair at " + corner.name);
-    const int index = static_cast<int>(run.segments.size());
     run.segments.push_back(segment);
-    run.states.push_back({segment.name + "_low", 0.0, true, index, true});
-    run.states.push_back({segment.name + "_high", 1.0, true, index, true});
   }
   if (run.segments.empty()) throw std::runtime_error("no segment of the driver follows OUT");
-  run.segments_off = run.states.size();
-  run.states.push_back({"segments_off", 0.0, false, -1, true});
 }
 
 }  // namespace
@@ -883,7 +843,7 @@ TablesRun characterise_tables(const CharacteriseOptions& options) {
 void characterise(const CharacteriseOptions& options) {
   Run run(options.jobs);
   open_run(run, options, options.build + "/run/char");
-  add_segment_states(run, options);
+  add_segments(run, options);
   run.curves.assign(run.corners.size(), std::vector<std::map<std::string, Curve>>(run.states.size()));
 
   const std::string model      = options.mode.model;

@@ -18,14 +18,10 @@
 
 namespace gadrive::characterise {
 
-// one segment of a staged driver: its gate cuts in the DC deck (VCVS names
-// whose gain 1 follows the driver and 0 holds the gate off), the driver-side
-// gate nodes, and the branch vectors of its drain sources in the transient
-// deck, all as ngspice names them
+// one segment of a staged driver: the driver-side gate nodes and the branch
+// vectors of its drain sources in the deck, as ngspice names them
 struct SegmentDeck {
   std::string              name;               // s1, s2, ...
-  std::vector<std::string> pulldown_cuts;
-  std::vector<std::string> pullup_cuts;
   std::vector<std::string> pulldown_gates;
   std::vector<std::string> pullup_gates;
   std::vector<std::string> pulldown_drains;
@@ -43,11 +39,10 @@ struct CharacteriseOptions {
   std::string              models_library;  // sky130.lib.spice
   double                   first_window = 32e-9;
   bool                     tables_only = false;   // DC tables of the kept grid, nothing else
-  // staged driver: every segment the tracer found, the DC deck's netlist
-  // with gate cuts and the transient deck's with drain sources; no
+  // staged driver: every segment the tracer found and the netlist with
+  // drain sources, on which every DC state and transient runs; no
   // segments: the whole pad alone on options.netlist
   std::vector<SegmentDeck> segments;
-  std::string              cut_netlist;
   std::string              drain_netlist;
 };
 

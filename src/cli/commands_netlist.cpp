@@ -111,9 +111,11 @@ CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mod
   options.ports          = setup.copy.ports;
   options.models_library = paths.models_library;
 
-  // the staged driver's segments: the segments' DC deck cuts every segment
-  // gate and lets it follow its driver through a VCVS, and both it and the
-  // transient deck have 0 V sources in series with every segment's drains
+  // the staged driver's segments: every DC state and transient runs on a
+  // netlist with 0 V sources in series with every segment's drains. The
+  // netlist with every segment gate cut behind a VCVS that follows its
+  // driver is written beside it for the flow test that holds one segment
+  // alone against its table (tests/flow), not simulated by characterise.
   netlist::Library library = netlist::read_spice_text(setup.copy.text, sim_path);
   trace::Drivers drivers   = trace::find_drivers(library, mode.cell, mode.pad, mode.rails);
   trace::Edits cuts;
@@ -126,7 +128,6 @@ CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mod
   std::string drain_path = paths.build + "/netlist/" + mode.cell + ".drains.spice";
   write_text(cut_path, trace::edit_hierarchy(setup.copy.text, drivers, cuts));
   write_text(drain_path, trace::edit_hierarchy(setup.copy.text, drivers, drains));
-  options.cut_netlist   = absolute(cut_path);
   options.drain_netlist = absolute(drain_path);
 
   const std::string instance = "xdut";
@@ -143,8 +144,6 @@ CharacteriseSetup characterise_setup(const Paths& paths, const characterise::Mod
     for (const auto& group : drivers.groups) {
       if (group.segment != segment.name) continue;
       bool down  = group.side == trace::Side::pull_down;
-      (down ? deck.pulldown_cuts : deck.pullup_cuts)
-          .push_back("e." + scoped(group.cut.path, "E" + trace::cut_node(group.name)));
       (down ? deck.pulldown_gates : deck.pullup_gates).push_back(scoped(group.cut.path, group.cut.node));
     }
     deck.pulldown_drains = trace::drain_branches(drivers, segment.name, trace::Side::pull_down, instance);

@@ -26,7 +26,7 @@ struct Settings {
   double      rshunt    = 0;           // every node to ground when set
   bool        klu       = false;       // Sparse 1.3; see session.cpp
   int         itl1      = 200;         // DC operating point iterations
-  int         itl2      = 500;         // DC sweep iterations a point
+  int         itl2      = 200;         // DC sweep iterations a point
   int         itl4      = 50;          // transient iterations a step
   std::string optran    = "1 0 0 10n 1u 0";
 };

@@ -149,14 +149,20 @@ def test_written_waveform_matches_its_run(edge, index, run):
         assert abs(written - simulated) <= 1e-3, (fraction, written, simulated)
 
 
-# One segment table point against a second simulation: s3 alone with OUT low
-# (every other segment gate held off) less the driver off, at PAD 1.65 V on
-# the segments' deck, read at s3's drain sources.
+# One segment table point against a second simulation of the plan's own
+# definition: s3 alone with OUT low (every other segment gate cut and held
+# off) less the driver off, at PAD 1.65 V, read at s3's drain sources. The
+# table reads s3's drains with every segment following OUT (doc/gadrive.md
+# section 7), so this holds the two definitions to 1% at that point.
 def test_segment_pulldown_matches_a_direct_run():
-    deck = (BUILD / "run" / "char" / "tt-segments" / "fixture.sp").read_text()
-    cuts = sorted(set(re.findall(r"^(Ecut_\S+)", (BUILD / "netlist" /
-                      "sky130_fd_io__top_gpiov2.cut.spice").read_text(), re.MULTILINE)))
-    assert cuts, "no gate cuts in the segments' deck"
+    deck = (BUILD / "run" / "char" / "tt" / "fixture.sp").read_text()
+    netlist = BUILD / "netlist"
+    drains, cut = (str((netlist / f"sky130_fd_io__top_gpiov2.{kind}.spice").resolve())
+                   for kind in ("drains", "cut"))
+    assert f".include {drains}\n" in deck, "the tt deck does not include the drain netlist"
+    deck = deck.replace(f".include {drains}\n", f".include {cut}\n", 1)
+    cuts = sorted(set(re.findall(r"^(Ecut_\S+)", Path(cut).read_text(), re.MULTILINE)))
+    assert cuts, "no gate cuts in the cut netlist"
     gains = "\n".join(f"alter e.xdut.xopath_q0.{name.lower()} gain = "
                       f"{1 if name.lower() in ('ecut_pd_h_3', 'ecut_pd_h_4', 'ecut_pu_h_n_3') else 0}"
                       for name in cuts)
@@ -189,10 +195,56 @@ print {drains[0]}[44] {drains[1]}[44]
     assert abs(written - direct) <= 0.01 * direct, (written, direct)
 
 
+# One refined [Pulldown] row at tt against operating points at that PAD level
+# on the characterised deck (OUT low, then the driver off). The row is the
+# lowest positive one off the 37.5 mV lattice, where the current is nearly
+# proportional to PAD, so a row written one refined step away from its level
+# differs by far more than the 1% allowed.
+def test_refined_pulldown_row_matches_operating_points():
+    result = json.loads((BUILD / "char" / "tt" / f"{MODEL}.json").read_text())
+    table = result["tables"]["pulldown"]
+    rows = list(zip(table["voltage"], table["current"]))
+    refined = [(v, i) for v, i in rows if v > 0 and abs(v / 0.0375 - round(v / 0.0375)) > 1e-6]
+    assert refined, "no refined positive row in the tt [Pulldown]"
+    level, current = refined[0]
+    # the sampling step the row was walked at: the coarsest 37.5 mV / 2^k
+    # of which the level is a whole multiple
+    step = 0.0375
+    while abs(level / step - round(level / step)) > 1e-6:
+        step /= 2
+    assert step / level > 0.02, (level, step)
+    deck = (BUILD / "run" / "char" / "tt" / "fixture.sp").read_text()
+    control = f"""
+.control
+set num_threads=1
+optran 1 0 0 10n 1u 0
+alter rforce = 1e-6
+alter venable dc = -1.8
+alter vdata dc = -1.8
+alter vpad dc = {level!r}
+op
+print vsense#branch v(pad_n)
+alter venable dc = 0
+op
+print vsense#branch v(pad_n)
+.endc
+"""
+    assert "\n.end\n" in deck
+    deck = deck.replace("\n.end\n", "\n" + control + ".end\n", 1)
+    stdout, _ = batch_ngspice(deck)
+    values = [float(v) for v in re.findall(r"vsense#branch = (\S+)", stdout)]
+    pads = [float(v) for v in re.findall(r"v\(pad_n\) = (\S+)", stdout)]
+    assert len(values) == 2 and len(pads) == 2, stdout[-2000:]
+    assert all(abs(pad - level) < 1e-6 for pad in pads), (pads, level)
+    direct = values[0] - values[1]
+    assert direct > 1e-4, direct
+    assert abs(current - direct) <= 0.01 * abs(direct), (level, current, direct)
+
+
 # The segment tables add up to the whole pad's at its rows within the
 # interpolation bound. The misses at the rows where the whole table's current
 # is near zero stand in signoff/pending (gadrive:repair:segment_sum).
-KNOWN_SUM_MISSES = {("tt", "pullup"), ("ss", "pulldown"), ("ss", "pullup"), ("ff", "pullup")}
+KNOWN_SUM_MISSES = {("tt", "pulldown"), ("ss", "pulldown")}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

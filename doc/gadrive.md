@@ -35,8 +35,14 @@ bound, or the job fails.
 
 Simulator settings are set by the session itself: `ngbehavior=spe`, one thread, the Sparse 1.3
 solver, `reltol=1e-4`, `abstol=1e-10`, ngspice's default gmin of 1e-12 S, iteration limits by
-count (`itl1=200`, `itl2=500`, `itl4=50`) and `optran 1 0 0 10n 1u 0` (one Newton attempt, then a
-transient operating point instead of gmin and source stepping). The unit test suite `Settings`
+count (`itl1=200`, `itl2=200`, `itl4=50`) and `optran 1 0 0 10n 1u 0` (one Newton attempt, then a
+transient operating point instead of gmin and source stepping). A DC sweep's first point is solved
+by Newton's method from ngspice's junction guesses within `itl2` iterations and only then falls
+back to an operating point; at ss and ff that attempt never converges, so each sweep spent all of
+`itl2` first (section 6.2). With `itl2=100`, 18 sweeps of the three drive states at the three
+corners in batch ngspice gave the same currents as with 500 at every level, 400 iterations fewer
+each at ss and ff, where the only transient operating point of each sweep was its first point's
+(runs of 2026-12-21); 200 keeps a margin over that. The unit test suite `Settings`
 checks the DC settings against a run at `reltol=1e-7` and under `hsa`, the 50 ps transient step
 against a 5 ps step, and the growing step of section 3 against a 5 ps step.
 
@@ -285,18 +291,17 @@ a run showed that a state cannot be reached on a shared one.
 
 | deck | netlist | states | why a deck of its own |
 |---|---|---|---|
-| driven | with drain sources (section 7) | OUT low and high, the four 50-ohm edges | |
-| driver off | with drain sources | the driver-off sweeps, the thresholds, C_comp | at ss the pad has two DC solutions near 0 V with the driver off, and a driver-off sweep that followed driven states on one worker gave 3.8 uA at 0.136 V where one from its own operating point gave 4 nA (runs of 2026-12-20) |
-| segments, driven | gate cuts and drain sources | the segments' driven states | the cut netlist |
-| segments, driver off | gate cuts and drain sources | the segments' driver-off states | as for the driver-off deck |
+| driven | with drain sources (section 7) | OUT low and high, read at PAD and at every segment's drains; the four 50-ohm edges | |
+| driver off | with drain sources | the driver-off sweeps, the thresholds, C_comp | a driver-off sweep that followed driven states on one worker gave 3.8 uA at 0.136 V at ss where one from its own operating point gave 4 nA (runs of 2026-12-20); see section 6.2 for a fresh sweep that reaches the same level |
 | removed device, driven and off (tt only) | the ESD nfet removed | the substitution effect of section 2 | the netlist differs |
 
 A mode that nodesets latch nodes (section 10.1) keeps separate OUT-low and OUT-high decks, since a
 deck keeps the nodesets it was loaded with; the pad's modes nodeset none. The 0 V drain sources
-leave the circuit as it was, so the whole pad's DC states run on the deck of its transients.
-Before, a corner loaded nine decks and tt twelve (OUT low, OUT high and the driver off, each on
-the whole pad, the segments' deck and the transient deck), and every deck kept a live worker for
-the whole run: 30 workers in the clean-clone CI run of commit 7a64bca.
+leave the circuit as it was, so every DC state runs on the deck of the transients. Until commit
+e2af799 the segments' DC states ran on two more decks a corner with every segment gate cut
+(section 7), and before commit 33b83af a corner loaded nine decks and tt twelve (OUT low, OUT high
+and the driver off, each on the whole pad, the segments' deck and the transient deck), and every
+deck kept a live worker for the whole run: 30 workers in the clean-clone CI run of commit 7a64bca.
 
 This is a change of method. Against the characterisation of commit 7a64bca, the tables of the CI
 sample moved by at most 0.107 of the interpolation bound ([Pullup] at -2.4 V at ss, 19.521 mA
@@ -385,6 +390,70 @@ The segment tables came to 11.3 CPU minutes against the 15 counted above, and th
 3.9 against 24: the twenty-two transients a corner of that count were for drain-split waveforms,
 which the segments' own drain currents in the four whole-pad edges replace (section 7.1).
 
+### 6.2 DC cost per group
+
+Every DC state is swept with ngspice's `dc` command: a lattice sweep from 0 V each way, then a
+walk from 0 V through the stretches that need finer steps (section 3). A `dc` command solves its
+first point from ngspice's junction guesses by Newton's method within `itl2` iterations and falls
+back to an operating point when that fails; every later point starts from the one before. In batch
+ngspice on the characterisation's decks (OUT low, 2026-12-21), the first two points of a sweep
+took 219 iterations at tt, 962 at ff and 1,549 at ss, and an `op` alone 55, 456 and 1,020: at ff
+and ss the first Newton attempt always ran out, then the operating point's own Newton attempt, then
+the transient operating point. The rest of a 193-point sweep in 37.5 mV steps took about 5
+iterations a point at every corner.
+
+The characterisation of commit e2af799 (run again on 2026-12-21 with `--jobs 4`, with a dump of
+every simulated level added for the comparisons below) swept ten states a corner: the whole pad's
+three, and OUT low and OUT high for each of the three segments with the other segments' gates cut
+and held off, and the driver off on the cut netlist. Its 102 `dc` commands, 34 a corner, spent about
+93,000 of their 184,464 iterations on their first points at the counts above. The candidates were measured as follows; the
+iteration counts are the DC tables' lattices and walks, the thresholds' walk among them.
+
+| method | `dc` commands | points | iterations | tables |
+|---|---|---|---|---|
+| commit e2af799 | 102 | 18,434 | 184,464 | as released |
+| first lattice at 150 mV instead of 37.5 mV, refined as before | 114 | 14,650 | 189,635 | [Pullup] 1.067 of the bound off its samples (below) |
+| every table read from the whole pad's three states (section 7) | 36 | 9,032 | 74,334 | whole pad identical; segments moved by at most 0.39 of the bound |
+| the same with `itl2=200` (section 1) | 36 | 9,032 | 66,086 | identical to the row above |
+
+The coarser first lattice swept a quarter of the levels, but its lattice still took 77,159
+iterations, since the first points stayed and each 150 mV step took about 12 iterations, and its
+walks took 112,476. Its grids, held against the samples of commit e2af799's run at every level that
+run simulated, reached 1.067 of the interpolation bound at levels the coarser run had not simulated
+([Pullup] at -9.4 mV at ss), and 1.043 of it at a level simulated at ss only, which the joint
+selection does not check because it reads only levels that every corner has. It was not adopted.
+
+Reading every table from the whole pad's three states is a change of method for the segment tables
+(section 7); the whole pad's tables, C_comp, the thresholds and the edges stayed the same to every
+digit. `itl2=200` changed no table. Two more settings were measured and left out: gmin and source
+stepping before the transient operating point (`optran 1 1 1`) gave the same currents, 550 to 750
+iterations fewer a sweep at ss and 4,400 to 6,200 more at ff, where gmin stepping fails slowly; a
+1e10 ohm shunt on every node (`rshunt`) moved the ss OUT-low current at PAD 1.46 V by 0.11% and
+saved 165 of 2,485 iterations.
+
+The characterisation of the new method (`--jobs 8` on this machine, 2026-12-21) took 108,901 Newton
+iterations and 23.4 CPU minutes in all, against 228,805 and 58.8 for the run of commit e2af799:
+
+| item | iterations | CPU min |
+|---|---|---|
+| DC lattices, 18 `dc` commands, 2,634 points | 25,771 | 5.1 |
+| DC walks, 18 `dc` commands, 6,398 points, the thresholds' walk among them | 40,315 | 8.1 |
+| the 50-ohm fixtures' DC levels, 12 operating points | 5,030 | 1.1 |
+| the substitution effect at tt, 4 sweeps | 5,380 | 1.0 |
+| twelve 50-ohm edges | 30,269 | 6.7 |
+| C_comp, the segments' gate levels and 13 deck loads | 2,136 | 1.4 |
+
+One weakness was found on the way and stands in `signoff/pending`. At ss with the driver off, a
+walk in 4.6875 mV steps lands on a second solution at PAD 0.1359 and 0.1406 V: the input buffer's
+first stage (`xipath_q0.xi106.xi88`) sits between its states, its node `in_b` at 1.65 V against
+0.11 V, and PAD draws -0.43 uA on the drain-source netlist and -3.8 uA on the cut netlist, against
+4.2 nA on a sweep in 0.5 mV steps (cut netlist) and 4.4 nA on one in 9.375 mV steps (drain-source
+netlist; batch ngspice, 2026-12-21).
+On the cut netlist a sweep from its own operating point at 0 V in 4.6875 mV steps reached the same
+-3.8 uA, so the step, not a worker's history, leads there. The two levels fall inside a [GND Clamp]
+interval whose check passes under the 2 uA floor, and no row carries them; no check detects a
+second solution that no other sweep revisits.
+
 ## 7. Staged driver
 
 The pad's driver turns on in segments, and each segment is modelled as its own stage under
@@ -407,39 +476,43 @@ A segment belongs to the mode when its gates are at their on level in an operati
 first corner, for OUT low (pull-down) and OUT high (pull-up). The pull-down and pull-up of the
 analog mux, which also reach PAD, have no bus index and form no segment.
 
-Every corner has three decks, each with its own worker group:
+Every DC state and transient of a corner runs on one netlist, with 0 V sources in series with
+every segment's drains; section 6.1 lists the decks. A segment's [Pulldown] is the current into its
+drains, pull-down and pull-up together, with OUT low and every segment following OUT, less the same
+current with the driver off; its [Pullup] is the same with OUT high. The segments' tables therefore
+read the whole pad's three DC states, each segment at its own drain sources, and every table of the
+mode comes from the same sweeps. Taken at the segment's own drains, the table is not the small
+difference of two clamp currents. At PAD 6.9 V at tt the pull-up drains of s2 and s3 carried 0.69 A
+and 0.90 A through their drain diodes with their gates off. Both sides count because s1's pull-down
+and pull-up share a series resistor: with OUT low its pull-up drains carried 0.50 mA at 6.9 V
+against 6.17 mA with the driver off. Each segment table has its own grid, chosen as in section 3.
 
-| deck | netlist | serves |
-|---|---|---|
-| whole pad | as simulated (section 2) | the whole pad's DC states and the thresholds |
-| segments | every segment gate cut in `sky130_fd_io__gpiov2_opath` and driven from its own net through a VCVS referred to its off rail; 0 V sources in series with every segment's drains | the segments' DC states |
-| transient | 0 V sources in series with every segment's drains | the four 50-ohm edges and C_comp |
-
-A cut gate follows its driver at a gain of 1 and is held off at 0, set by `alter` before each
-request. A segment's DC states are OUT low and OUT high with its own gates following and every
-other segment's held off. The groups keep their own histories because at ss the pad has two DC
-solutions near 0 V with the driver off. A driver-off sweep that followed segment states on the same
-worker gave 3.8 uA at 0.136 V where a sweep from its own operating point gave 4 nA (runs of
-2026-12-20).
-
-A segment's [Pulldown] is the current into its drains, pull-down and pull-up together, with OUT low
-and the segment alone driven, less the same current with the driver off; its [Pullup] is the same
-with OUT high. Taken at the segment's own drains, the table is not the small difference of two clamp
-currents. At PAD 6.9 V at tt the pull-up drains of s2 and s3 carried 0.69 A and 0.90 A through
-their drain diodes with their gates off. Both sides count because s1's pull-down and pull-up share
-a series resistor: with OUT low its pull-up drains carried 0.50 mA at 6.9 V against 6.17 mA with the
-driver off. Each segment table has its own grid, chosen as in section 3.
+Until commit e2af799 a segment's tables came from states of their own, with the segment alone
+following OUT and every other segment's gates cut behind a VCVS and held off, as plan section 7
+describes. With PAD forced, s2 and s3 reach PAD directly and s1 through its own resistor and the
+resistor `res250only_small`, which only the weak s0, off in DM 110, shares with it, so the two readings differ
+only where the simulator's solution does: against the characterisation of commit e2af799 the
+segment tables moved by at most 0.39 of the interpolation bound (s2's [Pulldown] at PAD 4.99 V at
+ss; 0.14 at ff and 0.03 at tt), and the rows of s1's, s2's and s3's [Pullup] fell from 28, 39 and
+39 to 27, 38 and 38. The flow test `test_segment_pulldown_matches_a_direct_run` holds s3's
+[Pulldown] at PAD 1.65 V at tt against a direct run of s3 alone on the cut netlist, to 1%. In a
+group where two segments that are on share a series resistor (s0 and s1 in the weak and mixed
+groups) the two readings differ, and the sum of the segments' own drains is the one that adds up to
+the whole pad's drive.
 
 The segment tables were compared with the whole pad's at the whole pad's rows, as the ratio of
-their sum's error to the whole table's interpolation bound. Away from the two rows where the whole
-table's current is near zero, the sum agreed within 0.99 of the bound at every corner. The worst points are the rows where the whole table's current is near zero and
-its bound is the 2 uA floor: there the three interpolated segment tables each carry an
-interpolation error of up to their own floor. This is a miss, listed in `signoff/pending`.
+their sum's error to the whole table's interpolation bound. Away from the row at 0 V, the sum
+agreed within 0.94 of the bound at every corner. The worst point of [Pulldown] is its 0 V row,
+where the whole table's current is near zero and its bound is the 2 uA floor: there the whole pad's
+current less the driver-off current holds the currents of devices other than the segments' drains,
+and the three interpolated segment tables each carry an interpolation error of up to their own
+floor. This is a miss, listed in `signoff/pending`. The run of commit e2af799, whose segment states
+were their own, is given beside it.
 
-| table | tt | ss | ff |
-|---|---|---|---|
-| [Pulldown], worst at 0 V | 0.95 | 2.10 | 0.87 |
-| [Pullup], worst at -4.7 mV | 1.38 | 1.46 | 1.26 |
+| table | tt | ss | ff | commit e2af799: tt, ss, ff |
+|---|---|---|---|---|
+| [Pulldown], worst at 0 V | 1.25 | 2.33 | 0.80 (at 28 mV) | 0.95, 2.10, 0.87 |
+| [Pullup], worst at -4.7 mV | 0.89 | 0.78 | 0.74 (at 6.75 V) | 1.38, 1.46, 1.26 |
 
 ### 7.1 Switching functions
 

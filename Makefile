@@ -6,13 +6,13 @@ JOBS  ?= $(shell nproc)
 
 GADRIVE = $(BUILD)/gadrive
 
-.PHONY: all check setup compile unit sample flow confirm-all flow-test signoff signoff-any release report peers-test bench clean
+.PHONY: all check setup compile unit sample flow confirm-all flow-test merge-test signoff signoff-any release report peers-test bench clean
 
 # main job: the flow at every corner, sign-off, the released file and the report
 all: setup compile flow confirm-all signoff-any release report
 
 # tests: build, unit tests, the CI sample, sign-off and the report
-check: setup compile unit peers-test sample flow-test signoff release report
+check: setup compile unit peers-test sample flow-test signoff merge-test release report
 
 setup:
 	sh tools/setup.sh
@@ -30,6 +30,10 @@ peers-test:
 # C_comp and [Ramp] of the sample against a second calculation
 flow-test:
 	.venv/bin/python -m pytest -q tests/flow
+
+# a merge figure of the sign-off's merge bench against a direct run
+merge-test:
+	.venv/bin/python -m pytest -q tests/merge
 
 # the CI sample: push-pull fast (DM 110, SLOW 0) at tt, ss and ff
 sample flow:

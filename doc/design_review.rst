@@ -309,9 +309,10 @@ sections 5 and 6 name.
 5. Findings of the fourth review
 ================================
 
-Finding 5 of the fourth review, on the full run's budget, is entered below. Its figures come from
-the runs that ``doc/gadrive.md`` section 6.2 and README section 5 name. Findings 1 to 4 belong to
-the merge check of drive groups, which is not built yet.
+Findings 1 to 4 of the fourth review, on the merge check of drive groups, and finding 5, on the
+full run's budget, are entered below. Their figures come from the runs that ``doc/gadrive.md``
+sections 6.2 and 9.3 and README section 5 name. The merge check is built for a pair at a corner;
+the run over every candidate is not, and finding 1's fix waits for it.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +323,41 @@ the merge check of drive groups, which is not built yet.
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - Merged members were never played back: gpiov2_dm6_analog_en_fast merges into
+       gpiov2_dm6_fast at ff while 0.9 of the crossing bound away on the 50-ohm fixtures, and the
+       staged model is 0.94 of the bound from the first member on 50 ohm to VDDIO/2.
+     - high
+     - Not built: a merged model claims every member's vectors, and playback runs each member's
+       canonical vector on the held-out loads and DC points. It stands in ``signoff/pending``
+       (``gadrive:plan:grouping``) with the run over every candidate; no merge is made before it.
+     - Open.
+   * - 2
+     - The merge check could not see a weak side: a member 35% weaker passes 5% or 0.2 mA at 1 kohm
+       (0.57 mA).
+     - high
+     - A DC point of a weak side is bounded by 5% or 2 uA, the model type's own bound.
+     - Unit test ``MergeBounds.WeakSideThirtyFivePercentWeakerIsSplitAtOneKohm`` (7 times the
+       bound with the weak floor, inside the bound with the strong one) and
+       ``MergeBounds.WeakFloorJustInsideAndJustPast``.
+   * - 3
+     - CI no longer fit its 60 minutes with the temperature search, five-temperature edges, the merge
+       pair and a staged push-pull slow at tt.
+     - high
+     - CI checks two fixed pairs at tt as the sign-off bench ``merge``, reading the first member's
+       figures from its characterisation and stopping a member at its first miss; the DC cost per
+       group fell from 184,464 to 66,086 Newton iterations (finding 5).
+     - The clean-clone CI run of README section 5 with its wall time; spec row
+       ``merge_slow_pair_splits``; unit tests ``MergeDecision.DcMissRunsNoTransient`` and
+       ``MergeDecision.CrossingMissStopsBeforeTheNextFixture``.
+   * - 4
+     - CI could write a merge at a corner it never checked: a tt-only decision merges the mux member,
+       and the released file lists it under the max column.
+     - medium
+     - A member joins its first member's group only when its decision agrees at every corner at
+       which the group is written; CI's tt decisions are figures in ``build/trace/merges.json``.
+     - Unit tests ``MergeDecision.DecisionAtFewerCornersIsNotAMerge`` and
+       ``MergeDecision.MissAtOneCornerOnlyStaysSplit``.
    * - 5
      - At least 35 drive groups remain, and one staged push-pull group cost about 25 CPU minutes
        at three corners, three quarters of it DC: about 15 CPU hours for the full run. The DC

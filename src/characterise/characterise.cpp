@@ -33,6 +33,48 @@ double highest_vddio() {
   return highest;
 }
 
+LoadPoint load_point(const std::vector<double>& pad, const std::vector<double>& current,
+                     double r_load, double v_term) {
+  if (pad.size() < 2 || pad.size() != current.size())
+    throw std::runtime_error("a load point needs two simulated levels or more");
+  if (!(r_load > 0)) throw std::runtime_error("a load point needs a positive load");
+  // the current the source supplied less the load's, linear between levels
+  auto excess = [&](size_t k) {
+    if (!std::isfinite(current[k])) throw std::runtime_error("a load point's current is not a number");
+    return current[k] - (v_term - pad[k]) / r_load;
+  };
+  std::vector<LoadPoint> roots;
+  for (size_t k = 0; k < pad.size(); ++k) {
+    if (k > 0 && !(pad[k] > pad[k - 1])) throw std::runtime_error("load point levels are not increasing");
+    const double a = excess(k);
+    if (a == 0) roots.push_back({pad[k], (v_term - pad[k]) / r_load});
+    if (k + 1 == pad.size()) break;
+    const double b = excess(k + 1);
+    if (a * b < 0) {
+      const double level = pad[k] + a / (a - b) * (pad[k + 1] - pad[k]);
+      roots.push_back({level, (v_term - level) / r_load});
+    }
+  }
+  if (roots.size() != 1) {
+    char text[160];
+    std::snprintf(text, sizeof text,
+                  "%zu load points for %.6g ohm to %.6g V on the simulated levels, not one",
+                  roots.size(), r_load, v_term);
+    throw std::runtime_error(text);
+  }
+  return roots.front();
+}
+
+std::string dc_point_name(double r_load, size_t termination, double data) {
+  static const char* const terminations[] = {"gnd", "half", "vddio"};
+  if (termination > 2) throw std::runtime_error("a DC point's termination is gnd, half or vddio");
+  if (!(r_load > 0)) throw std::runtime_error("a DC point needs a positive load");
+  char text[80];
+  std::snprintf(text, sizeof text, "%gohm_%s_%s", r_load, terminations[termination],
+                data > 0.5 ? "high" : "low");
+  return text;
+}
+
 void write_json_atomic(const std::string& path, const json& data) {
   write_text(path, data.dump(1) + "\n");
 }
@@ -967,6 +1009,26 @@ void characterise(const CharacteriseOptions& options) {
           json{{"op", "loads"}, {"data", data}, {"enable", run.enable_on}, {"r_load", 50.0},
                {"v_term", {0.0, run.corners[c].vddio}}});
   auto level_replies = run.pool.run(level_requests);
+  // the DC playback points of the model type, the merge check's DC figures,
+  // solved on the driven states' simulated PAD currents
+  auto dc_points = [&](size_t c) {
+    json points = json::array();
+    for (State state : {driving_low, driving_high})
+      for (double r_load : io_strong_loads)
+        for (size_t j = 0; j < 3; ++j) {
+          const double v_term = run.corners[c].vddio * static_cast<double>(j) / 2;
+          std::vector<double> pads, currents;
+          for (const auto& [key, current] : run.curves[c][state].at("")) {
+            pads.push_back(volts_of(key));
+            currents.push_back(current);
+          }
+          const LoadPoint point = load_point(pads, currents, r_load, v_term);
+          points.push_back({{"name", dc_point_name(r_load, j, run.data_of(state))},
+                            {"current", point.current},
+                            {"pad", point.pad}});
+        }
+    return points;
+  };
   // fixture_level(c, data, to_vddio)
   auto fixture_level = [&](size_t c, double data, double v_term_share) {
     const json& reply = level_replies[2 * c + (data > 0.5 ? 1 : 0)];
@@ -1134,6 +1196,7 @@ void characterise(const CharacteriseOptions& options) {
                     {"admittance_real", ac.at("admittance_real")},
                     {"admittance_imag", imag}, {"level", corner.vddio / 2}}},
         {"edges", edge_results[c]},
+        {"dc_points", dc_points(c)},
         {"segments", segment_results(c)},
         {"thresholds", thresholds},
     };

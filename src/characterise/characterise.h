@@ -95,4 +95,26 @@ nlohmann::json edge_request(double enable_on, double data_from,
 // table ranges shared by every corner: -VDDIO to 2 VDDIO of the highest VDDIO
 double highest_vddio();
 
+// The I/O strong DC playback loads: each resistance to GND, VDDIO/2 and
+// VDDIO at both data levels, 24 points. The characterisation keeps the
+// transistor pad's current at each, solved on its driven states' simulated
+// PAD currents, as the merge check's DC figures.
+inline const std::vector<double> io_strong_loads = {25.0, 100.0, 330.0, 1000.0};
+
+// Where a load r_load to v_term meets a pad whose forced PAD levels (pad,
+// increasing) drew current into PAD, linear between levels: the PAD level
+// and the current from the load into PAD. No crossing or more than one on
+// the levels, a load that is not positive, levels that do not increase or a
+// current that is not a number fails.
+struct LoadPoint {
+  double pad     = 0;
+  double current = 0;
+};
+LoadPoint load_point(const std::vector<double>& pad, const std::vector<double>& current,
+                     double r_load, double v_term);
+
+// a DC point's name: resistance, termination (gnd, half or vddio) and data
+// level, as 25ohm_half_high
+std::string dc_point_name(double r_load, size_t termination, double data);
+
 }  // namespace gadrive::characterise

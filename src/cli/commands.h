@@ -116,5 +116,6 @@ int run_ibis_json(const Arguments& arguments);
 int run_benchmark(const Arguments& arguments);
 int run_trace(const Arguments& arguments);
 int run_confirm(const Arguments& arguments);
+int run_merge(const Arguments& arguments);
 
 }  // namespace gadrive::cli

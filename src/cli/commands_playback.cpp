@@ -37,8 +37,8 @@ constexpr double agreement_fraction = 0.005;
 constexpr double agreement_floor    = 2e-6;
 
 // I/O strong DC loads
-const std::vector<double> strong_loads = {25.0, 100.0, 330.0, 1000.0};
-constexpr size_t          minimum_dc_points = 24;
+const std::vector<double>& strong_loads = characterise::io_strong_loads;
+constexpr size_t           minimum_dc_points = 24;
 
 std::string environment(const char* name) {
   const char* value = std::getenv(name);

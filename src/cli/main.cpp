@@ -19,6 +19,7 @@ int main(int argc, char** argv) {
       {"netlist", gadrive::cli::run_netlist},
       {"trace", gadrive::cli::run_trace},
       {"confirm", gadrive::cli::run_confirm},
+      {"merge", gadrive::cli::run_merge},
       {"characterise", gadrive::cli::run_characterise},
       {"write", gadrive::cli::run_write},
       {"playback", gadrive::cli::run_playback},

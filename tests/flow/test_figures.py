@@ -6,10 +6,13 @@ import math
 import os
 import re
 import subprocess
-import tempfile
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from batch_support import batch_ngspice, crossing  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -45,29 +48,6 @@ def ccomp_typ():
     line = re.search(r"^C_comp\s+(\S+)", ibis_model_block(), re.MULTILINE)
     assert line, "C_comp missing"
     return number(line.group(1))
-
-
-# a deck run by batch ngspice in a folder of its own: its output, and the
-# text of the file its wrdata wrote when one is named
-def batch_ngspice(deck, written=None):
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set ngbehavior=spe\n")
-        Path(folder, "deck.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                             text=True)
-        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-        return run.stdout, Path(folder, written).read_text() if written else None
-
-
-# first crossing of level after start, by straight lines between samples
-def crossing(time, value, level, start):
-    for k in range(1, len(time)):
-        if time[k] < start:
-            continue
-        a, b = value[k - 1] - level, value[k] - level
-        if a == 0 or a * b < 0 or b == 0:
-            return time[k - 1] + (time[k] - time[k - 1]) * a / (a - b) if a != b else time[k]
-    raise AssertionError(f"level {level} never crossed")
 
 
 @pytest.mark.parametrize("edge, keyword", [("rise_gnd", "dV/dt_r"), ("fall_vddio", "dV/dt_f")])
@@ -239,6 +219,39 @@ print vsense#branch v(pad_n)
     direct = values[0] - values[1]
     assert direct > 1e-4, direct
     assert abs(current - direct) <= 0.01 * abs(direct), (level, current, direct)
+
+
+# One DC playback point that the characterisation solved on the driven
+# state's simulated PAD currents, 25 ohm to VDDIO/2 with OUT low at tt,
+# against an operating point of the characterised deck with that load.
+def test_dc_point_matches_an_operating_point():
+    result = json.loads((BUILD / "char" / "tt" / f"{MODEL}.json").read_text())
+    points = {point["name"]: point for point in result["dc_points"]}
+    assert len(points) == 24, sorted(points)
+    point = points["25ohm_half_low"]
+    deck = (BUILD / "run" / "char" / "tt" / "fixture.sp").read_text()
+    control = """
+.control
+set num_threads=1
+optran 1 0 0 10n 1u 0
+alter rforce = 1e12
+alter rload = 25
+alter vterm dc = 1.65
+alter venable dc = -1.8
+alter vdata dc = -1.8
+op
+print v(pad_n)
+.endc
+"""
+    assert "\n.end\n" in deck
+    deck = deck.replace("\n.end\n", "\n" + control + ".end\n", 1)
+    stdout, _ = batch_ngspice(deck)
+    pads = [float(v) for v in re.findall(r"v\(pad_n\) = (\S+)", stdout)]
+    assert len(pads) == 1, stdout[-2000:]
+    direct = (1.65 - pads[0]) / 25
+    assert direct > 10e-3, direct
+    assert abs(point["current"] - direct) <= 0.01 * direct, (point, direct)
+    assert abs(point["pad"] - pads[0]) <= 0.01 * pads[0], (point, pads[0])
 
 
 # The segment tables add up to the whole pad's at its rows within the

@@ -33,7 +33,7 @@ then run.
 | command | what it does |
 |---|---|
 | `make all` | the main job: netlist, trace, characterisation at tt, ss and ff, confirm of every group, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
-| `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff), `signoff run signoff/gpiov2.toml` and `build/release/gpiov2.ibs` |
+| `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff), `signoff run signoff/gpiov2.toml`, a merge figure of the sign-off against a direct run, and `build/release/gpiov2.ibs` |
 | `make bench` | not part of the others: gadrive's DC tables at tt against the fixed-grid batch method, with both CPU times (section 6) |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and its own wall time.
@@ -45,7 +45,7 @@ venv, and stops with a message when a machine tool is missing.
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off. It runs the playback, edges, table agreement, thresholds, confirm and peer benches at each corner and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
+| `signoff` | the project's sign-off. It runs the playback, edges, table agreement, thresholds, confirm and peer benches at each corner and the merge bench at tt, and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
 | ngspice 45 and libngspice | every simulation, through `sharedspice.h` (found by pkg-config) |
 | the sky130A kit in `$PDK_ROOT` | the pad netlist and the device models |
 | cmake, g++, ccache, GoogleTest, nlohmann-json, OpenSSL's libcrypto | the build and the unit tests (Debian packages; libcrypto gives the reference cache's SHA-256); every compile goes through ccache, kept in `build/ccache`, so that a planted fault's copy rebuilds only the file its patch changes |
@@ -69,7 +69,8 @@ Each step writes under `build/` and the next reads only that.
 | netlist | `gadrive netlist` | `build/netlist/<cell>.spice` (the cell's hierarchy, verbatim), `widths.json`, `report.md` |
 | trace | `gadrive trace` | `build/trace/modes.json` (pins, groups and their levels), `report.md`, and one mode file a group in `build/trace/modes/` |
 | confirm | `gadrive confirm [--corner C] [--groups G,G]` (a signoff bench) | the tracer's levels against whole-pad operating points (`doc/gadrive.md` section 10), `build/trace/confirm.json` |
-| characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json`, the shared grid `build/char/<model>.grid.json` |
+| characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json` (tables, C_comp, edges, thresholds and the 24 DC playback points of the transistor pad), the shared grid `build/char/<model>.grid.json` |
+| merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` (`doc/gadrive.md` section 9.3) |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures of the top model's tables and of the scheduled models' summed tables on stdout, `build/playback/<C>/<model>.json` |
 | edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the five held-out loads of `decks/loads_io_strong.txt`, the end of every extracted Ku and Kd, `build/edges/<C>/<model>.json` and its traces |
@@ -125,26 +126,28 @@ same figures for its kept columns.
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit eb0b257, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21), passed in 3805 s (63.4 minutes),
-past the CI limit of 60 minutes, which stands in `signoff/pending`. The machine was otherwise
-quiet until the sign-off's spec rows, during which two characterisations of section 6 used four
-other cores. `gadrive trace` took 20.8 s. The characterisation took 27.3 minutes of wall time,
-and its workers, at most two alive, used 3201 CPU seconds (53.3 minutes) for 228,805 Newton
-iterations, 14.0 ms of CPU an iteration, with 31 deck loads and a peak resident memory of 1261
-MB. `signoff run` reported 1040 s for its spec rows (the confirm bench among them) and 412 s for
-the ten planted faults, and its sign-off line was SIGNOFF PASS, with the rows of
-`signoff/pending` printed after it. The released file of that run is `doc/samples/gpiov2.ibs`.
+`.ci/run` on a clean clone of commit 022e4e8, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21), passed in 2915 s (48.6 minutes),
+within the CI limit of 60 minutes. The machine was not quiet: for most of the run a one-core
+benchmark and characterisations of five and six cores ran on the other six cores. `gadrive trace`
+took 22.1 s. The characterisation took 13.6 minutes of wall time, and its workers, at most two
+alive, used 1531 CPU seconds (25.5 minutes) for 108,901 Newton iterations, 14.1 ms of CPU an
+iteration, with 18 deck loads and a peak resident memory of 1258 MB. Its DC tables took 66,086
+iterations (lattices 25,771 and walks 40,315, the thresholds' walk among them), against 183,602 in
+the CI run of commit 5298ad4 (`doc/gadrive.md` section 6.2). `signoff run` reported 1012 s for its
+spec rows (the confirm bench among them) and 419 s for the ten planted faults, and its sign-off
+line was SIGNOFF PASS, with the rows of `signoff/pending` printed after it. The released file of
+that run is `doc/samples/gpiov2.ibs`.
 
-The two runs before it on the same day and machine are listed below. The written and released
-files of the runs of commits 33b83af and eb0b257 were byte-identical to each other and to a local
-run with `--jobs 8`.
+The three runs before it on the same day and machine are listed below. The pool repair asks for a
+second measurement on another day or machine; it is not made, and stands in `signoff/pending`.
 
 | commit | wall time | characterisation CPU (iterations, CPU an iteration) | spec rows | faults | conditions |
 |---|---|---|---|---|---|
 | 7a64bca, before the pool's bound | 3151 s | 43.4 min (227,943, 11.4 ms), 30 live workers | 896 s | 367 s | quiet |
 | 33b83af | 3749 s | 53.1 min (228,805, 13.9 ms), 2 live workers | 1013 s | 441 s | a one-core benchmark beside it for 15 minutes |
 | eb0b257 | 3805 s | 53.3 min (228,805, 14.0 ms), 2 live workers | 1040 s | 412 s | as above |
+| 022e4e8, the DC cost repair | 2915 s | 25.5 min (108,901, 14.1 ms), 2 live workers | 1012 s | 419 s | other cores busy, as above |
 
 ## 6. Benchmark
 
@@ -152,9 +155,10 @@ The tracer's run on the whole pad is a benchmark, not a timed test: 14.4 to 15.7
 for 16,384 vectors (`doc/gadrive.md` section 9.4).
 
 The characterisation of the CI sample (push-pull fast at tt, ss and ff) bounds its live workers
-by `--jobs`. Its runs of commits 33b83af and eb0b257, whose characterisation code is the same,
-are listed below; the figures are those that the cost report prints (`doc/gadrive.md` section
-6.1).
+by `--jobs`. Its runs are listed below; the figures are those that the cost report prints
+(`doc/gadrive.md` section 6.1). The first four ran the method of commits 33b83af to e2af799, which
+swept ten DC states a corner; the last two the method of commit 022e4e8, which sweeps three
+(`doc/gadrive.md` section 6.2).
 
 | run | wall time | CPU | Newton iterations | CPU an iteration | deck loads | peak resident memory |
 |---|---|---|---|---|---|---|
@@ -162,30 +166,35 @@ are listed below; the figures are those that the cost report prints (`doc/gadriv
 | `--jobs 3`, beside a sign-off run on three other cores, 2026-12-21 | 21.0 min | 52.3 min | 228,805 | 13.7 ms | 28 | 1807 MB |
 | `--jobs 2`, the CI run of commit 33b83af (section 5) | 27.0 min | 53.1 min | 228,805 | 13.9 ms | 31 | 1261 MB |
 | `--jobs 2`, the CI run of commit eb0b257 (section 5) | 27.3 min | 53.3 min | 228,805 | 14.0 ms | 31 | 1261 MB |
+| `--jobs 8`, commit 022e4e8, alone on this machine, 2026-12-21 | 4.5 min | 23.4 min | 108,901 | 12.9 ms | 13 | 4667 MB |
+| `--jobs 2`, the CI run of commit 022e4e8 (section 5) | 13.6 min | 25.5 min | 108,901 | 14.1 ms | 18 | 1258 MB |
 
-The four runs wrote byte-identical results. Before the bound, the CI run of commit 7a64bca kept
-30 loaded workers for the whole characterisation and took 22.6 minutes of wall time for 227,943
-iterations at 11.4 ms of CPU an iteration. The bound keeps memory within 2 GB at `--jobs 2`; it
-did not make an iteration cheaper on this machine, where a point of the batch sweeps below now
-costs about twice the CPU that the run of 2026-12-20 measured (90.2 s for three 199-point decks
-against 23.4 s for three 100-point decks).
+The first four runs wrote byte-identical results. The IBIS file written by the CI run of commit
+022e4e8 was byte-identical to that of a local run of the same method with `--jobs 6`. Before the bound, the
+CI run of commit 7a64bca kept 30 loaded workers for the whole characterisation and took 22.6
+minutes of wall time for 227,943 iterations at 11.4 ms of CPU an iteration. The bound keeps memory
+within 2 GB at `--jobs 2`; it did not make an iteration cheaper on this machine, where a point of
+the batch sweeps below now costs about twice the CPU that the run of 2026-12-20 measured (90.2 s
+for three 199-point decks against 23.4 s for three 100-point decks).
 
 `make bench` characterises the DC tables of push-pull fast at tt both ways, in one run on one
 core. The batch method is made to meet gadrive's interpolation bound the way its users would:
 three `ngspice -b` decks a round, one a drive state, each a uniform sweep of PAD from -VDDIO to
 2·VDDIO, whose step is halved from 0.1 V until every interval of every table passes the bound at
-its mid-point, every round's CPU counted. Its run of the code of commit c231f5e
+its mid-point, every round's CPU counted. Its run of the code of commit 022e4e8
 (`gadrive benchmark --corner tt --jobs 1`, 2026-12-21, `taskset -c 7`, while a CI run used two
-other cores) gave the figures below. The batch method met the bound after five rounds, at a
-6.25 mV step, with the worst mid-point of each round in [GND Clamp] near -0.53 V (139, 30.6, 7.36,
-1.82 and 0.455 times the bound).
+other cores and a characterisation five more) gave the figures below. The batch method met the
+bound after five rounds, at a 6.25 mV step, with the worst mid-point of each round in [GND Clamp]
+near -0.53 V (139, 30.6, 7.36, 1.82 and 0.455 times the bound).
 
 | figure | gadrive | batch method |
 |---|---|---|
-| CPU | 147.6 s | 784.2 s (90.2, 71.6, 106.0, 175.4 and 341.0 s by round) |
+| CPU | 162.4 s | 798.9 s (77.5, 73.0, 116.1, 193.3 and 339.1 s by round) |
 | rows of [Pulldown], [Pullup], [GND Clamp], [POWER Clamp] | 30, 31, 43, 36 | 1585, 1585, 1057, 529 |
 | points swept a state | | 6,143 |
 
-The ratio of batch to gadrive CPU is 5.31, past the goal of 2, and the batch tables hold 34 times
+The ratio of batch to gadrive CPU is 4.92, past the goal of 2, and the batch tables hold 34 times
 gadrive's rows, each over the IBIS limit of 100. At the voltages that both grids hold the tables
-agree within 0.0045 of the interpolation bound.
+agree within 0.0045 of the interpolation bound. The run of commit c231f5e, before the sweeps' first
+Newton attempt was held to 200 iterations (`doc/gadrive.md` section 1), gave 147.6 s against
+784.2 s, a ratio of 5.31.

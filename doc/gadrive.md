@@ -431,17 +431,32 @@ iterations fewer a sweep at ss and 4,400 to 6,200 more at ff, where gmin steppin
 1e10 ohm shunt on every node (`rshunt`) moved the ss OUT-low current at PAD 1.46 V by 0.11% and
 saved 165 of 2,485 iterations.
 
-The characterisation of the new method (`--jobs 8` on this machine, 2026-12-21) took 108,901 Newton
-iterations and 23.4 CPU minutes in all, against 228,805 and 58.8 for the run of commit e2af799:
+The characterisation of the new method took 108,901 Newton iterations in all, against 228,805 for
+the run of commit e2af799, in a local run with `--jobs 8` (23.4 CPU minutes against 58.8) and in
+the clean-clone CI run of commit 022e4e8 on two cores (README section 5), whose cost report gives:
 
 | item | iterations | CPU min |
 |---|---|---|
-| DC lattices, 18 `dc` commands, 2,634 points | 25,771 | 5.1 |
-| DC walks, 18 `dc` commands, 6,398 points, the thresholds' walk among them | 40,315 | 8.1 |
-| the 50-ohm fixtures' DC levels, 12 operating points | 5,030 | 1.1 |
-| the substitution effect at tt, 4 sweeps | 5,380 | 1.0 |
-| twelve 50-ohm edges | 30,269 | 6.7 |
-| C_comp, the segments' gate levels and 13 deck loads | 2,136 | 1.4 |
+| DC lattices, 18 `dc` commands, 2,634 points | 25,771 | 5.8 |
+| DC walks, 18 `dc` commands, 6,398 points, the thresholds' walk among them | 40,315 | 8.8 |
+| the 50-ohm fixtures' DC levels, 12 operating points | 5,030 | 1.2 |
+| the substitution effect at tt, 4 sweeps | 5,380 | 1.1 |
+| twelve 50-ohm edges | 30,269 | 7.0 |
+| C_comp, the segments' gate levels and 18 deck loads | 2,136 | 1.6 |
+| total | 108,901 | 25.5 |
+
+That CI run took 48.6 minutes of wall time, counted from its log and its files' times below.
+
+| item | wall time |
+|---|---|
+| set-up, build, unit and peer tests | 9.3 min |
+| trace | 0.4 min |
+| characterisation, `--jobs 2` | 13.6 min |
+| write and flow tests | 1.1 min |
+| sign-off spec rows | 16.9 min |
+| sign-off planted faults | 7.0 min |
+| release and report, and the sign-off's own steps between | 0.3 min |
+| total | 48.6 min |
 
 One weakness was found on the way and stands in `signoff/pending`. At ss with the driver off, a
 walk in 4.6875 mV steps lands on a second solution at PAD 0.1359 and 0.1406 V: the input buffer's
@@ -613,14 +628,16 @@ and sign-off run of the same commit gave the same figures.
 
 | figure, worst ratio (crossings or points) | tt | ss | ff |
 |---|---|---|---|
-| staged, own fixtures | 0.018 (12) | 0.024 (12) | 0.015 (12) |
+| staged, own fixtures | 0.018 (12) | 0.024 (12) | 0.014 (12) |
 | staged, five held-out loads | 0.84 (30) | 1.08 (30) | 0.94 (30) |
 | single stage, own fixtures | 0.005 (12) | 0.038 (12) | 0.012 (12) |
 | single stage, five held-out loads | 3.40 (30) | 3.28 (30) | 4.77 (30) |
-| end of every Ku and Kd | 0.13 (32) | 0.29 (32) | 0.49 (32) |
+| end of every Ku and Kd | 0.13 (32) | 0.37 (32) | 0.49 (32) |
 
 The worst end ratio is the top model's rising pull-up into 50 ohm to GND at tt (Ku 1.006), s3's
-rising pull-up at ss and s3's falling pull-down into 50 ohm to VDDIO at ff (Kd 0.975).
+rising pull-up into 50 ohm to GND at ss (Ku 0.982) and s3's falling pull-down into 50 ohm to VDDIO
+at ff (Kd 0.975). Since the segment tables read the whole pad's states (section 7), the ss end
+ratio rose from 0.29 and ff's own-fixture and line figures moved by 0.001 and 0.01.
 
 The worst ratio on each held-out load, staged and single stage, is listed below.
 
@@ -630,7 +647,7 @@ The worst ratio on each held-out load, staged and single stage, is listed below.
 | 10 pF to GND | 0.24 / 0.66 | 0.22 / 0.72 | 0.41 / 0.68 |
 | 33 ohm into 5 pF | 0.12 / 0.69 | 0.17 / 0.68 | 0.13 / 0.68 |
 | 75 ohm to VDDIO/2 with 3 pF | 0.34 / 2.84 | 0.49 / 3.28 | 0.54 / 3.99 |
-| 50-ohm 1 ns line into 5 pF, far end | 0.40 / 0.51 | 0.89 / 1.15 | 0.14 / 0.16 |
+| 50-ohm 1 ns line into 5 pF, far end | 0.40 / 0.51 | 0.89 / 1.15 | 0.15 / 0.16 |
 
 The staged model misses the falling 80% crossing into 50 ohm to VDDIO/2 at ss (1.08 of the
 bound). `gadrive release` therefore leaves the ss column out, the held-out rows of
@@ -818,9 +835,43 @@ the slew select as `fast` or `slow` where the group holds one level of it, the o
 name where it sits away from its active level, and every other pin high in the canonical vector by
 its name.
 
-The plan also keeps a candidate merge only if the two vectors' 50-ohm edges agree in a transient.
-That check is not built (`gadrive:plan:grouping` in `signoff/pending`), so the groups stand on
-their signatures alone.
+The signature holds the state of every pre-driver device and of the analog mux's switches on PAD,
+so it splits drivers that may be the same. Groups with the same fingers on at each data level are
+candidates for a merge: the pad's 105 drive groups fall into 23 such sets, and 82 of them are
+members other than their set's first. A set whose members differ in model type is refused with
+their names.
+
+`gadrive merge` checks a member against its set's first member (in canonical order), never
+against another member, on the whole pad at the member's canonical vector, on the figures of the
+model type (plan section 9), corner by corner with tt first:
+
+| figure | bound | runs |
+|---|---|---|
+| the 24 DC playback points of the I/O model type (25, 100, 330 ohm and 1 kohm to GND, VDDIO/2 and VDDIO, both data levels) | 5% of the first member's current or 0.2 mA (2 uA on a weak side) | one run with C_comp and the 50-ohm fixtures' DC levels |
+| C_comp, driver off, PAD at VDDIO/2, 10 MHz | 5% | |
+| the 20, 50 and 80% crossings of the four 50-ohm fixtures, from the OUT edge, between the pad's own DC levels | 5% of the first member's time or 2 ps | a second run, only when the DC points and C_comp agree |
+
+A member stops at its first miss, and its fixtures run one at a time, so a fixture after a missed
+one never runs. The first member's figures are read from its own characterisation (section 3),
+never simulated again: its C_comp, its four fixture waveforms with their start and DC levels, and
+the 24 DC points, which `gadrive characterise` solves at every corner on the driven states'
+simulated PAD currents (`dc_points` in the result: where the load line meets the currents at the
+simulated levels, linear between them) instead of simulating 24 loads more a corner, which cost
+19,651 Newton iterations in a run of 2026-12-21. The flow test
+`test_dc_point_matches_an_operating_point` holds the point of 25 ohm to VDDIO/2 with OUT low at tt
+against an operating point of the deck with that load. `build/trace/merges.json` holds every decision with its ratios by corner, where it split,
+its run count, the member's figures and deck folder and the first member's figures. A member
+joins its first member's group only when its decision agrees at every corner at which the group
+is written; a decision at fewer corners is a figure, not a merge.
+
+CI runs two fixed pairs at tt as the sign-off bench `merge`: gpiov2_dm6_analog_en_fast, expected
+to merge, printed with its figures, and gpiov2_dm6_slow, which must not (spec row
+`merge_slow_pair_splits`, 1 if the pair agrees). `make merge-test`, after the sign-off, holds the
+first pair's 50% falling crossing into 50 ohm to VDDIO against a transient of the same deck in
+batch ngspice. Not built yet, and standing in `signoff/pending` as `gadrive:plan:grouping`: the
+check over every candidate at every corner, which needs the first members characterised; the mode
+files and `modes.json` listing a merged group's members; the playback of every member's canonical
+vector; and reading the confirm step's result for the members.
 
 ### 9.4 Results on the pad
 

@@ -124,4 +124,10 @@ std::vector<std::vector<std::string>> candidate_sets(const std::vector<MergeGrou
 std::map<std::string, std::vector<std::string>> merged_members(
     const std::vector<MergeDecision>& decisions, const std::vector<std::string>& written);
 
+// The trace report with its section of merge decisions, replacing an
+// earlier one: each decision's ratios by corner (a dash where a figure was
+// not reached), where it split and its runs.
+std::string with_merge_section(const std::string& report, const std::vector<MergeDecision>& decisions,
+                               const std::vector<std::string>& written);
+
 }  // namespace gadrive::characterise

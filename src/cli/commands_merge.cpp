@@ -303,6 +303,7 @@ int run_merge(const Arguments& arguments) {
     for (const auto& corner : characterise::characterised_corners()) corners.push_back(corner.name);
   }
 
+  if (pairs.empty()) throw std::runtime_error("no candidate member: no two groups turn on the same fingers");
   MemberRuns runs(arguments, paths, jobs_of(arguments), pairs.front().second);
   std::vector<characterise::MergeDecision> decisions;
   json records = json::array();
@@ -354,6 +355,11 @@ int run_merge(const Arguments& arguments) {
       output, json{{"generator", "gadrive merge"}, {"corners", corners}, {"written", written},
                    {"reference_netlist", runs.reference_netlist()},
                    {"decisions", records}, {"merged", merged_json}});
+  const std::string report = paths.build + "/trace/report.md";
+  if (!std::filesystem::exists(report))
+    throw std::runtime_error(report + ": missing; run gadrive trace first");
+  write_text(report, characterise::with_merge_section(characterise::read_text(report), decisions,
+                                                      written));
   std::cerr << "gadrive merge: " << decisions.size() << " members, " << merged.size()
             << " merges covering every written corner, " << output << "\n";
   return 0;

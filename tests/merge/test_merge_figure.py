@@ -25,7 +25,7 @@ def decision():
 
 # The member's 50% falling crossing into 50 ohm to VDDIO at tt, as the merge
 # check recorded it, against a transient of the same deck in batch ngspice
-# with a 25 ps step for 16 ns. The rising and falling 50% crossings into that
+# with a 50 ps step for 16 ns. The rising and falling 50% crossings into that
 # fixture differ by far more than the 2% allowed, so a swapped edge fails.
 def test_falling_half_crossing_matches_a_direct_run():
     record = decision()["member_runs"]["tt"]
@@ -46,7 +46,7 @@ alter vterm dc = {vddio!r}
 alter venable dc = {-vccd!r}
 alter vdata dc = 0
 alter @vedge[pulse] = [ 0 {-vccd!r} 1n 100p 100p 1 2 ]
-tran 25p 16n 0 25p
+tran 50p 16n 0 50p
 wrdata fall.txt v(pad_n) v(data_n)
 .endc
 """

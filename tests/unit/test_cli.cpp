@@ -156,6 +156,20 @@ TEST(Cli, OnlyTablesNeedsACornerAndNoOtherWord) {
   }), "missing; run gadrive trace first"));
 }
 
+// ---------------------------------------------------------------------------
+// Merge step
+// ---------------------------------------------------------------------------
+
+TEST(Cli, MergeNeedsTheTracersGroupsAndTakesOnlyItsOptions) {
+  const std::string build = fresh_folder("cli", "merge");
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::run_merge(cli::Arguments({"--build", build, "--corner", "tt"}));
+  }), "modes.json: missing; run gadrive trace first"));
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::run_merge(cli::Arguments({"--build", build, "--mode", "x.json"}));
+  }), "--mode"));
+}
+
 
 // ---------------------------------------------------------------------------
 // Release

@@ -391,3 +391,29 @@ TEST(MergeLoadPoint, DcPointNames) {
 }
 
 }  // namespace
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// The trace report's section
+// ---------------------------------------------------------------------------
+
+TEST(MergeReport, SectionReplacesAnEarlierOneAndDashesWhatWasNotReached) {
+  Fake fake = three_corners({"a", "b"});
+  fake.figures["b"]["tt"].dc[0].current *= 1.2;
+  const auto split = characterise::check_member("b", "a", {"tt"}, fake.source("b", "a"));
+  const std::string report = "# Trace report\n\n## 5. Receiver\n\ntext\n";
+  const std::string once   = characterise::with_merge_section(report, {split}, {"tt", "ss", "ff"});
+  EXPECT_EQ(once.find(report), 0u);
+  EXPECT_TRUE(contains(once, "| b | a | tt | 4 | - | - | split by dc at 25ohm_gnd_high | 1 |"));
+  EXPECT_TRUE(contains(once, "every written corner (tt, ss, ff)"));
+  // a second run replaces the section, and keeps what came before it
+  const auto agree = characterise::check_member("b", "a", {"tt"}, three_corners({"a", "b"}).source("b", "a"));
+  const std::string twice = characterise::with_merge_section(once, {agree}, {"tt"});
+  EXPECT_EQ(twice.find(report), 0u);
+  EXPECT_EQ(twice.find("## 6. Merge check"), twice.rfind("## 6. Merge check"));
+  EXPECT_FALSE(contains(twice, "split by dc"));
+  EXPECT_TRUE(contains(twice, "| b | a | tt | 0 | 0 | 0 | agrees | 4 |"));
+}
+
+}  // namespace

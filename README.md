@@ -70,7 +70,7 @@ Each step writes under `build/` and the next reads only that.
 | trace | `gadrive trace` | `build/trace/modes.json` (pins, groups and their levels), `report.md`, and one mode file a group in `build/trace/modes/` |
 | confirm | `gadrive confirm [--corner C] [--groups G,G]` (a signoff bench) | the tracer's levels against whole-pad operating points (`doc/gadrive.md` section 10), `build/trace/confirm.json` |
 | characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json` (tables, C_comp, edges, thresholds and the 24 DC playback points of the transistor pad), the shared grid `build/char/<model>.grid.json` |
-| merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` (`doc/gadrive.md` section 9.3) |
+| merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` and a section of `build/trace/report.md` (`doc/gadrive.md` section 9.3) |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures of the top model's tables and of the scheduled models' summed tables on stdout, `build/playback/<C>/<model>.json` |
 | edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the five held-out loads of `decks/loads_io_strong.txt`, the end of every extracted Ku and Kd, `build/edges/<C>/<model>.json` and its traces |
@@ -139,7 +139,7 @@ spec rows (the confirm bench among them) and 419 s for the ten planted faults, a
 line was SIGNOFF PASS, with the rows of `signoff/pending` printed after it. The released file of
 that run is `doc/samples/gpiov2.ibs`.
 
-The three runs before it on the same day and machine are listed below. The pool repair asks for a
+Every clean-clone CI run of that day on this machine is listed below. The pool repair asks for a
 second measurement on another day or machine; it is not made, and stands in `signoff/pending`.
 
 | commit | wall time | characterisation CPU (iterations, CPU an iteration) | spec rows | faults | conditions |
@@ -148,6 +148,7 @@ second measurement on another day or machine; it is not made, and stands in `sig
 | 33b83af | 3749 s | 53.1 min (228,805, 13.9 ms), 2 live workers | 1013 s | 441 s | a one-core benchmark beside it for 15 minutes |
 | eb0b257 | 3805 s | 53.3 min (228,805, 14.0 ms), 2 live workers | 1040 s | 412 s | as above |
 | 022e4e8, the DC cost repair | 2915 s | 25.5 min (108,901, 14.1 ms), 2 live workers | 1012 s | 419 s | other cores busy, as above |
+| 336f9b0, the merge check's first part (its bench at tt and `make merge-test` added) | 3393 s | 28.3 min (108,901, 15.6 ms), 2 live workers | 1234 s | 435 s | five one-core merge runs and a six-core build beside its characterisation |
 
 ## 6. Benchmark
 
@@ -198,3 +199,10 @@ gadrive's rows, each over the IBIS limit of 100. At the voltages that both grids
 agree within 0.0045 of the interpolation bound. The run of commit c231f5e, before the sweeps' first
 Newton attempt was held to 200 iterations (`doc/gadrive.md` section 1), gave 147.6 s against
 784.2 s, a ratio of 5.31.
+
+`gadrive merge` over the set of push-pull fast, the one set whose first member is characterised,
+at tt, ss and ff (one member a core, the code of commit 336f9b0, 2026-12-21): the six groups of the
+set would become four (the two analog-mux members agree with gpiov2_dm6_fast at every corner; the
+three SLOW members split at tt), in 36 runs and 39.0 CPU minutes, 7.8 a member (`doc/gadrive.md`
+section 9.3). The run over all 82 candidate members waits for their 23 first members'
+characterisation and stands in `signoff/pending`.

@@ -860,9 +860,30 @@ simulated levels, linear between them) instead of simulating 24 loads more a cor
 19,651 Newton iterations in a run of 2026-12-21. The flow test
 `test_dc_point_matches_an_operating_point` holds the point of 25 ohm to VDDIO/2 with OUT low at tt
 against an operating point of the deck with that load. `build/trace/merges.json` holds every decision with its ratios by corner, where it split,
-its run count, the member's figures and deck folder and the first member's figures. A member
+its run count, the member's figures and deck folder and the first member's figures, and section 6
+of `build/trace/report.md` lists the decisions' ratios by corner, a dash where a figure was not
+reached. A member
 joins its first member's group only when its decision agrees at every corner at which the group
 is written; a decision at fewer corners is a figure, not a merge.
+
+The set of push-pull fast, whose first member is the only characterised group, was checked at
+the three corners on 2026-12-21 (one `gadrive merge --corner all --jobs 1` a member, each on a core
+of its own, the code of commit 336f9b0):
+
+| member | tt: DC, C_comp, crossings | ss | ff | decision | runs | CPU |
+|---|---|---|---|---|---|---|
+| gpiov2_dm6_slow | 0.002, 0.000, 253 | | | split by the rising 80% crossing into 50 ohm to GND at tt | 2 | 1.96 min |
+| gpiov2_dm6_analog_en_fast | 0.44, 0.0002, 0.29 | 0.31, 0.0004, 0.06 | 0.53, 0.0001, 0.31 | agrees | 15 | 16.2 min |
+| gpiov2_dm6_analog_en_slow | 0.44, 0.0002, 251 | | | split as dm6_slow | 2 | 2.12 min |
+| gpiov2_dm6_analog_en_analog_sel_fast | 0.44, 0.0002, 0.28 | 0.31, 0.0004, 0.06 | 0.53, 0.0001, 0.32 | agrees | 15 | 16.7 min |
+| gpiov2_dm6_analog_en_analog_sel_slow | 0.44, 0.0002, 251 | | | split as dm6_slow | 2 | 2.02 min |
+
+SLOW splits its members by about 250 times the crossing bound at tt, after their DC points and
+C_comp agree, and the analog mux's switches on PAD (ANALOG_EN, ANALOG_SEL) do not split: their
+worst DC point is 25 ohm to VDDIO with OUT high (88 uA against 0.4 nA at tt, under the 0.2 mA
+floor). The six groups of the set would become four, at 39.0 CPU minutes for its five members,
+7.8 a member. The two mux members are not written as merged: a merged model claims every member's
+vectors, and the playback of a member's canonical vector is not built yet.
 
 CI runs two fixed pairs at tt as the sign-off bench `merge`: gpiov2_dm6_analog_en_fast, expected
 to merge, printed with its figures, and gpiov2_dm6_slow, which must not (spec row

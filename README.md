@@ -126,18 +126,18 @@ same figures for its kept columns.
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit 022e4e8, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21), passed in 2915 s (48.6 minutes),
-within the CI limit of 60 minutes. The machine was not quiet: for most of the run a one-core
-benchmark and characterisations of five and six cores ran on the other six cores. `gadrive trace`
-took 22.1 s. The characterisation took 13.6 minutes of wall time, and its workers, at most two
-alive, used 1531 CPU seconds (25.5 minutes) for 108,901 Newton iterations, 14.1 ms of CPU an
-iteration, with 18 deck loads and a peak resident memory of 1258 MB. Its DC tables took 66,086
-iterations (lattices 25,771 and walks 40,315, the thresholds' walk among them), against 183,602 in
-the CI run of commit 5298ad4 (`doc/gadrive.md` section 6.2). `signoff run` reported 1012 s for its
-spec rows (the confirm bench among them) and 419 s for the ten planted faults, and its sign-off
-line was SIGNOFF PASS, with the rows of `signoff/pending` printed after it. The released file of
-that run is `doc/samples/gpiov2.ibs`.
+`.ci/run` on a clean clone of commit 446774b, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21), passed in 3130 s (52.2 minutes),
+within the CI limit of 60 minutes, on an otherwise quiet machine. `gadrive trace` took 23.4 s. The
+characterisation took 13.7 minutes of wall time, and its workers, at most two alive, used 1510 CPU
+seconds (25.2 minutes) for 108,901 Newton iterations, 13.9 ms of CPU an iteration, with 18 deck
+loads and a peak resident memory of 1258 MB. Its DC tables took 66,086 iterations (lattices 25,771
+and walks 40,315, the thresholds' walk among them), against 183,602 in the CI run of commit 5298ad4
+(`doc/gadrive.md` section 6.2). `signoff run` reported 1096 s for its spec rows (the confirm and
+merge benches among them) and 420 s for the ten planted faults, and its sign-off line was SIGNOFF
+PASS, with the rows of `signoff/pending` printed after it; `make merge-test` took 32 s after it.
+The released file of that run, byte-identical to those of the runs of commits 022e4e8 and 336f9b0,
+is `doc/samples/gpiov2.ibs`.
 
 Every clean-clone CI run of that day on this machine is listed below. The pool repair asks for a
 second measurement on another day or machine; it is not made, and stands in `signoff/pending`.
@@ -149,6 +149,7 @@ second measurement on another day or machine; it is not made, and stands in `sig
 | eb0b257 | 3805 s | 53.3 min (228,805, 14.0 ms), 2 live workers | 1040 s | 412 s | as above |
 | 022e4e8, the DC cost repair | 2915 s | 25.5 min (108,901, 14.1 ms), 2 live workers | 1012 s | 419 s | other cores busy, as above |
 | 336f9b0, the merge check's first part (its bench at tt and `make merge-test` added) | 3393 s | 28.3 min (108,901, 15.6 ms), 2 live workers | 1234 s | 435 s | five one-core merge runs and a six-core build beside its characterisation |
+| 446774b | 3130 s | 25.2 min (108,901, 13.9 ms), 2 live workers | 1096 s | 420 s | quiet |
 
 ## 6. Benchmark
 

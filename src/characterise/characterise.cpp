@@ -174,6 +174,7 @@ struct Run {
   double              enable_off = 0;
   std::vector<StateDef>    states;
   std::vector<SegmentDeck> segments;    // the mode's segments
+  std::vector<std::string> drains;      // every segment's drain sources, in order
   // curves[corner][state][channel]: PAD's current under "", and each
   // segment's current into its drains under its name
   std::vector<std::vector<std::map<std::string, Curve>>> curves;
@@ -196,14 +197,15 @@ struct Run {
   // segments' tables read
   json state_request(State state, const std::string& op) const {
     json request = {{"op", op}, {"data", data_of(state)}, {"enable", enable_of(state)}};
-    if (!segments.empty()) {
-      std::vector<std::string> drains;
-      for (const auto& deck : segments)
-        for (const auto* list : {&deck.pulldown_drains, &deck.pullup_drains})
-          drains.insert(drains.end(), list->begin(), list->end());
-      request["save"] = drains;
-    }
+    if (!drains.empty()) request["save"] = drains;
     return request;
+  }
+
+  // keeps a segment whose drains the requests then save
+  void add_segment(const SegmentDeck& deck) {
+    segments.push_back(deck);
+    for (const auto* list : {&deck.pulldown_drains, &deck.pullup_drains})
+      drains.insert(drains.end(), list->begin(), list->end());
   }
 
   // a reply's currents by channel: PAD's, and each segment's pull-down and
@@ -785,6 +787,11 @@ std::vector<json> measure_thresholds(const Runner& run,
 // ---------------------------------------------------------------------------
 namespace {
 
+// a run with segment tables, whose states read the drain-source netlist
+bool staged_run(const CharacteriseOptions& options) {
+  return !options.segments.empty() && !options.tables_only;
+}
+
 // the run's corners and whole-pad states, and the decks of each corner
 void open_run(Run& run, const CharacteriseOptions& options, const std::string& folder) {
   if (options.mode.enable_pin.empty())
@@ -794,7 +801,6 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
   run.enable_on  = options.mode.enable_active == "0" ? 0.0 : 1.0;
   run.enable_off = 1.0 - run.enable_on;
   run.states     = {{"low", 0.0, true}, {"high", 1.0, true}, {"off", 0.0, false}};
-  const bool staged = !options.segments.empty() && !options.tables_only;
 
   // the decks of a corner are busy one after the other, so each may use the
   // corner's share; workers start only when a request needs them
@@ -808,7 +814,7 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
     };
     // Every DC state and transient runs on the netlist with drain sources,
     // whose 0 V sources leave the circuit as it was.
-    run.dc_group.push_back(add(staged ? options.drain_netlist : options.netlist, ""));
+    run.dc_group.push_back(add(staged_run(options) ? options.drain_netlist : options.netlist, ""));
   }
 }
 
@@ -816,7 +822,7 @@ void open_run(Run& run, const CharacteriseOptions& options, const std::string& f
 // one data level, by an operating point at the first corner. Its tables
 // then read its own drains in the whole pad's states.
 void add_segments(Run& run, const CharacteriseOptions& options) {
-  if (options.segments.empty() || options.tables_only) return;
+  if (!staged_run(options)) return;
   const Corner& corner = run.corners[0];
   std::vector<std::pair<size_t, json>> requests;
   for (State s : {driving_low, driving_high}) {
@@ -864,7 +870,7 @@ void add_segments(Run& run, const CharacteriseOptions& options) {
         any_on(high, segment.pulldown_gates, true) || any_on(low, segment.pullup_gates, false))
       throw std::runtime_error("segment " + segment.name +
                                " does not follow OUT as a push-pull pair at " + corner.name);
-    run.segments.push_back(segment);
+    run.add_segment(segment);
   }
   if (run.segments.empty()) throw std::runtime_error("no segment of the driver follows OUT");
 }
@@ -1013,20 +1019,21 @@ void characterise(const CharacteriseOptions& options) {
   // solved on the driven states' simulated PAD currents
   auto dc_points = [&](size_t c) {
     json points = json::array();
-    for (State state : {driving_low, driving_high})
+    for (State state : {driving_low, driving_high}) {
+      std::vector<double> pads, currents;
+      for (const auto& [key, current] : run.curves[c][state].at("")) {
+        pads.push_back(volts_of(key));
+        currents.push_back(current);
+      }
       for (double r_load : io_strong_loads)
         for (size_t j = 0; j < 3; ++j) {
           const double v_term = run.corners[c].vddio * static_cast<double>(j) / 2;
-          std::vector<double> pads, currents;
-          for (const auto& [key, current] : run.curves[c][state].at("")) {
-            pads.push_back(volts_of(key));
-            currents.push_back(current);
-          }
           const LoadPoint point = load_point(pads, currents, r_load, v_term);
           points.push_back({{"name", dc_point_name(r_load, j, run.data_of(state))},
                             {"current", point.current},
                             {"pad", point.pad}});
         }
+    }
     return points;
   };
   // fixture_level(c, data, to_vddio)

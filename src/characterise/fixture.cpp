@@ -18,25 +18,6 @@ namespace gadrive::characterise {
 
 using json = nlohmann::json;
 
-std::string read_text(const std::string& path) {
-  std::ifstream file(path);
-  if (!file) throw std::runtime_error(path + ": cannot be read");
-  std::stringstream buffer;
-  buffer << file.rdbuf();
-  return buffer.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
-  std::string temporary = path + ".part";
-  {
-    std::ofstream file(temporary);
-    if (!file) throw std::runtime_error(path + ": cannot be written");
-    file << text;
-  }
-  std::filesystem::rename(temporary, path);
-}
-
 std::string deck_template(const std::string& name) {
   return read_text(source_directory() + "/decks/" + name);
 }

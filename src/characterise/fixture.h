@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "characterise/corners.h"
+#include "spice/files.h"
 
 namespace gadrive::characterise {
 
@@ -78,10 +79,10 @@ bool has_nodesets(const Mode& mode);
 // {key} replacement; a key left in the text fails
 std::string render(std::string text, const std::map<std::string, std::string>& values);
 
-std::string read_text(const std::string& path);
+// whole-file reads and writes (spice/files.h)
+using spice::read_text;
+using spice::write_text;
 
-// write through a temporary file so a reader never sees half a file
-void write_text(const std::string& path, const std::string& text);
 std::string deck_template(const std::string& name);   // decks/<name> in the source tree
 
 // ngspice node name of a port (lower case, brackets made plain)

@@ -4,6 +4,7 @@
 #include "characterise/merge.h"
 
 #include "characterise/tables.h"
+#include "ibis/extract.h"
 
 #include <algorithm>
 #include <cmath>
@@ -71,8 +72,10 @@ MergeRatio dc_ratio(const std::vector<MergeDcPoint>& first, const std::vector<Me
   return worst_over(first, member, "DC", [](const MergeDcPoint& a, const MergeDcPoint& b) {
     if (a.weak != b.weak)
       throw std::runtime_error("merge check: DC point " + a.name + " is weak on one side only");
-    const double floor = a.weak ? merge_weak_floor : merge_dc_floor;
-    return Bounded{a.current, b.current, std::max(merge_dc_fraction * std::fabs(a.current), floor)};
+    const double bound = a.weak ? std::max(ibis::current_fraction * std::fabs(a.current),
+                                           merge_weak_floor)
+                                : ibis::current_bound(a.current);
+    return Bounded{a.current, b.current, bound};
   });
 }
 

@@ -12,11 +12,10 @@
 
 namespace gadrive::characterise {
 
-// Bounds of the model type's figures (plan section 9): a DC point within 5%
-// of the first member's current or 0.2 mA (2 uA on a weak side), C_comp
-// within 5%, a crossing within 5% of its time from the OUT edge or 2 ps.
-inline constexpr double merge_dc_fraction       = 0.05;
-inline constexpr double merge_dc_floor          = 0.2e-3;
+// Bounds of the model type's figures (plan section 9): a DC point within
+// ibis::current_bound of the first member's current (5% or 0.2 mA), with the
+// 5% and a 2 uA floor on a weak side, C_comp within 5%, a crossing within 5%
+// of its time from the OUT edge or 2 ps.
 inline constexpr double merge_weak_floor        = 2e-6;
 inline constexpr double merge_ccomp_fraction    = 0.05;
 inline constexpr double merge_crossing_fraction = 0.05;

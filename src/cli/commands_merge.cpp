@@ -307,6 +307,15 @@ int run_merge(const Arguments& arguments) {
   MemberRuns runs(arguments, paths, jobs_of(arguments), pairs.front().second);
   std::vector<characterise::MergeDecision> decisions;
   json records = json::array();
+  // a first member's figures, read once a corner for every member of its set
+  std::map<std::pair<std::string, std::string>, characterise::MergeFigures> first_read;
+  auto first_at = [&](const std::string& first, const std::string& corner) {
+    auto found = first_read.find({first, corner});
+    if (found == first_read.end())
+      found = first_read.emplace(std::make_pair(first, corner), first_figures(paths, first, corner))
+                  .first;
+    return found->second;
+  };
   for (const auto& [member, first] : pairs) {
     characterise::MergeSource source;
     source.fixtures  = std::size(fixtures);
@@ -317,7 +326,7 @@ int run_merge(const Arguments& arguments) {
       return runs.edge(member, corner, index);
     };
     source.first = [&, first = first](const std::string& corner) {
-      return first_figures(paths, first, corner);
+      return first_at(first, corner);
     };
     decisions.push_back(characterise::check_member(member, first, corners, source));
     const auto& decision = decisions.back();

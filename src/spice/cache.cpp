@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "spice/cache.h"
 
+#include "spice/files.h"
+
 #include <algorithm>
 #include <cctype>
 #include <filesystem>
@@ -53,29 +55,6 @@ std::string deck_with_tokens(const DeckSource& source) {
 
 bool is_error(const json& reply) {
   return reply.is_object() && reply.contains("error");
-}
-
-// a folder, a missing and an unreadable file fail alike
-std::string read_text(const std::string& path, const std::string& from = "") {
-  std::error_code      error;
-  std::ifstream        file;
-  if (fs::is_regular_file(path, error)) file.open(path, std::ios::binary | std::ios::ate);
-  const std::streamoff size = file.is_open() ? static_cast<std::streamoff>(file.tellg()) : -1;
-  std::string          text(size > 0 ? static_cast<size_t>(size) : 0, '\0');
-  if (size >= 0) file.seekg(0).read(text.data(), size);
-  if (size < 0 || !file) throw std::runtime_error(path + ": cannot be read" + from);
-  return text;
-}
-
-// through a temporary file, so a reader never sees half an entry
-void write_text(const std::string& path, const std::string& text) {
-  fs::create_directories(fs::path(path).parent_path());
-  const std::string temporary = path + ".part";
-  {
-    std::ofstream file(temporary, std::ios::binary);
-    if (!file || !(file << text)) throw std::runtime_error(path + ": cannot be written");
-  }
-  fs::rename(temporary, path);
 }
 
 }  // namespace

@@ -383,9 +383,9 @@ void Pool::sample_memory() {
 }
 
 long Pool::total_starts() const {
-  long total = 0;
-  for (const auto& group : groups_)
-    for (const auto& worker : group.workers) total += worker->starts();
+  long       total  = 0;
+  const json starts = starts_by_group();
+  for (const auto& count : starts) total += count.get<long>();
   return total;
 }
 

@@ -12,6 +12,8 @@
 #include <stdexcept>
 #include <string>
 
+#include <gtest/gtest.h>
+
 namespace gadrive::test {
 
 // ---------------------------------------------------------------------------
@@ -47,10 +49,19 @@ inline std::string file_text(const std::string& path) {
   return text.str();
 }
 
-// an empty folder of one test's own below the system temporary folder
+// the running test's full name, or "outside-a-test" before main's tests start
+inline std::string running_test() {
+  const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+  if (!info) return "outside-a-test";
+  return std::string(info->test_suite_name()) + "." + info->name();
+}
+
+// an empty folder of one test's own below the system temporary folder;
+// the running test's name leads the path, because ctest runs the tests in
+// parallel processes and two tests may ask for the same suite and name
 inline std::string fresh_folder(const std::string& suite, const std::string& name) {
-  std::filesystem::path folder =
-      std::filesystem::temp_directory_path() / "gadrive-tests" / suite / name;
+  std::filesystem::path folder = std::filesystem::temp_directory_path() / "gadrive-tests" /
+                                 running_test() / suite / name;
   std::filesystem::remove_all(folder);
   std::filesystem::create_directories(folder);
   return folder.string();

@@ -389,6 +389,51 @@ json node_levels(spice::Session& session, const Corner& corner, const json& requ
   return json{{"levels", levels}};
 }
 
+// ---------------------------------------------------------------------------
+// PAD's current at one forced level over a list of temperatures
+// ---------------------------------------------------------------------------
+// Each temperature is set by option temp on the loaded deck, and each
+// operating point starts from the one before it, in the order given.
+json temperature_points(spice::Session& session, const Corner& corner, const json& request) {
+  set_state(session, corner, request);
+  force_pad(session);
+  set_source(session, "vidx", 0.0);
+  for (int k = 0; k < knot_count; ++k) set_source(session, "vk" + std::to_string(k), 0.0);
+  set_source(session, "vpad", request.at("pad").get<double>());
+  const auto temperatures = request.at("temperatures").get<std::vector<double>>();
+  if (temperatures.empty()) throw std::runtime_error("temperatures request with no temperature");
+  std::vector<double> current, pad;
+  for (double temperature : temperatures) {
+    if (!std::isfinite(temperature))
+      throw std::runtime_error("temperatures request with a temperature that is not a number");
+    session.command("option temp = " + number(temperature));
+    session.command("op");
+    auto value = session.real_vector("vsense#branch");
+    auto level = session.real_vector("pad_n");
+    if (value.size() != 1 || level.size() != 1)
+      session.fail("operating point at " + number(temperature) + " C gave no PAD current");
+    current.push_back(value[0]);
+    pad.push_back(level[0]);
+    session.count_points(1);
+    session.destroy_plots();
+  }
+  set_source(session, "vpad", 0.0);
+  return json{{"current", current}, {"pad", pad}};
+}
+
+json dispatch(spice::Session& session, const Corner& corner, const json& request) {
+  const std::string op = request.at("op").get<std::string>();
+  if (op == "sweep") return sweep(session, corner, request);
+  if (op == "lattice") return lattice(session, corner, request);
+  if (op == "path") return knot_path(session, corner, request);
+  if (op == "ac") return admittance(session, corner, request);
+  if (op == "tran") return transient(session, corner, request);
+  if (op == "loads") return loads(session, corner, request);
+  if (op == "levels") return node_levels(session, corner, request);
+  if (op == "temperatures") return temperature_points(session, corner, request);
+  throw std::runtime_error("unknown fixture request '" + op + "'");
+}
+
 }  // namespace
 
 json load_sweep(spice::Session& session, double r_load, const std::vector<double>& levels) {
@@ -410,16 +455,26 @@ json load_sweep(spice::Session& session, double r_load, const std::vector<double
   return json{{"pad", pad}, {"current", current}};
 }
 
+// A request with "temperature" runs at that temperature, set by option temp
+// on the loaded deck; the corner's own comes back after it, also when the
+// request fails, and after a temperatures request.
 json fixture_request(spice::Session& session, const Corner& corner, const json& request) {
-  const std::string op = request.at("op").get<std::string>();
-  if (op == "sweep") return sweep(session, corner, request);
-  if (op == "lattice") return lattice(session, corner, request);
-  if (op == "path") return knot_path(session, corner, request);
-  if (op == "ac") return admittance(session, corner, request);
-  if (op == "tran") return transient(session, corner, request);
-  if (op == "loads") return loads(session, corner, request);
-  if (op == "levels") return node_levels(session, corner, request);
-  throw std::runtime_error("unknown fixture request '" + op + "'");
+  const bool moves = request.contains("temperature") || request.value("op", "") == "temperatures";
+  if (request.contains("temperature")) {
+    const double temperature = request.at("temperature").get<double>();
+    if (!std::isfinite(temperature))
+      throw std::runtime_error("request temperature is not a number");
+    session.command("option temp = " + number(temperature));
+  }
+  json reply;
+  try {
+    reply = dispatch(session, corner, request);
+  } catch (...) {
+    if (moves) session.command("option temp = " + number(corner.temperature));
+    throw;
+  }
+  if (moves) session.command("option temp = " + number(corner.temperature));
+  return reply;
 }
 
 spice::Handler fixture_handler(const Corner& corner) {

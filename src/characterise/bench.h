@@ -27,6 +27,12 @@ using json = nlohmann::json;
 //   loads  {data, enable, r_load, v_term} -> {pad, current}  DC, current into PAD
 //   levels {data, enable, nodes[, pad]}   -> {levels}  operating point of the named nodes,
 //                                              PAD forced to pad or left on its open load
+//   temperatures {data, enable, pad, temperatures}
+//                                         -> {current, pad}  operating points with PAD forced
+//                                              to pad, one a temperature in the order given,
+//                                              current into PAD
+// Any request may carry "temperature" (C): it runs at that temperature, set
+// by option temp on the loaded deck, and the corner's comes back after it.
 json fixture_request(spice::Session& session, const Corner& corner, const json& request);
 
 // a pool worker that loads deck as <name>.sp and answers fixture requests

@@ -6,13 +6,13 @@ JOBS  ?= $(shell nproc)
 
 GADRIVE = $(BUILD)/gadrive
 
-.PHONY: all check setup compile unit sample flow confirm-all flow-test merge-test signoff signoff-any release report peers-test bench clean
+.PHONY: all check setup compile unit sample flow confirm-all temperatures flow-test merge-test temperature-test signoff signoff-any release report peers-test bench clean
 
 # main job: the flow at every corner, sign-off, the released file and the report
-all: setup compile flow confirm-all signoff-any release report
+all: setup compile flow temperatures confirm-all signoff-any release report
 
 # tests: build, unit tests, the CI sample, sign-off and the report
-check: setup compile unit peers-test sample flow-test signoff merge-test release report
+check: setup compile unit peers-test sample flow-test signoff merge-test temperature-test release report
 
 setup:
 	sh tools/setup.sh
@@ -35,12 +35,22 @@ flow-test:
 merge-test:
 	.venv/bin/python -m pytest -q tests/merge
 
+# one current of the sign-off's temperature check against a direct run
+temperature-test:
+	.venv/bin/python -m pytest -q tests/temperature
+
 # the CI sample: push-pull fast (DM 110, SLOW 0) at tt, ss and ff
 sample flow:
 	$(GADRIVE) netlist
 	$(GADRIVE) trace
 	$(GADRIVE) characterise --jobs $(JOBS)
 	$(GADRIVE) write
+
+# the min and max corners' temperatures: every characterised group's driven
+# sides at five temperatures and golden-section steps to 1 C; fails when the
+# search lands more than 1 C from a configured temperature
+temperatures:
+	$(GADRIVE) temperatures --search yes --corner all --groups all --jobs $(JOBS)
 
 # the tracer's levels of every group at every corner; sign-off confirms the CI sample's
 confirm-all:

@@ -27,6 +27,12 @@ struct Reference {
 // corner that differs from gadrive's fails
 Reference reference_of(const Arguments& arguments, const Paths& paths, const std::string& step);
 
+// Signoff's reference when it runs the bench (or --netlist's), which must be
+// at corner; otherwise the kit's netlist at corner with gadrive's own models
+// header and the corner's temperature, in <build>/<step>/<corner>.
+Reference corner_reference(const Arguments& arguments, const Paths& paths,
+                           const std::string& corner, const std::string& step);
+
 // the reference netlist with the same substitutions as the characterised
 // copy, written into the reference's folder, and the cell's ports
 struct ReferenceCopy {

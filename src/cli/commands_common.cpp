@@ -23,6 +23,7 @@ const char* const usage =
     "  trace         steering pins, drive modes and their groups from the netlist\n"
     "  confirm       DC operating points of every group against the tracer's levels\n"
     "  merge         candidate members against their first member's figures (--pairs M:F,...)\n"
+    "  temperatures  the min and max corners' temperatures: a check (--search yes: the search)\n"
     "  characterise  DC tables, C_comp and ramp at one corner or all\n"
     "  write         the IBIS file from the characterised tables\n"
     "  playback      the IBIS models against the transistor pad (DC loads)\n"

@@ -210,24 +210,7 @@ class MemberRuns {
 
   void open_corner(const std::string& corner) {
     pool_.reset();
-    Reference reference;
-    const char* signoff = std::getenv("SIGNOFF_NETLIST");
-    if (arguments_.has("netlist") || (signoff != nullptr && *signoff != '\0')) {
-      reference = reference_of(arguments_, paths_, "merge");
-      if (reference.corner.name != corner)
-        throw std::runtime_error("the reference netlist is at " + reference.corner.name +
-                                 ", not at " + corner);
-    } else {
-      // the kit's netlist at the named corner, with gadrive's own models header
-      reference.corner  = characterise::corner_named(corner);
-      reference.folder  = std::filesystem::absolute(paths_.build + "/merge/" + corner).string();
-      reference.netlist = paths_.kit_spice;
-      reference.header  = reference.folder + "/header.spice";
-      std::filesystem::create_directories(reference.folder);
-      write_text(reference.header,
-                 characterise::models_header(paths_.models_library, corner) + ".temp " +
-                     std::to_string(reference.corner.temperature) + "\n");
-    }
+    const Reference reference = corner_reference(arguments_, paths_, corner, "merge");
     const characterise::Mode any =
         characterise::read_mode(paths_.build + "/trace/modes/" + any_group_ + ".json");
     reference_ = std::make_unique<Reference>(reference);

@@ -170,6 +170,38 @@ TEST(Cli, MergeNeedsTheTracersGroupsAndTakesOnlyItsOptions) {
   }), "--mode"));
 }
 
+// A missing, garbled or tableless characterised group fails with its name
+// before any deck is set up; the typical corner has no search.
+TEST(Cli, TemperaturesNeedTheGroupsCharacterisation) {
+  const std::string build = fresh_folder("cli", "temperatures");
+  auto run = [&](std::vector<std::string> words) {
+    words.insert(words.begin(), {"--build", build});
+    return error_of([&] { cli::run_temperatures(cli::Arguments(words)); });
+  };
+  std::string error = run({"--corner", "ss", "--groups", "gpiov2_dm6_fast"});
+  EXPECT_TRUE(contains(error, "char/ss/gpiov2_dm6_fast.json: gpiov2_dm6_fast is not "
+                              "characterised at ss")) << error;
+  error = run({"--corner", "ff", "--groups", "all"});
+  EXPECT_TRUE(contains(error, "no group is characterised at ff")) << error;
+
+  fs::create_directories(build + "/char/ss");
+  std::ofstream(build + "/char/ss/gpiov2_dm6_fast.json") << "{\"tables\": {\"pulldown\": ";
+  error = run({"--corner", "ss", "--groups", "all"});
+  EXPECT_TRUE(contains(error, "char/ss/gpiov2_dm6_fast.json: [json.exception.parse_error"))
+      << error;
+  std::ofstream(build + "/char/ss/gpiov2_dm6_fast.json")
+      << "{\"tables\": {\"pulldown\": {\"typ\": []}}}";
+  error = run({"--corner", "ss", "--groups", "gpiov2_dm6_fast"});
+  EXPECT_TRUE(contains(error, "char/ss/gpiov2_dm6_fast.json: [json.exception.out_of_range"))
+      << error;
+  std::ofstream(build + "/char/ss/gpiov2_dm6_fast.json")
+      << "{\"tables\": {\"pulldown\": {\"typ\": []}, \"pullup\": []}}";
+  error = run({"--corner", "ss", "--groups", "gpiov2_dm6_fast"});
+  EXPECT_TRUE(contains(error, "the pullup table is not a table")) << error;
+
+  EXPECT_TRUE(contains(run({"--corner", "nokit"}), "nokit")) << run({"--corner", "nokit"});
+  EXPECT_TRUE(contains(run({"--search", "maybe"}), "--search takes yes or no"));
+}
 
 // ---------------------------------------------------------------------------
 // Release

@@ -220,8 +220,8 @@ The findings of the review of the changed plan are entered below.
 4. Findings of the third review
 ===============================
 
-Findings 1 and 7 of the third review, on what the accuracy gates read, and findings 2 to 4, on
-the worker pool and the cache, are entered below. Their figures come from the runs that README
+Findings 1 and 7 of the third review, on what the accuracy gates read, findings 2 to 4, on
+the worker pool and the cache, and finding 10, on the corner temperatures, are entered below. Their figures come from the runs that README
 sections 5 and 6 name.
 
 .. list-table::
@@ -305,6 +305,21 @@ sections 5 and 6 name.
        ``StagedSpice.ScheduledDcSumOfTwoSegmentsMatchesTheHandCalculation``,
        ``StagedEnd.TableAtTwiceItsValueFailsByTen`` and the ``ExtractEnd`` tests just inside and
        just past the bound, at the 0.2 mA floor, and with no point after the edge.
+   * - 10
+     - The temperature check of edges looked only at 50%: at ff the rising edge's 80% point lies in
+       the bias-limited tail, which a DC search at 0.4 V and a 50% crossing cannot see; the corner
+       temperatures were fixed at 125 C (ss) and -40 C (ff) with no search behind them.
+     - medium
+     - ``gadrive temperatures --search yes`` reads every characterised group's driven sides at five
+       temperatures and takes golden-section steps to 1 C, set by ``option temp`` on loaded decks;
+       it lands on 125 C and -40 C for push-pull fast (``doc/gadrive.md`` section 11). The 20, 50
+       and 80% crossings and [Ramp] of the four 50-ohm edges at the five temperatures, and the
+       [Ramp] swing from the fixture's DC operating point, are not built yet and stand in
+       ``signoff/pending`` (``gadrive:plan:temperature_search``).
+     - The search's run in ``doc/gadrive.md`` section 11.1; spec rows ``temperature_shift`` and
+       ``temperature_worse_ratio`` at ss and ff; ``make temperature-test`` (a current of the check
+       against a batch operating point at ``.temp 124``); unit tests ``TemperatureSearch.*``,
+       ``TemperaturePick.*``, ``TemperatureCorner.*`` and ``TemperatureRequest.*``.
 
 5. Findings of the fourth review
 ================================
@@ -346,9 +361,12 @@ the run over every candidate is not, and finding 1's fix waits for it.
      - high
      - CI checks two fixed pairs at tt as the sign-off bench ``merge``, reading the first member's
        figures from its characterisation and stopping a member at its first miss; the DC cost per
-       group fell from 184,464 to 66,086 Newton iterations (finding 5).
-     - The clean-clone CI run of README section 5 with its wall time; spec row
-       ``merge_slow_pair_splits``; unit tests ``MergeDecision.DcMissRunsNoTransient`` and
+       group fell from 184,464 to 66,086 Newton iterations (finding 5). CI checks push-pull fast
+       at the five sampled temperatures and 1 C either side of the configured ones (DC only, 12
+       operating points a corner, 74 CPU s at ss and 39 at ff), and the full search runs in
+       ``make all``.
+     - The clean-clone CI run of README section 5 with its wall time; spec rows
+       ``merge_slow_pair_splits``, ``temperature_shift`` and ``temperature_worse_ratio``; unit tests ``MergeDecision.DcMissRunsNoTransient`` and
        ``MergeDecision.CrossingMissStopsBeforeTheNextFixture``.
    * - 4
      - CI could write a merge at a corner it never checked: a tt-only decision merges the mux member,

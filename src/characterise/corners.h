@@ -17,7 +17,9 @@ struct Corner {
   bool        characterised; // false: left out of the file, listed as pending
 };
 
-// Liberty corner voltages; temperatures fixed until the search lands.
+// Liberty corner voltages. The min and max temperatures are where the search
+// of gadrive temperatures lands (doc/gadrive.md section 11); the typical
+// corner stays at 25 C.
 inline const std::vector<Corner>& corners() {
   static const std::vector<Corner> table = {
       //  name  column  vccd  vddio  temperature  characterised

@@ -32,8 +32,8 @@ then run.
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: netlist, trace, characterisation at tt, ss and ff, confirm of every group, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
-| `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff), `signoff run signoff/gpiov2.toml`, a merge figure of the sign-off against a direct run, and `build/release/gpiov2.ibs` |
+| `make all` | the main job: netlist, trace, characterisation at tt, ss and ff, the search of the min and max corners' temperatures, confirm of every group, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
+| `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff), `signoff run signoff/gpiov2.toml`, a merge figure and a current of the temperature check of the sign-off against direct runs, and `build/release/gpiov2.ibs` |
 | `make bench` | not part of the others: gadrive's DC tables at tt against the fixed-grid batch method, with both CPU times (section 6) |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and its own wall time.
@@ -45,7 +45,7 @@ venv, and stops with a message when a machine tool is missing.
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off. It runs the playback, edges, table agreement, thresholds, confirm and peer benches at each corner and the merge bench at tt, and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
+| `signoff` | the project's sign-off. It runs the playback, edges, table agreement, thresholds, confirm and peer benches at each corner, the merge bench at tt and the temperature check at ss and ff, and plants the faults of `signoff/gpiov2.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`. |
 | ngspice 45 and libngspice | every simulation, through `sharedspice.h` (found by pkg-config) |
 | the sky130A kit in `$PDK_ROOT` | the pad netlist and the device models |
 | cmake, g++, ccache, GoogleTest, nlohmann-json, OpenSSL's libcrypto | the build and the unit tests (Debian packages; libcrypto gives the reference cache's SHA-256); every compile goes through ccache, kept in `build/ccache`, so that a planted fault's copy rebuilds only the file its patch changes |
@@ -71,6 +71,7 @@ Each step writes under `build/` and the next reads only that.
 | confirm | `gadrive confirm [--corner C] [--groups G,G]` (a signoff bench) | the tracer's levels against whole-pad operating points (`doc/gadrive.md` section 10), `build/trace/confirm.json` |
 | characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json` (tables, C_comp, edges, thresholds and the 24 DC playback points of the transistor pad), the shared grid `build/char/<model>.grid.json` |
 | merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` and a section of `build/trace/report.md` (`doc/gadrive.md` section 9.3) |
+| temperatures | `gadrive temperatures [--search yes] [--corner C] [--groups G,G\|all]` (a signoff bench without `--search`) | the driven sides' DC currents by temperature, the corner's found temperature against the configured one (`doc/gadrive.md` section 11), `build/temperatures/check_<corners>.json`, and with `--search yes` `build/temperatures/search_<corners>.json` and `report.md` |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures of the top model's tables and of the scheduled models' summed tables on stdout, `build/playback/<C>/<model>.json` |
 | edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the five held-out loads of `decks/loads_io_strong.txt`, the end of every extracted Ku and Kd, `build/edges/<C>/<model>.json` and its traces |
@@ -102,8 +103,14 @@ design review and what covers each are in `doc/design_review.rst`.
 | min | ss | 1.60 V | 3.00 V | 125 C |
 | max | ff | 1.95 V | 3.60 V | -40 C |
 
-The temperatures stay at these values until the temperature search of the plan is built
-(`gadrive:plan:temperature_search` in `signoff/pending`).
+The min and max temperatures are where the search of `gadrive temperatures --search yes` lands:
+the weakest (ss) and strongest (ff) DC current of every characterised group's driven sides inside
+-40 to 125 C, by five samples and golden-section steps to 1 C (`doc/gadrive.md` section 11). The
+search runs in `make all` and fails when it lands more than 1 C from these values. Its run on
+2026-12-21 (commit d4ce832, push-pull fast) found 125 C at ss and -40 C at ff, in 28 operating
+points a corner (`doc/samples/temperatures.md`). CI checks push-pull fast at the five samples and
+1 C either side of the configured temperatures with the sign-off bench `temperatures` (spec rows
+`temperature_shift` and `temperature_worse_ratio`).
 
 ### 4.1 Simulators without [Driver Schedule]
 

@@ -1068,3 +1068,77 @@ the Newton attempt failed and a transient operating point took over (415 to 481 
 and the 41 that missed took 65 to 190. The four nodes of the analog mux's level shifters are
 passed high through nfets whose gates sit at the level passed, so they lie a threshold below it.
 The rules of section 9.4 make all six X, which leaves them unpredicted and not nodeset.
+
+## 11. Corner temperatures
+
+The IBIS columns take the kit's process corners at the Liberty corner voltages, and the min and
+max columns the weakest and strongest temperature inside -40 to 125 C (plan section 7). The
+typical corner stays at 25 C.
+
+### 11.1 Search
+
+`gadrive temperatures --search yes` reads, for each characterised group and each of its driven
+sides, PAD's DC current with PAD forced to 0.4 V and OUT low (pull-down) and to VDDIO - 0.4 V with
+OUT high (pull-up), on the kit's netlist at the corner's process and voltages. Each temperature is
+set by `option temp` on a loaded deck, never by loading it again, and the corner's own comes back
+after every request. A side's operating points run one after the other on its deck, each from
+the one before it.
+
+1. The five samples -40, 0, 25, 85 and 125 C, nearest the configured temperature first.
+2. The corner's score at a temperature is the mean over the sides of each side's current over its
+   own at 25 C, so that a 45 mA pull-down and a 15 mA pull-up weigh alike. The min corner looks
+   for the least score, the max corner for the greatest.
+3. Golden-section steps on the bracket between the best sample's neighbours (or the range's end
+   where the best sample is one), to a bracket of 1 C. A search takes at most 12 evaluations;
+   the widest bracket, 85 C around 25 C, needs 11. One that needs more fails.
+4. The same search on each side's own current. A side whose own extreme lies more than 5 C from
+   the corner's is listed in the report by name with both currents.
+5. The chosen temperature is the best point of the corner's search, samples included; a tie goes
+   to the lower temperature. The step fails when it lands more than 1 C from the temperature the
+   configuration holds (`src/characterise/corners.h` and the corners of `signoff/gpiov2.toml`),
+   so that a search that lands elsewhere fails until the configuration is changed with its
+   measured reason.
+
+The search runs in `make all` over every characterised group. On 2026-12-21 it ran over push-pull
+fast, the one characterised group, with the source of commit d4ce832 (`gadrive temperatures
+--search yes --corner all --groups all --jobs 2`, after `make sample`). It landed on the
+configured temperatures. Its report is committed as `doc/samples/temperatures.md`.
+
+| corner | extreme | configured | found | pull-down there | pull-up there | operating points |
+|---|---|---|---|---|---|---|
+| ss | weakest | 125 C | 125 C | 20.944 mA | 7.516 mA | 28 |
+| ff | strongest | -40 C | -40 C | 45.633 mA | 14.860 mA | 28 |
+
+Both sides' currents fall with temperature at both corners across the range. At ss the
+pull-down gives 36.23 mA at -40 C, 28.76 mA at 25 C and 23.65 mA at 85 C. The pull-up gives
+11.26, 9.31 and 8.12 mA. At ff the pull-down gives 39.86 mA at 0 C and 27.04 mA at 125 C. Each
+side's own extreme lies at the corner's temperature, so no side is listed.
+
+Each search step took 9 new temperatures a side, so a corner read 28 operating points: 10
+samples and 18 search points. The run took 5.2 CPU minutes. Its 5-sample requests, 2 of the 20,
+came from `build/cache`, left there by a run of the same commit's search before its duplicate
+requests were merged. That first run read 46 operating points a corner, the corner's and the
+sides' searches each asking for the same points, in 10.6 CPU minutes.
+
+### 11.2 The check of CI
+
+CI does not run the search: it checks push-pull fast at the configured temperatures (plan section
+13). The sign-off bench `temperatures` reads each driven side at the five samples and at 1 C either
+side of the configured temperature that lie in the range: 124 C at ss and -39 C at ff. It
+prints:
+
+- the found temperature, the best score of those read;
+- its shift from the configured one, which spec row `temperature_shift` holds to 1 C;
+- each side's `worse_ratio`, the most by which a read temperature's current is weaker (ss) or
+  stronger (ff) than the configured one's, over the current bound max(5%, 0.2 mA). Spec row
+  `temperature_worse_ratio` holds the greatest to 1.
+
+`signoff sim signoff/gpiov2.toml temperatures --corner ss` on commit d4ce832 read 12 operating
+points in 74 CPU seconds: found 125 C, shift 0, every worse ratio 0. The same bench at ff took 39
+CPU seconds as `gadrive temperatures --corner ff --jobs 2`, with -40 C found.
+
+`make temperature-test` holds the pull-down's current at 124 C from that check against an
+operating point of the same deck read in batch ngspice with `.temp 124` in place of the header's
+temperature: a second simulation that sets the temperature by the deck, not by `option temp`.
+They agree within 0.1%. The current moves about 0.3% a degree there, and the same test with
+`.temp 123` fails (21.069 mA against 21.005 mA).

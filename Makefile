@@ -6,10 +6,10 @@ JOBS  ?= $(shell nproc)
 
 GADRIVE = $(BUILD)/gadrive
 
-.PHONY: all check setup compile unit sample flow confirm-all flow-test merge-test signoff signoff-any release report peers-test bench clean
+.PHONY: all check setup compile unit sample flow confirm-all temperature-edges flow-test merge-test signoff signoff-any release report peers-test bench clean
 
 # main job: the flow at every corner, sign-off, the released file and the report
-all: setup compile flow confirm-all signoff-any release report
+all: setup compile flow confirm-all temperature-edges signoff-any release report
 
 # tests: build, unit tests, the CI sample, sign-off and the report
 check: setup compile unit peers-test sample flow-test signoff merge-test release report
@@ -45,6 +45,10 @@ sample flow:
 # the tracer's levels of every group at every corner; sign-off confirms the CI sample's
 confirm-all:
 	$(GADRIVE) confirm --corner all --groups all --jobs $(JOBS)
+
+# push-pull fast's 50-ohm edges at ss and ff over -40 to 125 C, against their chosen temperatures
+temperature-edges:
+	$(GADRIVE) temperature-edges --corner all --jobs $(JOBS)
 
 # the last line must read SIGNOFF PASS (or OPEN with only pending rows)
 signoff:

@@ -647,23 +647,12 @@ double predicted_level(const CornerTables& tables, const Corner& corner, double 
   return solve_level(balance, -corner.vddio, 2 * corner.vddio);
 }
 
-// the four 50-ohm fixture edges; [Ramp] reads the rising edge into 50 ohm
-// to GND and the falling edge into 50 ohm to VDDIO
-struct Edge {
-  std::string name;
-  double      data_from, data_to, v_term_share;
-  std::string ramp;
-};
+}  // namespace
 
-std::vector<Edge> fixture_edges() {
-  return {{"rise_gnd", 0.0, 1.0, 0.0, "rise"},
-          {"fall_vddio", 1.0, 0.0, 1.0, "fall"},
-          {"rise_vddio", 0.0, 1.0, 1.0, ""},
-          {"fall_gnd", 1.0, 0.0, 0.0, ""}};
-}
-
-// cost per worker and request kind, as a table on stderr and a JSON file
-void report_cost(const spice::Pool& pool, const std::string& path) {
+// ---------------------------------------------------------------------------
+// cost report
+// ---------------------------------------------------------------------------
+json report_cost(const spice::Pool& pool, const std::string& path, const std::string& generator) {
   const json rows = pool.cost_report();
   double total = 0;
   long   iterations = 0;
@@ -680,13 +669,14 @@ void report_cost(const spice::Pool& pool, const std::string& path) {
     loads_by_corner[corner]  = loads_by_corner.value(corner, 0L) + count.get<long>();
   }
   const double per_iteration = iterations > 0 ? 1e3 * total / static_cast<double>(iterations) : 0;
-  write_json_atomic(path, json{{"generator", "gadrive characterise"}, {"rows", rows},
-                               {"cpu_seconds", total}, {"iterations", iterations},
-                               {"cpu_ms_per_iteration", per_iteration},
-                               {"jobs", pool.jobs()}, {"deck_loads", pool.total_starts()},
-                               {"deck_loads_by_group", loads_by_group},
-                               {"deck_loads_by_corner", loads_by_corner},
-                               {"peak_resident_kb", pool.peak_resident_kb()}});
+  const json report = {{"generator", generator}, {"rows", rows},
+                       {"cpu_seconds", total}, {"iterations", iterations},
+                       {"cpu_ms_per_iteration", per_iteration},
+                       {"jobs", pool.jobs()}, {"deck_loads", pool.total_starts()},
+                       {"deck_loads_by_group", loads_by_group},
+                       {"deck_loads_by_corner", loads_by_corner},
+                       {"peak_resident_kb", pool.peak_resident_kb()}};
+  write_json_atomic(path, report);
   std::fprintf(stderr, "%-14s %-8s %6s %8s %10s %8s %9s\n", "worker", "request", "count", "points",
                "iterations", "tran_op", "cpu_s");
   for (const auto& row : rows)
@@ -704,9 +694,8 @@ void report_cost(const spice::Pool& pool, const std::string& path) {
                pool.total_starts(), by_corner.c_str(), pool.jobs(),
                static_cast<double>(pool.peak_resident_kb()) / 1024.0);
   std::fprintf(stderr, "cost report: %s\n", path.c_str());
+  return report;
 }
-
-}  // namespace
 
 // ---------------------------------------------------------------------------
 // receiver thresholds
@@ -753,6 +742,17 @@ json thresholds_of(const Corner& corner, const std::string& input_pin, const jso
               {"vinl", crossing_of(divisions, 2 * divisions, "falling")},
               {"step", step},
               {"probe", input_pin}};
+}
+
+const std::vector<FixtureEdge>& fixture_edges() {
+  static const std::vector<FixtureEdge> edges = {
+      //  name         data_from  data_to  v_term_share  ramp
+      {"rise_gnd",   0.0,       1.0,     0.0,          "rise"},
+      {"fall_vddio", 1.0,       0.0,     1.0,          "fall"},
+      {"rise_vddio", 0.0,       1.0,     1.0,          ""},
+      {"fall_gnd",   1.0,       0.0,     0.0,          ""},
+  };
+  return edges;
 }
 
 json edge_request(double enable_on, double data_from, double data_to,
@@ -977,7 +977,7 @@ void characterise(const CharacteriseOptions& options) {
       result["tables"] = table_results(c);
       write_json_atomic(path, result);
     }
-    report_cost(run.pool, options.build + "/char/cost.json");
+    report_cost(run.pool, options.build + "/char/cost.json", "gadrive characterise");
     return;
   }
 
@@ -1042,7 +1042,7 @@ void characterise(const CharacteriseOptions& options) {
     return reply.at("pad").at(v_term_share > 0.5 ? 1 : 0).get<double>();
   };
 
-  const std::vector<Edge> edges = fixture_edges();
+  const std::vector<FixtureEdge>& edges = fixture_edges();
   std::vector<std::map<std::string, double>> table_levels(run.corners.size());
   struct EdgeRun {
     size_t corner, edge, request;
@@ -1051,8 +1051,8 @@ void characterise(const CharacteriseOptions& options) {
   std::vector<EdgeRun> edge_runs;
   for (size_t c = 0; c < run.corners.size(); ++c)
     for (size_t e = 0; e < edges.size(); ++e) {
-      const Corner& corner = run.corners[c];
-      const Edge&   edge   = edges[e];
+      const Corner&      corner = run.corners[c];
+      const FixtureEdge& edge   = edges[e];
       double v_term = edge.v_term_share * corner.vddio;
       double start  = fixture_level(c, edge.data_from, edge.v_term_share);
       double level  = fixture_level(c, edge.data_to, edge.v_term_share);
@@ -1088,9 +1088,9 @@ void characterise(const CharacteriseOptions& options) {
   std::vector<json> edge_results(run.corners.size());
   std::vector<std::map<std::string, json>> waves(run.corners.size());
   for (const auto& edge_run : edge_runs) {
-    const Corner& corner = run.corners[edge_run.corner];
-    const Edge&   edge   = edges[edge_run.edge];
-    const json&   reply  = replies[edge_run.request];
+    const Corner&      corner = run.corners[edge_run.corner];
+    const FixtureEdge& edge   = edges[edge_run.edge];
+    const json&        reply  = replies[edge_run.request];
     auto time   = reply.at("time").get<std::vector<double>>();
     auto pad    = reply.at("pad").get<std::vector<double>>();
     auto data   = reply.at("data").get<std::vector<double>>();
@@ -1239,7 +1239,7 @@ void characterise(const CharacteriseOptions& options) {
     write_json_atomic(options.build + "/char/tt/" + model + ".substitution.json", effect);
   }
 
-  report_cost(run.pool, options.build + "/char/cost.json");
+  report_cost(run.pool, options.build + "/char/cost.json", "gadrive characterise");
 }
 
 }  // namespace gadrive::characterise

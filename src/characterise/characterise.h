@@ -57,6 +57,12 @@ struct TablesRun {
 };
 TablesRun characterise_tables(const CharacteriseOptions& options);
 
+// The cost of every worker by request kind, with its totals, deck loads by
+// corner (the text of a group's name before its first hyphen) and the peak
+// resident memory: a table on stderr, written to path and returned.
+nlohmann::json report_cost(const spice::Pool& pool, const std::string& path,
+                           const std::string& generator);
+
 // write through a temporary file so a reader never sees half a file
 void write_json_atomic(const std::string& path, const nlohmann::json& data);
 
@@ -83,6 +89,17 @@ nlohmann::json threshold_request(const Corner& corner, double enable_off,
 // half of VCCD other than once, fails
 nlohmann::json thresholds_of(const Corner& corner, const std::string& input_pin,
                              const nlohmann::json& reply);
+
+// The four 50-ohm fixture edges: the data pin's share of VCCD before and
+// after, the termination's share of VDDIO, and the [Ramp] each fills.
+// [Ramp] reads the rising edge into 50 ohm to GND and the falling edge
+// into 50 ohm to VDDIO.
+struct FixtureEdge {
+  std::string name;
+  double      data_from, data_to, v_term_share;
+  std::string ramp;   // rise, fall, or empty
+};
+const std::vector<FixtureEdge>& fixture_edges();
 
 // A transient of an OUT edge into r_load to v_term: the data pin from one
 // share of VCCD to another, windows from first_window doubled up to four

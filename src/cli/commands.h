@@ -117,5 +117,6 @@ int run_benchmark(const Arguments& arguments);
 int run_trace(const Arguments& arguments);
 int run_confirm(const Arguments& arguments);
 int run_merge(const Arguments& arguments);
+int run_temperature_edges(const Arguments& arguments);
 
 }  // namespace gadrive::cli

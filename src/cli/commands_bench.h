@@ -27,6 +27,10 @@ struct Reference {
 // corner that differs from gadrive's fails
 Reference reference_of(const Arguments& arguments, const Paths& paths, const std::string& step);
 
+// the kit's netlist at the named corner with gadrive's own models header,
+// its run folder <build>/<step>/<corner>
+Reference kit_reference(const Paths& paths, const std::string& corner, const std::string& step);
+
 // the reference netlist with the same substitutions as the characterised
 // copy, written into the reference's folder, and the cell's ports
 struct ReferenceCopy {

@@ -24,6 +24,8 @@ const char* const usage =
     "  confirm       DC operating points of every group against the tracer's levels\n"
     "  merge         candidate members against their first member's figures (--pairs M:F,...)\n"
     "  characterise  DC tables, C_comp and ramp at one corner or all\n"
+    "  temperature-edges\n"
+    "                push-pull fast's 50-ohm edges at ss and ff over -40 to 125 C (--corner ss|ff|all)\n"
     "  write         the IBIS file from the characterised tables\n"
     "  playback      the IBIS models against the transistor pad (DC loads)\n"
     "  agreement     written typical pull tables against a direct DC run\n"

@@ -33,16 +33,7 @@ namespace {
 constexpr double merge_ccomp_frequency = 10e6;
 constexpr double first_window          = 32e-9;
 
-// the characterisation's four 50-ohm fixtures: name, data from and to, and
-// the termination as a share of VDDIO
-struct Fixture {
-  const char* name;
-  double      data_from, data_to, v_term_share;
-};
-const Fixture fixtures[] = {{"rise_gnd", 0.0, 1.0, 0.0},
-                            {"fall_vddio", 1.0, 0.0, 1.0},
-                            {"rise_vddio", 0.0, 1.0, 1.0},
-                            {"fall_gnd", 1.0, 0.0, 0.0}};
+const std::vector<characterise::FixtureEdge>& fixtures = characterise::fixture_edges();
 
 std::vector<std::pair<std::string, std::string>> pairs_of(const std::string& list) {
   std::vector<std::pair<std::string, std::string>> pairs;
@@ -147,7 +138,7 @@ class MemberRuns {
     const auto& c = reference_->corner;
     if (decks.fixture_levels[0].size() != 2 || decks.fixture_levels[1].size() != 2)
       throw std::runtime_error(member + " at " + corner + ": an edge asked before its DC run");
-    const Fixture& fixture   = fixtures[index];
+    const characterise::FixtureEdge& fixture = fixtures[index];
     const size_t termination = fixture.v_term_share > 0.5 ? 1 : 0;
     const double start = decks.fixture_levels[fixture.data_from > 0.5 ? 1 : 0][termination];
     const double level = decks.fixture_levels[fixture.data_to > 0.5 ? 1 : 0][termination];
@@ -218,15 +209,7 @@ class MemberRuns {
         throw std::runtime_error("the reference netlist is at " + reference.corner.name +
                                  ", not at " + corner);
     } else {
-      // the kit's netlist at the named corner, with gadrive's own models header
-      reference.corner  = characterise::corner_named(corner);
-      reference.folder  = std::filesystem::absolute(paths_.build + "/merge/" + corner).string();
-      reference.netlist = paths_.kit_spice;
-      reference.header  = reference.folder + "/header.spice";
-      std::filesystem::create_directories(reference.folder);
-      write_text(reference.header,
-                 characterise::models_header(paths_.models_library, corner) + ".temp " +
-                     std::to_string(reference.corner.temperature) + "\n");
+      reference = kit_reference(paths_, corner, "merge");
     }
     const characterise::Mode any =
         characterise::read_mode(paths_.build + "/trace/modes/" + any_group_ + ".json");

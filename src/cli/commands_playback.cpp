@@ -88,6 +88,18 @@ Reference reference_of(const Arguments& arguments, const Paths& paths, const std
   return reference;
 }
 
+Reference kit_reference(const Paths& paths, const std::string& corner, const std::string& step) {
+  Reference reference;
+  reference.corner  = characterise::corner_named(corner);
+  reference.folder  = std::filesystem::absolute(paths.build + "/" + step + "/" + corner).string();
+  reference.netlist = paths.kit_spice;
+  reference.header  = reference.folder + "/header.spice";
+  std::filesystem::create_directories(reference.folder);
+  write_text(reference.header, characterise::models_header(paths.models_library, corner) + ".temp " +
+                                   std::to_string(reference.corner.temperature) + "\n");
+  return reference;
+}
+
 ReferenceCopy reference_copy(const Reference& reference, const characterise::Mode& mode,
                              const Paths& paths) {
   SimulationCopy copy = simulation_copy(paths, reference.netlist, mode.cell);

@@ -20,6 +20,7 @@ int main(int argc, char** argv) {
       {"trace", gadrive::cli::run_trace},
       {"confirm", gadrive::cli::run_confirm},
       {"merge", gadrive::cli::run_merge},
+      {"temperature-edges", gadrive::cli::run_temperature_edges},
       {"characterise", gadrive::cli::run_characterise},
       {"write", gadrive::cli::run_write},
       {"playback", gadrive::cli::run_playback},

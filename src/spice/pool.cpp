@@ -274,6 +274,13 @@ size_t Pool::add(std::string name, std::string run_folder, Settings settings, Se
 }
 
 std::vector<json> Pool::run(const std::vector<std::pair<size_t, json>>& requests) {
+  std::vector<json> replies = run_keeping_errors(requests);
+  for (const auto& reply : replies)
+    if (reply.contains("error")) throw SpiceError(reply.at("error").get<std::string>());
+  return replies;
+}
+
+std::vector<json> Pool::run_keeping_errors(const std::vector<std::pair<size_t, json>>& requests) {
   for (const auto& [group, request] : requests)
     if (group >= groups_.size())
       throw std::runtime_error("request for group " + std::to_string(group) + " of " +
@@ -365,12 +372,12 @@ std::vector<json> Pool::run(const std::vector<std::pair<size_t, json>>& requests
     }
   }
 
-  for (size_t k = 0; k < replies.size(); ++k)
-    if (replies[k].contains("error")) {
-      const Worker& worker = *workers[answered_by[k]];
-      throw SpiceError("worker " + worker.name() + " (run folder " + worker.run_folder() + "): " +
-                       replies[k]["error"].get<std::string>());
-    }
+  for (size_t k = 0; k < replies.size(); ++k) {
+    if (!replies[k].contains("error")) continue;
+    const Worker&     worker = *workers[answered_by[k]];
+    const std::string said   = replies[k].at("error").get<std::string>();
+    replies[k]["error"] = "worker " + worker.name() + " (run folder " + worker.run_folder() + "): " + said;
+  }
   return replies;
 }
 

@@ -111,6 +111,11 @@ class Pool {
   // worker and its deck.
   std::vector<json> run(const std::vector<std::pair<size_t, json>>& requests);
 
+  // The same, but a failed request's reply keeps its "error", naming the
+  // worker and its deck, and the batch does not fail, so that the caller
+  // can name the request.
+  std::vector<json> run_keeping_errors(const std::vector<std::pair<size_t, json>>& requests);
+
   // every worker's costs: [{worker, group, op, count, points, ...}]
   json cost_report() const;
 

@@ -172,6 +172,25 @@ TEST(Cli, MergeNeedsTheTracersGroupsAndTakesOnlyItsOptions) {
 
 
 // ---------------------------------------------------------------------------
+// Edges over temperature
+// ---------------------------------------------------------------------------
+
+TEST(Cli, TemperatureEdgesTakeOnlySsFfOrAllAndNeedTheTracersMode) {
+  const std::string build = fresh_folder("cli", "temperature_edges");
+  for (const char* corner : {"tt", "", "hot"})
+    EXPECT_TRUE(contains(error_of([&] {
+      cli::run_temperature_edges(cli::Arguments({"--build", build, "--corner", corner}));
+    }), "--corner takes ss, ff or all")) << corner;
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::run_temperature_edges(cli::Arguments({"--build", build, "--corner", "ss"}));
+  }), "gpiov2_dm6_fast.json: missing; run gadrive trace first"));
+  EXPECT_TRUE(contains(error_of([&] {
+    cli::run_temperature_edges(cli::Arguments({"--build", build, "--mode", "x.json"}));
+  }), "unknown option --mode"));
+}
+
+
+// ---------------------------------------------------------------------------
 // Release
 // ---------------------------------------------------------------------------
 

@@ -358,6 +358,40 @@ TEST(Pool, FailedRequestFailsTheBatchNamingWorkerAndDeck) {
   for (size_t k = 0; k < replies.size(); ++k) EXPECT_EQ(replies[k].at("index"), k);
 }
 
+TEST(Pool, FailedRequestKeepsItsErrorInItsOwnReplyWhenAsked) {
+  const std::string base = fresh_folder("pool", "kept_error");
+  const std::string deck = case_text("divider_sweep.sp");
+  spice::Pool       pool(2);
+  const size_t      tt = pool.add(
+      "tt", base + "/tt", spice::Settings{},
+      [deck](spice::Session& session) { session.load(deck, "divider"); },
+      [](spice::Session&, const json& request) {
+        if (request.value("refuse", false)) throw std::runtime_error("level refused");
+        return json{{"index", request.at("index")}};
+      });
+
+  Batch requests;
+  for (int k = 0; k < 3; ++k)
+    requests.push_back({tt, json{{"op", "level"}, {"index", k}, {"refuse", k == 1}}});
+  const std::vector<json> replies = pool.run_keeping_errors(requests);
+  ASSERT_EQ(replies.size(), 3u);
+  EXPECT_EQ(replies[0].at("index"), 0);
+  EXPECT_EQ(replies[2].at("index"), 2);
+  ASSERT_TRUE(replies[1].contains("error")) << replies[1].dump();
+  const std::string message = replies[1].at("error").get<std::string>();
+  EXPECT_TRUE(contains(message, "worker tt (run folder " + base + "/tt): ")) << message;
+  EXPECT_TRUE(contains(message, "level refused")) << message;
+
+  // the same batch through run fails with the same message
+  std::string thrown;
+  try {
+    pool.run(requests);
+  } catch (const spice::SpiceError& error) {
+    thrown = error.what();
+  }
+  EXPECT_EQ(thrown, message);
+}
+
 TEST(Pool, DeckThatFailsToLoadFailsTheBatch) {
   const std::string base = fresh_folder("pool", "failed_load");
   const std::string deck = case_text("unknown_model.sp");

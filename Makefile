@@ -8,7 +8,7 @@ GADRIVE = $(BUILD)/gadrive
 
 .PHONY: all check setup compile unit sample flow confirm-all temperature-edges flow-test merge-test signoff signoff-any release report peers-test bench clean
 
-# main job: the flow at every corner, sign-off, the released file and the report
+# main job: the flow at every corner, the edges over temperature, sign-off, the released file and the report
 all: setup compile flow confirm-all temperature-edges signoff-any release report
 
 # tests: build, unit tests, the CI sample, sign-off and the report

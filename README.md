@@ -32,7 +32,7 @@ then run.
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: netlist, trace, characterisation at tt, ss and ff, confirm of every group, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
+| `make all` | the main job: netlist, trace, characterisation at tt, ss and ff, confirm of every group, the edges over temperature, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
 | `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff), `signoff run signoff/gpiov2.toml`, a merge figure of the sign-off against a direct run, and `build/release/gpiov2.ibs` |
 | `make bench` | not part of the others: gadrive's DC tables at tt against the fixed-grid batch method, with both CPU times (section 6) |
 
@@ -71,6 +71,7 @@ Each step writes under `build/` and the next reads only that.
 | confirm | `gadrive confirm [--corner C] [--groups G,G]` (a signoff bench) | the tracer's levels against whole-pad operating points (`doc/gadrive.md` section 10), `build/trace/confirm.json` |
 | characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json` (tables, C_comp, edges, thresholds and the 24 DC playback points of the transistor pad), the shared grid `build/char/<model>.grid.json` |
 | merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` and a section of `build/trace/report.md` (`doc/gadrive.md` section 9.3) |
+| temperature edges | `gadrive temperature-edges [--corner ss\|ff\|all]` (in `make all`, not in CI) | push-pull fast's four 50-ohm edges at tt and at ss and ff over -40 to 125 C, their crossings and [Ramp], and the crossings worse than at the chosen temperature or, at ff, slower than tt's: `build/temperatures/edges.json` and `edges.md` (*gadrive: method and figures*, section 7.4) |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures of the top model's tables and of the scheduled models' summed tables on stdout, `build/playback/<C>/<model>.json` |
 | edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the five held-out loads of `decks/loads_io_strong.txt`, the end of every extracted Ku and Kd, `build/edges/<C>/<model>.json` and its traces |
@@ -103,7 +104,9 @@ design review and what covers each are in `doc/design_review.rst`.
 | max | ff | 1.95 V | 3.60 V | -40 C |
 
 The temperatures stay at these values until the temperature search of the plan is built
-(`gadrive:plan:temperature_search` in `signoff/pending`).
+(`gadrive:plan:temperature_search` in `signoff/pending`). At these temperatures ss gives the
+slowest and ff the fastest of push-pull fast's 50-ohm crossings over -40 to 125 C, but ff's rising
+edge into 50 ohm to GND reaches 80% later than tt's (*gadrive: method and figures*, section 7.4).
 
 ### 4.1 Simulators without [Driver Schedule]
 

@@ -673,6 +673,61 @@ falls in the pull-up's slow tail. In the run of README section 5 [Ramp] gave 20 
 1.85, 3.34 and 5.32 ns rising and 5.55, 19.55 and 3.39 ns falling (tt, ss, ff), and the written
 waveform tables gave 1.85, 3.35 and 5.33 ns and 5.55, 19.56 and 3.39 ns.
 
+### 7.4 Edges over temperature
+
+The corner temperatures are chosen on DC currents, and the weakest DC current need not give the
+slowest edge. `gadrive temperature-edges` therefore runs push-pull fast's four 50-ohm edges at tt
+(25 C) and at ss and ff at -40, 0, 25, 85 and 125 C and at the corner's configured temperature,
+the chosen one. Every run uses the kit's netlist with gadrive's own models header at the corner's
+process and voltages, and each temperature is set by `option temp` on the loaded deck. At each
+temperature the pad's DC levels into 50 ohm to GND and to VDDIO are taken by operating points at
+both OUT levels, and each edge runs between those levels with the characterisation's windows and
+settling test. The 20, 50 and 80% crossings are times from the OUT edge. [Ramp] is 0.6 times the
+swing between the two DC levels over the time from the 20% to the 80% crossing, on the rising edge
+into 50 ohm to GND and the falling edge into 50 ohm to VDDIO.
+
+A crossing is listed when it is slower at ss, or faster at ff, at another temperature than at the
+chosen one by more than the crossing bound of section 7.3. A crossing of ff at its chosen
+temperature that is later than tt's is listed whatever its margin. The findings are figures for
+`signoff/pending`, not failures of the command, which fails only when a run fails or does not
+settle, naming the edge, corner and temperature.
+
+The table below gives the run of commit 5e1c3b8 (`gadrive netlist`, `gadrive trace` and
+`gadrive temperature-edges --corner all --jobs 3`, 2026-12-21, on this machine's eight cores,
+Intel Xeon at 2.00 GHz, beside other work). Its 22 operating points and 44 transients took 21.3
+minutes of worker CPU (97,897 Newton iterations, 13.05 ms of CPU an iteration) and 10.0 minutes of
+wall time, with one deck load a corner and a peak resident memory of 1928 MB. Each edge's cell
+holds its 20, 50 and 80% crossings in ns.
+
+| corner | temperature | rise_gnd | fall_vddio | rise_vddio | fall_gnd | [Ramp] rising, falling (V/ns) |
+|---|---|---|---|---|---|---|
+| tt | 25 C (chosen) | 2.258, 2.730, 4.136 | 2.541, 5.536, 8.128 | 0.910, 1.010, 1.096 | 0.852, 0.926, 1.011 | 0.4851, 0.2763 |
+| ss | -40 C | 2.356, 2.770, 3.387 | 2.700, 6.039, 8.293 | 0.996, 1.092, 1.172 | 0.939, 1.006, 1.083 | 0.7854, 0.2581 |
+| ss | 0 C | 2.580, 3.070, 3.813 | 2.972, 6.728, 9.427 | 1.057, 1.166, 1.257 | 1.000, 1.073, 1.160 | 0.6162, 0.2147 |
+| ss | 25 C | 2.720, 3.262, 4.112 | 3.141, 7.147, 10.159 | 1.093, 1.211, 1.310 | 1.038, 1.115, 1.207 | 0.5264, 0.1922 |
+| ss | 85 C | 3.058, 3.733, 4.971 | 3.541, 8.132, 12.277 | 1.179, 1.315, 1.434 | 1.125, 1.213, 1.318 | 0.3557, 0.1435 |
+| ss | 125 C (chosen) | 3.281, 4.056, 7.566 | 3.810, 8.863, 23.623 | 1.234, 1.382, 1.514 | 1.181, 1.277, 1.390 | 0.1523, 0.0600 |
+| ff | -40 C (chosen) | 1.686, 2.021, 7.120 | 1.823, 3.692, 5.250 | 0.720, 0.792, 0.856 | 0.660, 0.720, 0.790 | 0.2220, 0.5302 |
+| ff | 0 C | 1.866, 2.278, 12.030 | 2.021, 4.207, 7.875 | 0.769, 0.850, 0.923 | 0.709, 0.776, 0.852 | 0.1115, 0.3016 |
+| ff | 25 C | 1.985, 2.454, 15.471 | 2.152, 4.572, 10.876 | 0.799, 0.886, 0.965 | 0.740, 0.811, 0.892 | 0.0812, 0.1985 |
+| ff | 85 C | 2.299, 2.948, 24.964 | 2.512, 5.879, 18.803 | 0.871, 0.972, 1.066 | 0.815, 0.894, 0.987 | 0.0448, 0.1009 |
+| ff | 125 C | 2.530, 3.398, 32.144 | 2.840, 7.524, 24.911 | 0.920, 1.029, 1.134 | 0.864, 0.949, 1.050 | 0.0328, 0.0717 |
+
+On every crossing the chosen temperature is the slowest of the five at ss and the fastest at ff,
+so no crossing is listed against it. One crossing is listed against typ. At ff the rising edge
+into 50 ohm to GND reaches 80% of its swing at 7.120 ns, later than tt's 4.136 ns by 14.4 times the
+crossing bound, and its [Ramp] of 0.2220 V/ns is below tt's 0.4851 V/ns. That 80% point lies in the
+pull-up's bias-limited tail, which lengthens with temperature at both corners (at ff from 7.12 ns
+at -40 C to 32.1 ns at 125 C). The finding is a miss of the max column for `signoff/pending`.
+
+Because the crossings here are taken against the DC levels and those of section 7.3 against each
+waveform's first and last samples, [Ramp] differs between the two where the edge ends in a slow
+tail. Recomputed from this run's stored replies against the first and last samples (by a script
+that is not committed), the rising edge's 20 to 80% times were 1.86 ns (tt), 3.34 ns (ss, 125 C)
+and 5.32 ns (ff, -40 C), close to those of section 7.3, against 1.88, 4.29 and 5.43 ns in the
+table. The last sample may lie anywhere within the settling bound, and on the tail at ss that
+moves the 80% crossing by about 1 ns.
+
 ## 8. Playback loads
 
 A playback load is the network that a driver's PAD sees in a transient playback. It is built of

@@ -97,6 +97,10 @@ Reference corner_reference(const Arguments& arguments, const Paths& paths,
                                ", not at " + corner);
     return reference;
   }
+  return kit_reference(paths, corner, step);
+}
+
+Reference kit_reference(const Paths& paths, const std::string& corner, const std::string& step) {
   Reference reference;
   reference.corner  = characterise::corner_named(corner);
   reference.folder  = std::filesystem::absolute(paths.build + "/" + step + "/" + corner).string();

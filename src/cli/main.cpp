@@ -21,6 +21,7 @@ int main(int argc, char** argv) {
       {"confirm", gadrive::cli::run_confirm},
       {"merge", gadrive::cli::run_merge},
       {"temperatures", gadrive::cli::run_temperatures},
+      {"temperature-edges", gadrive::cli::run_temperature_edges},
       {"characterise", gadrive::cli::run_characterise},
       {"write", gadrive::cli::run_write},
       {"playback", gadrive::cli::run_playback},

@@ -32,7 +32,7 @@ then run.
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: netlist, trace, characterisation at tt, ss and ff, the search of the min and max corners' temperatures, confirm of every group, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
+| `make all` | the main job: netlist, trace, characterisation at tt, ss and ff, the search of the min and max corners' temperatures, confirm of every group, the edges over temperature, `build/ibis/gpiov2.ibs`, sign-off, and `build/release/gpiov2.ibs` with only the models and corners whose DC playback and edges passed |
 | `make check` | the tests: build, unit tests, the peer-parser tests, the CI sample (the push-pull fast mode at tt, ss and ff), `signoff run signoff/gpiov2.toml`, a merge figure and a current of the temperature check of the sign-off against direct runs, and `build/release/gpiov2.ibs` |
 | `make bench` | not part of the others: gadrive's DC tables at tt against the fixed-grid batch method, with both CPU times (section 6) |
 
@@ -72,6 +72,7 @@ Each step writes under `build/` and the next reads only that.
 | characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json` (tables, C_comp, edges, thresholds and the 24 DC playback points of the transistor pad), the shared grid `build/char/<model>.grid.json` |
 | merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` and a section of `build/trace/report.md` (`doc/gadrive.md` section 9.3) |
 | temperatures | `gadrive temperatures [--search yes] [--corner C] [--groups G,G\|all]` (a signoff bench without `--search`) | the driven sides' DC currents by temperature, the corner's found temperature against the configured one (`doc/gadrive.md` section 11), `build/temperatures/check_<corners>.json`, and with `--search yes` `build/temperatures/search_<corners>.json` and `report.md` |
+| temperature edges | `gadrive temperature-edges [--corner ss\|ff\|all]` (in `make all`, not in CI) | push-pull fast's four 50-ohm edges at tt and at ss and ff over -40 to 125 C, their crossings and [Ramp], and the crossings worse than at the chosen temperature or, at ff, slower than tt's: `build/temperatures/edges.json` and `edges.md` (*gadrive: method and figures*, section 7.4) |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures of the top model's tables and of the scheduled models' summed tables on stdout, `build/playback/<C>/<model>.json` |
 | edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the five held-out loads of `decks/loads_io_strong.txt`, the end of every extracted Ku and Kd, `build/edges/<C>/<model>.json` and its traces |
@@ -111,6 +112,9 @@ search runs in `make all` and fails when it lands more than 1 C from these value
 points a corner (`doc/samples/temperatures.md`). CI checks push-pull fast at the five samples and
 1 C either side of the configured temperatures with the sign-off bench `temperatures` (spec rows
 `temperature_shift` and `temperature_worse_ratio`).
+At these temperatures ss gives the slowest and ff the fastest of push-pull fast's 50-ohm
+crossings over -40 to 125 C, but ff's rising edge into 50 ohm to GND reaches 80% later than
+tt's (`doc/gadrive.md` section 7.4).
 
 ### 4.1 Simulators without [Driver Schedule]
 

@@ -206,6 +206,51 @@ std::map<std::string, std::vector<std::string>> merged_members(
   return merged;
 }
 
+json modes_with_merges(json modes, const std::vector<MergeDecision>& decisions,
+                       const std::vector<std::string>& written) {
+  if (!modes.contains("groups") || !modes.at("groups").is_array())
+    throw std::runtime_error("modes.json has no group list");
+  json& groups   = modes.at("groups");
+  auto  group_of = [&](const std::string& name) -> json& {
+    for (auto& group : groups)
+      if (group.value("name", "") == name && group.value("kind", "") == "drive") return group;
+    throw std::runtime_error(name + " is no drive group of modes.json");
+  };
+  // clear every decided member's earlier mark, in its group and its first's list
+  for (const auto& decision : decisions) {
+    json& member = group_of(decision.member);
+    group_of(decision.first);
+    if (member.contains("merged_into")) {
+      json& before = group_of(member.at("merged_into").get<std::string>());
+      json  kept   = json::array();
+      for (const auto& entry : before.value("members", json::array()))
+        if (entry.at("name") != decision.member) kept.push_back(entry);
+      if (kept.empty()) before.erase("members");
+      else before["members"] = kept;
+      member.erase("merged_into");
+    }
+  }
+  for (const auto& [first, members] : merged_members(decisions, written)) {
+    json& head = group_of(first);
+    if (head.contains("merged_into"))
+      throw std::runtime_error(first + " is merged into " +
+                               head.at("merged_into").get<std::string>() +
+                               ", so no member can merge into it");
+    for (const auto& name : members) {
+      json& member = group_of(name);
+      if (member.contains("members"))
+        throw std::runtime_error(name + " has members of its own, so it cannot merge into " + first);
+      member["merged_into"] = first;
+      json list = head.value("members", json::array());
+      list.push_back({{"name", name},
+                      {"canonical", member.at("canonical")},
+                      {"vectors", member.at("vectors").size()}});
+      head["members"] = list;
+    }
+  }
+  return modes;
+}
+
 std::string with_merge_section(const std::string& report, const std::vector<MergeDecision>& decisions,
                                const std::vector<std::string>& written) {
   const std::string heading = "## 6. Merge check";

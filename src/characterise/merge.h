@@ -123,6 +123,16 @@ std::vector<std::vector<std::string>> candidate_sets(const std::vector<MergeGrou
 std::map<std::string, std::vector<std::string>> merged_members(
     const std::vector<MergeDecision>& decisions, const std::vector<std::string>& written);
 
+// The tracer's modes.json with the decisions written in: a member that
+// merges (merged_members) names its first under "merged_into", and the
+// first lists it under "members" with its canonical vector and vector
+// count; every decided member's earlier mark is cleared first, so that a
+// rerun that splits it takes it out again and members not decided keep
+// theirs. A first or member that is no drive group of modes, or a first
+// that is itself merged into another, fails with its name.
+nlohmann::json modes_with_merges(nlohmann::json modes, const std::vector<MergeDecision>& decisions,
+                                 const std::vector<std::string>& written);
+
 // The trace report with its section of merge decisions, replacing an
 // earlier one: each decision's ratios by corner (a dash where a figure was
 // not reached), where it split and its runs.

@@ -331,6 +331,33 @@ int run_merge(const Arguments& arguments) {
   std::vector<std::string> written;
   for (const auto& corner : characterise::characterised_corners()) written.push_back(corner.name);
   const auto merged = characterise::merged_members(decisions, written);
+
+  // the merges in modes.json and in each first member's mode file, which
+  // lists its members' names and canonical vectors
+  const json traced  = json::parse(characterise::read_text(modes_path));
+  const json updated = characterise::modes_with_merges(traced, decisions, written);
+  if (updated != traced) {
+    for (const auto& group : updated.at("groups")) {
+      const std::string name = group.at("name").get<std::string>();
+      bool had = false;
+      for (const auto& before : traced.at("groups"))
+        if (before.at("name") == name) had = before.contains("members");
+      if (!had && !group.contains("members")) continue;
+      const std::string path = paths.build + "/trace/modes/" + name + ".json";
+      json file = json::parse(characterise::read_text(path));
+      json members = json::array();
+      for (const auto& member : group.value("members", json::array())) {
+        const std::string member_name = member.at("name").get<std::string>();
+        const json member_file = json::parse(
+            characterise::read_text(paths.build + "/trace/modes/" + member_name + ".json"));
+        members.push_back({{"name", member_name}, {"vector", member_file.at("vector")}});
+      }
+      if (members.empty()) file.erase("members");
+      else file["members"] = members;
+      characterise::write_json_atomic(path, file);
+    }
+    characterise::write_json_atomic(modes_path, updated);
+  }
   json merged_json = json::object();
   for (const auto& [first, members] : merged) merged_json[first] = members;
   const std::string output = paths.build + "/trace/merges.json";

@@ -10,9 +10,14 @@ PENDING = ROOT / "signoff" / "pending"
 PREFIX  = "gadrive:mode:"
 
 
+def modes_groups():
+    return json.loads((BUILD / "trace" / "modes.json").read_text())["groups"]
+
+
+# the groups that stand as their own model: a member merged into its set's
+# first member (gadrive merge) is that first member's model
 def traced_groups():
-    modes = json.loads((BUILD / "trace" / "modes.json").read_text())
-    return [group["name"] for group in modes["groups"]]
+    return [group["name"] for group in modes_groups() if "merged_into" not in group]
 
 
 def pending_groups():
@@ -34,3 +39,13 @@ def test_no_pending_row_names_a_characterised_or_unknown_group():
     groups = set(traced_groups())
     stale  = [name for name in pending_groups() if name not in groups or characterised(name)]
     assert not stale, f"rows of signoff/pending that name no open group: {stale}"
+
+
+# a pending group with merged members names each of them in its row
+def test_pending_rows_name_their_merged_members():
+    rows = {line.split()[0][len(PREFIX):]: line for line in PENDING.read_text().splitlines()
+            if line.startswith(PREFIX)}
+    unnamed = [(group["name"], member["name"]) for group in modes_groups()
+               if group["name"] in rows for member in group.get("members", [])
+               if member["name"] not in rows[group["name"]].split(None, 1)[1]]
+    assert not unnamed, f"pending rows that do not name their merged members: {unnamed}"

@@ -417,3 +417,100 @@ TEST(MergeReport, SectionReplacesAnEarlierOneAndDashesWhatWasNotReached) {
 }
 
 }  // namespace
+
+// ---------------------------------------------------------------------------
+// Merges written into modes.json
+// ---------------------------------------------------------------------------
+namespace {
+
+characterise::MergeDecision decided(const std::string& member, const std::string& first,
+                                    const std::vector<std::string>& at, bool agrees) {
+  characterise::MergeDecision decision;
+  decision.member = member;
+  decision.first  = first;
+  decision.agrees = agrees;
+  for (const auto& corner : at) {
+    characterise::MergeCorner row;
+    row.corner = corner;
+    row.agrees = agrees;
+    decision.corners.push_back(row);
+  }
+  return decision;
+}
+
+nlohmann::json traced_modes() {
+  nlohmann::json groups = nlohmann::json::array();
+  for (const char* name : {"a", "b", "c"})
+    groups.push_back({{"name", name}, {"kind", "drive"},
+                      {"canonical", {{"DM", std::string(name)}}},
+                      {"vectors", {std::string(name) + "1", std::string(name) + "2"}}});
+  groups.push_back({{"name", "in"}, {"kind", "input"}, {"canonical", {}}, {"vectors", {"x"}}});
+  return {{"cell", "pad"}, {"groups", groups}};
+}
+
+const nlohmann::json& group_named(const nlohmann::json& modes, const std::string& name) {
+  for (const auto& group : modes.at("groups"))
+    if (group.at("name") == name) return group;
+  throw std::runtime_error(name + " missing");
+}
+
+}  // namespace
+
+TEST(MergeModes, MergeAtEveryWrittenCornerMarksBothGroups) {
+  const auto modes = characterise::modes_with_merges(
+      traced_modes(), {decided("b", "a", {"tt", "ss", "ff"}, true)}, {"tt", "ss", "ff"});
+  EXPECT_EQ(group_named(modes, "b").at("merged_into"), "a");
+  const auto& members = group_named(modes, "a").at("members");
+  ASSERT_EQ(members.size(), 1u);
+  EXPECT_EQ(members[0].at("name"), "b");
+  EXPECT_EQ(members[0].at("canonical").at("DM"), "b");
+  EXPECT_EQ(members[0].at("vectors"), 2);
+  EXPECT_FALSE(group_named(modes, "c").contains("merged_into"));
+}
+
+// a decision made at tt only, for a group written at tt and ff, leaves the
+// modes as the tracer wrote them, and so does a member that split
+TEST(MergeModes, DecisionAtFewerCornersOrASplitLeavesTheModes) {
+  EXPECT_EQ(characterise::modes_with_merges(traced_modes(), {decided("b", "a", {"tt"}, true)},
+                                            {"tt", "ff"}),
+            traced_modes());
+  EXPECT_EQ(characterise::modes_with_merges(
+                traced_modes(), {decided("b", "a", {"tt", "ff"}, false)}, {"tt", "ff"}),
+            traced_modes());
+}
+
+// a rerun that splits b takes its mark out; c, not decided again, keeps its own
+TEST(MergeModes, RerunThatSplitsAMemberTakesItOut) {
+  const std::vector<std::string> written = {"tt", "ff"};
+  const auto both = characterise::modes_with_merges(
+      traced_modes(), {decided("b", "a", written, true), decided("c", "a", written, true)}, written);
+  ASSERT_EQ(group_named(both, "a").at("members").size(), 2u);
+  const auto again = characterise::modes_with_merges(both, {decided("b", "a", {"tt"}, false)}, written);
+  EXPECT_FALSE(group_named(again, "b").contains("merged_into"));
+  EXPECT_EQ(group_named(again, "c").at("merged_into"), "a");
+  ASSERT_EQ(group_named(again, "a").at("members").size(), 1u);
+  EXPECT_EQ(group_named(again, "a").at("members")[0].at("name"), "c");
+  const auto none = characterise::modes_with_merges(again, {decided("c", "a", {"tt"}, false)}, written);
+  EXPECT_EQ(none, traced_modes());
+}
+
+TEST(MergeModes, UnknownGroupOrChainedMergeFails) {
+  const std::vector<std::string> written = {"tt"};
+  EXPECT_TRUE(contains(error_of([&] {
+    characterise::modes_with_merges(traced_modes(), {decided("z", "a", written, true)}, written);
+  }), "z is no drive group"));
+  EXPECT_TRUE(contains(error_of([&] {
+    characterise::modes_with_merges(traced_modes(), {decided("in", "a", written, true)}, written);
+  }), "in is no drive group"));
+  const auto merged =
+      characterise::modes_with_merges(traced_modes(), {decided("b", "a", written, true)}, written);
+  EXPECT_TRUE(contains(error_of([&] {
+    characterise::modes_with_merges(merged, {decided("c", "b", written, true)}, written);
+  }), "b is merged into a"));
+  EXPECT_TRUE(contains(error_of([&] {
+    characterise::modes_with_merges(merged, {decided("a", "c", written, true)}, written);
+  }), "a has members of its own"));
+  EXPECT_TRUE(contains(error_of([&] {
+    characterise::modes_with_merges(nlohmann::json::object(), {}, written);
+  }), "no group list"));
+}

@@ -937,17 +937,29 @@ SLOW splits its members by about 250 times the crossing bound at tt, after their
 C_comp agree, and the analog mux's switches on PAD (ANALOG_EN, ANALOG_SEL) do not split: their
 worst DC point is 25 ohm to VDDIO with OUT high (88 uA against 0.4 nA at tt, under the 0.2 mA
 floor). The six groups of the set would become four, at 39.0 CPU minutes for its five members,
-7.8 a member. The two mux members are not written as merged: a merged model claims every member's
-vectors, and the playback of a member's canonical vector is not built yet.
+7.8 a member.
+
+A member whose decision agrees at every written corner is written into `build/trace/modes.json`:
+its group names its first member under `merged_into`, and the first member's group lists it under
+`members` with its canonical vector and vector count. The first member's mode file lists each
+member's name and canonical vector, so that the IBIS notes and the [Model Selector] description
+can name them. A run clears the marks of the members it decides before writing its own, so a
+rerun that splits a member takes it out, and a decision at fewer corners than are written leaves
+the files as they were (unit tests `MergeModes.*`). `gadrive merge --pairs
+gpiov2_dm6_analog_en_fast:gpiov2_dm6_fast --corner all --jobs 2` on 2026-12-21, with the code of
+the commit that brought this paragraph, agreed at the three corners in 15 runs (10.1 minutes wall,
+10.5 CPU minutes) and wrote that member into gpiov2_dm6_fast's group and mode file. No written model claims a member's vectors
+yet: the playback of a member's canonical vector is not built, and until it is, the IBIS file
+and the release read only the first member's vector.
 
 CI runs two fixed pairs at tt as the sign-off bench `merge`: gpiov2_dm6_analog_en_fast, expected
 to merge, printed with its figures, and gpiov2_dm6_slow, which must not (spec row
 `merge_slow_pair_splits`, 1 if the pair agrees). `make merge-test`, after the sign-off, holds the
 first pair's 50% falling crossing into 50 ohm to VDDIO against a transient of the same deck in
 batch ngspice. Not built yet, and standing in `signoff/pending` as `gadrive:plan:grouping`: the
-check over every candidate at every corner, which needs the first members characterised; the mode
-files and `modes.json` listing a merged group's members; the playback of every member's canonical
-vector; and reading the confirm step's result for the members.
+check over every candidate at every corner, which needs the first members characterised; the
+playback of every member's canonical vector; and reading the confirm step's result for the
+members.
 
 ### 9.4 Results on the pad
 

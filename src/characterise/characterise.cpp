@@ -1110,7 +1110,12 @@ void characterise(const CharacteriseOptions& options) {
       throw std::runtime_error(text);
     }
     double time_zero = crossing_time(time, data, 0.5 * corner.vccd, 0.0);
-    RampMeasure ramp = ramp_of(time, pad, time_zero);
+    // The swing runs between the fixture's DC operating points, not to the
+    // window's end, which may lie 1% of the swing short. Where the 80% point
+    // falls in a slow tail that moves it far: the rising edge at ss ended
+    // 10 mV short at 128 ns, and the swing to that end gave a [Ramp] 27%
+    // steeper (runs of 2026-12-21).
+    RampMeasure ramp = ramp_of(time, pad, time_zero, edge_run.start, edge_run.level);
     json& edge_result = edge_results[edge_run.corner][edge.name];
     edge_result = {
         {"window", window},          {"dc_level", edge_run.level}, {"end_level", pad.back()},

@@ -311,15 +311,30 @@ size_t crossing_count(const std::vector<double>& value, double level) {
 }
 
 RampMeasure ramp_of(const std::vector<double>& time, const std::vector<double>& value,
-                    double start) {
+                    double start, double first_level, double final_level) {
   if (value.size() < 2) throw std::runtime_error("waveform has fewer than two samples");
-  double first = value.front();
-  double final = value.back();
+  char text[200];
+  if (!std::isfinite(first_level) || !std::isfinite(final_level) || first_level == final_level) {
+    std::snprintf(text, sizeof text, "ramp: no swing from %.6g V to %.6g V", first_level,
+                  final_level);
+    throw std::runtime_error(text);
+  }
   RampMeasure ramp{};
-  ramp.v20 = first + 0.2 * (final - first);
-  ramp.v80 = first + 0.8 * (final - first);
-  ramp.t20 = crossing_time(time, value, ramp.v20, start);
-  ramp.t80 = crossing_time(time, value, ramp.v80, start);
+  ramp.v20 = first_level + 0.2 * (final_level - first_level);
+  ramp.v80 = first_level + 0.8 * (final_level - first_level);
+
+  // crossings of 20% and 80%
+  auto crossing = [&](double level, const char* share) {
+    try {
+      return crossing_time(time, value, level, start);
+    } catch (const std::runtime_error& error) {
+      std::snprintf(text, sizeof text, "ramp: %s of the swing from %.6g V to %.6g V: %s", share,
+                    first_level, final_level, error.what());
+      throw std::runtime_error(text);
+    }
+  };
+  ramp.t20 = crossing(ramp.v20, "20%");
+  ramp.t80 = crossing(ramp.v80, "80%");
   ramp.dv  = std::fabs(ramp.v80 - ramp.v20);
   ramp.dt  = ramp.t80 - ramp.t20;
   if (!(ramp.dt > 0)) throw std::runtime_error("ramp: the 80% crossing is not after the 20% one");

@@ -140,9 +140,13 @@ struct RampMeasure {
   double v20, v80, t20, t80;
 };
 
-// 20% and 80% of the swing from the first to the final level
+// 20% and 80% of the swing from first_level to final_level, crossed after
+// start. The caller gives the levels, because a waveform's last sample may
+// lie up to the settling bound short of its DC level. Equal or non-finite
+// levels, a 20% or 80% level never crossed, or an 80% crossing that is not
+// after the 20% one fail.
 RampMeasure ramp_of(const std::vector<double>& time, const std::vector<double>& value,
-                    double start);
+                    double start, double first_level, double final_level);
 
 // Settling of a transient window: the last sample within 1% of the edge's
 // own swing (the predicted DC level less the starting level) or 1 mV,

@@ -253,7 +253,11 @@ int run_write(const Arguments& arguments) {
       const ibis::Waveform& wave = (*waves)[std::string(edge) == "rise" ? 0 : 1];
       std::vector<double> level;
       for (const auto& row : wave.voltage) level.push_back(row[c]);
-      characterise::RampMeasure measure = characterise::ramp_of(wave.time, level, 0.0);
+      // The table's own first and last rows, the only levels a simulator
+      // reading it has. [Ramp] takes the fixture's DC levels instead, so the
+      // two differ by as much as the window's end lies off its DC level.
+      characterise::RampMeasure measure =
+          characterise::ramp_of(wave.time, level, 0.0, level.front(), level.back());
       staged_report["ramp_against_waveform"][corner.name][edge] = {
           {"ramp_dt", dt}, {"waveform_dt", measure.dt}, {"waveform_t20", measure.t20},
           {"waveform_t80", measure.t80}};

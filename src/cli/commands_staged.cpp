@@ -259,8 +259,13 @@ std::vector<ibis::Model> staged_models(const Paths& paths, const characterise::M
 
       // [Ramp]: into the fixture to GND rising and to VDDIO falling
       for (size_t c = 0; c < corners.size(); ++c) {
+        // A segment alone has no fixture operating point. Each level of its
+        // waveform is a DC balance of its own tables at its functions'
+        // values with no capacitance, so the first and last levels are that
+        // model's DC levels at the two ends of its functions.
         const auto& levels = edge.segment_levels[s][2 * c + (rising ? 0 : 1)];
-        characterise::RampMeasure ramp = characterise::ramp_of(edge.grid, levels, 0.0);
+        characterise::RampMeasure ramp =
+            characterise::ramp_of(edge.grid, levels, 0.0, levels.front(), levels.back());
         const int column = corners[c].corner.column;
         (rising ? scheduled[s].ramp.dv_rise : scheduled[s].ramp.dv_fall)[column] = ramp.dv;
         (rising ? scheduled[s].ramp.dt_rise : scheduled[s].ramp.dt_fall)[column] = ramp.dt;

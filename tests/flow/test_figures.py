@@ -7,7 +7,9 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import pytest
 
@@ -50,17 +52,152 @@ def ccomp_typ():
     return number(line.group(1))
 
 
+# The written [Ramp] at tt against the characterisation's own run, the swing
+# taken between the fixture's DC levels before and after the edge
 @pytest.mark.parametrize("edge, keyword", [("rise_gnd", "dV/dt_r"), ("fall_vddio", "dV/dt_f")])
 def test_ramp_matches_hand_calculation(edge, keyword):
     wave = json.loads((BUILD / "char" / "tt" / f"{MODEL}.{edge}.wave.json").read_text())
+    levels = json.loads((BUILD / "char" / "tt" / f"{MODEL}.json").read_text())["edges"][edge]
     time, pad, data = wave["time"], wave["pad"], wave["data"]
     t0 = crossing(time, data, 0.5 * max(data), 0.0)
-    first, final = pad[0], pad[-1]
+    first, final = levels["start_level"], levels["dc_level"]
+    assert all(math.isfinite(level) for level in (first, final)) and first != final, levels
     t20 = crossing(time, pad, first + 0.2 * (final - first), t0)
     t80 = crossing(time, pad, first + 0.8 * (final - first), t0)
     by_hand = 0.6 * abs(final - first) / (t80 - t20)
     written = ramp_typ(keyword)
     assert abs(written - by_hand) <= 0.005 * by_hand, (written, by_hand)
+
+
+# ---------------------------------------------------------------------------
+# [Ramp] against a settled second simulation
+# ---------------------------------------------------------------------------
+RAMP_COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
+
+# The edge is run twice on the characterised deck. The first run keeps the
+# characterisation's 50 ps step through the 80% point, which batch ngspice
+# can only hold for a whole run; the second takes 2 ns steps out to 1 us
+# for the settled end, because at ss the end still moved 0.45 mV in the last
+# 32 ns of a 256 ns run.
+EDGE_RUN   = "tran 100p 13n 0 50p"
+SETTLE_RUN = "tran 100p 1025n 0 2n"
+SETTLE_SPAN  = 64e-9
+SETTLE_LIMIT = 1e-5
+# The two runs gave the written figures within 0.1% at every corner; taking
+# the swing to the window's end instead moved them by 0.8% (tt) to 21% (ss).
+RAMP_SHARE = 0.005
+
+
+def ramp_columns(keyword):
+    block = ibis_model_block()
+    assert re.search(r"^\[Ramp\]\s*\n\|\s*variable\s+typ\s+min\s+max\s*$", block, re.MULTILINE), \
+        "[Ramp] without its typ, min and max header"
+    line = re.search(rf"^{re.escape(keyword)}\s+(\S+)\s+(\S+)\s+(\S+)\s*$", block, re.MULTILINE)
+    assert line, f"{keyword} missing or without three columns"
+    ramps = {}
+    for column, token in zip(("typ", "min", "max"), line.groups()):
+        if token == "NA":
+            continue
+        dv, dt = token.split("/")
+        ramps[column] = number(dv) / number(dt)
+    assert "typ" in ramps, f"{keyword}: the typical column is NA"
+    return ramps
+
+
+# the characterisation's rising edge into 50 ohm to GND: OUT from 0 V to
+# VCCD 1 ns in, 100 ps long, with the driver enabled
+def rising_edge_deck(corner, analysis):
+    deck = (BUILD / "run" / "char" / corner / "fixture.sp").read_text()
+    supply = re.search(r"^Vvccd\s+vccd_n\s+0\s+dc\s+(\S+)$", deck, re.MULTILINE)
+    assert supply and "\n.end\n" in deck, f"{corner}: not a characterised fixture deck"
+    vccd = float(supply.group(1))
+    control = f"""
+.control
+set num_threads=1
+optran 1 0 0 10n 1u 0
+alter venable dc = {-vccd}
+alter rforce = 1e12
+alter rload = 50
+alter vterm dc = 0
+alter vdata dc = {-vccd}
+alter @vedge[pulse] = [ 0 {vccd} 1n 100p 100p 1 2 ]
+save v(pad_n) v(data_n)
+{analysis}
+wrdata edge.txt v(pad_n) v(data_n)
+.endc
+"""
+    return deck.replace("\n.end\n", "\n" + control + ".end\n", 1)
+
+
+# time, PAD and OUT of one run, and its wall time
+def timed_edge(corner, analysis):
+    started = monotonic()
+    _, written = batch_ngspice(rising_edge_deck(corner, analysis), "edge.txt")
+    rows = [list(map(float, line.split())) for line in written.split("\n") if line.strip()]
+    assert len(rows) > 10, f"{corner}: {analysis} wrote {len(rows)} rows"
+    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], \
+        monotonic() - started
+
+
+# the end level of a run whose last SETTLE_SPAN moves less than SETTLE_LIMIT
+def settled_end(time, pad):
+    tail = [level for moment, level in zip(time, pad) if moment >= time[-1] - SETTLE_SPAN]
+    assert len(tail) > 1, "no samples in the settling span"
+    movement = max(tail) - min(tail)
+    assert movement < SETTLE_LIMIT, f"the last {SETTLE_SPAN * 1e9:g} ns move {movement * 1e3:.4f} mV"
+    return pad[-1]
+
+
+def agrees(written, simulated):
+    return abs(written - simulated) <= RAMP_SHARE * simulated
+
+
+def test_ramp_matches_a_settled_run():
+    written = ramp_columns("dV/dt_r")
+    corners = [corner for corner, column in RAMP_COLUMNS.items() if column in written]
+    jobs = [(corner, run) for run in (EDGE_RUN, SETTLE_RUN) for corner in corners]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(jobs, pool.map(lambda job: timed_edge(*job), jobs)))
+    misses = []
+    for corner in corners:
+        time, pad, data, edge_seconds = runs[(corner, EDGE_RUN)]
+        settle_time, settle_pad, _, settle_seconds = runs[(corner, SETTLE_RUN)]
+        assert abs(settle_pad[0] - pad[0]) < 1e-6, (corner, settle_pad[0], pad[0])
+        first, final = pad[0], settled_end(settle_time, settle_pad)
+        t0 = crossing(time, data, 0.5 * max(data), 0.0)
+        t20 = crossing(time, pad, first + 0.2 * (final - first), t0)
+        t80 = crossing(time, pad, first + 0.8 * (final - first), t0)
+        simulated = 0.6 * (final - first) / (t80 - t20)
+        column = RAMP_COLUMNS[corner]
+        print(f"{corner}: written {written[column] * 1e-9:.5f} V/ns, settled run "
+              f"{simulated * 1e-9:.5f} V/ns ({100 * (written[column] / simulated - 1):+.3f}%), "
+              f"end {final:.7f} V, runs {edge_seconds:.1f} s and {settle_seconds:.1f} s")
+        if not agrees(written[column], simulated):
+            misses.append((corner, written[column], simulated))
+    assert not misses, misses
+
+
+def test_ramp_check_limits():
+    # the share, just inside and just past
+    assert agrees(1.0049, 1.0) and agrees(0.9951, 1.0)
+    assert not agrees(1.0051, 1.0) and not agrees(0.9949, 1.0)
+    # the settling span, just inside and just past
+    time = [k * 1e-9 for k in range(129)]
+    assert settled_end(time, [1.0] * 64 + [1.0 + 0.99e-5 * (k % 2) for k in range(65)]) is not None
+    with pytest.raises(AssertionError):
+        settled_end(time, [1.0] * 64 + [1.0 + 1.01e-5 * (k % 2) for k in range(65)])
+
+
+def test_ramp_columns_fail_on_garbled_lines(monkeypatch):
+    header = "[Model]             gpiov2_dm6_fast\n[Ramp]\n| variable typ min max\n"
+    for text in (header + "dV/dt_r 1.0/2.0n NA\n", header + "dV/dt_r NA 1.0/2.0n NA\n",
+                 header + "dV/dt_r 1.0/2.0x NA NA\n", header.replace("typ", "") + "dV/dt_r 1 2 3\n"):
+        monkeypatch.setitem(globals(), "ibis_model_block", lambda: text)
+        with pytest.raises(AssertionError):
+            ramp_columns("dV/dt_r")
+    monkeypatch.setitem(globals(), "ibis_model_block",
+                        lambda: header + "dV/dt_r 1.0/2.0n NA 3.0/1.0n\n")
+    assert ramp_columns("dV/dt_r") == pytest.approx({"typ": 0.5e9, "max": 3.0e9})
 
 
 def test_ccomp_matches_step_response():

@@ -179,7 +179,7 @@ TEST(Tables, RampOfALinearEdge) {
   // 0 V until 1 ns, then up to 3 V at 2 ns, flat after
   std::vector<double> time  = {0, 1e-9, 2e-9, 5e-9};
   std::vector<double> value = {0, 0, 3, 3};
-  RampMeasure ramp = ramp_of(time, value, 0.5e-9);
+  RampMeasure ramp = ramp_of(time, value, 0.5e-9, 0.0, 3.0);
   EXPECT_NEAR(ramp.t20, 1.2e-9, 1e-18);
   EXPECT_NEAR(ramp.t80, 1.8e-9, 1e-18);
   EXPECT_NEAR(ramp.dv, 1.8, 1e-12);
@@ -189,9 +189,53 @@ TEST(Tables, RampOfALinearEdge) {
 TEST(Tables, FallingRampHasPositiveSwing) {
   std::vector<double> time  = {0, 1e-9, 3e-9, 5e-9};
   std::vector<double> value = {3, 3, 1, 1};
-  RampMeasure ramp = ramp_of(time, value, 0.0);
+  RampMeasure ramp = ramp_of(time, value, 0.0, 3.0, 1.0);
   EXPECT_NEAR(ramp.dv, 1.2, 1e-12);
   EXPECT_NEAR(ramp.dt, 1.2e-9, 1e-18);
+}
+
+// 0 V until 1 ns, 0.7 V at 2 ns, then a tail of 10 mV/ns that ends at
+// 0.99 V at 31 ns, 1% short of the 1 V level given
+const std::vector<double> tail_time  = {0, 1e-9, 2e-9, 31e-9};
+const std::vector<double> tail_value = {0, 0, 0.7, 0.99};
+
+TEST(Tables, RampSwingIsTheGivenLevels) {
+  // from 0 to 1 V: 0.2 V at 1 + 0.2/0.7 ns, 0.8 V at 2 + 0.1/0.01 = 12 ns
+  RampMeasure levels = ramp_of(tail_time, tail_value, 0.5e-9, 0.0, 1.0);
+  EXPECT_NEAR(levels.t20, (1 + 0.2 / 0.7) * 1e-9, 1e-18);
+  EXPECT_NEAR(levels.t80, 12e-9, 1e-18);
+  EXPECT_NEAR(levels.dv, 0.6, 1e-12);
+  EXPECT_NEAR(levels.dv / levels.dt, 0.6 / ((11 - 0.2 / 0.7) * 1e-9), 1e-3);
+
+  // from the last sample, 0.99 V: 0.198 V at 1 + 0.198/0.7 ns, 0.792 V at
+  // 2 + 0.092/0.01 = 11.2 ns, so the dV/dt is 6.96% higher
+  RampMeasure last = ramp_of(tail_time, tail_value, 0.5e-9, 0.0, 0.99);
+  EXPECT_NEAR(last.t20, (1 + 0.198 / 0.7) * 1e-9, 1e-18);
+  EXPECT_NEAR(last.t80, 11.2e-9, 1e-18);
+  EXPECT_NEAR(last.dv, 0.594, 1e-12);
+  const double by_hand = (0.594 / (10.2 - 0.198 / 0.7)) / (0.6 / (11 - 0.2 / 0.7));
+  EXPECT_NEAR((last.dv / last.dt) / (levels.dv / levels.dt), by_hand, 1e-12);
+  EXPECT_NEAR(by_hand, 1.06957, 1e-5);
+}
+
+TEST(Tables, RampWithoutASwingFails) {
+  EXPECT_THROW(ramp_of(tail_time, tail_value, 0.5e-9, 0.5, 0.5), std::runtime_error);
+  EXPECT_THROW(ramp_of(tail_time, tail_value, 0.5e-9, 0.0, NAN), std::runtime_error);
+  EXPECT_THROW(ramp_of(tail_time, tail_value, 0.5e-9, -INFINITY, 1.0), std::runtime_error);
+  // a swing of 1 uV is still a swing
+  EXPECT_NO_THROW(ramp_of(tail_time, tail_value, 0.5e-9, 0.0, 1e-6));
+  EXPECT_THROW(ramp_of({0.0}, {0.0}, 0.0, 0.0, 1.0), std::runtime_error);
+}
+
+TEST(Tables, RampLevelNeverCrossedFails) {
+  // the 80% level reaches the last sample, 0.99 V, at a final level of 1.2375 V
+  EXPECT_NO_THROW(ramp_of(tail_time, tail_value, 0.5e-9, 0.0, 1.237));
+  EXPECT_THROW(ramp_of(tail_time, tail_value, 0.5e-9, 0.0, 1.238), std::runtime_error);
+  // the 20% level falls below 0 V, the lowest sample, at a first level under -0.25 V
+  EXPECT_NO_THROW(ramp_of(tail_time, tail_value, 0.5e-9, -0.249, 1.0));
+  EXPECT_THROW(ramp_of(tail_time, tail_value, 0.5e-9, -0.251, 1.0), std::runtime_error);
+  // the levels of the opposite edge
+  EXPECT_THROW(ramp_of(tail_time, tail_value, 0.5e-9, 1.0, 0.0), std::runtime_error);
 }
 
 TEST(Tables, CrossingNeverReachedFails) {

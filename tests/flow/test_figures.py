@@ -79,12 +79,13 @@ RAMP_COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
 # can only hold for a whole run; the second takes 2 ns steps out to 1 us
 # for the settled end, because at ss the end still moved 0.45 mV in the last
 # 32 ns of a 256 ns run.
-EDGE_RUN   = "tran 100p 13n 0 50p"
-SETTLE_RUN = "tran 100p 1025n 0 2n"
+EDGE_RUN     = "tran 100p 13n 0 50p"
+SETTLE_RUN   = "tran 100p 1025n 0 2n"
 SETTLE_SPAN  = 64e-9
 SETTLE_LIMIT = 1e-5
-# The two runs gave the written figures within 0.1% at every corner; taking
-# the swing to the window's end instead moved them by 0.8% (tt) to 21% (ss).
+# The two runs met the written figures within 0.08% at every corner, and the
+# swing to the window's end missed them by 0.79% (tt) to 27% (ss), in the
+# runs of 2026-12-21.
 RAMP_SHARE = 0.005
 
 

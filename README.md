@@ -19,7 +19,7 @@ The staged model meets every held-out load at tt and ff and misses 50 ohm to VDD
 1.08 times the crossing bound, so the released file, `build/release/gpiov2.ibs`, leaves the ss
 (min) column out. Every keyword of that column is NA there, and a simulator then uses the typical
 data. The committed sample `doc/samples/gpiov2.ibs` is the released file of the CI run of section
-5.
+5, with the top model's [Ramp] renewed from a later characterisation (section 5).
 
 The staged models need a simulator that reads [Driver Schedule]. A simulator that does not uses
 the top model's own whole-pad tables and waveforms, a single-stage reading, which gets the errors
@@ -137,7 +137,11 @@ and walks 40,315, the thresholds' walk among them), against 183,602 in the CI ru
 merge benches among them) and 420 s for the ten planted faults, and its sign-off line was SIGNOFF
 PASS, with the rows of `signoff/pending` printed after it; `make merge-test` took 32 s after it.
 The released file of that run, byte-identical to those of the runs of commits 022e4e8 and 336f9b0,
-is `doc/samples/gpiov2.ibs`.
+is `doc/samples/gpiov2.ibs`. Its top model's [Ramp] lines were renewed from a local
+characterisation of commit f89ad3f (`gadrive characterise --jobs 4`, 2026-12-21), which takes the
+swing between the fixture's DC levels instead of to the end of the edge's window; at ss the
+rising dV/dt fell from 0.1937 to 0.1524 V/ns (`doc/gadrive.md` section 5). Every other line of
+that run's written file was the same as the sample's, the ss column and the notes aside.
 
 Every clean-clone CI run of that day on this machine is listed below. The pool repair asks for a
 second measurement on another day or machine; it is not made, and stands in `signoff/pending`.

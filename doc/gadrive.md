@@ -95,7 +95,7 @@ driver enabled, OUT high enabled, and the driver off. They are defined as follow
 | [GND Clamp] | driver-off current up to VDDIO, held at its VDDIO value above |
 | [POWER Clamp] | driver-off current above VDDIO less its value at VDDIO, against VDDIO - V |
 | C_comp | imaginary part of PAD's admittance at 10 MHz over 2πf, driver off, PAD at VDDIO/2 |
-| [Ramp] | 20 to 80% of the swing into 50 ohm to GND (rising) and to VDDIO (falling), from the OUT edge |
+| [Ramp] | 20 to 80% of the swing into 50 ohm to GND (rising) and to VDDIO (falling), from the OUT edge, the swing running between the fixture's DC levels before and after the edge (section 5) |
 | Vinh, Vinl | PAD level where IN crosses half of VCCD on a DC path up from 0 V to VDDIO (Vinh) and on its way back down (Vinl), driver off, in steps of 10 mV or less; written as the typical value in the model and per column in [Model Spec] |
 
 Every state is first swept from 0 V up and down over the whole range of the tables that read it,
@@ -220,15 +220,18 @@ The figures below come from the clean-clone CI run of README section 5, whose re
 the committed sample `doc/samples/gpiov2.ibs`. That file leaves the ss column out (section 7.3),
 so the ss figures are those of the file that `gadrive write` made in the same run. A local
 characterisation of the same commit (`gadrive characterise --jobs 8`, 2026-12-21) gave the same
-figures.
+figures. The [Ramp] rows are those of a local characterisation of commit f89ad3f (`gadrive
+characterise --jobs 4`, 2026-12-21), which takes the swing between the fixture's DC levels. Its
+written file differs from the committed sample only in the [Ramp] lines and in what the release
+changes (the ss column and the notes).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | [Pulldown], [Pullup], [GND Clamp], [POWER Clamp] rows (shared grid) | 34, 36, 71, 63 | same grid | same grid |
 | simulated passes | 2 | same | same |
 | C_comp at 10 MHz | 0.606 pF | 0.603 pF | 0.613 pF |
-| [Ramp] rising dV/dt into 50 ohm to GND | 0.4935 V/ns | 0.1937 V/ns | 0.2263 V/ns |
-| [Ramp] falling dV/dt into 50 ohm to VDDIO | 0.2774 V/ns | 0.0607 V/ns | 0.5328 V/ns |
+| [Ramp] rising dV/dt into 50 ohm to GND | 0.4895 V/ns | 0.1524 V/ns | 0.2220 V/ns |
+| [Ramp] falling dV/dt into 50 ohm to VDDIO | 0.2763 V/ns | 0.0600 V/ns | 0.5302 V/ns |
 | settled window, rising / falling | 128 / 128 ns | 128 / 256 ns | 64 / 64 ns |
 | Vinh / Vinl | 1.915 / 1.315 V | 1.775 / 1.235 V | 2.015 / 1.385 V |
 
@@ -254,9 +257,37 @@ falling edge at ff, which now settles at 64 ns instead of 128 ns because the bou
 swing.
 
 The rising edge into 50 ohm to ground has a fast part and a slow tail: at tt PAD reaches 1.23 V
-6 ns after OUT and 1.46 V at 40 ns. [Ramp] takes 20% and 80% of the swing to the window's end,
-so at ff, where the 80% level falls in the tail, the rising dV/dt is lower than at tt. The
-waveform tables carry the whole edge (section 7).
+6 ns after OUT and 1.46 V at 40 ns. [Ramp] takes 20% and 80% of the swing between the fixture's DC
+operating points before and after the edge, the levels that the settling test reads (section 3),
+and not of the swing to the window's end. A window ends up to 1% of the swing short of its DC
+level, and where the 80% level falls in the tail that shortfall moves its crossing far: at ss the
+rising edge ended 10.2 mV short at 128 ns (1.0778 V against 1.0881 V), and the swing to that end
+gave a dV/dt 27% higher. At ff too the 80% level falls in the tail, so the rising dV/dt is lower
+than at tt. The waveform tables carry the whole edge (section 7). The two methods gave the figures
+below on the same waveforms (the characterisation of commit f89ad3f named above).
+
+| [Ramp] dV/dt | tt | ss | ff |
+|---|---|---|---|
+| rising, swing to the window's end | 0.4935 V/ns | 0.1937 V/ns | 0.2263 V/ns |
+| rising, swing between the DC levels | 0.4895 V/ns | 0.1524 V/ns | 0.2220 V/ns |
+| falling, swing to the window's end | 0.2774 V/ns | 0.0607 V/ns | 0.5328 V/ns |
+| falling, swing between the DC levels | 0.2763 V/ns | 0.0600 V/ns | 0.5302 V/ns |
+
+The flow test `test_ramp_matches_a_settled_run` holds the written rising [Ramp] of every written
+column against a second simulation of the characterised deck in batch ngspice, with the
+characterisation's sources. The edge is run once at the characterisation's 50 ps step to 12 ns
+after OUT, for the crossings, and once at 2 ns steps to 1 us, for the settled end, whose last
+64 ns must move less than 0.01 mV. One run of 256 ns at 50 ps steps took about 190 s a corner,
+and the ss edge had not settled by its end (it moved 0.45 mV in the last 32 ns). In the run
+above the written figures agreed with the second simulation within 0.013% (tt), 0.079% (ss) and
+0.001% (ff). The test allows 0.5%, which the swing to the window's end misses at every corner
+(0.79%, 27.1% and 1.92%). Its six runs go two at a time and took 114 s on two cores
+(`taskset -c 2,3`, 2026-12-21), which `make flow-test` adds.
+
+Note that the 50 ps step leaves the rising 80% crossing early. The written rising [Ramp] is 1.8%
+(tt), 1.2% (ss) and 0.7% (ff) higher than that of a run with a 5 ps maximum step and the same DC
+levels (batch ngspice on the characterised decks, 2026-12-21). The flow test keeps the
+characterisation's step and does not see this.
 
 The thresholds bench re-measures on the netlist that signoff hands it, which is the same kit
 netlist with the same substitutions, so its distance is near zero by construction; it guards the
@@ -668,10 +699,12 @@ ratio and the end row, while the top model's DC reading and every crossing are u
 both readings, under `build/report/<corner>/<model>/`, and writes the table of worst ratios with
 the reference netlist of each run to `build/report/edges.md`. Neither is committed.
 
-[Ramp] is taken from the whole edge to the end of its window, and at ff the rising edge's 80% point
-falls in the pull-up's slow tail. In the run of README section 5 [Ramp] gave 20 to 80% times of
-1.85, 3.34 and 5.32 ns rising and 5.55, 19.55 and 3.39 ns falling (tt, ss, ff), and the written
-waveform tables gave 1.85, 3.35 and 5.33 ns and 5.55, 19.56 and 3.39 ns.
+[Ramp] takes the swing between the fixture's DC levels (section 5), and at ss and ff the rising
+edge's 80% point falls in the pull-up's slow tail. In the characterisation of commit f89ad3f
+[Ramp] gave 20 to 80% times of 1.86, 4.29 and 5.43 ns rising and 5.59, 19.81 and 3.43 ns falling
+(tt, ss, ff). The written waveform tables, read between their own first and last rows as a
+simulator without [Ramp] reads them, gave 1.85, 3.35 and 5.33 ns and 5.55, 19.56 and 3.39 ns, as
+in the run of README section 5; the difference is the end's distance from the DC level.
 
 ## 8. Playback loads
 

@@ -312,14 +312,19 @@ sections 5 and 6 name.
      - medium
      - ``gadrive temperatures --search yes`` reads every characterised group's driven sides at five
        temperatures and takes golden-section steps to 1 C, set by ``option temp`` on loaded decks;
-       it lands on 125 C and -40 C for push-pull fast (``doc/gadrive.md`` section 11). The 20, 50
-       and 80% crossings and [Ramp] of the four 50-ohm edges at the five temperatures, and the
-       [Ramp] swing from the fixture's DC operating point, are not built yet and stand in
-       ``signoff/pending`` (``gadrive:plan:temperature_search``).
-     - The search's run in ``doc/gadrive.md`` section 11.1; spec rows ``temperature_shift`` and
-       ``temperature_worse_ratio`` at ss and ff; ``make temperature-test`` (a current of the check
-       against a batch operating point at ``.temp 124``); unit tests ``TemperatureSearch.*``,
-       ``TemperaturePick.*``, ``TemperatureCorner.*`` and ``TemperatureRequest.*``.
+       it lands on 125 C and -40 C for push-pull fast (``doc/gadrive.md`` section 11).
+       ``gadrive temperature-edges`` runs the four 50-ohm edges at tt and at ss and ff at the five
+       temperatures, with their 20, 50 and 80% crossings and [Ramp], in ``make all``: no crossing is
+       worse than at the chosen temperature, and ff's rising 80% crossing into 50 ohm to GND is
+       later than tt's by 14.4 times the crossing bound, which stands in ``signoff/pending``
+       (``gadrive:repair:max_rise_tail``). [Ramp] takes its swing between the fixture's DC
+       operating points, which moved the ss rising dV/dt from 0.1937 to 0.1524 V/ns.
+     - The search's run in ``doc/gadrive.md`` section 11.1 and the edges' run in section 7.4; spec
+       rows ``temperature_shift`` and ``temperature_worse_ratio`` at ss and ff; ``make
+       temperature-test`` (a current of the check against a batch operating point at ``.temp
+       124``); the flow test ``test_ramp_matches_a_settled_run``; unit tests
+       ``TemperatureSearch.*``, ``TemperaturePick.*``, ``TemperatureCorner.*``,
+       ``TemperatureRequest.*`` and ``TemperatureEdges.*``.
 
 5. Findings of the fourth review
 ================================

@@ -657,6 +657,97 @@ the mid-rail loads, because one Ku(t) and Kd(t) cannot follow a staged turn-on. 
 given by load and corner in the README and in the released file's notes, which say that the
 staged models need a simulator with [Driver Schedule].
 
+The cause of the miss at ss was measured on 2026-12-21 with the code of commit 796426c on this
+machine (Intel Xeon at 2.00 GHz, ngspice 45 with Sparse, one thread a run), every run pinned to
+two cores (`taskset -c 6,7`) while a CI run used two others. The flow was `gadrive netlist`,
+`gadrive trace`, `gadrive characterise --jobs 2` at all three corners (25.1 CPU minutes, 108,901
+iterations) and `gadrive write`. The held-out load was then played back alone by
+`gadrive playback --corner ss --header H --netlist N --loads L --jobs 2`, where H holds the
+characterisation's own ss models header with `.temp 125`, N is the kit's `sky130_fd_io.spice` and
+L lists only `50ohm_to_half_vddio`. This run reproduced the miss: 1.076 of the bound, the model's
+falling 80% crossing at 9.135 ns against the reference's 8.669 ns. A temporary change, not
+committed, read the model's largest step and the reference's step limit from the environment and
+wrote out the staged model's playback deck.
+
+Integration is ruled out. The runs below differ only in their steps. The reference's limit holds
+until PAD passes 80% of its swing to its DC level, as in the characterisation, and its tail then
+runs at up to 200 ps. The last row is a batch deck (`ngspice -b`) made from the characterisation's
+ss transient deck, held to 5 ps for the whole 33 ns run and read at the same 80% level (0.776 V).
+
+| reference step | model step | reference 80% | model 80% | ratio to the bound |
+|---|---|---|---|---|
+| 50 ps (the characterisation's) | 5 ps (the playback's) | 8.669 ns | 9.135 ns | 1.076 |
+| 50 ps | 1 ps | 8.669 ns | 9.135 ns | 1.076 |
+| 5 ps | 5 ps | 8.671 ns | 9.135 ns | 1.072 |
+| 5 ps | 1 ps | 8.671 ns | 9.135 ns | 1.072 |
+| 5 ps throughout, batch deck | none | 8.671 ns | none | none |
+
+The miss is carried by s3 alone, the segment that the falling edge solves from the fixture
+current. The batch deck saved every segment's drain currents on the held-out load. The staged
+model's deck was then run with its load replaced by a PWL source that forces PAD to the
+transistor's PAD voltage, so that ngspice gives each stage's Kd(t) and Ku(t) times its tables at
+the same PAD voltage and time. The table below gives the transistor's current into each
+segment's drains and the model's error (model less transistor), in mA, from the OUT edge.
+
+| time | PAD | s1 error | s2 error | s3 transistor | s3 model | s3 error | sum error |
+|---|---|---|---|---|---|---|---|
+| 4.00 ns | 1.169 V | -0.006 | -0.122 | -0.044 | -0.036 | 0.008 | -0.120 |
+| 7.00 ns | 0.978 V | 0.005 | -0.016 | 2.894 | 2.640 | -0.254 | -0.265 |
+| 8.00 ns | 0.856 V | 0.005 | 0.000 | 5.899 | 5.148 | -0.750 | -0.746 |
+| 8.67 ns | 0.776 V | -0.001 | -0.015 | 7.926 | 6.671 | -1.255 | -1.270 |
+| 10.0 ns | 0.651 V | -0.001 | -0.007 | 11.191 | 9.184 | -2.007 | -2.015 |
+| 12.0 ns | 0.551 V | -0.002 | 0.010 | 13.802 | 11.802 | -2.000 | -1.993 |
+| 16.0 ns | 0.532 V | -0.004 | 0.002 | 14.313 | 12.409 | -1.904 | -1.906 |
+| 30.0 ns | 0.497 V | -0.004 | -0.036 | 15.278 | 13.736 | -1.542 | -1.582 |
+
+At the 80% crossing s1 and s2 carry 1.127 mA and 5.460 mA within 0.015 mA, while s3 is 1.26 mA
+(16%) short. In the playback the model therefore lies 45 mV above the reference at 12 ns and
+31 mV above it at 32 ns.
+
+s3's pull-down gates, `pd_h<3>` and `pd_h<4>`, rise on the pull-down pre-driver's bias-limited
+ramp (PBIAS), from 0.3 V at 4 ns to 2.4 V at 30 ns, so s3 is only partly on through the whole
+crossing. Two more batch decks of the same kind, at a 20 ps limit, ran the falling edge into the
+two extraction fixtures. The gate voltages at 8.67 ns are listed below for the three loads, the
+gates under `xopath_q0` and the bias nodes under `xopath_q0.xopath_q0.xpredrvr_q0.xpd_strong_q0`.
+
+| node | 50 ohm to GND | 50 ohm to VDDIO | 50 ohm to VDDIO/2 |
+|---|---|---|---|
+| PAD | 0.001 V | 2.042 V | 0.776 V |
+| `pd_h<3>` | 1.546 V | 1.583 V | 1.595 V |
+| `pd_h<4>` | 1.626 V | 1.642 V | 1.645 V |
+| `pbias_out` | 0.626 V | 0.626 V | 0.626 V |
+| `xbias_q0.n<1>` | 0.716 V | 0.728 V | 0.731 V |
+
+The gates differ by at most 49 mV over the three loads and by 12 mV between 50 ohm to VDDIO and
+the held-out load. At 12 ns the held-out load's `pd_h<3>` is 17 mV lower than on 50 ohm to VDDIO
+(2.162 V against 2.179 V) while its s3 current is the larger share of the table, as shown below,
+so Miller feedback from PAD is not what makes the miss, although the 12 mV at 8.67 ns was not
+separated by a run of its own. What differs is s3's share of its own table at different PAD
+voltages. The table below gives s3's drain current over its [Pulldown] (min column) at the same
+PAD voltage, an equivalent Kd, beside the model's Kd3(t).
+
+| time | 50 ohm to VDDIO | 50 ohm to VDDIO/2 | model Kd3 |
+|---|---|---|---|
+| 7.00 ns | 0.085 at 2.32 V | 0.093 at 0.98 V | 0.086 |
+| 8.67 ns | 0.243 at 2.04 V | 0.290 at 0.78 V | 0.245 |
+| 10.0 ns | 0.377 at 1.82 V | 0.459 at 0.65 V | 0.378 |
+| 12.0 ns | 0.545 at 1.56 V | 0.637 at 0.55 V | 0.545 |
+| 30.0 ns | 0.686 at 1.36 V | 0.764 at 0.50 V | 0.686 |
+
+The extraction reproduces the fixture that it saw within 0.002. On a falling edge into 50 ohm to
+GND, PAD is at 0 V after 2 ns, where s3's [Pulldown] carries no current, so s3's Kd3(t) is set by
+the fixture to VDDIO alone, with PAD near 2 V. At mid-rail PAD voltages the partly-on s3 carries
+a larger share of its table (0.29 against 0.24 at the crossing), as a device that leaves its
+linear region at a lower PAD voltage than the full-on segment would. A function of time alone
+cannot hold both. This also accounts for the 1.08 to 1.10 of every route of section 7.1, each of which takes
+s3's function from the same two fixtures. Only ss and this one load were run. A line into a
+resistor to mid-rail, a resistor into a large capacitor and the corners tt and ff were not.
+
+The reference's 80% level is taken against its last sample, and its tail drifts by about
+2.5 mV/ns between 16 and 32 ns. Its run settled in the window of 128 ns at 0.426 V. Against the
+batch run's swing at 33 ns (0.493 V) the same transistor edge crosses 80% at 8.21 ns, so the
+crossing bound on this load also depends on where the settling test ends the reference.
+
 The planted writer faults of `signoff/gpiov2.toml` are run against the rows that they must fail.
 The swapped [Pulldown] and [Pullup] fail the DC ratio and the held-out crossing row. The currents
 written in mA leave the edges unchanged but for the clamps, because the extraction scales every Ku

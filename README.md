@@ -70,7 +70,7 @@ Each step writes under `build/` and the next reads only that.
 | trace | `gadrive trace` | `build/trace/modes.json` (pins, groups and their levels), `report.md`, and one mode file a group in `build/trace/modes/` |
 | confirm | `gadrive confirm [--corner C] [--groups G,G]` (a signoff bench) | the tracer's levels against whole-pad operating points (`doc/gadrive.md` section 10), `build/trace/confirm.json` |
 | characterise | `gadrive characterise [--corner C]` | `build/char/<C>/<model>.json` (tables, C_comp, edges, thresholds and the 24 DC playback points of the transistor pad), the shared grid `build/char/<model>.grid.json` |
-| merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` and a section of `build/trace/report.md` (`doc/gadrive.md` section 9.3) |
+| merge | `gadrive merge [--pairs MEMBER:FIRST,...] [--corner C]` (a signoff bench for two fixed pairs at tt) | each candidate member against its set's first member on the figures of its model type, `build/trace/merges.json` and a section of `build/trace/report.md`; a member that agrees at every written corner is marked in `build/trace/modes.json` and listed in its first member's mode file (`doc/gadrive.md` section 9.3) |
 | temperatures | `gadrive temperatures [--search yes] [--corner C] [--groups G,G\|all]` (a signoff bench without `--search`) | the driven sides' DC currents by temperature, the corner's found temperature against the configured one (`doc/gadrive.md` section 11), `build/temperatures/check_<corners>.json`, and with `--search yes` `build/temperatures/search_<corners>.json` and `report.md` |
 | temperature edges | `gadrive temperature-edges [--corner ss\|ff\|all]` (in `make all`, not in CI) | push-pull fast's four 50-ohm edges at tt and at ss and ff over -40 to 125 C, their crossings and [Ramp], and the crossings worse than at the chosen temperature or, at ff, slower than tt's: `build/temperatures/edges.json` and `edges.md` (*gadrive: method and figures*, section 7.4) |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |

@@ -19,7 +19,7 @@ The staged model meets every held-out load at tt and ff and misses 50 ohm to VDD
 1.08 times the crossing bound, so the released file, `build/release/gpiov2.ibs`, leaves the ss
 (min) column out. Every keyword of that column is NA there, and a simulator then uses the typical
 data. The committed sample `doc/samples/gpiov2.ibs` is the released file of the CI run of section
-5, with the top model's [Ramp] renewed from a later characterisation (section 5).
+5.
 
 The staged models need a simulator that reads [Driver Schedule]. A simulator that does not uses
 the top model's own whole-pad tables and waveforms, a single-stage reading, which gets the errors
@@ -137,22 +137,19 @@ same figures for its kept columns.
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit 446774b, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21), passed in 3130 s (52.2 minutes),
-within the CI limit of 60 minutes, on an otherwise quiet machine. `gadrive trace` took 23.4 s. The
-characterisation took 13.7 minutes of wall time, and its workers, at most two alive, used 1510 CPU
-seconds (25.2 minutes) for 108,901 Newton iterations, 13.9 ms of CPU an iteration, with 18 deck
-loads and a peak resident memory of 1258 MB. Its DC tables took 66,086 iterations (lattices 25,771
-and walks 40,315, the thresholds' walk among them), against 183,602 in the CI run of commit 5298ad4
-(`doc/gadrive.md` section 6.2). `signoff run` reported 1096 s for its spec rows (the confirm and
-merge benches among them) and 420 s for the ten planted faults, and its sign-off line was SIGNOFF
-PASS, with the rows of `signoff/pending` printed after it; `make merge-test` took 32 s after it.
-The released file of that run, byte-identical to those of the runs of commits 022e4e8 and 336f9b0,
-is `doc/samples/gpiov2.ibs`. Its top model's [Ramp] lines were renewed from a local
-characterisation of commit f89ad3f (`gadrive characterise --jobs 4`, 2026-12-21), which takes the
-swing between the fixture's DC levels instead of to the end of the edge's window; at ss the
-rising dV/dt fell from 0.1937 to 0.1524 V/ns (`doc/gadrive.md` section 5). Every other line of
-that run's written file was the same as the sample's, the ss column and the notes aside.
+`.ci/run` on a clean clone of commit 8de8390, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21), passed in 3171 s (52.9 minutes),
+within the CI limit of 60 minutes. For part of it a measurement of the min column's cause ran on
+two other cores (`taskset -c 6,7`). `gadrive trace` took 21.9 s. The characterisation's workers,
+at most two alive, used 1397 CPU seconds (23.3 minutes) for 108,901 Newton iterations, 12.8 ms of
+CPU an iteration, with 18 deck loads and a peak resident memory of 1258 MB. `make flow-test` took
+208 s, 130 s more than before, for the settled runs of the [Ramp] test. `signoff run` reported
+1223 s for its spec rows (the confirm, merge and temperature benches among them) and 290 s for the
+ten planted faults, and its sign-off line was SIGNOFF PASS, with the rows of `signoff/pending`
+printed after it. After it `make merge-test` took 16 s and `make temperature-test` 11 s. The
+released file of that run is `doc/samples/gpiov2.ibs`. It differs from that of the run of
+446774b only in the top model's [Ramp] lines, whose swing now runs between the fixture's DC
+levels: at ss the rising dV/dt fell from 0.1937 to 0.1524 V/ns (`doc/gadrive.md` section 5).
 
 Every clean-clone CI run of that day on this machine is listed below. The pool repair asks for a
 second measurement on another day or machine; it is not made, and stands in `signoff/pending`.
@@ -165,6 +162,7 @@ second measurement on another day or machine; it is not made, and stands in `sig
 | 022e4e8, the DC cost repair | 2915 s | 25.5 min (108,901, 14.1 ms), 2 live workers | 1012 s | 419 s | other cores busy, as above |
 | 336f9b0, the merge check's first part (its bench at tt and `make merge-test` added) | 3393 s | 28.3 min (108,901, 15.6 ms), 2 live workers | 1234 s | 435 s | five one-core merge runs and a six-core build beside its characterisation |
 | 446774b | 3130 s | 25.2 min (108,901, 13.9 ms), 2 live workers | 1096 s | 420 s | quiet |
+| 8de8390, the temperature check, edges over temperature and [Ramp] from DC levels | 3171 s | 23.3 min (108,901, 12.8 ms), 2 live workers | 1223 s | 290 s | a two-core measurement beside it for part of the run |
 
 ## 6. Benchmark
 

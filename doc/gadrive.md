@@ -220,10 +220,10 @@ The figures below come from the clean-clone CI run of README section 5, whose re
 the committed sample `doc/samples/gpiov2.ibs`. That file leaves the ss column out (section 7.3),
 so the ss figures are those of the file that `gadrive write` made in the same run. A local
 characterisation of the same commit (`gadrive characterise --jobs 8`, 2026-12-21) gave the same
-figures. The [Ramp] rows are those of a local characterisation of commit f89ad3f (`gadrive
-characterise --jobs 4`, 2026-12-21), which takes the swing between the fixture's DC levels. Its
-written file differs from the committed sample only in the [Ramp] lines and in what the release
-changes (the ss column and the notes).
+figures. That run is of commit 8de8390, whose [Ramp] takes the swing between the fixture's DC
+levels; its [Ramp] rows are the same as those of a local characterisation of commit f89ad3f
+(`gadrive characterise --jobs 4`, 2026-12-21), and every other figure of the table is the same as
+in the CI run of commit 446774b.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "characterise/temperature_edges.h"
 
+#include "characterise/temperature.h"
+
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -77,7 +79,8 @@ const TemperatureRun& checked_runs(const CornerEdges& corner, const std::vector<
   check_finite(corner.chosen, corner.corner + "'s chosen temperature");
   for (const auto& run : corner.runs) check_finite(run.temperature, corner.corner + "'s run temperature");
   std::vector<double> needed = {corner.chosen};
-  if (corner.column != 0) needed.insert(needed.end(), edge_temperatures.begin(), edge_temperatures.end());
+  if (corner.column != 0)
+    needed.insert(needed.end(), temperature_samples().begin(), temperature_samples().end());
   for (double temperature : needed)
     if (run_at(corner, temperature) == nullptr)
       throw std::runtime_error("edges over temperature: " + corner.corner + " has no run at " +
@@ -98,23 +101,6 @@ std::string nanoseconds(double time) {
 }
 
 }  // namespace
-
-double fixture_ramp(const std::vector<MergeCrossing>& crossings, const std::string& edge,
-                    double start, double level) {
-  check_finite(start, edge + "'s start level");
-  check_finite(level, edge + "'s DC level");
-  double t20 = NAN, t80 = NAN;
-  for (const auto& crossing : crossings) {
-    if (crossing.name == edge + "_20") t20 = crossing.time;
-    if (crossing.name == edge + "_80") t80 = crossing.time;
-  }
-  check_finite(t20, edge + "'s 20% crossing");
-  check_finite(t80, edge + "'s 80% crossing");
-  if (!(t80 > t20))
-    throw std::runtime_error("edges over temperature: " + edge +
-                             "'s 80% crossing is not after its 20% one");
-  return 0.6 * std::fabs(level - start) / (t80 - t20);
-}
 
 std::string EdgeFinding::line() const {
   char ratio_text[32];

@@ -13,9 +13,6 @@
 
 namespace gadrive::characterise {
 
-// the sampled temperatures of every corner but typ, C
-inline const std::vector<double> edge_temperatures = {-40.0, 0.0, 25.0, 85.0, 125.0};
-
 // One edge at one temperature: its crossings named edge_20, edge_50 and
 // edge_80 as times from the OUT edge, and its [Ramp] (V/s) where it carries
 // one.
@@ -32,19 +29,13 @@ struct TemperatureRun {
 
 // A corner's edges by temperature. The column is the corner's IBIS column
 // (0 typ, 1 min, 2 max); typ holds its chosen temperature alone, min and
-// max every one of edge_temperatures and the chosen one.
+// max every one of temperature_samples() and the chosen one.
 struct CornerEdges {
   std::string                 corner;
   int                         column  = 0;
   double                      chosen  = 0;   // C
   std::vector<TemperatureRun> runs;
 };
-
-// [Ramp] of a fixture edge: 60% of the swing from its start to its DC level
-// over the time from its 20% to its 80% crossing. A swing or a time that is
-// not finite, or an 80% crossing not after the 20% one, fails.
-double fixture_ramp(const std::vector<MergeCrossing>& crossings, const std::string& edge,
-                    double start, double level);
 
 // one crossing worse than the run it is held against
 struct EdgeFinding {

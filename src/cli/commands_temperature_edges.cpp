@@ -16,6 +16,7 @@
 #include "characterise/corners.h"
 #include "characterise/merge.h"
 #include "characterise/tables.h"
+#include "characterise/temperature.h"
 #include "characterise/temperature_edges.h"
 #include "cli/commands.h"
 #include "cli/commands_bench.h"
@@ -43,7 +44,7 @@ struct CornerRuns {
 // typ at its own temperature; min and max at every sampled one and their own
 std::vector<double> temperatures_of(const characterise::Corner& corner) {
   if (corner.column == 0) return {corner.temperature};
-  std::vector<double> list = characterise::edge_temperatures;
+  std::vector<double> list = characterise::temperature_samples();
   if (std::find(list.begin(), list.end(), corner.temperature) == list.end())
     list.push_back(corner.temperature);
   std::sort(list.begin(), list.end());
@@ -207,8 +208,10 @@ int run_temperature_edges(const Arguments& arguments) {
                                                   0.5 * c.vccd, 0.0);
           figures.crossings =
               characterise::fixture_crossings(fixture.name, time, pad, time_zero, start, level);
-          if (!fixture.ramp.empty())
-            figures.ramp = characterise::fixture_ramp(figures.crossings, fixture.name, start, level);
+          if (!fixture.ramp.empty()) {
+            const auto ramp = characterise::ramp_of(time, pad, time_zero, start, level);
+            figures.ramp    = ramp.dv / ramp.dt;
+          }
         } catch (const std::exception& error) {
           throw std::runtime_error(label + ": " + error.what());
         }

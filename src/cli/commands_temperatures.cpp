@@ -125,20 +125,12 @@ class CornerCurrents {
       asked.push_back(missing);
     }
     if (requests.empty()) return;
-    // each deck's cache answers its own requests
-    std::vector<json> replies(requests.size());
-    for (size_t d = 0; d < decks_.size(); ++d) {
-      std::vector<std::pair<size_t, json>> own;
-      std::vector<size_t>                  index;
-      for (size_t k = 0; k < requests.size(); ++k)
-        if (deck_of_[owner[k]] == d) {
-          own.push_back(requests[k]);
-          index.push_back(k);
-        }
-      if (own.empty()) continue;
-      auto answers = decks_[d].run(runner_of(pool_), own);
-      for (size_t j = 0; j < index.size(); ++j) replies[index[j]] = answers[j];
-    }
+    // one batch over every deck, each deck's cache answering its own requests
+    characterise::Runner runner = runner_of(pool_);
+    for (size_t d = decks_.size(); d-- > 0;)
+      runner = [decks = &decks_[d], next = runner](
+                   const std::vector<std::pair<size_t, json>>& batch) { return decks->run(next, batch); };
+    const std::vector<json> replies = runner(requests);
     for (size_t k = 0; k < requests.size(); ++k) {
       auto&      side    = sides_[owner[k]];
       const auto current = replies[k].at("current").get<std::vector<double>>();

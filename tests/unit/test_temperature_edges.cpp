@@ -286,36 +286,4 @@ TEST(TemperatureEdges, ColumnsMustMatchTheirCheck) {
                        "no edge named"));
 }
 
-// ---------------------------------------------------------------------------
-// [Ramp]
-// ---------------------------------------------------------------------------
-
-TEST(TemperatureEdges, RampIsSixtyPercentOfTheSwingOverTwentyToEighty) {
-  const std::vector<characterise::MergeCrossing> rising = {
-      {"rise_gnd_20", 1e-9}, {"rise_gnd_50", 2e-9}, {"rise_gnd_80", 3e-9}};
-  EXPECT_DOUBLE_EQ(characterise::fixture_ramp(rising, "rise_gnd", 0.0, 1.5), 0.45e9);
-
-  // a falling edge counts its swing the same
-  const std::vector<characterise::MergeCrossing> falling = {
-      {"fall_vddio_20", 0.5e-9}, {"fall_vddio_50", 1e-9}, {"fall_vddio_80", 2.5e-9}};
-  EXPECT_DOUBLE_EQ(characterise::fixture_ramp(falling, "fall_vddio", 3.3, 1.8), 0.45e9);
-}
-
-TEST(TemperatureEdges, RampWithoutItsCrossingsOrWithAGarbledLevelFails) {
-  const std::vector<characterise::MergeCrossing> no_eighty = {{"rise_gnd_20", 1e-9},
-                                                              {"rise_gnd_50", 2e-9}};
-  EXPECT_TRUE(contains(error_of([&] { characterise::fixture_ramp(no_eighty, "rise_gnd", 0.0, 1.5); }),
-                       "rise_gnd's 80% crossing is not a number"));
-  const std::vector<characterise::MergeCrossing> reversed = {{"rise_gnd_20", 3e-9},
-                                                             {"rise_gnd_80", 1e-9}};
-  EXPECT_TRUE(contains(error_of([&] { characterise::fixture_ramp(reversed, "rise_gnd", 0.0, 1.5); }),
-                       "80% crossing is not after its 20% one"));
-  const std::vector<characterise::MergeCrossing> rising = {{"rise_gnd_20", 1e-9},
-                                                           {"rise_gnd_80", 3e-9}};
-  EXPECT_TRUE(contains(error_of([&] { characterise::fixture_ramp(rising, "rise_gnd", 0.0, NAN); }),
-                       "rise_gnd's DC level is not a number"));
-  EXPECT_TRUE(contains(error_of([&] { characterise::fixture_ramp(rising, "fall_gnd", 0.0, 1.5); }),
-                       "fall_gnd's 20% crossing is not a number"));
-}
-
 }  // namespace

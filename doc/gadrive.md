@@ -780,6 +780,63 @@ The reference's 80% level is taken against its last sample, and its tail drifts 
 batch run's swing at 33 ns (0.493 V) the same transistor edge crosses 80% at 8.21 ns, so the
 crossing bound on this load also depends on where the settling test ends the reference.
 
+A repair was tried on 2026-12-21 with the code of commit 0349951 and a temporary change, not
+committed. The characterisation ran the falling edge once more at each corner, into R ohm to VDDIO,
+and every segment's falling-edge functions were solved from that run and the run into 50 ohm to GND,
+in place of the run into 50 ohm to VDDIO. The solve took PAD, the segments' drain currents, R and
+VDDIO from the new run, and its settling levels were the pad's own DC levels in that load by
+operating points. The top model's written 50-ohm tables and every other figure came from the same
+runs as before, and the falling tables' time column also held the 50-ohm runs' own time points. R
+was 100 ohm and then 75 ohm, so that PAD passes mid-rail while s3 turns on. After `gadrive netlist`
+and `gadrive trace`, each R ran `gadrive characterise --jobs 5` and `gadrive write`, and then
+`gadrive edges --corner C --header H --netlist N --jobs 5` at ss, tt and ff, where H holds the
+corner's models section of the kit's model library with the corner's `.temp` and N is the kit's
+`sky130_fd_io.spice`. Every segment kept 50 ohm for its own waveforms, and s3 stayed the segment
+solved from the whole pad on the falling edge at every corner. The figures are listed below beside
+those of the CI run above.
+
+| figure, worst ratio | 50 ohm (CI run): tt, ss, ff | 100 ohm: tt, ss, ff | 75 ohm: tt, ss, ff |
+|---|---|---|---|
+| staged, own fixtures | 0.018, 0.024, 0.014 | 1.12, 3.90, 1.42 | 0.67, 1.37, 0.82 |
+| staged, five held-out loads | 0.84, 1.08, 0.94 | 2.03, 1.96, 1.96 | 1.53, 1.61, 1.29 |
+| 50 ohm to VDDIO/2, falling 80% | 0.84, 1.08, 0.94 | 2.03, 1.96, 1.96 | 1.53, 1.61, 1.29 |
+| 75 ohm to VDDIO/2 with 3 pF | 0.34, 0.49, 0.54 | 0.94, 1.46, 0.39 | 0.44, 1.00, 0.38 |
+| 50-ohm 1 ns line into 5 pF, far end | 0.40, 0.89, 0.15 | 0.36, 0.43, 0.68 | 0.36, 0.65, 0.34 |
+| end of every Ku and Kd | 0.13, 0.37, 0.49 | 1.05, 0.61, 1.96 | 1.09, 0.37, 0.42 |
+
+Neither resistance meets the held-out loads at any corner, and every figure of 50 ohm to VDDIO/2
+grew. With 100 ohm the own fixtures miss at every corner, and with 75 ohm at ss. The model's falling
+80% crossing on that load moved later: at ss to 9.518 ns (100 ohm) and 9.367 ns (75 ohm) against
+9.135 ns and the reference's 8.669 ns. The own fixtures now miss on the falling edge into 50 ohm to
+VDDIO, whose waveform the segments no longer fit. At ss its 80% crossing came at 18.81 ns (100 ohm)
+and 21.77 ns (75 ohm) against the waveform's 23.37 ns, and at tt and ff the worst crossing is its
+50% one. 10 pF to GND and 33 ohm into 5 pF stayed within 0.27 of the bound. The worst end ratios
+over 1 are s3's falling Kd into 50 ohm to VDDIO, which ended at 0.947 (tt, 100 ohm), 0.902 (ff, 100
+ohm) and 0.945 (tt, 75 ohm).
+
+The try rested on s3's share of its table rising as PAD falls, and the new runs do not bear that
+out. The table below gives s3's drain current over its [Pulldown] at ss, computed from the saved
+runs of the characterisation, beside the held-out load's figures above. The 50-ohm figures are those
+above to the digit.
+
+| time | 50 ohm to VDDIO | 75 ohm to VDDIO | 100 ohm to VDDIO | 50 ohm to VDDIO/2 |
+|---|---|---|---|---|
+| 7.00 ns | 0.085 at 2.32 V | 0.071 at 2.05 V | 0.060 at 1.81 V | 0.093 at 0.98 V |
+| 8.67 ns | 0.243 at 2.04 V | 0.221 at 1.69 V | 0.202 at 1.41 V | 0.290 at 0.78 V |
+| 10.0 ns | 0.377 at 1.82 V | 0.350 at 1.41 V | 0.340 at 1.10 V | 0.459 at 0.65 V |
+| 12.0 ns | 0.545 at 1.56 V | 0.535 at 1.09 V | 0.552 at 0.80 V | 0.637 at 0.55 V |
+
+Up to 10 ns the share on the fixtures to VDDIO falls as R grows, although PAD is lower, and at 8.67
+ns the 100-ohm run at 1.41 V carries 0.202 against 0.290 on the held-out load at 0.78 V. At a given
+time s3's share therefore does not rise as PAD falls, and the reading of the previous paragraphs, a
+partly-on device that leaves its linear region at a lower PAD voltage, does not account for it by
+itself. What else sets it (the gate voltages on the new fixtures, which were not saved, or the
+load's PAD history) was not measured. At ss the extracted Kd3(t) matched each run's share within
+0.002 at every listed time, so the lower Kd3 on the fixtures to VDDIO, not the solve, moved the
+crossings. The two characterisations took 33.4 and 32.6 CPU minutes (122,401 and 123,094
+iterations). No fixture into 75 or 100 ohm to a level other than VDDIO, no other R and no change of
+the top model's waveforms were run. The try is not kept.
+
 The planted writer faults of `signoff/gpiov2.toml` are run against the rows that they must fail.
 The swapped [Pulldown] and [Pullup] fail the DC ratio and the held-out crossing row. The currents
 written in mA leave the edges unchanged but for the clamps, because the extraction scales every Ku

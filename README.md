@@ -150,6 +150,9 @@ printed after it. After it `make merge-test` took 16 s and `make temperature-tes
 released file of that run is `doc/samples/gpiov2.ibs`. It differs from that of the run of
 446774b only in the top model's [Ramp] lines, whose swing now runs between the fixture's DC
 levels: at ss the rising dV/dt fell from 0.1937 to 0.1524 V/ns (`doc/gadrive.md` section 5).
+The run of the next commit with code changes, 59e8522, passed too, with SIGNOFF PASS and the same
+released file, but took 3883 s (64.7 minutes), past the limit: a five-job measurement ran beside
+it for most of its time, and its characterisation took 17.1 ms of CPU an iteration against 12.8.
 
 Every clean-clone CI run of that day on this machine is listed below. The pool repair asks for a
 second measurement on another day or machine; it is not made, and stands in `signoff/pending`.
@@ -163,6 +166,7 @@ second measurement on another day or machine; it is not made, and stands in `sig
 | 336f9b0, the merge check's first part (its bench at tt and `make merge-test` added) | 3393 s | 28.3 min (108,901, 15.6 ms), 2 live workers | 1234 s | 435 s | five one-core merge runs and a six-core build beside its characterisation |
 | 446774b | 3130 s | 25.2 min (108,901, 13.9 ms), 2 live workers | 1096 s | 420 s | quiet |
 | 8de8390, the temperature check, edges over temperature and [Ramp] from DC levels | 3171 s | 23.3 min (108,901, 12.8 ms), 2 live workers | 1223 s | 290 s | a two-core measurement beside it for part of the run |
+| 59e8522, a second read of the same (two twins and the check's batches) | 3883 s, past the 60-minute limit | 31.0 min (108,901, 17.1 ms), 2 live workers | 1357 s | 446 s | a five-job characterisation and playback measurement beside it for most of the run |
 
 ## 6. Benchmark
 

@@ -153,6 +153,9 @@ levels: at ss the rising dV/dt fell from 0.1937 to 0.1524 V/ns (`doc/gadrive.md`
 The run of the next commit with code changes, 59e8522, passed too, with SIGNOFF PASS and the same
 released file, but took 3883 s (64.7 minutes), past the limit: a five-job measurement ran beside
 it for most of its time, and its characterisation took 17.1 ms of CPU an iteration against 12.8.
+The same code again, as commit edf5cc8 with only docs after 59e8522, passed in 3417 s (57.0
+minutes) with no other run of the project beside it, SIGNOFF PASS and the same released file; its
+characterisation took 15.8 ms of CPU an iteration.
 
 Every clean-clone CI run of that day on this machine is listed below. The pool repair asks for a
 second measurement on another day or machine; it is not made, and stands in `signoff/pending`.
@@ -167,6 +170,7 @@ second measurement on another day or machine; it is not made, and stands in `sig
 | 446774b | 3130 s | 25.2 min (108,901, 13.9 ms), 2 live workers | 1096 s | 420 s | quiet |
 | 8de8390, the temperature check, edges over temperature and [Ramp] from DC levels | 3171 s | 23.3 min (108,901, 12.8 ms), 2 live workers | 1223 s | 290 s | a two-core measurement beside it for part of the run |
 | 59e8522, a second read of the same (two twins and the check's batches) | 3883 s, past the 60-minute limit | 31.0 min (108,901, 17.1 ms), 2 live workers | 1357 s | 446 s | a five-job characterisation and playback measurement beside it for most of the run |
+| edf5cc8, the code of 59e8522 with docs after it | 3417 s | 28.6 min (108,901, 15.8 ms), 2 live workers | 1160 s | 400 s | no other run of the project beside it |
 
 ## 6. Benchmark
 

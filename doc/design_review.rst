@@ -221,7 +221,7 @@ The findings of the review of the changed plan are entered below.
 ===============================
 
 Findings 1 and 7 of the third review, on what the accuracy gates read, findings 2 to 4, on
-the worker pool and the cache, and finding 10, on the corner temperatures, are entered below. Their figures come from the runs that README
+the worker pool and the cache, finding 5, on the held-out resistors, and finding 10, on the corner temperatures, are entered below. Their figures come from the runs that README
 sections 5 and 6 name.
 
 .. list-table::
@@ -325,6 +325,11 @@ sections 5 and 6 name.
        124``); the flow test ``test_ramp_matches_a_settled_run``; unit tests
        ``TemperatureSearch.*``, ``TemperaturePick.*``, ``TemperatureCorner.*``,
        ``TemperatureRequest.*`` and ``TemperatureEdges.*``.
+   * - 5
+     - Mid-rail resistors missed the crossing bound.
+     - high
+     - The falling functions join a 100-ohm run to VDDIO/2 by least squares; only typ passes.
+     - Held-out 25 and 70 ohm to VDDIO/2; unit tests ``Switching.Joined*``; ``signoff/pending``.
 
 5. Findings of the fourth review
 ================================

@@ -755,6 +755,13 @@ const std::vector<FixtureEdge>& fixture_edges() {
   return edges;
 }
 
+// PAD passes mid-rail in this load while s3's bias-limited pull-down turns
+// on, where the 50-ohm runs hold it near 0 V and near 2 V
+const FixtureEdge& joined_falling_edge() {
+  static const FixtureEdge edge = {"fall_half", 1.0, 0.0, 0.5, "", 100.0};
+  return edge;
+}
+
 json edge_request(double enable_on, double data_from, double data_to,
                   double r_load, double v_term, double start, double level, double first_window) {
   std::vector<double> windows;
@@ -1014,6 +1021,17 @@ void characterise(const CharacteriseOptions& options) {
           run.dc_group[c].at(data, true),
           json{{"op", "loads"}, {"data", data}, {"enable", run.enable_on}, {"r_load", 50.0},
                {"v_term", {0.0, run.corners[c].vddio}}});
+  // and in the joined run's load, after them
+  const bool joined = staged_run(options);
+  const FixtureEdge& joined_edge = joined_falling_edge();
+  if (joined)
+    for (size_t c = 0; c < run.corners.size(); ++c)
+      for (double data : {0.0, 1.0})
+        level_requests.emplace_back(
+            run.dc_group[c].at(data, true),
+            json{{"op", "loads"}, {"data", data}, {"enable", run.enable_on},
+                 {"r_load", joined_edge.r_load},
+                 {"v_term", {0.0, joined_edge.v_term_share * run.corners[c].vddio}}});
   auto level_replies = run.pool.run(level_requests);
   // the DC playback points of the model type, the merge check's DC figures,
   // solved on the driven states' simulated PAD currents
@@ -1037,12 +1055,17 @@ void characterise(const CharacteriseOptions& options) {
     return points;
   };
   // fixture_level(c, data, to_vddio)
-  auto fixture_level = [&](size_t c, double data, double v_term_share) {
+  auto fixture_level = [&](size_t c, const FixtureEdge& edge, double data) {
+    if (edge.r_load != 50.0) {
+      const json& reply = level_replies[2 * run.corners.size() + 2 * c + (data > 0.5 ? 1 : 0)];
+      return reply.at("pad").at(1).get<double>();
+    }
     const json& reply = level_replies[2 * c + (data > 0.5 ? 1 : 0)];
-    return reply.at("pad").at(v_term_share > 0.5 ? 1 : 0).get<double>();
+    return reply.at("pad").at(edge.v_term_share > 0.5 ? 1 : 0).get<double>();
   };
 
-  const std::vector<FixtureEdge>& edges = fixture_edges();
+  std::vector<FixtureEdge> edges = fixture_edges();
+  if (joined) edges.push_back(joined_edge);
   std::vector<std::map<std::string, double>> table_levels(run.corners.size());
   struct EdgeRun {
     size_t corner, edge, request;
@@ -1054,13 +1077,13 @@ void characterise(const CharacteriseOptions& options) {
       const Corner&      corner = run.corners[c];
       const FixtureEdge& edge   = edges[e];
       double v_term = edge.v_term_share * corner.vddio;
-      double start  = fixture_level(c, edge.data_from, edge.v_term_share);
-      double level  = fixture_level(c, edge.data_to, edge.v_term_share);
+      double start  = fixture_level(c, edge, edge.data_from);
+      double level  = fixture_level(c, edge, edge.data_to);
       double table_level =
-          predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, 50.0, v_term);
+          predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, edge.r_load, v_term);
       table_levels[c][edge.name] = table_level;
       edge_runs.push_back({c, e, requests.size(), start, level, v_term});
-      json request = edge_request(run.enable_on, edge.data_from, edge.data_to, 50.0,
+      json request = edge_request(run.enable_on, edge.data_from, edge.data_to, edge.r_load,
                                   v_term, start, level, options.first_window);
       request["save"] = drains;
       requests.emplace_back(run.dc_group[c].at(edge.data_from, true), request);
@@ -1125,7 +1148,7 @@ void characterise(const CharacteriseOptions& options) {
         {"dv", ramp.dv},             {"dt", ramp.dt},
         {"v20", ramp.v20},           {"v80", ramp.v80},
         {"t20", ramp.t20},           {"t80", ramp.t80},
-        {"r_load", 50.0},            {"v_term", edge_run.v_term},
+        {"r_load", edge.r_load},     {"v_term", edge_run.v_term},
         {"samples", time.size()},
         {"step_limit_lifted", reply.at("step_limit_lifted")}};
     if (!edge.ramp.empty()) edge_results[edge_run.corner][edge.ramp] = edge_result;
@@ -1145,7 +1168,7 @@ void characterise(const CharacteriseOptions& options) {
         segment_currents[segment.name][side] = sum;
       }
     json wave = {{"generator", "gadrive characterise"}, {"time", time}, {"pad", pad},
-                 {"data", data}, {"time_zero", time_zero}, {"r_load", 50.0},
+                 {"data", data}, {"time_zero", time_zero}, {"r_load", edge.r_load},
                  {"v_term", edge_run.v_term}, {"segments", segment_currents}};
     write_json_atomic(options.build + "/char/" + corner.name + "/" + model + "." + edge.name +
                           ".wave.json", wave);
@@ -1176,10 +1199,14 @@ void characterise(const CharacteriseOptions& options) {
            std::vector<std::tuple<std::string, std::string, std::string>>{
                {"rise", "rise_gnd", "rise_vddio"}, {"fall", "fall_gnd", "fall_vddio"}}) {
         std::string label = corner.name + " " + edge + " edge";
+        std::vector<FixtureRun> joined_runs;
+        if (edge == "fall")
+          joined_runs.push_back(fixture_run_of(waves[c].at(joined_edge.name),
+                                               label + " " + joined_edge.name));
         SegmentSwitching switching = segment_switching(
             segment_tables, pad_tables, corner.vddio,
             fixture_run_of(waves[c].at(first), label + " " + first),
-            fixture_run_of(waves[c].at(second), label + " " + second), label);
+            fixture_run_of(waves[c].at(second), label + " " + second), label, joined_runs);
         json segments = json::object();
         for (const auto& [name, functions] : switching.segments)
           segments[name] = {{"ku", functions.ku}, {"kd", functions.kd}};

@@ -98,8 +98,13 @@ struct FixtureEdge {
   std::string name;
   double      data_from, data_to, v_term_share;
   std::string ramp;   // rise, fall, or empty
+  double      r_load = 50.0;
 };
 const std::vector<FixtureEdge>& fixture_edges();
+
+// The falling edge into 100 ohm to VDDIO/2, which joins the two 50-ohm
+// falling runs in the segments' switching functions (segment_switching)
+const FixtureEdge& joined_falling_edge();
 
 // A transient of an OUT edge into r_load to v_term: the data pin from one
 // share of VCCD to another, windows from first_window doubled up to four

@@ -129,7 +129,8 @@ std::string last_to_half(const std::vector<std::string>& segments, const Fixture
 // ---------------------------------------------------------------------------
 SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
                                    const PadTables& pad, double vddio, const FixtureRun& first,
-                                   const FixtureRun& second, const std::string& label) {
+                                   const FixtureRun& second, const std::string& label,
+                                   const std::vector<FixtureRun>& joined) {
   if (segments.empty()) throw std::runtime_error(label + ": no segments");
   std::vector<std::string> names;
   for (const auto& segment : segments) names.push_back(segment.name);
@@ -138,9 +139,15 @@ SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
   result.residual = last_to_half(names, first, second);
 
   const std::vector<double> time = union_of(first.time, second.time);
-  const FixtureRun* runs[2] = {&first, &second};
-  ibis::Trace levels[2];
-  for (int r = 0; r < 2; ++r) levels[r] = trace_of(runs[r]->time, runs[r]->pad, label + ": PAD");
+  std::vector<const FixtureRun*> runs = {&first, &second};
+  for (const auto& run : joined) {
+    if (!(run.r_load > 0) || !std::isfinite(run.r_load))
+      throw std::runtime_error(label + ": a joined run's load of " + std::to_string(run.r_load) +
+                               " ohm is not a positive resistance");
+    runs.push_back(&run);
+  }
+  std::vector<ibis::Trace> levels;
+  for (const FixtureRun* run : runs) levels.push_back(trace_of(run->time, run->pad, label + ": PAD"));
 
   const ibis::Curve gnd_clamp(pad.gnd_clamp, 0, label + ": GND clamp");
   const ibis::Curve power_clamp(pad.power_clamp, 0, label + ": POWER clamp");
@@ -164,42 +171,65 @@ SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
     switching.kd.assign(time.size(), NAN);
   }
 
-  std::vector<ibis::Trace> currents[2];
-  for (int r = 0; r < 2; ++r)
+  std::vector<std::vector<ibis::Trace>> currents(runs.size());
+  for (size_t r = 0; r < runs.size(); ++r)
     for (const auto& segment : segments)
       currents[r].push_back(trace_of(runs[r]->time, current_of(*runs[r], segment.name),
                                      label + ": " + segment.name + " current"));
 
   for (size_t k = 0; k < time.size(); ++k) {
     const double t = time[k];
-    double v[2], slope[2];
-    for (int r = 0; r < 2; ++r) {
+    std::vector<double> v(runs.size()), slope(runs.size());
+    std::vector<size_t> live = {0, 1};
+    for (size_t r = 0; r < runs.size(); ++r) {
       v[r]     = levels[r].voltage_at(t);
       slope[r] = levels[r].slope_at(t);
+      if (r >= 2 && t <= runs[r]->time.back()) live.push_back(r);
     }
-    auto row = [&](size_t s, int r, double required) {
+    auto row = [&](size_t s, size_t r, double required) {
       return ibis::FixtureRow{pullups[s].at(vddio - v[r]), pulldowns[s].at(v[r]), required};
     };
 
-    double others[2] = {0, 0};
+    // The two 50-ohm rows decide alone and must be well apart. Joined rows
+    // turn it into a weighted least-squares fit, by its normal equations.
+    auto fit = [&](size_t s, const std::vector<double>& required, const std::string& name) {
+      ibis::Drive drive = ibis::solve(row(s, 0, required[0]), row(s, 1, required[1]), name, t);
+      if (live.size() == 2) return drive;
+      double uu = 0, ud = 0, dd = 0, uy = 0, dy = 0;
+      for (size_t r : live) {
+        const double weight     = runs[r]->r_load / 50.0;
+        const ibis::FixtureRow x = row(s, r, required[r]);
+        const double w2         = weight * weight;
+        uu += w2 * x.pullup * x.pullup;
+        ud += w2 * x.pullup * x.pulldown;
+        dd += w2 * x.pulldown * x.pulldown;
+        uy += w2 * x.pullup * x.required;
+        dy += w2 * x.pulldown * x.required;
+      }
+      const double determinant = uu * dd - ud * ud;
+      drive.ku = (uy * dd - ud * dy) / determinant;
+      drive.kd = (uu * dy - ud * uy) / determinant;
+      return drive;
+    };
+
+    std::vector<double> others(runs.size(), 0.0);
     for (size_t s : order) {
-      ibis::Drive drive = ibis::solve(row(s, 0, currents[0][s].voltage_at(t)),
-                                      row(s, 1, currents[1][s].voltage_at(t)),
-                                      label + ", segment " + segments[s].name, t);
+      std::vector<double> measured(runs.size());
+      for (size_t r = 0; r < runs.size(); ++r) measured[r] = currents[r][s].voltage_at(t);
+      ibis::Drive drive = fit(s, measured, label + ", segment " + segments[s].name);
       ibis::Switching& switching = result.segments[segments[s].name];
       switching.ku[k] = drive.ku;
       switching.kd[k] = drive.kd;
-      for (int r = 0; r < 2; ++r)
+      for (size_t r = 0; r < runs.size(); ++r)
         others[r] += drive.ku * pullups[s].at(vddio - v[r]) + drive.kd * pulldowns[s].at(v[r]);
     }
 
-    double required[2];
-    for (int r = 0; r < 2; ++r)
+    std::vector<double> required(runs.size());
+    for (size_t r = 0; r < runs.size(); ++r)
       required[r] = (runs[r]->v_term - v[r]) / runs[r]->r_load - pad.c_comp * slope[r] -
                     gnd_clamp.at(v[r]) - power_clamp.at(vddio - v[r]) - others[r];
-    ibis::Drive drive = ibis::solve(row(residual, 0, required[0]), row(residual, 1, required[1]),
-                                    label + ", segment " + result.residual + " (from the whole pad)",
-                                    t);
+    ibis::Drive drive =
+        fit(residual, required, label + ", segment " + result.residual + " (from the whole pad)");
     ibis::Switching& switching = result.segments[result.residual];
     switching.ku[k] = drive.ku;
     switching.kd[k] = drive.kd;

@@ -60,9 +60,14 @@ struct SegmentSwitching {
 // segment but the residual one shares its own measured drain current
 // between its pull tables; the residual one takes what the fixture current
 // leaves after the others, the clamps and C_comp dV/dt. A singular or
-// ill-conditioned point fails with the segment, label and time.
+// ill-conditioned point of the two runs fails with the segment, label and
+// time. Each joined run adds its own rows up to its last time point, and
+// the rows are then met by least squares, each weighted by its run's r_load
+// over 50 ohm, so that every row counts by the PAD error its current error
+// makes; without joined runs the two rows are met exactly.
 SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
                                    const PadTables& pad, double vddio, const FixtureRun& first,
-                                   const FixtureRun& second, const std::string& label);
+                                   const FixtureRun& second, const std::string& label,
+                                   const std::vector<FixtureRun>& joined = {});
 
 }  // namespace gadrive::characterise

@@ -238,7 +238,15 @@ int run_write(const Arguments& arguments) {
                 "value.",
                 "Linear interpolation of every I-V table is within 1% or 2 uA of the simulated "
                 "current at each interval's mid-point. [Ramp] is the 20 to 80% edge into 50 ohm "
-                "to GND (rising) and to VDDIO (falling)."});
+                "to GND (rising) and to VDDIO (falling).",
+                "OUT is driven by an ideal source whose edges are linear over 100 ps, and time 0 "
+                "of every V-t table and of every crossing figure is OUT's VCCD/2 crossing. The "
+                "pad's delay follows OUT's edge, so with a faster or a slower OUT edge the pad no "
+                "longer matches the tables, and the crossing bound is missed.",
+                "Every crossing figure is for one edge that starts from the pad's settled DC "
+                "levels. An edge that starts before the previous one has settled comes earlier at "
+                "the pad than the V-t tables give, and on 50 ohm to VDDIO/2 such edges miss the "
+                "crossing bound."});
 
   // the staged driver: scheduled segment models and every fixture waveform
   json staged_report = {{"generator", "gadrive write"}};

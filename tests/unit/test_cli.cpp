@@ -414,7 +414,7 @@ TEST(Cli, ReleaseListsTheSingleStageFiguresOfTheKeptColumnsInLoadOrder) {
 
   // one row a load in list order, typ and max only
   const auto loads = held_out_loads();
-  ASSERT_EQ(loads.size(), 5u);
+  ASSERT_EQ(loads.size(), 7u);
   ASSERT_GE(static_cast<size_t>(notes.end() - sentence), loads.size() + 1);
   for (size_t place = 0; place < loads.size(); ++place) {
     char row[96];
@@ -450,7 +450,7 @@ TEST(Cli, ReleaseFailsNamingTheEdgesFileWithoutSingleStageFigures) {
   std::ofstream(fast) << "{\"passed\": true, \"single_stage_held_out\": {\"by_load\": "
                          "{\"50ohm_to_half_vddio\": 1.5}}}\n";
   message = error_of([&] { cli::run_release(cli::Arguments({"--build", build})); });
-  EXPECT_TRUE(contains(message, fast) && contains(message, "10pf_to_gnd")) << message;
+  EXPECT_TRUE(contains(message, fast) && contains(message, held_out_loads()[1])) << message;
 }
 
 // ---------------------------------------------------------------------------

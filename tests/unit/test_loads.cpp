@@ -88,16 +88,19 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 // Reading
 // ---------------------------------------------------------------------------
 
-TEST(Loads, BuiltInListHoldsTheFiveHeldOutLoads) {
+TEST(Loads, BuiltInListHoldsTheSevenHeldOutLoads) {
   const auto loads = read_loads(built_in_path());
-  ASSERT_EQ(loads.size(), 5u);
+  ASSERT_EQ(loads.size(), 7u);
   EXPECT_EQ(loads.front().name, "50ohm_to_half_vddio");
 
-  const Load& fifty = load_named(loads, "50ohm_to_half_vddio");
-  EXPECT_EQ(fifty.probe, "pad");
-  ASSERT_EQ(fifty.elements.size(), 1u);
-  expect_element(fifty.elements[0], 'R', "pad", "half", 50);
-  EXPECT_TRUE(uses_half(fifty));
+  for (const auto& [name, ohms] : std::vector<std::pair<std::string, double>>{
+           {"50ohm_to_half_vddio", 50}, {"25ohm_to_half_vddio", 25}, {"70ohm_to_half_vddio", 70}}) {
+    const Load& resistor = load_named(loads, name);
+    EXPECT_EQ(resistor.probe, "pad") << name;
+    ASSERT_EQ(resistor.elements.size(), 1u) << name;
+    expect_element(resistor.elements[0], 'R', "pad", "half", ohms);
+    EXPECT_TRUE(uses_half(resistor)) << name;
+  }
 
   const Load& ten_pf = load_named(loads, "10pf_to_gnd");
   EXPECT_EQ(ten_pf.probe, "pad");

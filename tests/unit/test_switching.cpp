@@ -4,6 +4,7 @@
 #include <cmath>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <gtest/gtest.h>
@@ -48,17 +49,18 @@ double current(const Linear& segment, double ku, double kd, double v) {
 }
 
 // the fixture run by hand: the pad balances a linear network, so
-// V = (Vt/R + sum ku*3/Ru) / (1/R + sum ku/Ru + sum kd/Rd)
-FixtureRun run_into(double v_term) {
+// V = (Vt/R + sum ku*3/Ru) / (1/R + sum ku/Ru + sum kd/Rd); offset moves
+// PAD off that balance, and the segments' currents follow the moved PAD
+FixtureRun run_into(double v_term, double r_load = 50.0, double offset = 0.0) {
   FixtureRun run;
   run.time   = times;
-  run.r_load = 50.0;
+  run.r_load = r_load;
   run.v_term = v_term;
   for (size_t k = 0; k < times.size(); ++k) {
-    double numerator   = v_term / 50.0 + ku_a[k] * vddio / segment_a.r_up + ku_b[k] * vddio / segment_b.r_up;
-    double denominator = 1 / 50.0 + ku_a[k] / segment_a.r_up + ku_b[k] / segment_b.r_up +
+    double numerator   = v_term / r_load + ku_a[k] * vddio / segment_a.r_up + ku_b[k] * vddio / segment_b.r_up;
+    double denominator = 1 / r_load + ku_a[k] / segment_a.r_up + ku_b[k] / segment_b.r_up +
                          kd_a[k] / segment_a.r_down + kd_b[k] / segment_b.r_down;
-    double v = numerator / denominator;
+    double v = numerator / denominator + (k == 0 ? 0.0 : offset);
     run.pad.push_back(v);
     run.segment_current["A"].push_back(current(segment_a, ku_a[k], kd_a[k], v));
     run.segment_current["B"].push_back(current(segment_b, ku_b[k], kd_b[k], v));
@@ -166,4 +168,87 @@ TEST(Switching, RunWithTimeZeroOutsideOrShortCurrentsFails) {
   EXPECT_THROW(fixture_run_of(wave, "short"), std::runtime_error);
   wave.erase("pad");
   EXPECT_ANY_THROW(fixture_run_of(wave, "garbled"));
+}
+
+// ---------------------------------------------------------------------------
+// joined runs
+// ---------------------------------------------------------------------------
+namespace {
+
+SegmentSwitching joined_switching(const std::vector<FixtureRun>& joined) {
+  return segment_switching({tables_of(segment_a), tables_of(segment_b)}, no_clamps(), vddio,
+                           run_into(0.0), run_into(vddio), "joined", joined);
+}
+
+}  // namespace
+
+TEST(Switching, JoinedRunOfTheSameFunctionsChangesNothing) {
+  const auto result = joined_switching({run_into(vddio / 2, 100.0)});
+  for (size_t k = 0; k < times.size(); ++k) {
+    EXPECT_NEAR(result.segments.at("B").ku[k], ku_b[k], 1e-9) << k;
+    EXPECT_NEAR(result.segments.at("B").kd[k], kd_b[k], 1e-9) << k;
+    EXPECT_NEAR(result.segments.at("A").kd[k], kd_a[k], 1e-9) << k;
+  }
+}
+
+// At 1 ns the joined run's PAD lies 0.2 V off its balance, so the residual
+// segment B's three rows disagree. The fit must leave B's weighted errors,
+// the 50-ohm rows at weight 1 and the 100-ohm row at 2, orthogonal to both
+// of B's columns, which the two-run answer does not.
+TEST(Switching, JoinedRunIsMetByWeightedLeastSquares) {
+  const FixtureRun joined = run_into(vddio / 2, 100.0, 0.2);
+  const auto two          = joined_switching({});
+  const auto three        = joined_switching({joined});
+  const size_t k          = 1;
+
+  // measured segment A follows its own currents at the moved PAD
+  EXPECT_NEAR(three.segments.at("A").ku[k], ku_a[k], 1e-9);
+  EXPECT_NEAR(three.segments.at("A").kd[k], kd_a[k], 1e-9);
+
+  const FixtureRun runs[3] = {run_into(0.0), run_into(vddio), joined};
+  auto gradient = [&](const SegmentSwitching& result) {
+    double ku = result.segments.at("B").ku[k], kd = result.segments.at("B").kd[k];
+    double up = 0, down = 0;
+    for (const auto& run : runs) {
+      const double v        = run.pad[k];
+      const double weight   = run.r_load / 50.0;
+      const double pullup   = -(vddio - v) / segment_b.r_up;
+      const double pulldown = v / segment_b.r_down;
+      const double required = (run.v_term - v) / run.r_load - current(segment_a, ku_a[k], kd_a[k], v);
+      const double error    = ku * pullup + kd * pulldown - required;
+      up += weight * weight * error * pullup;
+      down += weight * weight * error * pulldown;
+    }
+    return std::pair<double, double>{up, down};
+  };
+  const auto [up, down] = gradient(three);
+  EXPECT_NEAR(up, 0.0, 1e-12);
+  EXPECT_NEAR(down, 0.0, 1e-12);
+  const auto [two_up, two_down] = gradient(two);
+  EXPECT_GT(std::fabs(two_up) + std::fabs(two_down), 1e-7);
+  EXPECT_GT(std::fabs(three.segments.at("B").kd[k] - two.segments.at("B").kd[k]), 1e-3);
+}
+
+TEST(Switching, JoinedRunPastItsLastPointIsLeftOut) {
+  FixtureRun joined = run_into(vddio / 2, 100.0, 0.2);
+  for (auto* values : {&joined.time, &joined.pad, &joined.segment_current["A"],
+                       &joined.segment_current["B"]})
+    values->pop_back();
+  const auto two   = joined_switching({});
+  const auto three = joined_switching({joined});
+  EXPECT_NE(three.segments.at("B").kd[1], two.segments.at("B").kd[1]);
+  EXPECT_EQ(three.segments.at("B").kd[2], two.segments.at("B").kd[2]);
+  EXPECT_EQ(three.segments.at("B").ku[2], two.segments.at("B").ku[2]);
+}
+
+TEST(Switching, JoinedRunWithoutALoadOrASegmentCurrentFails) {
+  FixtureRun open = run_into(vddio / 2, 100.0);
+  open.r_load     = 0.0;
+  std::string error = test::error_of([&] { joined_switching({open}); });
+  EXPECT_TRUE(test::contains(error, "not a positive resistance")) << error;
+
+  FixtureRun short_of_b = run_into(vddio / 2, 100.0);
+  short_of_b.segment_current.erase("B");
+  error = test::error_of([&] { joined_switching({short_of_b}); });
+  EXPECT_TRUE(test::contains(error, "segment B")) << error;
 }

@@ -142,28 +142,23 @@ same figures for its kept columns.
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit 8de8390, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21), passed in 3171 s (52.9 minutes),
-within the CI limit of 60 minutes. For part of it a measurement of the min column's cause ran on
-two other cores (`taskset -c 6,7`). `gadrive trace` took 21.9 s. The characterisation's workers,
-at most two alive, used 1397 CPU seconds (23.3 minutes) for 108,901 Newton iterations, 12.8 ms of
-CPU an iteration, with 18 deck loads and a peak resident memory of 1258 MB. `make flow-test` took
-208 s, 130 s more than before, for the settled runs of the [Ramp] test. `signoff run` reported
-1223 s for its spec rows (the confirm, merge and temperature benches among them) and 290 s for the
-ten planted faults, and its sign-off line was SIGNOFF PASS, with the rows of `signoff/pending`
-printed after it. After it `make merge-test` took 16 s and `make temperature-test` 11 s. The
-released file of that run is `doc/samples/gpiov2.ibs`. It differs from that of the run of
-446774b only in the top model's [Ramp] lines, whose swing now runs between the fixture's DC
-levels: at ss the rising dV/dt fell from 0.1937 to 0.1524 V/ns (`doc/gadrive.md` section 5).
-The run of the next commit with code changes, 59e8522, passed too, with SIGNOFF PASS and the same
-released file, but took 3883 s (64.7 minutes), past the limit: a five-job measurement ran beside
-it for most of its time, and its characterisation took 17.1 ms of CPU an iteration against 12.8.
-The same code again, as commit edf5cc8 with only docs after 59e8522, passed in 3417 s (57.0
-minutes) with no other run of the project beside it, SIGNOFF PASS and the same released file; its
-characterisation took 15.8 ms of CPU an iteration.
+`.ci/run` on a clean clone of commit 2dc7aca, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-22, an AMD EPYC machine of eight
+cores), passed in 1468 s (24.5 minutes), within the CI limit of 60 minutes, with no other run of
+the project beside it. `gadrive trace` took 10 s. The characterisation's workers, at most two
+alive, used 694 CPU seconds (11.6 minutes) for 120,838 Newton iterations, 5.7 ms of CPU an
+iteration, with 18 deck loads and a peak resident memory of 1258 MB. The tests of `make
+flow-test` took 81 s. `signoff run` reported 495 s for its spec rows (the confirm, merge and
+temperature benches among them) and 205 s for the ten planted faults, and its sign-off line was
+SIGNOFF PASS, with the rows of `signoff/pending` printed after it. After it `make merge-test` took
+11 s and `make temperature-test` 9 s. The released file of that run is `doc/samples/gpiov2.ibs`,
+byte for byte; it keeps the typ column alone (`doc/gadrive.md` section 7.3). The runs of
+2026-12-21 below were made on another machine of the same kind, where an iteration cost 11.4 to
+17.1 ms; commit 2dc7aca, which adds 11% to the characterisation's iterations and two held-out
+loads to every corner's edges, was not run there.
 
-Every clean-clone CI run of that day on this machine is listed below. The pool repair asks for a
-second measurement on another day or machine; it is not made, and stands in `signoff/pending`.
+Every clean-clone CI run of the project on two cores is listed below, those of 2026-12-21 on that
+machine and that of 2026-12-22 on the AMD one.
 
 | commit | wall time | characterisation CPU (iterations, CPU an iteration) | spec rows | faults | conditions |
 |---|---|---|---|---|---|
@@ -176,6 +171,7 @@ second measurement on another day or machine; it is not made, and stands in `sig
 | 8de8390, the temperature check, edges over temperature and [Ramp] from DC levels | 3171 s | 23.3 min (108,901, 12.8 ms), 2 live workers | 1223 s | 290 s | a two-core measurement beside it for part of the run |
 | 59e8522, a second read of the same (two twins and the check's batches) | 3883 s, past the 60-minute limit | 31.0 min (108,901, 17.1 ms), 2 live workers | 1357 s | 446 s | a five-job characterisation and playback measurement beside it for most of the run |
 | edf5cc8, the code of 59e8522 with docs after it | 3417 s | 28.6 min (108,901, 15.8 ms), 2 live workers | 1160 s | 400 s | no other run of the project beside it |
+| 2dc7aca, the held-out resistors and the joined falling run, 2026-12-22 | 1468 s | 11.6 min (120,838, 5.7 ms), 2 live workers | 495 s | 205 s | no other run of the project beside it |
 
 ## 6. Benchmark
 

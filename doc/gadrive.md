@@ -219,13 +219,11 @@ reading's held-out figures of section 7.3, one line a load, from the edges bench
 ## 5. Measured figures
 
 The figures below come from the clean-clone CI run of README section 5, whose released file is
-the committed sample `doc/samples/gpiov2.ibs`. That file leaves the ss column out (section 7.3),
-so the ss figures are those of the file that `gadrive write` made in the same run. A local
-characterisation of the same commit (`gadrive characterise --jobs 8`, 2026-12-21) gave the same
-figures. That run is of commit 8de8390, whose [Ramp] takes the swing between the fixture's DC
-levels; its [Ramp] rows are the same as those of a local characterisation of commit f89ad3f
-(`gadrive characterise --jobs 4`, 2026-12-21), and every other figure of the table is the same as
-in the CI run of commit 446774b.
+the committed sample `doc/samples/gpiov2.ibs`. That file leaves the ss and ff columns out (section
+7.3), so the ss and ff figures are those of the file that `gadrive write` made in the same run. A
+local characterisation of the same code (`gadrive characterise --jobs 8`, 2026-12-21) gave the
+same figures, and so did the CI run of commit 8de8390, whose [Ramp] takes the swing between the
+fixture's DC levels.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -478,6 +476,10 @@ the clean-clone CI run of commit 022e4e8 on two cores (README section 5), whose 
 | C_comp, the segments' gate levels and 18 deck loads | 2,136 | 1.6 |
 | total | 108,901 | 25.5 |
 
+The falling edge into 100 ohm to VDDIO/2 that the switching functions join (section 7.1), with its
+two DC levels a corner, added 11,937 iterations: the clean-clone CI run of commit 2dc7aca (README
+section 5) took 120,838.
+
 That CI run took 48.6 minutes of wall time, counted from its log and its files' times below.
 
 | item | wall time |
@@ -629,7 +631,7 @@ The waveform tables of an edge share one time column over the three corners. Fro
 every corner's time points, the kept points are chosen so that every waveform of every corner,
 whole pad and segments, stays within 1 mV of its own samples between them. A corner whose run
 ended earlier holds its last level, which lay within its settling bound. In the run below the
-rising tables kept 198 of 2,122 points and the falling ones 195 of 3,152.
+rising tables kept 198 of 2,122 points and the falling ones 199 of 3,162.
 
 ### 7.3 Figures
 
@@ -671,7 +673,8 @@ Every crossing figure is for one edge that starts from the pad's settled DC leve
 starts before the previous one has settled comes earlier at the pad than the V-t tables give, and
 on 50 ohm to VDDIO/2 such edges miss the crossing bound.
 
-The figures of the clean-clone CI run of README section 5 are as follows.
+The figures of the clean-clone CI run of README section 5 are as follows; a local characterisation
+and sign-off run of the same code gave the same figures.
 
 | figure, worst ratio (crossings or points) | tt | ss | ff |
 |---|---|---|---|
@@ -706,7 +709,7 @@ the seven held-out loads and misses the 80% crossing of its own falling fixture 
 VDDIO (20.99 ns against the waveform's 23.37 ns, 2.03), which the joined run moves. `gadrive
 release` therefore keeps the typ column alone, the held-out rows of `signoff/gpiov2.toml` judge
 tt, the own-fixture row judges tt and ff, and each miss stands in `signoff/pending`. The
-single-stage reading meets its own fixtures at every corner and gets errors of 1.2 to 4.9 times the
+single-stage reading meets its own fixtures at every corner and gets errors of up to 4.9 times the
 bound on the mid-rail loads, because one Ku(t) and Kd(t) cannot follow a staged turn-on. Those
 figures are given by load and corner in the README and, for the kept column, in the released
 file's notes, which say that the staged models need a simulator with [Driver Schedule].

@@ -1054,9 +1054,9 @@ void characterise(const CharacteriseOptions& options) {
     }
     return points;
   };
-  // fixture_level(c, data, to_vddio)
+  // PAD's DC level of an edge's load at a data level
   auto fixture_level = [&](size_t c, const FixtureEdge& edge, double data) {
-    if (edge.r_load != 50.0) {
+    if (edge.name == joined_edge.name) {
       const json& reply = level_replies[2 * run.corners.size() + 2 * c + (data > 0.5 ? 1 : 0)];
       return reply.at("pad").at(1).get<double>();
     }

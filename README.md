@@ -152,7 +152,9 @@ flow-test` took 81 s. `signoff run` reported 495 s for its spec rows (the confir
 temperature benches among them) and 205 s for the ten planted faults, and its sign-off line was
 SIGNOFF PASS, with the rows of `signoff/pending` printed after it. After it `make merge-test` took
 11 s and `make temperature-test` 9 s. The released file of that run is `doc/samples/gpiov2.ibs`,
-byte for byte; it keeps the typ column alone (`doc/gadrive.md` section 7.3). The runs of
+byte for byte; it keeps the typ column alone (`doc/gadrive.md` section 7.3). The run of commit
+d0aa027, the same method after a second read, passed in 1498 s with SIGNOFF PASS and the same
+released file. The runs of
 2026-12-21 below were made on another machine of the same kind, where an iteration cost 11.4 to
 17.1 ms; commit 2dc7aca, which adds 11% to the characterisation's iterations and two held-out
 loads to every corner's edges, was not run there.
@@ -172,6 +174,7 @@ machine and that of 2026-12-22 on the AMD one.
 | 59e8522, a second read of the same (two twins and the check's batches) | 3883 s, past the 60-minute limit | 31.0 min (108,901, 17.1 ms), 2 live workers | 1357 s | 446 s | a five-job characterisation and playback measurement beside it for most of the run |
 | edf5cc8, the code of 59e8522 with docs after it | 3417 s | 28.6 min (108,901, 15.8 ms), 2 live workers | 1160 s | 400 s | no other run of the project beside it |
 | 2dc7aca, the held-out resistors and the joined falling run, 2026-12-22 | 1468 s | 11.6 min (120,838, 5.7 ms), 2 live workers | 495 s | 205 s | no other run of the project beside it |
+| d0aa027, a second read of 2dc7aca (the joined run's DC level found by name), 2026-12-22 | 1498 s | 11.8 min (120,838, 5.9 ms), 2 live workers | 542 s | 168 s | no other run of the project beside it |
 
 ## 6. Benchmark
 

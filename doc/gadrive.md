@@ -714,9 +714,9 @@ bound on the mid-rail loads, because one Ku(t) and Kd(t) cannot follow a staged 
 figures are given by load and corner in the README and, for the kept column, in the released
 file's notes, which say that the staged models need a simulator with [Driver Schedule].
 
-The falling edge joins a third run because of s3's share of its own [Pulldown]. The table below gives
-s3's drain current over its [Pulldown] at the same PAD voltage at ss, an equivalent Kd, from batch
-ngspice runs of the characterisation's ss transient deck (commit 796426c, 20 ps and 5 ps step
+The falling edge joins a third run because of s3's share of its own [Pulldown]. The table below
+gives s3's drain current over its [Pulldown] at the same PAD voltage at ss, an equivalent Kd, from
+batch ngspice runs of the characterisation's ss transient deck (commit 796426c, 20 ps and 5 ps step
 limits) on 50 ohm to VDDIO and on the held-out 50 ohm to VDDIO/2.
 
 | time | 50 ohm to VDDIO | 50 ohm to VDDIO/2 |
@@ -728,12 +728,13 @@ limits) on 50 ohm to VDDIO and on the held-out 50 ohm to VDDIO/2.
 | 30.0 ns | 0.686 at 1.36 V | 0.764 at 0.50 V |
 
 s3's gates, `pd_h<3>` and `pd_h<4>`, rise on the pull-down pre-driver's bias-limited ramp, and at
-8.67 ns they differ by 12 mV between the two loads. On the 50-ohm fixture to GND PAD is at 0 V
-after 2 ns, where s3's [Pulldown] carries no current, so the 50-ohm runs alone set s3's falling
-Kd3(t) from the fixture to VDDIO, with PAD near 2 V, while the partly-on s3 carries a larger share
-of its table at mid-rail levels. The share does not follow PAD alone: at 8.67 ns a run into 100 ohm
-to VDDIO carried 0.202 at 1.41 V (commit 0349951 with a temporary change, not committed). One function of time a segment therefore cannot hold every
-load, and the least-squares fit of section 7.1 is a compromise between its three runs.
+8.67 ns they differ by 12 mV between the two loads. On the 50-ohm fixture to GND PAD is at 0 V after
+2 ns, where s3's [Pulldown] carries no current, so the 50-ohm runs alone set s3's falling Kd3(t)
+from the fixture to VDDIO, with PAD near 2 V, while the partly-on s3 carries a larger share of its
+table at mid-rail levels. The share does not follow PAD alone: at 8.67 ns a run into 100 ohm to
+VDDIO carried 0.202 at 1.41 V (commit 0349951 with a temporary change, not committed). One function
+of time a segment therefore cannot hold every load, and the least-squares fit of section 7.1 is a
+compromise between its three runs.
 
 The planted writer faults of `signoff/gpiov2.toml` are run against the rows that they must fail.
 The swapped [Pulldown] and [Pullup] fail the DC ratio and the held-out crossing row. The currents

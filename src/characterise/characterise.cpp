@@ -1024,6 +1024,7 @@ void characterise(const CharacteriseOptions& options) {
   // and in the joined run's load, after them
   const bool joined = staged_run(options);
   const FixtureEdge& joined_edge = joined_falling_edge();
+  const size_t joined_levels_at  = level_requests.size();
   if (joined)
     for (size_t c = 0; c < run.corners.size(); ++c)
       for (double data : {0.0, 1.0})
@@ -1057,7 +1058,7 @@ void characterise(const CharacteriseOptions& options) {
   // PAD's DC level of an edge's load at a data level
   auto fixture_level = [&](size_t c, const FixtureEdge& edge, double data) {
     if (edge.name == joined_edge.name) {
-      const json& reply = level_replies[2 * run.corners.size() + 2 * c + (data > 0.5 ? 1 : 0)];
+      const json& reply = level_replies[joined_levels_at + 2 * c + (data > 0.5 ? 1 : 0)];
       return reply.at("pad").at(1).get<double>();
     }
     const json& reply = level_replies[2 * c + (data > 0.5 ? 1 : 0)];

@@ -215,17 +215,17 @@ SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
     std::vector<double> others(runs.size(), 0.0);
     for (size_t s : order) {
       std::vector<double> measured(runs.size());
-      for (size_t r = 0; r < runs.size(); ++r) measured[r] = currents[r][s].voltage_at(t);
+      for (size_t r : live) measured[r] = currents[r][s].voltage_at(t);
       ibis::Drive drive = fit(s, measured, label + ", segment " + segments[s].name);
       ibis::Switching& switching = result.segments[segments[s].name];
       switching.ku[k] = drive.ku;
       switching.kd[k] = drive.kd;
-      for (size_t r = 0; r < runs.size(); ++r)
+      for (size_t r : live)
         others[r] += drive.ku * pullups[s].at(vddio - v[r]) + drive.kd * pulldowns[s].at(v[r]);
     }
 
     std::vector<double> required(runs.size());
-    for (size_t r = 0; r < runs.size(); ++r)
+    for (size_t r : live)
       required[r] = (runs[r]->v_term - v[r]) / runs[r]->r_load - pad.c_comp * slope[r] -
                     gnd_clamp.at(v[r]) - power_clamp.at(vddio - v[r]) - others[r];
     ibis::Drive drive =

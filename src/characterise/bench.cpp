@@ -285,11 +285,12 @@ json transient(spice::Session& session, const Corner& corner, const json& reques
   for (size_t k = 1; k < windows.size(); ++k)
     if (!(windows[k] > windows[k - 1])) throw std::runtime_error("windows must grow");
 
-  // the step limit lifts once PAD has passed its release level
+  // the step limit lifts once PAD, or the node the request names, has
+  // passed its release level
   if (request.contains("release_level")) {
     double release = request.at("release_level").get<double>();
-    session.set_step_limit(step_max, delay, "pad_n", release,
-                           request.at("release_rising").get<bool>());
+    session.set_step_limit(step_max, delay, request.value("release_vector", std::string("pad_n")),
+                           release, request.at("release_rising").get<bool>());
   } else {
     session.set_step_limit(step_max, 1e99, "pad_n", 0, true);
   }

@@ -44,11 +44,38 @@ struct Load {
   ibis::Trace reference;
 };
 
+// The transistor reference's step: each edge runs at reference_step, and
+// again at half of it up to just past its last threshold. While a crossing
+// moves by more than ibis::step_move_limit of its bound between the two,
+// the step is halved, at most reference_halvings times, after which the
+// bench fails. The step limit lifts when the load's probe has passed 80% of
+// its swing, the last threshold, and the tail runs at the
+// characterisation's steps.
+constexpr double reference_step     = 20e-12;
+constexpr int    reference_halvings = 3;
+// the run at half the step ends this share past the time at which the
+// reference's step limit lifted, and this long after it
+constexpr double check_margin_share = 0.1;
+constexpr double check_margin       = 0.2e-9;
+
+// one reference edge at step, its probe saved; the pad's DC levels are the
+// probe's, as no load holds a DC drop between them
+json reference_request(double enable_on, bool rising, double start, double level,
+                       const std::string& probe, double step) {
+  json request = characterise::edge_request(enable_on, rising ? 0.0 : 1.0, rising ? 1.0 : 0.0,
+                                            1e12, 0.0, start, level, 32e-9);
+  request["step_max"]       = step;
+  request["release_vector"] = probe;
+  request["save"]           = {probe};
+  return request;
+}
+
 // The transistor pad on each playback load, rising and falling: the pad's
 // own DC levels at both data levels by operating points, then both edges
-// with the load's probe saved, each load on a reference deck of its own.
+// with the load's probe saved, each load on a reference deck of its own, at
+// the step that the step check keeps.
 std::vector<Load> reference_edges(spice::Pool& pool, const BenchInputs& inputs,
-                                  const std::vector<ibis::Load>& loads) {
+                                  const std::vector<ibis::Load>& loads, json& steps) {
   const auto& corner     = inputs.reference.corner;
   const double enable_on = inputs.mode.enable_active == "0" ? 0.0 : 1.0;
   const ReferenceCopy copy = reference_copy(inputs.reference, inputs.mode, inputs.paths);
@@ -73,22 +100,25 @@ std::vector<Load> reference_edges(spice::Pool& pool, const BenchInputs& inputs,
       return levels[high ? 1 : 0].at("levels").at("pad_n").get<double>();
     };
 
-    std::vector<std::pair<size_t, json>> requests;
-    for (bool rising : {true, false}) {
-      json request = characterise::edge_request(enable_on, rising ? 0.0 : 1.0, rising ? 1.0 : 0.0,
-                                                1e12, 0.0, level_at(!rising), level_at(rising), 32e-9);
-      request["save"] = {probe};
-      requests.emplace_back(cache.group(), request);
-    }
-    auto replies = cache.run(runner_of(pool), requests);
-    report_cache("edges " + load.name, cache);
-
-    for (size_t e = 0; e < replies.size(); ++e) {
-      const json& reply = replies[e];
-      bool rising       = e == 0;
-      std::string name  = std::string(rising ? "rise_" : "fall_") + load.name;
-      if (!reply.at("settled").get<bool>())
+    // each edge's reference at its step, and its move at half the step
+    struct StepRuns {
+      bool        rising;
+      std::string name;
+      double      step = NAN, lifted = NAN, move = NAN;
+      ibis::Trace reference = {};
+      bool        kept = false;
+    };
+    std::vector<StepRuns> runs;
+    for (bool rising : {true, false})
+      runs.push_back({rising, std::string(rising ? "rise_" : "fall_") + load.name});
+    // a reply's probe from the OUT edge on; a reference must have settled,
+    // and every run's step limit must have lifted
+    auto trace_of_reply = [&](const json& reply, const std::string& name, bool settles) {
+      if (settles && !reply.at("settled").get<bool>())
         throw std::runtime_error(name + ": the transistor pad did not settle within its windows");
+      if (!(reply.at("step_limit_lifted").get<double>() >= 0))
+        throw std::runtime_error(name + ": the probe never passed 80% of its swing, so the step "
+                                 "limit never lifted");
       auto time = reply.at("time").get<std::vector<double>>();
       auto data = reply.at("data").get<std::vector<double>>();
       json wave = {{"time", time},
@@ -98,14 +128,66 @@ std::vector<Load> reference_edges(spice::Pool& pool, const BenchInputs& inputs,
                    {"v_term", 0.0},
                    {"segments", json::object()}};
       characterise::FixtureRun run = characterise::fixture_run_of(wave, name);
+      return ibis::Trace{run.time, run.pad};
+    };
+    for (int halving = 0;; ++halving) {
+      std::vector<size_t> open;
+      for (size_t e = 0; e < runs.size(); ++e)
+        if (!runs[e].kept) open.push_back(e);
+      if (open.empty()) break;
+      const double step = reference_step / static_cast<double>(1 << halving);
+      if (halving > reference_halvings) {
+        std::string names;
+        for (size_t e : open)
+          names += (names.empty() ? "" : ", ") + runs[e].name + " (" +
+                   std::to_string(runs[e].move) + " of the bound)";
+        throw std::runtime_error(
+            "the transistor reference's crossings still move by more than " +
+            std::to_string(ibis::step_move_limit) + " of their bound when the step is halved from " +
+            std::to_string(2 * step * 1e12) + " ps: " + names);
+      }
+      auto request_of = [&](size_t e, double at) {
+        return reference_request(enable_on, runs[e].rising, level_at(!runs[e].rising),
+                                 level_at(runs[e].rising), probe, at);
+      };
+      // the references at this step
+      std::vector<std::pair<size_t, json>> requests;
+      for (size_t e : open) requests.emplace_back(cache.group(), request_of(e, step));
+      auto replies = cache.run(runner_of(pool), requests);
+      for (size_t r = 0; r < open.size(); ++r) {
+        StepRuns& edge = runs[open[r]];
+        edge.step      = step;
+        edge.lifted    = replies[r].at("step_limit_lifted").get<double>();
+        edge.reference = trace_of_reply(replies[r], edge.name, true);
+      }
+      // the same edges at half the step, up to just past the last threshold
+      requests.clear();
+      for (size_t e : open) {
+        json request = request_of(e, step / 2);
+        const double delay = request.at("delay").get<double>();
+        request["windows"] = {(runs[e].lifted - delay) * (1 + check_margin_share) + check_margin};
+        requests.emplace_back(cache.group(), request);
+      }
+      replies = cache.run(runner_of(pool), requests);
+      for (size_t r = 0; r < open.size(); ++r) {
+        StepRuns& edge = runs[open[r]];
+        const std::string label = edge.name + " at " + std::to_string(step / 2 * 1e12) + " ps";
+        edge.move = ibis::step_move(edge.reference, trace_of_reply(replies[r], label, false), label);
+        edge.kept = ibis::step_kept(edge.move);
+      }
+    }
+    report_cache("edges " + load.name, cache);
+
+    for (const auto& edge_runs : runs) {
       Load edge;
-      edge.name        = name;
+      edge.name        = edge_runs.name;
       edge.listed      = load.name;
-      edge.rising      = rising;
+      edge.rising      = edge_runs.rising;
       edge.model_load  = ibis::load_lines(load, "pad", "pu_ref", "half", prefix);
       edge.model_probe = ibis::probe_node(load, "pad", "pu_ref", "half", prefix);
-      edge.reference   = ibis::Trace{run.time, run.pad};
+      edge.reference   = edge_runs.reference;
       edges.push_back(edge);
+      steps[edge_runs.name] = {{"step", edge_runs.step}, {"move_at_half_step", edge_runs.move}};
     }
   }
   return edges;
@@ -299,13 +381,14 @@ int run_edges(const Arguments& arguments) {
   // the held-out loads on the transistor pad, 50 ohm to VDDIO/2 first
   std::vector<ibis::Load> loads =
       ibis::read_loads(characterise::source_directory() + "/decks/loads_io_strong.txt");
-  std::vector<Load> held_out = reference_edges(pool, inputs, loads);
+  json steps = json::object();
+  std::vector<Load> held_out = reference_edges(pool, inputs, loads, steps);
 
   Played played = play_loads(pool, model_group, inputs, {{"own", &own}, {"held_out", &held_out}});
 
   json result = {{"generator", "gadrive edges"}, {"model", top.name}, {"corner", corner.name},
                  {"ibis", ibis_file}, {"reference_netlist", reference.netlist},
-                 {"rows", played.rows}};
+                 {"rows", played.rows}, {"reference_steps", steps}};
   result["self"]     = report_crossings("edges_self", played.figures["staged own"]);
   result["held_out"] = report_crossings("edges_held_out", played.figures["staged held_out"]);
 
@@ -349,11 +432,13 @@ int run_user_loads(const BenchInputs& inputs, const std::string& path, int jobs)
 
   spice::Pool pool(jobs);
   const size_t model_group = add_model_worker(pool, inputs.reference.folder + "/run-model-user");
-  std::vector<Load> user   = reference_edges(pool, inputs, loads);
+  json steps = json::object();
+  std::vector<Load> user   = reference_edges(pool, inputs, loads, steps);
   Played played            = play_loads(pool, model_group, inputs, {{"user", &user}});
 
   json result = {{"generator", "gadrive playback --loads"}, {"model", top.name},
-                 {"corner", corner.name}, {"loads", path}, {"rows", played.rows}};
+                 {"corner", corner.name}, {"loads", path}, {"rows", played.rows},
+                 {"reference_steps", steps}};
   result["staged"]       = report_crossings("user_loads", played.figures["staged user"]);
   result["single_stage"] = report_crossings("user_loads_single_stage",
                                             played.figures["single_stage user"]);

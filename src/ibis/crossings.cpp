@@ -82,4 +82,18 @@ WorstCrossing worst_crossing(const std::vector<Crossing>& crossings) {
   return worst;
 }
 
+double step_move(const Trace& reference, const Trace& finer, const std::string& label) {
+  const std::vector<Crossing> crossings = compare_crossings(reference, finer, label);
+  for (const auto& crossing : crossings)
+    if (crossing.missing)
+      throw std::runtime_error(label + ": the run at half the step never crosses " +
+                               number(crossing.level) + " V");
+  return worst_crossing(crossings).crossing.ratio;
+}
+
+bool step_kept(double move) {
+  if (std::isnan(move)) throw std::runtime_error("a step move is not a number");
+  return move <= step_move_limit;
+}
+
 }  // namespace gadrive::ibis

@@ -52,4 +52,18 @@ struct WorstCrossing {
 };
 WorstCrossing worst_crossing(const std::vector<Crossing>& crossings);
 
+// A transistor reference's step check: the run kept as the reference
+// against the run of the same edge at half its step (finer), which may stop
+// once it has passed the last threshold, the crossings taken at the
+// reference's swing. Returns the largest move of a crossing over the
+// reference's bound. A crossing that either run never makes, or a trace
+// that is empty or not in time order, throws std::runtime_error naming label.
+double step_move(const Trace& reference, const Trace& finer, const std::string& label);
+
+// the largest step_move at which a reference's step is kept
+inline constexpr double step_move_limit = 0.02;
+
+// whether a step with this move is kept; a move that is not a number throws
+bool step_kept(double move);
+
 }  // namespace gadrive::ibis

@@ -237,9 +237,12 @@ std::vector<std::string> held_out_loads() {
   return names;
 }
 
-// 1.11 a place in the load list plus 0.1 (tt), 0.2 (ss) or 0.3 (ff)
+// 0.5, 0.8 a place in the load list, one to nine hundredths that differ
+// from the neighbours', and 0.1 (tt), 0.2 (ss) or 0.3 (ff): from 1 to 10 with
+// three figures for every place of ten loads
 double single_stage_figure(size_t place, size_t corner) {
-  return 1.11 * static_cast<double>(place + 1) + 0.1 * static_cast<double>(corner + 1);
+  return 0.5 + 0.8 * static_cast<double>(place + 1) +
+         0.01 * static_cast<double>((place + 1) % 9 + 1) + 0.1 * static_cast<double>(corner + 1);
 }
 
 // the single_stage_held_out entry of gadrive edges, loads listed backwards
@@ -414,7 +417,7 @@ TEST(Cli, ReleaseListsTheSingleStageFiguresOfTheKeptColumnsInLoadOrder) {
 
   // one row a load in list order, typ and max only
   const auto loads = held_out_loads();
-  ASSERT_EQ(loads.size(), 7u);
+  ASSERT_EQ(loads.size(), 10u);
   ASSERT_GE(static_cast<size_t>(notes.end() - sentence), loads.size() + 1);
   for (size_t place = 0; place < loads.size(); ++place) {
     char row[96];

@@ -179,3 +179,54 @@ TEST(CrossingWorst, EmptyOrNotANumberFails) {
   EXPECT_THROW(worst_crossing({}), std::runtime_error);
   EXPECT_THROW(worst_crossing({with_ratio(0.2, 0.5), with_ratio(0.5, NAN)}), std::runtime_error);
 }
+
+// ---------------------------------------------------------------------------
+// Step check of a transistor reference
+// ---------------------------------------------------------------------------
+// The reference ramps 0 to 1 V over 1 ns: crossings at 200, 500 and 800 ps,
+// bounds of 10, 25 and 40 ps; the run at half its step is moved against it.
+TEST(StepMove, ACrossingMovedJustPastTheLimitIsNotKept) {
+  Trace reference = ramp_trace(0.0, 1e-9, 0.0, 1.0, 2e-9);
+  EXPECT_NEAR(step_move(reference, reference, "same"), 0.0, 1e-12);
+  // every crossing 0.19 ps late: 0.019 of the first bound, kept
+  double inside = step_move(reference, ramp_trace(0.19e-12, 1e-9, 0.0, 1.0, 2e-9), "inside");
+  EXPECT_NEAR(inside, 0.019, 1e-6);
+  EXPECT_TRUE(step_kept(inside));
+  // 0.21 ps late: 0.021, just past the limit
+  double past = step_move(reference, ramp_trace(0.21e-12, 1e-9, 0.0, 1.0, 2e-9), "past");
+  EXPECT_NEAR(past, 0.021, 1e-6);
+  EXPECT_FALSE(step_kept(past));
+  EXPECT_TRUE(step_kept(step_move_limit));
+  EXPECT_THROW(step_kept(NAN), std::runtime_error);
+}
+
+TEST(StepMove, TheWorstCrossingIsFoundFirstOrLast) {
+  Trace reference = ramp_trace(0.0, 1e-9, 0.0, 1.0, 2e-9);
+  // 0.3 ps late everywhere: 0.03, 0.012 and 0.0075 of the bounds, worst first
+  EXPECT_NEAR(step_move(reference, ramp_trace(0.3e-12, 1e-9, 0.0, 1.0, 2e-9), "first"), 0.03, 1e-6);
+  // starting 20 ps early over 1.1 ns: 0, 30 and 60 ps late, worst last (60 / 40)
+  EXPECT_NEAR(step_move(reference, ramp_trace(-20e-12, 1.1e-9, 0.0, 1.0, 2e-9), "last"), 1.5, 1e-6);
+}
+
+TEST(StepMove, AFinerRunThatStopsPastTheLastThresholdIsRead) {
+  // the run at half the step ends at 0.86 ns, just past 80% of the reference's
+  // swing, 0.1 ps late: read at the reference's levels
+  Trace reference = ramp_trace(0.0, 1e-9, 0.0, 1.0, 2e-9);
+  EXPECT_NEAR(step_move(reference, ramp_trace(0.1e-12, 1e-9, 0.0, 1.0, 0.86e-9), "stopped"), 0.01,
+              1e-6);
+}
+
+TEST(StepMove, AMissingCrossingOrAGarbledRunFails) {
+  Trace reference = ramp_trace(0.0, 1e-9, 0.0, 1.0, 2e-9);
+  // the run at half the step stops at 0.7 V and never crosses 80%
+  std::string message =
+      error_of([&] { step_move(reference, ramp_trace(0.0, 1e-9, 0.0, 0.7, 2e-9), "short run"); });
+  EXPECT_TRUE(contains(message, "short run")) << message;
+  EXPECT_TRUE(contains(message, "never crosses")) << message;
+  EXPECT_THROW(step_move(reference, Trace{}, "empty"), std::runtime_error);
+  EXPECT_THROW(step_move(ramp_trace(0.0, 1e-9, 0.5, 0.5, 2e-9), reference, "flat"),
+               std::runtime_error);
+  Trace backwards = reference;
+  std::swap(backwards.time[3], backwards.time[4]);
+  EXPECT_THROW(step_move(backwards, reference, "out of order"), std::runtime_error);
+}

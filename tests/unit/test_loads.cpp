@@ -88,19 +88,26 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 // Reading
 // ---------------------------------------------------------------------------
 
-TEST(Loads, BuiltInListHoldsTheSevenHeldOutLoads) {
+TEST(Loads, BuiltInListHoldsTheTenHeldOutLoads) {
   const auto loads = read_loads(built_in_path());
-  ASSERT_EQ(loads.size(), 7u);
+  ASSERT_EQ(loads.size(), 10u);
   EXPECT_EQ(loads.front().name, "50ohm_to_half_vddio");
 
   for (const auto& [name, ohms] : std::vector<std::pair<std::string, double>>{
-           {"50ohm_to_half_vddio", 50}, {"25ohm_to_half_vddio", 25}, {"70ohm_to_half_vddio", 70}}) {
+           {"50ohm_to_half_vddio", 50}, {"20ohm_to_half_vddio", 20}, {"25ohm_to_half_vddio", 25},
+           {"70ohm_to_half_vddio", 70}, {"85ohm_to_half_vddio", 85}}) {
     const Load& resistor = load_named(loads, name);
     EXPECT_EQ(resistor.probe, "pad") << name;
     ASSERT_EQ(resistor.elements.size(), 1u) << name;
     expect_element(resistor.elements[0], 'R', "pad", "half", ohms);
     EXPECT_TRUE(uses_half(resistor)) << name;
   }
+
+  const Load& to_vddio = load_named(loads, "100ohm_to_vddio");
+  EXPECT_EQ(to_vddio.probe, "pad");
+  ASSERT_EQ(to_vddio.elements.size(), 1u);
+  expect_element(to_vddio.elements[0], 'R', "pad", "vddio", 100);
+  EXPECT_FALSE(uses_half(to_vddio));
 
   const Load& ten_pf = load_named(loads, "10pf_to_gnd");
   EXPECT_EQ(ten_pf.probe, "pad");

@@ -755,11 +755,25 @@ const std::vector<FixtureEdge>& fixture_edges() {
   return edges;
 }
 
-// PAD passes mid-rail in this load while s3's bias-limited pull-down turns
-// on, where the 50-ohm runs hold it near 0 V and near 2 V
-const FixtureEdge& joined_falling_edge() {
-  static const FixtureEdge edge = {"fall_half", 1.0, 0.0, 0.5, "", 100.0};
-  return edge;
+double matched_load(const std::vector<double>& voltage, const std::vector<double>& current,
+                    double vddio, const std::string& label) {
+  if (voltage.size() != current.size() || voltage.size() < 2)
+    throw std::runtime_error(label + ": a table of under two rows, or of voltages and currents "
+                             "that differ in length, has no matched load");
+  const double quarter = vddio / 4;
+  if (!(quarter >= voltage.front() && quarter <= voltage.back()))
+    throw std::runtime_error(label + ": the table does not reach a quarter of VDDIO");
+  const double at = interpolate(voltage, current, quarter);
+  if (!std::isfinite(at) || at == 0)
+    throw std::runtime_error(label + ": the table carries no current at a quarter of VDDIO");
+  return quarter / std::fabs(at);
+}
+
+std::vector<FixtureEdge> joined_edges(double matched_rise) {
+  if (!(matched_rise > 0) || !std::isfinite(matched_rise))
+    throw std::runtime_error("a matched load of " + std::to_string(matched_rise) +
+                             " ohm is not a positive resistance");
+  return {{"fall_half", 1.0, 0.0, 0.5, "", 100.0}, {"rise_matched", 0.0, 1.0, 0.5, "", matched_rise}};
 }
 
 json edge_request(double enable_on, double data_from, double data_to,
@@ -1021,18 +1035,25 @@ void characterise(const CharacteriseOptions& options) {
           run.dc_group[c].at(data, true),
           json{{"op", "loads"}, {"data", data}, {"enable", run.enable_on}, {"r_load", 50.0},
                {"v_term", {0.0, run.corners[c].vddio}}});
-  // and in the joined run's load, after them
+  // and in each joined run's load, after them
   const bool joined = staged_run(options);
-  const FixtureEdge& joined_edge = joined_falling_edge();
-  const size_t joined_levels_at  = level_requests.size();
+  std::vector<std::vector<FixtureEdge>> edges_at(run.corners.size(), fixture_edges());
+  std::vector<size_t> joined_levels_at(run.corners.size());
   if (joined)
-    for (size_t c = 0; c < run.corners.size(); ++c)
-      for (double data : {0.0, 1.0})
-        level_requests.emplace_back(
-            run.dc_group[c].at(data, true),
-            json{{"op", "loads"}, {"data", data}, {"enable", run.enable_on},
-                 {"r_load", joined_edge.r_load},
-                 {"v_term", {0.0, joined_edge.v_term_share * run.corners[c].vddio}}});
+    for (size_t c = 0; c < run.corners.size(); ++c) {
+      const double vddio = run.corners[c].vddio;
+      const double matched_rise =
+          matched_load(tables[c].pu_v, tables[c].pu_i, vddio, run.corners[c].name + " [Pullup]");
+      joined_levels_at[c] = level_requests.size();
+      for (const auto& edge : joined_edges(matched_rise)) {
+        edges_at[c].push_back(edge);
+        for (double data : {0.0, 1.0})
+          level_requests.emplace_back(
+              run.dc_group[c].at(data, true),
+              json{{"op", "loads"}, {"data", data}, {"enable", run.enable_on},
+                   {"r_load", edge.r_load}, {"v_term", {0.0, edge.v_term_share * vddio}}});
+      }
+    }
   auto level_replies = run.pool.run(level_requests);
   // the DC playback points of the model type, the merge check's DC figures,
   // solved on the driven states' simulated PAD currents
@@ -1055,18 +1076,20 @@ void characterise(const CharacteriseOptions& options) {
     }
     return points;
   };
-  // PAD's DC level of an edge's load at a data level
-  auto fixture_level = [&](size_t c, const FixtureEdge& edge, double data) {
-    if (edge.name == joined_edge.name) {
-      const json& reply = level_replies[joined_levels_at + 2 * c + (data > 0.5 ? 1 : 0)];
+  // PAD's DC level of an edge's load at a data level: the fixtures' from
+  // the first replies, each joined edge's from its own
+  const size_t fixture_count = fixture_edges().size();
+  auto fixture_level = [&](size_t c, size_t e, double data) {
+    const FixtureEdge& edge = edges_at[c][e];
+    if (e >= fixture_count) {
+      const json& reply =
+          level_replies[joined_levels_at[c] + 2 * (e - fixture_count) + (data > 0.5 ? 1 : 0)];
       return reply.at("pad").at(1).get<double>();
     }
     const json& reply = level_replies[2 * c + (data > 0.5 ? 1 : 0)];
     return reply.at("pad").at(edge.v_term_share > 0.5 ? 1 : 0).get<double>();
   };
 
-  std::vector<FixtureEdge> edges = fixture_edges();
-  if (joined) edges.push_back(joined_edge);
   std::vector<std::map<std::string, double>> table_levels(run.corners.size());
   struct EdgeRun {
     size_t corner, edge, request;
@@ -1074,12 +1097,12 @@ void characterise(const CharacteriseOptions& options) {
   };
   std::vector<EdgeRun> edge_runs;
   for (size_t c = 0; c < run.corners.size(); ++c)
-    for (size_t e = 0; e < edges.size(); ++e) {
+    for (size_t e = 0; e < edges_at[c].size(); ++e) {
       const Corner&      corner = run.corners[c];
-      const FixtureEdge& edge   = edges[e];
+      const FixtureEdge& edge   = edges_at[c][e];
       double v_term = edge.v_term_share * corner.vddio;
-      double start  = fixture_level(c, edge, edge.data_from);
-      double level  = fixture_level(c, edge, edge.data_to);
+      double start  = fixture_level(c, e, edge.data_from);
+      double level  = fixture_level(c, e, edge.data_to);
       double table_level =
           predicted_level(tables[c], corner, edge.data_to, 1 - edge.data_to, edge.r_load, v_term);
       table_levels[c][edge.name] = table_level;
@@ -1113,7 +1136,7 @@ void characterise(const CharacteriseOptions& options) {
   std::vector<std::map<std::string, json>> waves(run.corners.size());
   for (const auto& edge_run : edge_runs) {
     const Corner&      corner = run.corners[edge_run.corner];
-    const FixtureEdge& edge   = edges[edge_run.edge];
+    const FixtureEdge& edge   = edges_at[edge_run.corner][edge_run.edge];
     const json&        reply  = replies[edge_run.request];
     auto time   = reply.at("time").get<std::vector<double>>();
     auto pad    = reply.at("pad").get<std::vector<double>>();
@@ -1201,13 +1224,18 @@ void characterise(const CharacteriseOptions& options) {
                {"rise", "rise_gnd", "rise_vddio"}, {"fall", "fall_gnd", "fall_vddio"}}) {
         std::string label = corner.name + " " + edge + " edge";
         std::vector<FixtureRun> joined_runs;
-        if (edge == "fall")
-          joined_runs.push_back(fixture_run_of(waves[c].at(joined_edge.name),
-                                               label + " " + joined_edge.name));
+        for (size_t e = fixture_count; e < edges_at[c].size(); ++e)
+          if (const FixtureEdge& joined_edge = edges_at[c][e];
+              joined_edge.data_to == (edge == "rise" ? 1.0 : 0.0))
+            joined_runs.push_back(fixture_run_of(waves[c].at(joined_edge.name),
+                                                 label + " " + joined_edge.name));
+        // the rising rows count by their crossing times, the falling ones by
+        // their PAD errors (gadrive: method and figures, section 7.1)
         SegmentSwitching switching = segment_switching(
             segment_tables, pad_tables, corner.vddio,
             fixture_run_of(waves[c].at(first), label + " " + first),
-            fixture_run_of(waves[c].at(second), label + " " + second), label, joined_runs);
+            fixture_run_of(waves[c].at(second), label + " " + second), label, joined_runs,
+            edge == "rise" ? RowWeight::crossing_time : RowWeight::pad_error);
         json segments = json::object();
         for (const auto& [name, functions] : switching.segments)
           segments[name] = {{"ku", functions.ku}, {"kd", functions.kd}};

@@ -102,9 +102,20 @@ struct FixtureEdge {
 };
 const std::vector<FixtureEdge>& fixture_edges();
 
-// The falling edge into 100 ohm to VDDIO/2, which joins the two 50-ohm
-// falling runs in the segments' switching functions (segment_switching)
-const FixtureEdge& joined_falling_edge();
+// The matched load of a driver side: the resistance in which the side's
+// table settles PAD a quarter of VDDIO from its rail, a quarter of VDDIO over
+// the table's current there (the table's voltage runs from the side's rail).
+// A table that does not reach a quarter of VDDIO, or carries no current
+// there, fails with the label.
+double matched_load(const std::vector<double>& voltage, const std::vector<double>& current,
+                    double vddio, const std::string& label);
+
+// The edges that join the two 50-ohm runs of their edge in the segments'
+// switching functions (segment_switching): the falling edge into 100 ohm to
+// VDDIO/2 and the rising edge into [Pullup]'s matched load to VDDIO/2. In
+// both, PAD lies near mid-rail while the segments turn on, where the 50-ohm
+// runs hold it near one rail or the other.
+std::vector<FixtureEdge> joined_edges(double matched_rise);
 
 // A transient of an OUT edge into r_load to v_term: the data pin from one
 // share of VCCD to another, windows from first_window doubled up to four

@@ -130,7 +130,7 @@ std::string last_to_half(const std::vector<std::string>& segments, const Fixture
 SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
                                    const PadTables& pad, double vddio, const FixtureRun& first,
                                    const FixtureRun& second, const std::string& label,
-                                   const std::vector<FixtureRun>& joined) {
+                                   const std::vector<FixtureRun>& joined, RowWeight weight) {
   if (segments.empty()) throw std::runtime_error(label + ": no segments");
   std::vector<std::string> names;
   for (const auto& segment : segments) names.push_back(segment.name);
@@ -148,6 +148,15 @@ SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
   }
   std::vector<ibis::Trace> levels;
   for (const FixtureRun* run : runs) levels.push_back(trace_of(run->time, run->pad, label + ": PAD"));
+  // each run's steepest PAD slope over its own time points
+  std::vector<double> steepest(runs.size(), 0.0);
+  for (size_t r = 0; r < runs.size(); ++r) {
+    for (double t : runs[r]->time)
+      steepest[r] = std::max(steepest[r], std::fabs(levels[r].slope_at(t)));
+    if (!(steepest[r] > 0))
+      throw std::runtime_error(label + ": PAD does not move in the run into " +
+                               std::to_string(runs[r]->r_load) + " ohm");
+  }
 
   const ibis::Curve gnd_clamp(pad.gnd_clamp, 0, label + ": GND clamp");
   const ibis::Curve power_clamp(pad.power_clamp, 0, label + ": POWER clamp");
@@ -186,6 +195,10 @@ SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
       slope[r] = levels[r].slope_at(t);
       if (r >= 2 && t <= runs[r]->time.back()) live.push_back(r);
     }
+    auto weight_of = [&](size_t r) {
+      if (weight == RowWeight::pad_error) return runs[r]->r_load / 50.0;
+      return runs[r]->r_load / std::max(std::fabs(slope[r]), slope_floor_share * steepest[r]);
+    };
     auto row = [&](size_t s, size_t r, double required) {
       return ibis::FixtureRow{pullups[s].at(vddio - v[r]), pulldowns[s].at(v[r]), required};
     };
@@ -197,9 +210,9 @@ SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
       if (live.size() == 2) return drive;
       double uu = 0, ud = 0, dd = 0, uy = 0, dy = 0;
       for (size_t r : live) {
-        const double weight     = runs[r]->r_load / 50.0;
+        const double w          = weight_of(r);
         const ibis::FixtureRow x = row(s, r, required[r]);
-        const double w2         = weight * weight;
+        const double w2         = w * w;
         uu += w2 * x.pullup * x.pullup;
         ud += w2 * x.pullup * x.pulldown;
         dd += w2 * x.pulldown * x.pulldown;

@@ -56,18 +56,29 @@ struct SegmentSwitching {
   std::map<std::string, ibis::Switching>  segments;
 };
 
+// How the rows of joined runs are weighted in the least-squares fit of
+// segment_switching. pad_error: each row by its run's r_load over 50 ohm, so
+// that it counts by the PAD error that its current error makes. crossing_time:
+// each row by the time by which its current error moves PAD at that point,
+// its run's r_load over its PAD slope there, the slope taken no less than
+// slope_floor_share of the run's steepest, so that a row where PAD stands
+// still counts as one on a slow tail and not without bound.
+enum class RowWeight { pad_error, crossing_time };
+inline constexpr double slope_floor_share = 0.02;
+
 // Ku and Kd of every segment on the union of both runs' time points. Every
 // segment but the residual one shares its own measured drain current
 // between its pull tables; the residual one takes what the fixture current
 // leaves after the others, the clamps and C_comp dV/dt. A singular or
 // ill-conditioned point of the two runs fails with the segment, label and
-// time. Each joined run adds its own rows up to its last time point, and
-// the rows are then met by least squares, each weighted by its run's r_load
-// over 50 ohm, so that every row counts by the PAD error its current error
-// makes; without joined runs the two rows are met exactly.
+// time, and so does a run whose PAD never moves. Each joined run adds its
+// own rows up to its last time point, and the rows are then met by least
+// squares, weighted as weight says; without joined runs the two rows are
+// met exactly.
 SegmentSwitching segment_switching(const std::vector<SegmentTables>& segments,
                                    const PadTables& pad, double vddio, const FixtureRun& first,
                                    const FixtureRun& second, const std::string& label,
-                                   const std::vector<FixtureRun>& joined = {});
+                                   const std::vector<FixtureRun>& joined = {},
+                                   RowWeight weight = RowWeight::pad_error);
 
 }  // namespace gadrive::characterise

@@ -10,6 +10,7 @@
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
+#include "characterise/characterise.h"
 #include "characterise/switching.h"
 #include "support.h"
 
@@ -191,6 +192,35 @@ TEST(Switching, JoinedRunOfTheSameFunctionsChangesNothing) {
   }
 }
 
+namespace {
+
+// B's weighted errors at sample k against its two columns, each run's rows
+// weighted by weight(run, k) over the first run's: zero where B's functions
+// meet the normal equations of the weighted least-squares fit, which a
+// common scale of the weights leaves unchanged
+std::pair<double, double> normal_residual(const SegmentSwitching& result,
+                                          const std::vector<FixtureRun>& runs, size_t k,
+                                          double (*weight)(const FixtureRun&, size_t)) {
+  const double ku = result.segments.at("B").ku[k], kd = result.segments.at("B").kd[k];
+  double up = 0, down = 0;
+  for (const auto& run : runs) {
+    const double v        = run.pad[k];
+    const double w        = weight(run, k) / weight(runs.front(), k);
+    const double pullup   = -(vddio - v) / segment_b.r_up;
+    const double pulldown = v / segment_b.r_down;
+    const double required = (run.v_term - v) / run.r_load - current(segment_a, ku_a[k], kd_a[k], v);
+    const double error    = ku * pullup + kd * pulldown - required;
+    up += w * w * error * pullup;
+    down += w * w * error * pulldown;
+  }
+  return {up, down};
+}
+
+// a row's weight by its load: its run's load over 50 ohm
+double load_weight(const FixtureRun& run, size_t) { return run.r_load / 50.0; }
+
+}  // namespace
+
 // At 1 ns the joined run's PAD lies 0.2 V off its balance, so the residual
 // segment B's three rows disagree. The fit must leave B's weighted errors,
 // the 50-ohm rows at weight 1 and the 100-ohm row at 2, orthogonal to both
@@ -205,28 +235,107 @@ TEST(Switching, JoinedRunIsMetByWeightedLeastSquares) {
   EXPECT_NEAR(three.segments.at("A").ku[k], ku_a[k], 1e-9);
   EXPECT_NEAR(three.segments.at("A").kd[k], kd_a[k], 1e-9);
 
-  const FixtureRun runs[3] = {run_into(0.0), run_into(vddio), joined};
-  auto gradient = [&](const SegmentSwitching& result) {
-    double ku = result.segments.at("B").ku[k], kd = result.segments.at("B").kd[k];
-    double up = 0, down = 0;
-    for (const auto& run : runs) {
-      const double v        = run.pad[k];
-      const double weight   = run.r_load / 50.0;
-      const double pullup   = -(vddio - v) / segment_b.r_up;
-      const double pulldown = v / segment_b.r_down;
-      const double required = (run.v_term - v) / run.r_load - current(segment_a, ku_a[k], kd_a[k], v);
-      const double error    = ku * pullup + kd * pulldown - required;
-      up += weight * weight * error * pullup;
-      down += weight * weight * error * pulldown;
-    }
-    return std::pair<double, double>{up, down};
-  };
-  const auto [up, down] = gradient(three);
+  const std::vector<FixtureRun> runs = {run_into(0.0), run_into(vddio), joined};
+  const auto [up, down] = normal_residual(three, runs, k, load_weight);
   EXPECT_NEAR(up, 0.0, 1e-12);
   EXPECT_NEAR(down, 0.0, 1e-12);
-  const auto [two_up, two_down] = gradient(two);
+  const auto [two_up, two_down] = normal_residual(two, runs, k, load_weight);
   EXPECT_GT(std::fabs(two_up) + std::fabs(two_down), 1e-7);
   EXPECT_GT(std::fabs(three.segments.at("B").kd[k] - two.segments.at("B").kd[k]), 1e-3);
+}
+
+// ---------------------------------------------------------------------------
+// rows weighted by their crossing times
+// ---------------------------------------------------------------------------
+namespace {
+
+SegmentSwitching timed_switching(const std::vector<FixtureRun>& joined) {
+  return segment_switching({tables_of(segment_a), tables_of(segment_b)}, no_clamps(), vddio,
+                           run_into(0.0), run_into(vddio), "timed", joined,
+                           RowWeight::crossing_time);
+}
+
+// a row's weight by hand: the run's load over its PAD slope at sample k (the
+// difference of its neighbours), the slope no less than 0.02 of the run's
+// steepest sample slope
+double slope_weight(const FixtureRun& run, size_t k) {
+  auto slope = [&](size_t j) {
+    const size_t before = j == 0 ? 0 : j - 1, after = j + 1 == run.time.size() ? j : j + 1;
+    return std::fabs((run.pad[after] - run.pad[before]) / (run.time[after] - run.time[before]));
+  };
+  double steepest = 0;
+  for (size_t j = 0; j < run.time.size(); ++j) steepest = std::max(steepest, slope(j));
+  return run.r_load / std::max(slope(k), 0.02 * steepest);
+}
+
+// the same with no floor, which a fit without one would use
+double bare_slope_weight(const FixtureRun& run, size_t k) {
+  return run.r_load * (run.time[k + 1] - run.time[k - 1]) / std::fabs(run.pad[k + 1] - run.pad[k - 1]);
+}
+
+
+// the joined run into 100 ohm to VDDIO/2 with PAD 0.5 V above its 1 ns level
+// at 0 ns and 0.5 V plus a rise above it at 2 ns: nodal slopes of -0.5,
+// rise/2 and 0.5 + rise V/ns, and the segments' currents at that PAD
+FixtureRun sloped_run(double rise) {
+  FixtureRun joined = run_into(vddio / 2, 100.0, 0.2);
+  joined.pad[0]     = joined.pad[1] + 0.5;
+  joined.pad[2]     = joined.pad[1] + 0.5 + rise;
+  for (size_t j = 0; j < joined.time.size(); ++j) {
+    joined.segment_current["A"][j] = current(segment_a, ku_a[j], kd_a[j], joined.pad[j]);
+    joined.segment_current["B"][j] = current(segment_b, ku_b[j], kd_b[j], joined.pad[j]);
+  }
+  return joined;
+}
+
+}  // namespace
+
+// At 1 ns the joined run's PAD lies 0.2 V off its balance, so B's three rows
+// disagree: weighted by their slopes, B's errors are orthogonal to both of
+// its columns, and weighted by their loads they are not.
+TEST(Switching, CrossingTimeRowsAreMetByTheirSlopeWeights) {
+  const FixtureRun joined = sloped_run(0.3);
+  const auto timed        = timed_switching({joined});
+  const auto by_load      = joined_switching({joined});
+  const std::vector<FixtureRun> runs = {run_into(0.0), run_into(vddio), joined};
+  const auto [up, down] = normal_residual(timed, runs, 1, slope_weight);
+  EXPECT_NEAR(up, 0.0, 1e-12);
+  EXPECT_NEAR(down, 0.0, 1e-12);
+  const auto [load_up, load_down] = normal_residual(by_load, runs, 1, slope_weight);
+  EXPECT_GT(std::fabs(load_up) + std::fabs(load_down), 1e-9);
+  EXPECT_GT(std::fabs(timed.segments.at("B").kd[1] - by_load.segments.at("B").kd[1]), 1e-4);
+}
+
+// The slope floor, 0.02 of the run's steepest slope: at 1 ns a slope under
+// it counts as the floor and one over it as itself, in either order.
+TEST(Switching, CrossingTimeWeightTakesTheGreaterOfSlopeAndFloor) {
+  // steepest 0.51 and 0.53 V/ns, floors 0.0102 and 0.0106 V/ns; the slope
+  // at 1 ns is 0.005 V/ns under its floor and 0.015 V/ns over it
+  const FixtureRun under = sloped_run(0.01), over = sloped_run(0.03);
+  EXPECT_NEAR(slope_weight(under, 1), 100.0 / 0.0102e9, 1e-6 * slope_weight(under, 1));
+  EXPECT_NEAR(slope_weight(over, 1), 100.0 / 0.015e9, 1e-6 * slope_weight(over, 1));
+  for (const FixtureRun* joined : {&under, &over}) {
+    const auto result = timed_switching({*joined});
+    const std::vector<FixtureRun> runs = {run_into(0.0), run_into(vddio), *joined};
+    const auto [up, down] = normal_residual(result, runs, 1, slope_weight);
+    EXPECT_NEAR(up, 0.0, 1e-12);
+    EXPECT_NEAR(down, 0.0, 1e-12);
+    const auto [bare_up, bare_down] = normal_residual(result, runs, 1, bare_slope_weight);
+    if (joined == &under) EXPECT_GT(std::fabs(bare_up) + std::fabs(bare_down), 1e-9);
+    else EXPECT_NEAR(std::fabs(bare_up) + std::fabs(bare_down), 0.0, 1e-12);
+  }
+}
+
+TEST(Switching, RunWhosePadNeverMovesFails) {
+  FixtureRun still = run_into(vddio / 2, 100.0);
+  for (auto& v : still.pad) v = 1.0;
+  for (auto weight : {RowWeight::pad_error, RowWeight::crossing_time}) {
+    const std::string error = test::error_of([&] {
+      segment_switching({tables_of(segment_a), tables_of(segment_b)}, no_clamps(), vddio,
+                        run_into(0.0), run_into(vddio), "still", {still}, weight);
+    });
+    EXPECT_TRUE(test::contains(error, "still: PAD does not move in the run into 100")) << error;
+  }
 }
 
 TEST(Switching, JoinedRunPastItsLastPointIsLeftOut) {
@@ -251,4 +360,50 @@ TEST(Switching, JoinedRunWithoutALoadOrASegmentCurrentFails) {
   short_of_b.segment_current.erase("B");
   error = test::error_of([&] { joined_switching({short_of_b}); });
   EXPECT_TRUE(test::contains(error, "segment B")) << error;
+}
+
+// ---------------------------------------------------------------------------
+// matched load of the rising joined run
+// ---------------------------------------------------------------------------
+TEST(MatchedLoad, QuarterOfVddioOverTheTableCurrentThere) {
+  // VDDIO/4 = 0.825 V lies between the rows at 0.5 and 1.0 V: by hand,
+  // 0.02 + (0.825 - 0.5) / 0.5 * (0.07 - 0.02) = 0.0525 A, so 15.714 ohm
+  const std::vector<double> v = {-3.3, 0.0, 0.5, 1.0, 6.6}, i = {-0.2, 0.0, 0.02, 0.07, 0.3};
+  EXPECT_NEAR(characterise::matched_load(v, i, 3.3, "pulldown"), 0.825 / 0.0525, 1e-9);
+  // a pull-up table's currents are negative; the load is the same
+  const std::vector<double> up = {0.2, 0.0, -0.02, -0.07, -0.3};
+  EXPECT_NEAR(characterise::matched_load(v, up, 3.3, "pullup"), 0.825 / 0.0525, 1e-9);
+}
+
+TEST(MatchedLoad, ShortDeadOrGarbledTableFails) {
+  const std::vector<double> v = {-3.3, 0.0, 0.5, 1.0, 6.6};
+  // a table that ends just below VDDIO/4
+  std::string error = test::error_of(
+      [&] { characterise::matched_load({-3.3, 0.0, 0.824}, {-0.2, 0.0, 0.02}, 3.3, "short"); });
+  EXPECT_TRUE(test::contains(error, "short: the table does not reach")) << error;
+  error = test::error_of(
+      [&] { characterise::matched_load(v, {0.0, 0.0, 0.0, 0.0, 0.0}, 3.3, "dead"); });
+  EXPECT_TRUE(test::contains(error, "dead: the table carries no current")) << error;
+  error = test::error_of([&] { characterise::matched_load(v, {0.0, 0.02}, 3.3, "garbled"); });
+  EXPECT_TRUE(test::contains(error, "garbled")) << error;
+  error = test::error_of([&] {
+    characterise::matched_load(v, {-0.2, 0.0, NAN, NAN, 0.3}, 3.3, "not a number");
+  });
+  EXPECT_TRUE(test::contains(error, "not a number: the table carries no current")) << error;
+}
+
+TEST(MatchedLoad, JoinedEdgesRunIntoTheirLoadsToHalfVddio) {
+  const auto edges = characterise::joined_edges(42.0);
+  ASSERT_EQ(edges.size(), 2u);
+  for (const auto& edge : edges) EXPECT_EQ(edge.v_term_share, 0.5) << edge.name;
+  EXPECT_EQ(edges[0].name, "fall_half");
+  EXPECT_EQ(edges[0].r_load, 100.0);
+  EXPECT_EQ(edges[0].data_to, 0.0);
+  EXPECT_EQ(edges[1].name, "rise_matched");
+  EXPECT_EQ(edges[1].r_load, 42.0);
+  EXPECT_EQ(edges[1].data_to, 1.0);
+  for (double bad : {0.0, -1.0, static_cast<double>(NAN)}) {
+    const std::string error = test::error_of([&] { characterise::joined_edges(bad); });
+    EXPECT_TRUE(test::contains(error, "not a positive resistance")) << error;
+  }
 }

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 #include "characterise/characterise.h"
 #include "characterise/corners.h"
 #include "cli/commands.h"
@@ -108,5 +110,11 @@ BenchInputs bench_inputs(const Arguments& arguments, const std::string& step);
 // the transistor pad, printed as user_loads_* figures and kept in
 // <build>/user_loads/<corner>/<model>.json.
 int run_user_loads(const BenchInputs& inputs, const std::string& path, int jobs);
+
+// Whether a gadrive edges result passes: its own-fixture, held-out and
+// single-stage own-fixture crossings within the crossing bound, the falling
+// edges into one resistor to a rail within twice it, none missing, and its
+// end points within theirs. A missing figure throws.
+bool edges_passed(const nlohmann::json& result);
 
 }  // namespace gadrive::cli

@@ -109,6 +109,23 @@ std::string left_out_note(const std::vector<LeftOut>& groups) {
          "and thresholds.";
 }
 
+// the crossing bounds that the kept staged models met on the held-out loads
+std::string staged_bound_note() {
+  char bound[512];
+  std::snprintf(bound, sizeof bound,
+                "The staged models met the transistor pad on the held-out loads of gadrive "
+                "within %g%% of each crossing's time from the OUT edge or %g ps, whichever is "
+                "larger, at every kept column, except falling edges into one resistor from PAD "
+                "to a rail, which met %g%% or %g ps.",
+                ibis::crossing_time_fraction * 100, ibis::crossing_time_floor * 1e12,
+                ibis::resistor_fall_ratio_limit * ibis::crossing_time_fraction * 100,
+                ibis::resistor_fall_ratio_limit * ibis::crossing_time_floor * 1e12);
+  return std::string(bound) +
+         " On such a load the pad's pull-down current at one time and PAD level depends on how "
+         "far PAD has fallen since the edge began, which functions of time times I-V tables "
+         "cannot follow.";
+}
+
 // The figures are read for every kept column, and a missing one stops the
 // release, because a compatibility table with a gap would read as complete.
 std::vector<std::string> single_stage_notes(const Paths& paths, const ibis::Model& model,
@@ -377,13 +394,16 @@ int run_release(const Arguments& arguments) {
   file.models = kept;
   if (kept.empty()) throw std::runtime_error("no model passed playback at the typical corner");
 
-  // notes: left-out corners, then the single-stage reading of each staged model
+  // notes: left-out corners, the staged models' bounds, then the
+  // single-stage reading of each staged model
   if (!groups.empty()) file.notes.push_back(left_out_note(groups));
   std::vector<ibis::Load> loads;
   for (const auto& model : kept) {
     if (model.driver_schedule.empty()) continue;
-    if (loads.empty())
+    if (loads.empty()) {
       loads = ibis::read_loads(characterise::source_directory() + "/decks/loads_io_strong.txt");
+      file.notes.push_back(staged_bound_note());
+    }
     for (const auto& note : single_stage_notes(paths, model, kept_corners[model.name], loads))
       file.notes.push_back(note);
   }

@@ -18,6 +18,12 @@ inline constexpr std::array<double, 3> crossing_fractions = {0.2, 0.5, 0.8};
 inline constexpr double crossing_time_fraction = 0.05;
 inline constexpr double crossing_time_floor    = 2e-12;
 
+// Falling edges into one resistor from PAD to a rail are held to this many
+// times the bound: there the pad's segment current depends on how far PAD
+// has fallen since the edge began, which no function of time times an I-V
+// table holds (gadrive: method and figures, section 7.3).
+inline constexpr double resistor_fall_ratio_limit = 2.0;
+
 // The first time the trace reaches level, coming from below when rising and
 // from above when falling: the first sample on the far side of the level (or
 // on it) whose predecessor is on the near side, linear between the two.

@@ -297,4 +297,11 @@ bool uses_half(const Load& load) {
                      });
 }
 
+bool resistor_to_rail(const Load& load) {
+  if (load.elements.size() != 1 || load.probe != "pad") return false;
+  const LoadElement& element = load.elements.front();
+  if (element.kind != 'R') return false;
+  return (element.a == "pad" && is_rail(element.b)) || (element.b == "pad" && is_rail(element.a));
+}
+
 }  // namespace gadrive::ibis

@@ -49,4 +49,8 @@ std::string probe_node(const Load& load, const std::string& pad, const std::stri
 // whether an element reaches the VDDIO/2 source
 bool uses_half(const Load& load);
 
+// whether the load is one resistor from PAD to GND, VDDIO or VDDIO/2,
+// probed at PAD: a plain termination
+bool resistor_to_rail(const Load& load);
+
 }  // namespace gadrive::ibis

@@ -13,6 +13,7 @@
 #include <gtest/gtest.h>
 
 #include "cli/commands.h"
+#include "cli/commands_bench.h"
 #include "ibis/loads.h"
 #include "ibis/model.h"
 #include "ibis/reader.h"
@@ -415,6 +416,15 @@ TEST(Cli, ReleaseListsTheSingleStageFiguresOfTheKeptColumnsInLoadOrder) {
   ASSERT_NE(sentence, notes.end());
   EXPECT_TRUE(contains(*sentence, "5% of the crossing's time from the OUT edge or 2 ps"));
 
+  // the staged models' bounds, the class of falling edges into resistors at twice
+  auto bounds = std::find_if(notes.begin(), notes.end(), [](const std::string& note) {
+    return starts_with(note, "The staged models met the transistor pad");
+  });
+  ASSERT_NE(bounds, notes.end());
+  EXPECT_TRUE(contains(*bounds, "within 5% of each crossing's time from the OUT edge or 2 ps"))
+      << *bounds;
+  EXPECT_TRUE(contains(*bounds, "one resistor from PAD to a rail, which met 10% or 4 ps")) << *bounds;
+
   // one row a load in list order, typ and max only
   const auto loads = held_out_loads();
   ASSERT_EQ(loads.size(), 10u);
@@ -537,3 +547,43 @@ TEST(Cli, HelpPrintsTheUsageAndNothingElse) {
   EXPECT_FALSE(cli::answer_help(cli::Arguments({"--jobs", "2"}), quiet));
   EXPECT_TRUE(quiet.str().empty());
 }
+
+// ---------------------------------------------------------------------------
+// edges verdict
+// ---------------------------------------------------------------------------
+namespace {
+
+nlohmann::json edges_result(double held_out, double resistor_fall, size_t missing = 0) {
+  auto figure = [](double ratio, size_t missing_count) {
+    return nlohmann::json{{"worst_ratio", ratio}, {"crossings", 12}, {"missing", missing_count}};
+  };
+  return {{"self", figure(0.5, 0)}, {"held_out", figure(held_out, 0)},
+          {"held_out_resistor_fall", figure(resistor_fall, missing)},
+          {"single_stage_self", figure(0.3, 0)}, {"end", {{"worst_ratio", 0.2}}}};
+}
+
+}  // namespace
+
+TEST(EdgesPassed, ResistorFallsAreHeldToTwiceTheBoundAndTheRestToIt) {
+  EXPECT_TRUE(cli::edges_passed(edges_result(1.0, 2.0)));
+  EXPECT_FALSE(cli::edges_passed(edges_result(1.0001, 1.2)));
+  EXPECT_FALSE(cli::edges_passed(edges_result(0.9, 2.0001)));
+  // the two figures in either order: the wider limit is the falls' alone
+  EXPECT_FALSE(cli::edges_passed(edges_result(1.5, 0.5)));
+  EXPECT_TRUE(cli::edges_passed(edges_result(0.5, 1.5)));
+  EXPECT_FALSE(cli::edges_passed(edges_result(0.5, 1.5, 1)));
+  EXPECT_FALSE(cli::edges_passed(edges_result(0.5, NAN)));
+  auto end = edges_result(0.5, 0.5);
+  end["end"]["worst_ratio"] = 1.0001;
+  EXPECT_FALSE(cli::edges_passed(end));
+}
+
+TEST(EdgesPassed, MissingOrGarbledFigureFails) {
+  auto result = edges_result(0.5, 0.5);
+  result.erase("held_out_resistor_fall");
+  EXPECT_ANY_THROW(cli::edges_passed(result));
+  result = edges_result(0.5, 0.5);
+  result["held_out"]["worst_ratio"] = "0.5";
+  EXPECT_ANY_THROW(cli::edges_passed(result));
+}
+

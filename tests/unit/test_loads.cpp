@@ -137,6 +137,27 @@ TEST(Loads, BuiltInListHoldsTheTenHeldOutLoads) {
   EXPECT_FALSE(uses_half(line));
 }
 
+// The class of plain terminations: one resistor between PAD and a rail,
+// probed at PAD, in either node order
+TEST(Loads, ResistorToRailIsOneResistorFromPadToARail) {
+  const auto loads = read_loads(built_in_path());
+  for (const auto& load : loads) {
+    const bool plain = load.name == "50ohm_to_half_vddio" || load.name == "20ohm_to_half_vddio" ||
+                       load.name == "25ohm_to_half_vddio" || load.name == "70ohm_to_half_vddio" ||
+                       load.name == "85ohm_to_half_vddio" || load.name == "100ohm_to_vddio";
+    EXPECT_EQ(resistor_to_rail(load), plain) << load.name;
+  }
+  const auto listed = parse_loads("load to_gnd\nR gnd pad 1k\n"
+                                  "load to_local\nR pad mid 50\n"
+                                  "load capacitor\nC pad gnd 1p\n"
+                                  "load two\nR pad half 100\nR pad half 100\n"
+                                  "load far probe far\nR pad far 50\nR far gnd 1\n",
+                                  "classes");
+  ASSERT_EQ(listed.size(), 5u);
+  EXPECT_TRUE(resistor_to_rail(listed[0]));
+  for (size_t k = 1; k < listed.size(); ++k) EXPECT_FALSE(resistor_to_rail(listed[k])) << k;
+}
+
 TEST(Loads, UserFileWithCommentsBlankLinesAndUnits) {
   const auto loads = read_loads(case_path("user.txt"));
   ASSERT_EQ(loads.size(), 2u);

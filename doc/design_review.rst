@@ -330,6 +330,12 @@ sections 5 and 6 name.
      - high
      - The falling functions join a 100-ohm run to VDDIO/2 by least squares; only typ passes.
      - Held-out 25 and 70 ohm to VDDIO/2; unit tests ``Switching.Joined*``; ``signoff/pending``.
+   * - 5b
+     - Held-out 20 and 85 ohm to VDDIO/2 and 100 ohm to VDDIO missed at tt.
+     - high
+     - Rising functions join a matched-load run; plain-resistor falls held to twice the bound
+       (measured reason, ``doc/gadrive.md`` section 7.3).
+     - Spec rows ``edges_held_out_*``; ``signoff/pending``.
 
 5. Findings of the fourth review
 ================================

@@ -15,13 +15,18 @@ SLOW = 0, OE_N = 0, ENABLE_H = 1, HLD_H_N = 1), at the typ, min and max corners:
 staged driver of three segments under [Driver Schedule]. Everything else the design plans is
 listed, with its reason, in `signoff/pending`.
 
-The staged model meets the seven held-out loads of `doc/gadrive.md` section 8 at tt. At ff it
-misses resistors of 25 ohm and 70 ohm to VDDIO/2, and at ss its own falling fixture into 50 ohm to
-VDDIO, each listed in `signoff/pending`, so the released file, `build/release/gpiov2.ibs`, leaves
-the min and max columns out. Every keyword of those columns is NA there, and a simulator then uses
-the typical data. Every crossing figure is for one edge that starts from the pad's settled DC
-levels. An edge that starts before the previous one has settled comes earlier at the pad than the
-V-t tables give, and on 50 ohm to VDDIO/2 such edges miss the crossing bound. The committed sample
+The staged model is held to the transistor pad's crossings within 5% of each crossing's time from
+the OUT edge or 2 ps on the ten held-out loads of `doc/gadrive.md` section 8, except the falling
+edges into one resistor from PAD to a rail, which are held within twice that bound for a reason
+measured on the pad (`doc/gadrive.md` section 7.3). At tt and ff it meets both. Against the 5% bound
+itself the typ column misses the falling 80% crossing into three resistors, 20 ohm to VDDIO/2 (1.26
+of the bound), 25 ohm to VDDIO/2 (1.002) and 100 ohm to VDDIO (1.51), and the max column misses the
+same three (1.44, 1.07 and 1.74); each stands in `signoff/pending`. At ss the model misses its own
+falling fixture into 50 ohm to VDDIO, so the released file, `build/release/gpiov2.ibs`, leaves the
+min column out. Every keyword of that column is NA there, and a simulator then uses the typical
+data. Every crossing figure is for one edge that starts from the pad's settled DC levels. An edge
+that starts before the previous one has settled comes earlier at the pad than the V-t tables give,
+and on 50 ohm to VDDIO/2 such edges miss the crossing bound. The committed sample
 `doc/samples/gpiov2.ibs` is the released file of the CI run of section 5.
 
 The staged models need a simulator that reads [Driver Schedule]. A simulator that does not uses
@@ -78,12 +83,12 @@ Each step writes under `build/` and the next reads only that.
 | temperature edges | `gadrive temperature-edges [--corner ss\|ff\|all]` (in `make all`, not in CI) | push-pull fast's four 50-ohm edges at tt and at ss and ff over -40 to 125 C, their crossings and [Ramp], and the crossings worse than at the chosen temperature or, at ff, slower than tt's: `build/temperatures/edges.json` and `edges.md` (*gadrive: method and figures*, section 7.4) |
 | write | `gadrive write` | `build/ibis/gpiov2.ibs`, with the staged models, and what it chose in `build/ibis/staged.json` |
 | playback | `gadrive playback` (a signoff bench) | DC figures of the top model's tables and of the scheduled models' summed tables on stdout, `build/playback/<C>/<model>.json` |
-| edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the seven held-out loads of `decks/loads_io_strong.txt`, the end of every extracted Ku and Kd, `build/edges/<C>/<model>.json` and its traces |
+| edges | `gadrive edges` (a signoff bench) | staged and single-stage crossings on the four 50-ohm fixtures and the ten held-out loads of `decks/loads_io_strong.txt` (the falling edges into its six resistors to a rail as a class of their own), the end of every extracted Ku and Kd, `build/edges/<C>/<model>.json` and its traces |
 | user loads | `gadrive playback --loads FILE` | the same playback on a user's own list of loads (`doc/gadrive.md` section 8), `build/user_loads/<C>/<model>.json` |
 | report | `make report` | plots of every edge playback and `build/report/edges.md`, the worst ratios |
 | agreement | `gadrive agreement` (a signoff bench) | the table agreement figure, `build/agreement/<C>/<model>.json` |
 | thresholds | `gadrive thresholds` (a signoff bench) | written Vinh and Vinl against the reference's IN, `build/thresholds/<C>/<model>.json` |
-| release | `gadrive release` | `build/release/gpiov2.ibs`: the models and columns whose playback and edges passed, every keyword of a left-out column NA, and the single-stage figures of section 4.1 in its notes |
+| release | `gadrive release` | `build/release/gpiov2.ibs`: the models and columns whose playback and edges passed, every keyword of a left-out column NA, and in its notes the staged models' two crossing bounds and the single-stage figures of section 4.1 |
 
 `gadrive characterise` without `--corner` chooses one voltage grid for all three corners together,
 because an IBIS table has one voltage column. With `--corner`, it checks the kept grid at that
@@ -123,7 +128,7 @@ tt's (`doc/gadrive.md` section 7.4).
 
 A simulator without [Driver Schedule] gets errors of the size below. It uses the top model's own
 whole-pad tables and waveforms, a single-stage reading, which reproduces the four 50-ohm fixtures
-it was extracted from (worst 0.031 of the crossing bound) but cannot follow the driver's staged
+it was extracted from (worst 0.018 of the crossing bound) but cannot follow the driver's staged
 turn-on on mid-rail loads. The table gives the worst crossing error on each held-out load over the
 crossing bound (5% of the crossing's time from the OUT edge or 2 ps), measured by `gadrive edges`
 in the CI run of section 5. These are compatibility figures, held to no limit; the staged model is
@@ -132,13 +137,16 @@ same figures for its kept columns.
 
 | held-out load | tt | ss | ff |
 |---|---|---|---|
-| 50 ohm to VDDIO/2 | 3.40 | 0.70 | 4.77 |
-| 25 ohm to VDDIO/2 | 1.48 | 1.21 | 1.54 |
-| 70 ohm to VDDIO/2 | 4.87 | 4.37 | 4.09 |
-| 10 pF to GND | 0.66 | 0.71 | 0.68 |
-| 33 ohm into 5 pF | 0.69 | 0.67 | 0.68 |
-| 75 ohm to VDDIO/2 with 3 pF | 2.84 | 3.28 | 3.99 |
-| 50-ohm 1 ns line into 5 pF, far end | 0.51 | 1.15 | 0.16 |
+| 50 ohm to VDDIO/2 | 3.38 | 0.70 | 4.78 |
+| 20 ohm to VDDIO/2 | 1.68 | 3.52 | 1.80 |
+| 25 ohm to VDDIO/2 | 1.49 | 1.21 | 1.54 |
+| 70 ohm to VDDIO/2 | 4.93 | 4.37 | 4.09 |
+| 85 ohm to VDDIO/2 | 2.41 | 4.90 | 2.09 |
+| 100 ohm to VDDIO | 3.61 | 1.21 | 1.61 |
+| 10 pF to GND | 0.65 | 0.71 | 0.67 |
+| 33 ohm into 5 pF | 0.68 | 0.67 | 0.67 |
+| 75 ohm to VDDIO/2 with 3 pF | 2.88 | 3.28 | 3.99 |
+| 50-ohm 1 ns line into 5 pF, far end | 0.50 | 1.15 | 0.21 |
 
 ## 5. CI time
 

@@ -113,10 +113,10 @@ std::string left_out_note(const std::vector<LeftOut>& groups) {
 std::string staged_bound_note() {
   char bound[512];
   std::snprintf(bound, sizeof bound,
-                "The staged models met the transistor pad on the held-out loads of gadrive "
+                "On the held-out loads the staged models met the transistor pad's crossings "
                 "within %g%% of each crossing's time from the OUT edge or %g ps, whichever is "
-                "larger, at every kept column, except falling edges into one resistor from PAD "
-                "to a rail, which met %g%% or %g ps.",
+                "larger, at every kept column, except on falling edges into one resistor from "
+                "PAD to a rail, where they met %g%% or %g ps.",
                 ibis::crossing_time_fraction * 100, ibis::crossing_time_floor * 1e12,
                 ibis::resistor_fall_ratio_limit * ibis::crossing_time_fraction * 100,
                 ibis::resistor_fall_ratio_limit * ibis::crossing_time_floor * 1e12);

@@ -418,12 +418,13 @@ TEST(Cli, ReleaseListsTheSingleStageFiguresOfTheKeptColumnsInLoadOrder) {
 
   // the staged models' bounds, the class of falling edges into resistors at twice
   auto bounds = std::find_if(notes.begin(), notes.end(), [](const std::string& note) {
-    return starts_with(note, "The staged models met the transistor pad");
+    return starts_with(note, "On the held-out loads the staged models met");
   });
   ASSERT_NE(bounds, notes.end());
   EXPECT_TRUE(contains(*bounds, "within 5% of each crossing's time from the OUT edge or 2 ps"))
       << *bounds;
-  EXPECT_TRUE(contains(*bounds, "one resistor from PAD to a rail, which met 10% or 4 ps")) << *bounds;
+  EXPECT_TRUE(contains(*bounds, "one resistor from PAD to a rail, where they met 10% or 4 ps"))
+      << *bounds;
 
   // one row a load in list order, typ and max only
   const auto loads = held_out_loads();

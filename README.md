@@ -150,25 +150,27 @@ same figures for its kept columns.
 
 ## 5. CI time
 
-`.ci/run` on a clean clone of commit 2dc7aca, on two cores with an empty HOME
-(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-22, an AMD EPYC machine of eight
-cores), passed in 1468 s (24.5 minutes), within the CI limit of 60 minutes, with no other run of
-the project beside it. `gadrive trace` took 10 s. The characterisation's workers, at most two
-alive, used 694 CPU seconds (11.6 minutes) for 120,838 Newton iterations, 5.7 ms of CPU an
-iteration, with 18 deck loads and a peak resident memory of 1258 MB. The tests of `make
-flow-test` took 81 s. `signoff run` reported 495 s for its spec rows (the confirm, merge and
-temperature benches among them) and 205 s for the ten planted faults, and its sign-off line was
-SIGNOFF PASS, with the rows of `signoff/pending` printed after it. After it `make merge-test` took
-11 s and `make temperature-test` 9 s. The released file of that run is `doc/samples/gpiov2.ibs`,
-byte for byte; it keeps the typ column alone (`doc/gadrive.md` section 7.3). The run of commit
-d0aa027, the same method after a second read, passed in 1498 s with SIGNOFF PASS and the same
-released file. The runs of
-2026-12-21 below were made on another machine of the same kind, where an iteration cost 11.4 to
-17.1 ms; commit 2dc7aca, which adds 11% to the characterisation's iterations and two held-out
-loads to every corner's edges, was not run there.
+`.ci/run` on a clean clone of commit 99825cc, on two cores with an empty HOME
+(`env -u HOME CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, an Intel Xeon machine of eight
+cores), passed in 1292 s (21.5 minutes), within the CI limit of 60 minutes, with no other run of
+the project beside it. `gadrive trace` took 9 s. The characterisation's workers, at most two
+alive, used 411 CPU seconds (6.9 minutes) for 133,473 Newton iterations, 3.1 ms of CPU an
+iteration, with 18 deck loads and a peak resident memory of 1265 MB. The tests of `make flow-test`
+took 99 s. `signoff run` reported 635 s for its spec rows (the confirm, merge and temperature
+benches among them) and 101 s for the eleven planted faults, and its sign-off line was SIGNOFF
+PASS, with the rows of `signoff/pending` printed after it. After it `make merge-test` took 5 s and
+`make temperature-test` 4 s. The released file of that run is `doc/samples/gpiov2.ibs`, byte for
+byte; it keeps the typ and max columns (`doc/gadrive.md` section 7.3). The run of commit dc61ef3,
+whose code differs only in the wording of one note of the released file, passed in 1436 s with
+SIGNOFF PASS and the same edges figures. The runs of 2026-12-21 and 2026-12-22 below were made on
+two other machines of the same kind, where an iteration cost 11.4 to 17.1 ms and 5.7 to 5.9 ms.
+Commit dc61ef3 adds 10% to the characterisation's iterations (the rising run into the matched
+load), three held-out loads and a second run of every held-out reference edge at half its step,
+and was run on neither of them.
 
-Every clean-clone CI run of the project on two cores is listed below, those of 2026-12-21 on that
-machine and that of 2026-12-22 on the AMD one.
+Every clean-clone CI run of the project on two cores is listed below, those of 2026-12-21 on one
+machine, those of 2026-12-22 on an AMD EPYC machine and those of 2026-12-26 on the Intel Xeon
+machine above.
 
 | commit | wall time | characterisation CPU (iterations, CPU an iteration) | spec rows | faults | conditions |
 |---|---|---|---|---|---|
@@ -183,6 +185,8 @@ machine and that of 2026-12-22 on the AMD one.
 | edf5cc8, the code of 59e8522 with docs after it | 3417 s | 28.6 min (108,901, 15.8 ms), 2 live workers | 1160 s | 400 s | no other run of the project beside it |
 | 2dc7aca, the held-out resistors and the joined falling run, 2026-12-22 | 1468 s | 11.6 min (120,838, 5.7 ms), 2 live workers | 495 s | 205 s | no other run of the project beside it |
 | d0aa027, a second read of 2dc7aca (the joined run's DC level found by name), 2026-12-22 | 1498 s | 11.8 min (120,838, 5.9 ms), 2 live workers | 542 s | 168 s | no other run of the project beside it |
+| dc61ef3, the rising run into the matched load, ten held-out loads with checked reference steps and the class of falling edges into resistors, 2026-12-26 | 1436 s | 6.9 min (133,473, 3.1 ms), 2 live workers | 740 s | 128 s | no other run of the project beside it |
+| 99825cc, the release note of dc61ef3 reworded, 2026-12-26 | 1292 s | 6.9 min (133,473, 3.1 ms), 2 live workers | 635 s | 101 s | no other run of the project beside it |
 
 ## 6. Benchmark
 

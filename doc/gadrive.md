@@ -221,10 +221,10 @@ load, from the edges bench of the same run.
 
 The figures below come from the clean-clone CI run of README section 5, whose released file is
 the committed sample `doc/samples/gpiov2.ibs`. That file leaves the ss column out (section 7.3),
-so the ss figures are those of the file that `gadrive write` made in the same run. A
-local characterisation of the same code (`gadrive characterise --jobs 8`, 2026-12-21) gave the
-same figures, and so did the CI run of commit 8de8390, whose [Ramp] takes the swing between the
-fixture's DC levels.
+so the ss figures are those of the file that `gadrive write` made in the same run. A local
+characterisation of commit 44580a1 (`make sample`, 2026-12-26) gave the same figures, as did the
+earlier code in a local characterisation of 2026-12-21 (`gadrive characterise --jobs 8`) and in
+the CI run of commit 8de8390, whose [Ramp] takes the swing between the fixture's DC levels.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -479,9 +479,11 @@ the clean-clone CI run of commit 022e4e8 on two cores (README section 5), whose 
 
 The falling edge into 100 ohm to VDDIO/2 that the switching functions join (section 7.1), with its
 two DC levels a corner, added 11,937 iterations: the clean-clone CI run of commit 2dc7aca (README
-section 5) took 120,838.
+section 5) took 120,838. The rising edge into [Pullup]'s matched load, with its two DC levels a
+corner, added 12,635 more: the clean-clone CI runs of commits dc61ef3 and 99825cc took 133,473.
 
-That CI run took 48.6 minutes of wall time, counted from its log and its files' times below.
+The clean-clone CI run of commit 022e4e8 took 48.6 minutes of wall time, counted from its log and
+its files' times below.
 
 | item | wall time |
 |---|---|
@@ -727,7 +729,8 @@ starts before the previous one has settled comes earlier at the pad than the V-t
 on 50 ohm to VDDIO/2 such edges miss the crossing bound.
 
 The figures below come from `gadrive edges` at every corner (`--jobs 2`, 2026-12-26) on a local
-characterisation of commit 44580a1 (`make sample`), played back by the code of commit dc61ef3.
+characterisation of commit 44580a1 (`make sample`), played back by the code of commit dc61ef3. The
+clean-clone CI runs of commits dc61ef3 and 99825cc (README section 5) gave the same figures.
 
 | figure, worst ratio (crossings or points) | tt | ss | ff |
 |---|---|---|---|
